@@ -1,0 +1,25 @@
+ARITS power-down current
+* The whole analog sensor with run held low: every node settles to a rail and only leakage remains.
+* The figure is the supply current averaged over the second half of a 20 us transient, never an
+* operating point, because a failed operating point silently turns into a transient one.
+
+.include ../spice/arits_analog.spice
+
+* Supply and the run input through its source impedance
+vdd vdd 0 {vdd}
+vrun runsrc 0 0
+rrun runsrc run 1k
+
+xdut vdd 0 run osc arits_analog
+
+* Load of the controller's osc input and its wire
+cosc osc 0 10f
+
+.control
+set num_threads=1
+tran 20n 20u
+meas tran idd_avg avg i(vdd) from=10u to=20u
+let idd_off_na = -idd_avg*1e9
+echo "idd_off_na = $&idd_off_na"
+.endc
+.end
