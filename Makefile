@@ -6,11 +6,15 @@ CELLS := arits_ptat arits_opamp arits_startup arits_bias arits_vbe arits_ramp ar
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists rtl synth test unit signoff conversion clean
+.PHONY: all schematics netlists rtl synth test unit signoff conversion clean
 
 all: netlists rtl synth
 
-# Leaf cells from xschem
+# Leaf cells: xschem schematics typed out by their generators, then netlisted
+schematics:
+	$(PYTHON) cells/core_cells.py
+	$(PYTHON) cells/osc_cells.py
+
 netlists: $(NETLISTS)
 
 build/xschem/%.spice: cells/%.sch cells/%.sym
@@ -41,3 +45,28 @@ signoff: all
 	exit $${status:-0}
 
 test: all unit signoff
+
+# Controller: RTL for Icarus and d_cosim, synthesis to kit cells, and the conversion bench
+KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+RTL := rtl/arits_ctrl.sv
+RTL_MODELS := rtl/models/sky130_fd_sc_hd__dlclkp_1.sv
+
+rtl: build/rtl/arits_ctrl.vvp
+
+build/rtl/arits_ctrl.vvp: $(RTL) $(RTL_MODELS)
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -s arits_ctrl -o $@ $(RTL) $(RTL_MODELS)
+
+synth: build/synth/arits_ctrl.spice
+
+build/synth/arits_ctrl.v: $(RTL) scripts/synth.tcl
+	@mkdir -p build/synth
+	TMPDIR=/tmp LIB=$(KIT_LIB) yosys -q -l build/synth/yosys.log -c scripts/synth.tcl
+	@grep -E "cells$$|dfrtp|dlclkp" build/synth/stat.txt
+
+build/synth/arits_ctrl.spice: build/synth/arits_ctrl.v scripts/synth2spice.py
+	$(PYTHON) scripts/synth2spice.py $< $(KIT_CELLS) $@
+
+conversion: rtl
+	signoff sim signoff/arits.toml conversion --corner tt

@@ -1,0 +1,69 @@
+ARITS core loop: phase margin of the op-amp loop (Middlebrook double injection at the op-amp output)
+* The core is instantiated from its leaf cells as in spice/arits_core.spice, with the loop broken
+* between the op-amp output (oo) and the mirror gate (vg) by a 0 V probe source vz and a current
+* probe iz: the DC path stays closed, so the AC runs at the real operating point.
+* T = (Tv*Ti - 1)/(Tv + Ti + 2): Tv from voltage injection, Ti from current injection.
+* The start-up cell is in place, so the operating point is the running one; the bench prints the
+* core current and the start-up sense node to show it (ith_ua about 2 at tt, delta-V_EB across R1
+* about 54 mV, sn near 0: the kick is off).
+* The rest of the sensor is represented by its DC loads: ramps at mid-swing, comparator bias diodes.
+
+vdd vdd 0 {vdd}
+vpd pd 0 0
+* core, as in arits_core, with the probe between op-amp out and vg
+xptat  vdd 0 pd vg va vb vc arits_ptat
+xop    vdd 0 pd iop vb va oo arits_opamp
+xsu    vdd 0 pd vg icopy iop arits_startup
+xbias  vdd 0 pd vg veb ith ia ib iop icmpa icmpb icopy rdy vc arits_bias
+* the threshold branch, through a 0 V ammeter: its current is a copy of the core current
+vith   ith ithq 0
+xvbe   vdd 0 pd ithq veb arits_vbe
+* estimated wire loads, as in arits_core
+cw_vg    vg    0 5f
+cw_va    va    0 3f
+cw_vb    vb    0 3f
+cw_vc    vc    0 5f
+cw_iop   iop   0 2f
+cw_icopy icopy 0 2f
+* loop probe: vz in series (oo -> vg), iz into the driver side
+vz vg oo dc 0 ac 1
+iz 0 oo dc 0 ac 0
+* loads of the copies: ramp capacitors at mid-swing, comparator bias diodes
+vla ia 0 0.45
+vlb ib 0 0.45
+vca icmpa 0 0.6
+vcb icmpb 0 0.6
+* operating-point hints toward the running state (the start-up cell makes it the only one)
+.nodeset v(vg)={vdd-0.75} v(oo)={vdd-0.75} v(va)=0.65 v(vb)=0.65
+
+.control
+set num_threads=1
+op
+* running state: the voltage across R1 is delta-V_EB (about 54 mV at tt), the copy carries about 2 uA
+let vr1 = 1000*(v(vb)-v(xptat.qe))
+echo "core_vr1_mv = $&vr1"
+let ith = 1e6*i(vith)
+echo "ith_ua = $&ith"
+echo "vg_v = $&v(vg)"
+echo "startup_sn_v = $&v(xsu.sn)"
+let idd = -1e6*i(vdd)
+echo "idd_ua = $&idd"
+ac dec 40 10 1g
+let tv = -v(oo)/v(vg)
+alter vz acmag=0
+alter iz acmag=1
+ac dec 40 10 1g
+let iff = -i(vz)
+let ti = -(iff-1)/iff
+let tl = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let tdc = tdb[0]
+echo "loop_gain_dc_db = $&tdc"
+meas ac fu when tdb=0
+meas ac phu find tph when tdb=0
+let pm = 180 + phu
+echo "ugf_hz = $&fu"
+echo "phase_margin_deg = $&pm"
+.endc
+.end

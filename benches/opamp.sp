@@ -1,0 +1,48 @@
+ARITS core op-amp: open-loop gain, phase margin and input-pair saturation at 0.90 V common mode
+* Meant for the ss corner (1.62 V, -40 C), where the inputs sit highest (V_EB about 0.86 V) and the
+* headroom is least. The DC loop is closed through a 1 GH choke and a level shift, so the output sits
+* at its value in the core (vg, about 0.76 V at ss) with both inputs at 0.90 V; the 1 F capacitor
+* holds inn at AC ground, so the AC run is open-loop. Load: the vg node's gate capacitance (0.4 pF,
+* an estimate from the mirror gate areas) plus wire. ibias = 0.7 uA, its PTAT value at -40 C.
+* The phase margin is for unity feedback (the core feeds back about a third, see the loop bench).
+* The saturation margins (V_DS - V_DSsat) need device names: run with --schematic.
+
+vdd vdd 0 {vdd}
+vpd pd 0 0
+ib vdd ibias 0.7u
+vp inp 0 dc 0.9 ac 1
+xop vdd 0 pd ibias inp inn out arits_opamp
+cl out 0 0.405p
+* DC servo: inn = out + 0.145 V at DC, open at AC
+lfb out fbl 1g
+vsh inn fbl dc 0.145
+cin inn 0 1
+
+.control
+set num_threads=1
+op
+echo "vout_v = $&v(out)"
+echo "vinn_v = $&v(inn)"
+let vos = 1000*(v(inp)-v(inn))
+echo "vos_mv = $&vos"
+let m1 = @m.xop.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xop.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m2 = @m.xop.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xop.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let mt = @m.xop.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xop.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+echo "pair_m1_sat_margin_v = $&m1"
+echo "pair_m2_sat_margin_v = $&m2"
+echo "tail_sat_margin_v = $&mt"
+echo "tail_v = $&v(xop.tail)"
+let idd = -1e6*i(vdd)
+echo "idd_ua = $&idd"
+ac dec 40 1 1g
+let g = db(v(out))
+let p = 180/pi*cph(v(out))
+let gdc = g[0]
+echo "gain_db = $&gdc"
+meas ac ugf when g=0
+meas ac pu find p when g=0
+let pm = 180 + pu
+echo "unity_gain_hz = $&ugf"
+echo "follower_phase_margin_deg = $&pm"
+.endc
+.end

@@ -1,0 +1,66 @@
+ARITS supply sensitivity: settled period and core current at 1.62 V and at 1.98 V
+* The whole analog sensor wakes from power-down at 1.62 V, and again (reset) at 1.98 V, at the
+* bench's temperature (27 C). Each run: run low for 2 us, then high through 1 kOhm with a 1 ns
+* edge; the settled period is the mean of periods 6 to 9 after run rises (rising osc edges), the
+* core current is read as the voltage across R1 in the PTAT cell (vb to Q2's emitter qe),
+* averaged over the same periods.
+*   period_shift_pct = |Ps(1.98) - Ps(1.62)| / Ps(1.62) * 100
+*   iptat_shift_pct  = |V_R1(1.98) - V_R1(1.62)| / V_R1(1.62) * 100
+* reltol 1e-5, as in the osc bench: the period must be resolved to far better than 0.1 %.
+* 130 us holds 10 edges after the core's settling at ss process (P about 10 us at 27 C).
+
+.include ../spice/arits_analog.spice
+.options reltol=1e-5
+
+vdd vdd 0 {vdd}
+vrun runsrc 0 pwl(0 0 2u 0 2.001u {vdd})
+rrun runsrc run 1k
+xdut vdd 0 run osc arits_analog
+* load of the controller's osc input and its wire
+cosc osc 0 10f
+
+* start from power-down with every node at a rail
+.ic v(xdut.xcore.vg)={vdd} v(xdut.xcore.va)=0 v(xdut.xcore.vb)=0 v(xdut.ramp_a)=0 v(xdut.ramp_b)=0 v(osc)=0
+
+.control
+set num_threads=1
+save v(vdd) v(osc) v(xdut.xcore.vb) v(xdut.xcore.xptat.qe)
+
+* ---- 1.62 V
+alterparam vdd=1.62
+reset
+tran 5n 130u 0 10n
+let vh = 0.5*v(vdd)[0]
+meas tran e6 when v(osc)=$&vh rise=6
+meas tran e10 when v(osc)=$&vh rise=10
+let vr1 = v(xdut.xcore.vb) - v(xdut.xcore.xptat.qe)
+meas tran vr1avg avg vr1 from=$&e6 to=$&e10
+let ps = (e10 - e6)/4
+set ps_lo = "$&ps"
+set vr_lo = "$&vr1avg"
+
+* ---- 1.98 V (new names: a measure that failed here must not reuse a value of the first run)
+alterparam vdd=1.98
+reset
+tran 5n 130u 0 10n
+let vhh = 0.5*v(vdd)[0]
+meas tran e6h when v(osc)=$&vhh rise=6
+meas tran e10h when v(osc)=$&vhh rise=10
+let vr1b = v(xdut.xcore.vb) - v(xdut.xcore.xptat.qe)
+meas tran vr1h avg vr1b from=$&e6h to=$&e10h
+let psh = (e10h - e6h)/4
+
+let period_shift_pct = abs(psh - $ps_lo)/$ps_lo*100
+let iptat_shift_pct = abs(vr1h - $vr_lo)/$vr_lo*100
+let period_162_us = $ps_lo*1e6
+let period_198_us = psh*1e6
+let vr1_162_mv = $vr_lo*1e3
+let vr1_198_mv = vr1h*1e3
+echo "period_162_us = $&period_162_us"
+echo "period_198_us = $&period_198_us"
+echo "vr1_162_mv = $&vr1_162_mv"
+echo "vr1_198_mv = $&vr1_198_mv"
+echo "period_shift_pct = $&period_shift_pct"
+echo "iptat_shift_pct = $&iptat_shift_pct"
+.endc
+.end

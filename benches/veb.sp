@@ -1,0 +1,27 @@
+ARITS threshold: V_EB of Q3 (arits_vbe) at its PTAT current I_th, from the core
+* The core (spice/arits_core.spice) sources I_th into arits_vbe, as in the sensor; the bench prints
+* V_EB at the veb pin (after the RC filter: no DC drop, the comparator inputs draw no current) and I_th.
+* Run with --at temp=-40,27,125 at each corner for the V_EB(T) table.
+.include ../spice/arits_core.spice
+
+vdd vdd 0 {vdd}
+vpd pd 0 0
+xcore vdd 0 pd veb ith ia ib icmpa icmpb rdy arits_core
+vith ith ithq 0
+xvbe vdd 0 pd ithq veb arits_vbe
+* DC loads of the other copies: ramp capacitors at mid-swing, comparator bias diodes
+vla ia 0 0.45
+vlb ib 0 0.45
+vca icmpa 0 0.6
+vcb icmpb 0 0.6
+* hints toward the running state (the start-up cell makes it the only one)
+.nodeset v(xcore.vg)={vdd-0.75} v(xcore.va)=0.65 v(xcore.vb)=0.65
+
+.control
+set num_threads=1
+op
+let ithu = 1e6*i(vith)
+echo "veb_v = $&v(veb)"
+echo "ith_ua = $&ithu"
+.endc
+.end

@@ -1,0 +1,45 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -20 80 -20 {}
+L 4 80 -20 80 120 {}
+L 4 80 120 -80 120 {}
+L 4 -80 120 -80 -20 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
+L 4 -100 0 -80 0 {}
+T {vdd} -75 -6 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=vss dir=inout}
+L 4 -100 20 -80 20 {}
+T {vss} -75 14 0 0 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=run dir=in}
+L 4 -100 40 -80 40 {}
+T {run} -75 34 0 0 0.2 0.2 {}
+B 5 97.5 -2.5 102.5 2.5 {name=pd dir=out}
+L 4 80 0 100 0 {}
+T {pd} 75 -6 0 1 0.2 0.2 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=set_a dir=in}
+L 4 -100 60 -80 60 {}
+T {set_a} -75 54 0 0 0.2 0.2 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=set_b dir=in}
+L 4 -100 80 -80 80 {}
+T {set_b} -75 74 0 0 0.2 0.2 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=rdy dir=in}
+L 4 -100 100 -80 100 {}
+T {rdy} -75 94 0 0 0.2 0.2 {}
+B 5 97.5 17.5 102.5 22.5 {name=rst_a dir=out}
+L 4 80 20 100 20 {}
+T {rst_a} 75 14 0 1 0.2 0.2 {}
+B 5 97.5 37.5 102.5 42.5 {name=rst_b dir=out}
+L 4 80 40 100 40 {}
+T {rst_b} 75 34 0 1 0.2 0.2 {}
+B 5 97.5 57.5 102.5 62.5 {name=osc dir=out}
+L 4 80 60 100 60 {}
+T {osc} 75 54 0 1 0.2 0.2 {}
+T {@symname} -60 -40 0 0 0.2 0.2 {}
+T {@name} 60 -40 0 0 0.2 0.2 {}
