@@ -1,0 +1,98 @@
+# Design notes
+
+Each failure met while designing ARITS, with its cause and fix. Figures come from schematic
+simulations (ngspice, the kit's continuous models) at the corner named.
+
+## Core: PTAT core, op-amp, start-up, bias and threshold
+
+- **pfet_01v8 mirror had no headroom.** A W/L = 1 pfet_01v8 needs V_SG = 1.23 V at 2 uA (tt) and
+  1.32 V (ss, -40 C): first start-up runs sat near zero current with vg at 0.86 V. Fix: every PMOS
+  on vg (mirror and cascode) is pfet_01v8_lvt (V_SG 0.73 V tt, 0.9 V ss cold); the cascode gate vc
+  is the V_GS of a wide nfet_01v8_lvt diode on a 0.5 uA copy (0.44 V at tt).
+- **Positive feedback through the op-amp's own bias.** The op-amp bias is a copy of the core
+  current, so vg down -> iop up -> I7 up -> out (vg) down. At high frequency this path has about
+  0 dB (ratio of gm/I of the mirror to that of M6): the loop gain flattened above 300 kHz and the
+  loop oscillated (PM -77 deg at tt). Fix: M7's gate is fed from ibias through an RC (nfet triode
+  stack and a MOS capacitor); the tail stays unfiltered. PM then 74 to 85 deg.
+- **Long devices over 8 um fail at ss.** pfet_01v8 and nfet_01v8 with L = 20 land in bin 41, whose
+  ss parameters stop ngspice (Pclm not positive). Fix: no L above 8 um anywhere; stacks of L = 8.
+- **Weak pull-up with its gate on pd was far too slow.** The 10 x L = 20 stack was coupled below
+  ground by the pd edge and took about 10 us to recharge. Fix: gates on vss, sn held at vdd in
+  power-down (the kick is disabled by a pd-gated stack device), cascode device between stack and sn.
+- **Kick on vg alone fought the Miller op-amp.** Pulling vg down drags the first-stage output n1
+  down through Cc, which turns M6 on against the kick; when the kick let go, M6 threw vg up and the
+  core relaxed between 5 % and 90 % current for microseconds (threshold toggling). Also the loads'
+  diode node n0, precharged to vdd, held M4 off for about 1 us. Fix: the start-up now also sources
+  about 2 uA into the op-amp bias (new port kb on arits_startup, tied to iop), so the op-amp itself
+  pulls vg down in the right direction; the vg kick is a gentle 1.8 uA; n0 is left on its diode in
+  power-down (only n1 is pulled to vdd); the sense node drives an inverter pair (clean on/off).
+- **Core settling was slow (8.7 us at tt) with Cc = 2 pF.** Crossover 240 kHz means tau 0.66 us.
+  Fix: Cc 0.5 pF, Rz 120 kOhm, filter C smaller: crossover 0.8 to 1.2 MHz, 0.1 % settling 2.4 us
+  (tt), 5.2 us (ss), 1.8 us (ff).
+- **Power-down leakage 203 nA at ff, 125 C.** The rdy output inverter (L = 0.15) leaked 146 nA,
+  the lvt copies the rest. Fix: L = 0.5 in the rdy inverter; vc pulled to vdd in power-down (every
+  cascode off, each off copy a stack of two) with the vc diode's foot switched off. Now 35 nA.
+- **rdy came before the core had settled** (3.6 us against 5.0 us at tt in one iteration). Fix:
+  timer capacitor 0.5 pF: rdy at 4.3 / 6.7 / 2.7 us (tt / ss / ff) against settling at 2.4 / 5.2 /
+  1.8 us.
+- **sigma(Vos) of the op-amp was 1.3 mV (20 mismatch samples, tt) against 0.5 mV.** Wider loads
+  did nothing (their gm rose with W); a pair three times larger gave 1.0 mV and cost 30 deg of PM.
+  The loads are now two L = 8 lvt devices in series (an L = 16 load, strong inversion): 0.95 mV.
+  A third device in series gave no gain (1.1 mV, within the spread of 20 samples) and less
+  headroom. Still open: the target needs about half of this.
+- **Tail at the edge of saturation at ff, 125 C, 0.45 V common mode** (V_DS - V_DSsat = -0.025 V,
+  tail node 0.11 V; gain still 69 dB). W/L 4 bias units (L = 2) gave +0.024 V but halved the
+  output resistance: the core's supply shift rose from 0.046 % to 0.091 % at tt (input-referred
+  shift 22.6 -> 49.5 uV). Kept the L = 4 units; open.
+
+## Oscillator: ramps, comparators and latch
+
+- **pfet_01v8_lvt below its minimum length.** First netlists used L = 0.15 and 0.25 um on
+  pfet_01v8_lvt; ngspice found no model bin ("could not find a valid modelname"). Cause: the kit's
+  pfet_01v8_lvt starts at L = 0.35 um. Fix: L >= 0.35 on every pfet_01v8_lvt.
+- **Series ramp switch with its well on vdd would eat the core's headroom.** A pfet passing a ramp
+  that starts at 0 V with its gate at 0 V conducts only once its source (ia) is |V_T| above the ramp,
+  and body effect makes that worse. Fix: pfet_01v8_lvt with its well tied to its source (ia): ia sits
+  0.2 to 0.4 V above the ramp at the bottom and only millivolts above it at the top, where the
+  core's cascoded copy needs its headroom.
+- **Comparator starved its own tail.** First cut: ramp on the diode side of the mirror-loaded pair.
+  While the ramp is low, the output-side transistor carries the whole tail but the mirror gives it
+  nothing, so the tail falls into triode, d2 sits at 0 V and must swing 1 V to trip: 25 to 37 ns
+  delay and half the tail current. Fix: ramp on the output side (M2): while the ramp is low M1
+  takes the whole tail, d2 rests at vdd and no device starves.
+- **Second stage sized for speed gave a large systematic offset.** A short, wide M5 tripped d2
+  early: -0.7 mV at tt and -3.4 mV at ff, 125 C; at ff the comparator fired before the ramp reached
+  V_EB, so no crossing existed for the dead-time measure. Cause: M5 not a scaled copy of M3 (length
+  and drain-induced barrier lowering at 125 C). Fix: M3, M4, M5 all L = 1, M5 = 2/3 of M3 to match
+  the 3:1 tail-to-sink ratio: offset -0.06 to +0.7 mV over the corners, delay 17 to 23 ns.
+- **Input pair headroom at ff, 125 C, V_EB = 0.45 to 0.5 V.** A W 4 L 1 pair left the tail at
+  10 to 50 mV (triode, current halved). Fix: W 24 L 0.5 (deep weak inversion, lower V_GS): tail at
+  80 to 115 mV at ff, 125 C.
+- **Hysteresis larger than planned.** M3H W 0.42 L 1 beside M3 W 2 L 1 is 21 %, not 10 %: 8 mV.
+  Fix: M3H L 2, 3.6 mV falling trip, rising trip unchanged (-0.06 mV).
+- **Simulator tolerance hid the comparator delay.** At the default reltol (1e-3) the period of an
+  ideal-current oscillator wandered by 0.1 % from period to period and the comparator delay came out
+  at 11 ns instead of 21 ns; at 1e-4 still 0.04 %. Fix: the osc and supply decks set reltol=1e-5
+  (periods repeat to 0.0003 %).
+- **ngspice .meas WHEN with FROM just before the crossing returns a wrong time.** `when
+  v(rst_b)=0.99 fall=1 from=16.46u` returned 16.06 us (before FROM) while from=16.4u gave the right
+  16.47 us. Fix: every FROM in the dead-time measure lies far (about half a period) from the crossing
+  it looks for.
+- **Comparators leaked 340 nA in power-down at ff, 125 C.** Every node sat at a rail, but the
+  second output inverter's pfet (W 0.84, L 0.15, off with vdd across it) leaked 146 nA and the lvt
+  second-stage M5 (gate at vdd) 23 nA, in each comparator. Fix: a pd switch (pfet W 2 L 0.5)
+  stacked on M5's source, L 0.35 to 0.5 on the second inverter and on every power-down gate and
+  switch: 2.5 nA for both comparators, 0.6 nA for the latch (L 0.25 logic), 0 for the ramps.
+  The cost: +1.5 ns of delay at ff, and the systematic offset moved from 0.06 to 0.2-0.4 mV.
+- **Comparator with no defined output in power-down.** With the bias off, o2 had no driver: the
+  output inverter could sit mid-rail and draw crowbar current. Fix: MPN pulls o2 to vss on pd, so
+  out is low.
+- **Period moves with the supply more than the core current does (open, in the core's copies).**
+  supply bench, ss process, 27 C: period +0.76 % from 1.62 to 1.98 V while V_R1 moves 0.03 % and
+  V_EB 0.001 %; the ramp slope falls 0.62 %, so the ramp current copy ia falls with vdd. The
+  oscillator blocks alone with ideal ia, ib, ibias and V_EB move the period by 0.005 % (ss) and
+  0.02 % (tt). To be fixed in the ia/ib copies (cascode headroom or bias at 1.62 V).
+- **First period 1 to 3 % short while the core was still settling at rdy.** osc bench with the
+  first core netlist: V_R1 was 61.8 mV at rdy against 54.4 mV settled (tt), P1 1.0 % (tt), 1.3 %
+  (ss), 2.9 % (ff) short and start-up 21.9 us at ss. The oscillator blocks alone with ideal currents
+  give 0.0002 %. Fixed in the core's rdy timing: 0.0003 to 0.0008 % since.
