@@ -62,7 +62,14 @@ let tdc = tdb[0]
 echo "loop_gain_dc_db = $&tdc"
 meas ac fu when tdb=0
 meas ac phu find tph when tdb=0
+* Wrap the margin into (-180, 180]: an unstable loop must read negative, never as 180 + 360 - x
 let pm = 180 + phu
+if pm > 180
+  let pm = pm - 360
+end
+if pm <= -180
+  let pm = pm + 360
+end
 echo "ugf_hz = $&fu"
 echo "phase_margin_deg = $&pm"
 .endc
