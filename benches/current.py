@@ -1,0 +1,316 @@
+#!/usr/bin/env python3
+"""ARITS running current: the analog sensor plus the controller counting at 32 MHz.
+
+Command bench "current". It writes two ngspice decks into $SIGNOFF_DIR, both on the models of
+$SIGNOFF_HEADER and the cells of $SIGNOFF_NETLIST, runs them one thread each, and prints
+
+    idd_analog_ua = the analog sensor's supply current, averaged over settled periods 6 to 9
+    idd_ctrl_ua   = the synthesised controller (kit cells on transistors) counting at 32 MHz
+    idd_run_ua    = their sum
+
+Analog deck: arits_analog wakes from power-down (run rises through 1 kOhm, 1 ns edge) and runs
+until its 10th rising osc edge; the supply current is averaged from the 6th to the 10th edge.
+
+Controller deck: build/synth/arits_ctrl.spice (make synth) on the kit's cell netlists. Reaching
+the counting state through reset takes about 270 clk cycles (four discarded periods of at least
+64 cycles), too long for transistor level, so the deck starts in the counting state: every flop's
+slave latch is given its value by .ic (state = counting, navg = 1, a mid-range count), osc stays
+low, and clk runs at 32 MHz. The current is averaged over 8 clk periods from just before the
+first clk edge (one prescaler cycle, with its one tick of the slow clock); the bench then checks that the netlist did count: the state
+is still "counting" and {upper, presc} advanced by exactly the number of clk edges.
+
+Exits non-zero when a simulation fails or a figure cannot be read.
+"""
+import math
+import os
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                         "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+CTRL_SPICE = os.path.join(ROOT, "build/synth/arits_ctrl.spice")
+ANALOG_SPICE = os.path.join(ROOT, "spice/arits_analog.spice")
+
+T_CLK = 31.25e-9            # 32 MHz
+CTRL_WINDOW_CYCLES = 8      # one prescaler cycle, with one tick of the slow clock
+ANALOG_EDGES = (6, 10)      # periods 6 to 9: from the 6th to the 10th rising osc edge
+ANALOG_TSTOP = 85e-6        # ten periods at tt (P about 7 us) after a start-up of about 4 us
+
+
+class MeasureError(Exception):
+    """A figure could not be read from a simulation's output."""
+
+
+# ---------------------------------------------------------------- measurement (product code)
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns {name: [values]} with the first column under "time". Raises MeasureError on a
+    missing, empty or garbled file.
+    """
+    try:
+        with open(path) as f:
+            lines = [ln.split() for ln in f if ln.strip()]
+    except OSError as e:
+        raise MeasureError(f"cannot read {path}: {e}") from e
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: no data")
+    names = lines[0]
+    if names[0] != "time":
+        raise MeasureError(f"{path}: no vector names in the first line")
+    cols = {n: [] for n in names}
+    for row in lines[1:]:
+        if len(row) != len(names):
+            raise MeasureError(f"{path}: a row of {len(row)} columns under {len(names)} names")
+        try:
+            vals = [float(x) for x in row]
+        except ValueError as e:
+            raise MeasureError(f"{path}: {e}") from e
+        if not all(math.isfinite(v) for v in vals):
+            raise MeasureError(f"{path}: a value that is not a number")
+        for n, v in zip(names, vals):
+            cols[n].append(v)
+    t = cols["time"]
+    if any(b < a for a, b in zip(t, t[1:])):
+        raise MeasureError(f"{path}: time runs backwards")
+    return cols
+
+
+def average(t, y, t0, t1):
+    """Time average of the piecewise-linear signal y(t) from t0 to t1 (trapezoids)."""
+    if not t1 > t0:
+        raise MeasureError(f"empty window {t0} to {t1}")
+    if t0 < t[0] or t1 > t[-1]:
+        raise MeasureError(f"window {t0} to {t1} outside the data ({t[0]} to {t[-1]})")
+
+    def at(x):
+        for i in range(1, len(t)):
+            if t[i] >= x:
+                if t[i] == t[i - 1]:
+                    return y[i]
+                return y[i - 1] + (y[i] - y[i - 1]) * (x - t[i - 1]) / (t[i] - t[i - 1])
+        return y[-1]
+
+    pts = [(t0, at(t0))] + [(a, b) for a, b in zip(t, y) if t0 < a < t1] + [(t1, at(t1))]
+    area = sum((x1 - x0) * (y0 + y1) / 2 for (x0, y0), (x1, y1) in zip(pts, pts[1:]))
+    return area / (t1 - t0)
+
+
+def rising_edges(t, v, level):
+    """Times at which v(t) crosses level upwards, interpolated."""
+    out = []
+    for i in range(1, len(t)):
+        if v[i - 1] < level <= v[i]:
+            out.append(t[i - 1] + (level - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1]))
+    return out
+
+
+def supply_current_ua(cols, source_current):
+    """Supply current in uA, positive into the circuit, from an ngspice source branch current."""
+    return [-i * 1e6 for i in cols[source_current]]
+
+
+# ---------------------------------------------------------------- decks
+
+def spiceinit(folder, fast_parse):
+    lines = ["set num_threads=1"]
+    if fast_parse:
+        # the kit's cells put ~2,400 model instances through numparam; these two settings cut
+        # their expansion from minutes to seconds (same results on this deck)
+        lines += ["set ngbehavior=hsa", "set skywaterpdk"]
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write("\n".join(lines) + "\n")
+
+
+def analog_deck(header, netlist, out):
+    return f"""ARITS current: analog sensor running
+.include {header}
+.include {netlist}
+.include {ANALOG_SPICE}
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+vrun runs 0 pwl(0 0 100n 0 101n {{vdd}})
+rrun runs run 1k
+xana vdd vss run osc arits_analog
+cosc osc 0 5f
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save i(vdd) v(osc)
+tran 10n {ANALOG_TSTOP}
+wrdata {out} i(vdd) v(osc)
+.endc
+.end
+"""
+
+
+def ctrl_flops(spice_path):
+    """(instance, Q net) of every dfrtp flop in the synthesised subcircuit."""
+    flops = []
+    with open(spice_path) as f:
+        for line in f:
+            w = line.split()
+            if w and w[-1].startswith("sky130_fd_sc_hd__dfrtp"):
+                flops.append((w[0], w[-2]))   # pins CLK D RESET_B VGND VNB VPB VPWR Q
+    if len(flops) < 40:
+        raise MeasureError(f"{spice_path}: only {len(flops)} flops")
+    return flops
+
+
+# the counting state the controller deck starts from
+START = {"state": (0b010, 3), "navg_q": (1, 3), "ec": (2, 6), "pc": (5, 9),
+         "upper": (0x0155, 13), "presc": (0, 3), "err": (0, 1),
+         "os1": (0, 1), "os2": (0, 1), "os3": (0, 1), "rs1": (1, 1), "rst_n": (1, 1)}
+
+
+def start_bits():
+    bits = {}
+    for name, (val, width) in START.items():
+        if width == 1:
+            bits[name] = val
+        else:
+            for i in range(width):
+                bits[f"{name}{i}"] = (val >> i) & 1
+    return bits
+
+
+def ctrl_deck(header, netlist, vdd, out):
+    bits = start_bits()
+    ics = []
+    for inst, q in ctrl_flops(CTRL_SPICE):
+        if q not in bits:
+            raise MeasureError(f"flop {inst} drives {q}, which has no start value")
+        v = vdd if bits[q] else 0.0
+        nv = vdd - v
+        # dfrtp: Q follows the slave node a_1108_47#, a_1283_21# is its inverse
+        ics.append(f".ic v(xc.{q})={v} v(xc.{inst}.a_1108_47#)={v} v(xc.{inst}.a_1283_21#)={nv}")
+    tstop = ctrl_window()[1] + 1e-9
+    probes = " ".join(f"v(xc.{n})" for n in sorted(bits) if n.startswith(("state", "presc", "upper")))
+    return f"""ARITS current: controller counting at 32 MHz
+.include {header}
+.include {netlist}
+.include {KIT_CELLS}
+.include {CTRL_SPICE}
+vdd vddc 0 {{vdd}}
+vss vss 0 0
+* clk32 through 1 kOhm, 1 ns edges, first rising edge at 10 ns; en high, navg = 1, osc low
+vclk clks 0 pulse(0 {{vdd}} 10n 1n 1n {T_CLK / 2 - 1e-9} {T_CLK})
+rclk clks clk 1k
+ven ens 0 {{vdd}}
+ren ens en 1k
+vosc oscs 0 0
+rosc oscs osc 1k
+vn1 n1 0 {{vdd}}
+xc vddc vss clk en vss vss n1 osc run c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done arits_ctrl
+* outputs: run into the analog's run pin, done and count into the host's inputs
+crun run 0 10f
+cdone done 0 5f
+{chr(10).join(f"cc{i} c{i} 0 5f" for i in range(16))}
+{chr(10).join(ics)}
+* trtol=1: at the default, 0.5 ns steps let the flops' slave latches lose their state
+.option trtol=1
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save i(vdd) {probes}
+tran 0.5n {tstop}
+wrdata {out} i(vdd) {probes}
+.endc
+.end
+"""
+
+
+def run_ngspice(folder, deck_name, text, log_name):
+    path = os.path.join(folder, deck_name)
+    with open(path, "w") as f:
+        f.write(text)
+    with open(os.path.join(folder, log_name), "w") as log:
+        r = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=log,
+                           stderr=subprocess.STDOUT)
+    if r.returncode != 0:
+        raise MeasureError(f"ngspice failed on {deck_name} (exit {r.returncode}), see {log_name}")
+    with open(os.path.join(folder, log_name)) as f:
+        for line in f:
+            if "rror" in line and "error(s)" not in line.lower():
+                raise MeasureError(f"{log_name}: {line.strip()}")
+
+
+# ---------------------------------------------------------------- figures
+
+def analog_current_ua(cols, vdd):
+    t = cols["time"]
+    edges = rising_edges(t, cols["v(osc)"], vdd / 2)
+    first, last = ANALOG_EDGES
+    if len(edges) < last:
+        raise MeasureError(f"analog: {len(edges)} osc edges, {last} needed")
+    return average(t, supply_current_ua(cols, "i(vdd)"), edges[first - 1], edges[last - 1])
+
+
+def bus(cols, name, width, vdd, idx):
+    val = 0
+    for i in range(width):
+        v = cols[f"v(xc.{name}{i})"][idx]
+        if vdd * 0.1 < v < vdd * 0.9:
+            raise MeasureError(f"controller: {name}{i} at {v} V, not a logic level")
+        val |= (v > vdd / 2) << i
+    return val
+
+
+def ctrl_window():
+    """The averaging window: 8 clk periods from 2 ns before the first rising clk edge (10 ns)."""
+    t0 = 10e-9 - 2e-9
+    return t0, t0 + CTRL_WINDOW_CYCLES * T_CLK
+
+
+def ctrl_current_ua(cols, vdd):
+    t = cols["time"]
+    t0, t1 = ctrl_window()
+    # the netlist must have counted every clk edge and stayed in the counting state
+    edges = CTRL_WINDOW_CYCLES
+    begin = (START["upper"][0] << 3) | START["presc"][0]
+    state = bus(cols, "state", 3, vdd, -1)
+    got = (bus(cols, "upper", 13, vdd, -1) << 3) | bus(cols, "presc", 3, vdd, -1)
+    if state != START["state"][0] or got != begin + edges:
+        raise MeasureError(f"controller did not count: state {state:03b}, count {got} "
+                           f"after {edges} clk edges from {begin}")
+    return average(t, supply_current_ua(cols, "i(vdd)"), t0, t1)
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = os.environ["SIGNOFF_DIR"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as e:
+        print(f"current: signoff environment missing: {e}", file=sys.stderr)
+        return 2
+    os.makedirs(folder, exist_ok=True)
+    try:
+        for f in (CTRL_SPICE, ANALOG_SPICE):
+            if not os.path.exists(f):
+                raise MeasureError(f"{f} is missing (make synth; the analog level)")
+        ctrl_dir = os.path.join(folder, "ctrl")
+        os.makedirs(ctrl_dir, exist_ok=True)
+        spiceinit(ctrl_dir, fast_parse=True)
+        run_ngspice(ctrl_dir, "ctrl.sp", ctrl_deck(header, netlist, vdd, "ctrl.txt"), "ctrl.log")
+        i_ctrl = ctrl_current_ua(read_wrdata(os.path.join(ctrl_dir, "ctrl.txt")), vdd)
+        print(f"idd_ctrl_ua = {i_ctrl:.3f}", flush=True)
+
+        spiceinit(folder, fast_parse=False)
+        run_ngspice(folder, "analog.sp", analog_deck(header, netlist, "analog.txt"), "analog.log")
+        i_ana = analog_current_ua(read_wrdata(os.path.join(folder, "analog.txt")), vdd)
+        print(f"idd_analog_ua = {i_ana:.3f}")
+        print(f"idd_run_ua = {i_ana + i_ctrl:.3f}")
+    except MeasureError as e:
+        print(f"current: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

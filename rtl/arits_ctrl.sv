@@ -1,0 +1,163 @@
+// ARITS conversion controller.
+//
+// Counts clk (32 MHz) cycles over N = 4 << navg periods of osc, after four discarded periods.
+// Periods run from rising osc edge to rising osc edge; osc passes a two-flop synchroniser, and
+// count is the number of clk rising edges between the two counted (synchronised) osc edges.
+//
+// en low is sleep and reset: it clears every flop asynchronously and holds run, done and count at 0;
+// its release is synchronised to clk. en must be low while vdd rises and for two clk cycles after.
+//
+// Errors end the conversion with count = 16'hFFFF and done = 1:
+//   - no first osc edge within 4,096 clk cycles (512 prescaler ticks) of the start;
+//   - any later period shorter than 64 or longer than 1,024 clk cycles; both are judged in
+//     prescaler ticks of 8 cycles, so the limits hold to within one tick (8 cycles);
+//   - a count that would pass 16'hFFFE.
+//
+// Power: clk is gated off outside a conversion. While counting, only the reset and osc
+// synchronisers and a 3-bit prescaler (the low count bits) see every clk edge (domain ck_f).
+// Everything else (FSM, navg, edge counter, period counter, upper 13 count bits, error flag) is on
+// ck_s, a gated clock that runs once in 8 cycles (prescaler carry) and on synchronised osc edges.
+// Both clocks come from clk through the kit's latch-based clock gate (sky130_fd_sc_hd__dlclkp_1),
+// so they see the same insertion delay.
+//
+// State encoding is fixed (not re-encoded by synthesis): the normal path changes one bit a step,
+// and every state with s[2] = 1 stops both clocks. The unused codes 101 and 111 read as idle
+// (run = 0, done = 0, clocks off) until en falls.
+
+`timescale 1ns / 1ps
+
+module arits_ctrl (
+    input  logic        clk,
+    input  logic        en,
+    input  logic [2:0]  navg,
+    input  logic        osc,
+    output logic        run,
+    output logic [15:0] count,
+    output logic        done
+);
+
+  localparam logic [2:0] S_ARM  = 3'b000;  // after reset: sample navg
+  localparam logic [2:0] S_WAIT = 3'b001;  // run = 1, wait for the first osc edge
+  localparam logic [2:0] S_DISC = 3'b011;  // four discarded periods
+  localparam logic [2:0] S_CNT  = 3'b010;  // N counted periods
+  localparam logic [2:0] S_DONE = 3'b110;  // result held, clocks off
+  localparam logic [2:0] S_IDLE = 3'b100;  // parked (also 101, 111), clocks off
+
+  // ---------------------------------------------------------------- clock gates
+  (* fsm_encoding = "none" *) logic [2:0] state;
+  logic rst_n;          // synchronised release of en
+  logic gate_f, gate_s; // clock-gate enables, latched while clk is low
+  logic ck_f, ck_s;
+
+  logic [2:0] presc;    // low count bits and prescaler
+  logic       tick;     // prescaler carry: presc wraps on the next ck_f edge
+  logic       osc_edge; // a synchronised rising osc edge, seen on the next edge
+
+  assign gate_f = en & ~state[2];
+  assign gate_s = rst_n & ~state[2] & (tick | osc_edge | (state == S_ARM));
+
+  sky130_fd_sc_hd__dlclkp_1 u_cg_f (.CLK(clk), .GATE(gate_f), .GCLK(ck_f));
+  sky130_fd_sc_hd__dlclkp_1 u_cg_s (.CLK(clk), .GATE(gate_s), .GCLK(ck_s));
+
+  // ---------------------------------------------------------------- ck_f: every clk edge
+  // sleep = ~en as an active-high clear: a level that is already low when simulation starts (as
+  // through d_cosim) still gives the clear an edge (x to 1) to act on at time zero
+  logic sleep, rs1;
+  assign sleep = ~en;
+  always_ff @(posedge ck_f or posedge sleep)
+    if (sleep) {rst_n, rs1} <= 2'b00;
+    else       {rst_n, rs1} <= {rs1, 1'b1};
+
+  logic os1, os2, os3;
+  always_ff @(posedge ck_f or negedge rst_n)
+    if (!rst_n) {os3, os2, os1} <= 3'b000;
+    else        {os3, os2, os1} <= {os2, os1, osc};
+
+  assign osc_edge = os2 & ~os3;
+  assign tick     = &presc;
+
+  logic [5:0] ec;       // osc edges seen in the current phase
+  logic [5:0] nm1;      // N - 1
+  logic       start;    // the fifth osc edge: counting starts here
+  logic       stop;     // the (5 + N)th osc edge: counting stops here
+  assign start = osc_edge & (state == S_DISC) & (ec == 6'd3);
+  assign stop  = osc_edge & (state == S_CNT) & (ec == nm1);
+
+  // Reset to 0 on the start edge; every later edge, the stop edge included, adds one, so
+  // {upper, presc} holds the number of clk edges from the start edge to the stop edge.
+  always_ff @(posedge ck_f or negedge rst_n)
+    if (!rst_n)     presc <= 3'd0;
+    else if (start) presc <= 3'd0;
+    else            presc <= presc + 3'd1;
+
+  // ---------------------------------------------------------------- ck_s: ticks and osc edges
+  logic [2:0]  navg_q;
+  logic [8:0]  pc;      // prescaler ticks since the last osc edge (or since the start)
+  logic [12:0] upper;   // count bits 15:3
+  logic        err;
+
+  always_comb
+    case (navg_q)
+      3'd0:    nm1 = 6'd3;
+      3'd1:    nm1 = 6'd7;
+      3'd2:    nm1 = 6'd15;
+      3'd3:    nm1 = 6'd31;
+      default: nm1 = 6'd63;
+    endcase
+
+  logic short_p, long_p, no_first, ovf;
+  assign short_p  = osc_edge & ((state == S_DISC) | (state == S_CNT)) & (pc < 9'd8);
+  assign long_p   = tick & ~osc_edge & ((state == S_DISC) | (state == S_CNT)) & (pc == 9'd127);
+  assign no_first = tick & ~osc_edge & (state == S_WAIT) & (pc == 9'd511);
+  assign ovf      = tick & (state == S_CNT) & (&upper);
+
+  always_ff @(posedge ck_s or negedge rst_n)
+    if (!rst_n) begin
+      state  <= S_ARM;
+      navg_q <= 3'd0;
+      ec     <= 6'd0;
+      pc     <= 9'd0;
+      upper  <= 13'd0;
+      err    <= 1'b0;
+    end else begin
+      // period counter: cleared on every osc edge, one step a tick
+      if (osc_edge)  pc <= 9'd0;
+      else if (tick) pc <= pc + 9'd1;
+
+      if (start)                            upper <= 13'd0;
+      else if (tick && (state == S_CNT))    upper <= upper + 13'd1;
+
+      case (state)
+        S_ARM: begin
+          navg_q <= navg;
+          pc     <= 9'd0;
+          state  <= S_WAIT;
+        end
+        S_WAIT:
+          if (no_first) begin
+            err <= 1'b1; state <= S_DONE;
+          end else if (osc_edge) begin
+            ec <= 6'd0; state <= S_DISC;
+          end
+        S_DISC:
+          if (short_p || long_p) begin
+            err <= 1'b1; state <= S_DONE;
+          end else if (start) begin
+            ec <= 6'd0; state <= S_CNT;
+          end else if (osc_edge) ec <= ec + 6'd1;
+        S_CNT:
+          if (short_p || long_p || ovf) begin
+            err <= 1'b1; state <= S_DONE;
+          end else if (stop) state <= S_DONE;
+          else if (osc_edge) ec <= ec + 6'd1;
+        S_DONE:  state <= S_DONE;
+        default: state <= S_IDLE;
+      endcase
+    end
+
+  // ---------------------------------------------------------------- outputs
+  assign run   = ~state[2] & (state[1] | state[0]);
+  assign done  = (state == S_DONE);
+  assign count = done ? (err ? 16'hFFFF : {upper, presc}) : 16'h0000;
+
+endmodule

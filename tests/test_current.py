@@ -1,0 +1,102 @@
+"""Tests of the current bench's measurement code (benches/current.py): reading ngspice wrdata
+files, averaging a supply current over a window, finding osc edges."""
+import math
+import os
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
+import current  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+
+
+def write_case(name, text):
+    os.makedirs(CASES, exist_ok=True)
+    path = os.path.join(CASES, name)
+    with open(path, "w") as f:
+        f.write(text)
+    return path
+
+
+def test_average_of_a_known_pulse_train():
+    # ngspice's source current is negative into the circuit: -10 uA for 1 ns of every 8 ns on
+    # top of -2 uA gives a supply current of 2 + 10/8 = 3.25 uA
+    t, i = [], []
+    for k in range(8):
+        base = k * 8e-9
+        for dt, amp in ((0, 2e-6), (1e-12, 12e-6), (1e-9, 12e-6), (1e-9 + 1e-12, 2e-6)):
+            t.append(base + dt)
+            i.append(-amp)
+    t.append(64e-9)
+    i.append(-2e-6)
+    text = "time i(vdd)\n" + "".join(f"{a:.15e} {b:.15e}\n" for a, b in zip(t, i))
+    cols = current.read_wrdata(write_case("pulse_train.txt", text))
+    y = current.supply_current_ua(cols, "i(vdd)")
+    avg = current.average(cols["time"], y, 0.0, 64e-9)
+    assert avg == pytest.approx(3.25, rel=1e-3)
+
+
+def test_average_interpolates_window_edges():
+    # a ramp from 0 to 10 over 10 s: the mean from 2 s to 4 s is 3
+    t = [0.0, 10.0]
+    y = [0.0, 10.0]
+    assert current.average(t, y, 2.0, 4.0) == pytest.approx(3.0)
+
+
+def test_rising_edges_of_a_sine():
+    t = [k * 1e-9 for k in range(2001)]
+    v = [0.9 + 0.9 * math.sin(2 * math.pi * x / 500e-9) for x in t]
+    edges = current.rising_edges(t, v, 0.9)
+    # the sine crosses mid-level upwards at 500, 1000, 1500 and 2000 ns (not at t = 0)
+    assert [round(e * 1e9) for e in edges] == [500, 1000, 1500, 2000]
+
+
+def test_analog_average_between_osc_edges():
+    # current 40 uA except 100 uA before the 6th edge; the figure must ignore the start-up
+    t, v, i = [], [], []
+    period = 1e-6
+    for k in range(12):
+        t += [k * period, k * period + 1e-9, k * period + 0.5 * period, k * period + 0.5 * period + 1e-9]
+        v += [0.0, 1.8, 1.8, 0.0]
+        amp = 100e-6 if k < 5 else 40e-6
+        i += [-amp] * 4
+    text = "time i(vdd) v(osc)\n" + "".join(f"{a:.12e} {b:.12e} {c:.12e}\n" for a, b, c in zip(t, i, v))
+    cols = current.read_wrdata(write_case("analog_edges.txt", text))
+    assert current.analog_current_ua(cols, 1.8) == pytest.approx(40.0, rel=1e-6)
+
+
+def test_missing_file_raises():
+    with pytest.raises(current.MeasureError):
+        current.read_wrdata(os.path.join(CASES, "no_such_file.txt"))
+
+
+def test_garbled_file_raises():
+    path = write_case("garbled.txt", "time i(vdd)\n0 -1e-6\n1e-9 abc\n2e-9 -1e-6\n")
+    with pytest.raises(current.MeasureError):
+        current.read_wrdata(path)
+
+
+def test_short_row_raises():
+    path = write_case("short_row.txt", "time i(vdd) v(osc)\n0 -1e-6 0\n1e-9 -1e-6\n2e-9 -1e-6 0\n")
+    with pytest.raises(current.MeasureError):
+        current.read_wrdata(path)
+
+
+def test_nan_raises():
+    path = write_case("nan.txt", "time i(vdd)\n0 -1e-6\n1e-9 nan\n2e-9 -1e-6\n")
+    with pytest.raises(current.MeasureError):
+        current.read_wrdata(path)
+
+
+def test_window_outside_data_raises():
+    with pytest.raises(current.MeasureError):
+        current.average([0.0, 1.0], [1.0, 1.0], 0.5, 2.0)
+
+
+def test_too_few_osc_edges_raises():
+    path = write_case("few_edges.txt", "time i(vdd) v(osc)\n0 -1e-6 0\n1e-6 -1e-6 1.8\n2e-6 -1e-6 0\n")
+    with pytest.raises(current.MeasureError):
+        current.analog_current_ua(current.read_wrdata(path), 1.8)

@@ -96,3 +96,42 @@ simulations (ngspice, the kit's continuous models) at the corner named.
   first core netlist: V_R1 was 61.8 mV at rdy against 54.4 mV settled (tt), P1 1.0 % (tt), 1.3 %
   (ss), 2.9 % (ff) short and start-up 21.9 us at ss. The oscillator blocks alone with ideal currents
   give 0.0002 %. Fixed in the core's rdy timing: 0.0003 to 0.0008 % since.
+
+## Controller, its build and its benches
+
+- **Self-checking bench: first run failed on its own stimulus, not on the RTL.** Cause: the
+  oscillator process of the bench kept running from one conversion into the next (it only looked
+  at run at a period boundary), so the "no osc edge" case saw old edges; `4 << na` on a 3-bit navg
+  truncated N to 0 for the reference; en started at 0, so no negedge reset the flops at t = 0 and
+  the outputs were X. Fix: the stimulus flags itself busy and each case waits for it to stop;
+  N computed as an int; en starts unknown and falls at 1 ns, as at power-up.
+- **Transistor-level controller: netlist expansion took 75 to 100 s of a 120 s budget.** Cause:
+  ~2,400 kit-cell MOSFETs, each a model subcircuit, through ngspice's numparam. Pruning the cell
+  library to the 36 used cells changed nothing. Fix: `set ngbehavior=hsa` and `set skywaterpdk` in
+  the controller deck's .spiceinit: 4 s instead of 75 s, identical current (signoff's own decks
+  already run in hs-a mode).
+- **Transistor-level controller: reaching the counting state through reset costs ~270 clk cycles
+  (four discarded periods of at least 64 cycles), about 3 s of CPU a cycle.** A first 11 us run was
+  stopped after 18 CPU-minutes at 4.3 us. Fix: the current deck starts in the counting state: each
+  dfrtp's slave node (a_1108_47#, and its inverse a_1283_21#) and Q are set by .ic; the bench checks
+  at the end that the state is still "counting" and that {upper, presc} advanced by exactly the
+  number of clk edges, so a wrong start or a lost edge fails the run.
+- **Transistor-level controller: the prescaler counted wrong (+4 for 17 edges).** Cause: at the
+  default trtol, with 0.5 ns steps, the flops' slave latches lost their state on the falling clk
+  edge (a flop alone, or the same deck with 0.02 ns steps, held). Gear integration also failed.
+  Fix: `.option trtol=1`: every edge counted.
+- **Bench edge-count slip:** the first window took 18 clk edges where 17 were expected (the stop
+  time let one more edge in). Fix: stop 1 ns after the averaging window, which holds exactly 8
+  rising edges.
+- **Conversion bench: run never rose through d_cosim.** Cause: en is low from the start, and the
+  flops' clear was `negedge en`; through d_cosim the input is 0 at time zero with no edge, so no
+  flop was cleared, the state stayed unknown and the clocks stopped (the Icarus bench missed it:
+  its en fell at 1 ns). Fix: the reset synchroniser clears on `posedge sleep`, sleep = ~en, which
+  has an x-to-1 edge at time zero; same flops after synthesis.
+
+## Benches
+
+- **The loop bench read an unstable loop as a phase margin of 309 deg.** Planting the Miller
+  capacitor on the op-amp's diode node gave a crossover phase of +129 deg, and 180 + phase passed the
+  row. Cause: the phase margin was not wrapped. Fix: the margin is wrapped into (-180, 180], so the
+  same loop reads -51 deg and fails.
