@@ -5,8 +5,12 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := arits_ptat arits_opamp arits_startup arits_bias arits_vbe arits_ramp arits_comp arits_latch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
+KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+RTL := rtl/arits_ctrl.sv
+RTL_MODELS := rtl/models/sky130_fd_sc_hd__dlclkp_1.sv
 
-.PHONY: all schematics netlists rtl synth test unit signoff conversion clean
+.PHONY: all schematics netlists rtl synth test unit ctrl-tb signoff conversion clean
 
 all: netlists rtl synth
 
@@ -33,8 +37,15 @@ $(VENV)/bin/pytest:
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install -q pytest numpy
 
-unit: $(VENV)/bin/pytest
+unit: $(VENV)/bin/pytest ctrl-tb
 	$(VENV)/bin/python -m pytest -q tests
+
+# Controller's self-checking bench in Icarus; it stops with an error on any failed check
+ctrl-tb: $(RTL) $(RTL_MODELS) tests/ctrl_tb.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -s ctrl_tb -o build/rtl/ctrl_tb.vvp tests/ctrl_tb.sv $(RTL) $(RTL_MODELS)
+	vvp -n build/rtl/ctrl_tb.vvp | tee build/rtl/ctrl_tb.log
+	@grep -q "^failures = 0$$" build/rtl/ctrl_tb.log && grep -q "^unknown_outputs = 0$$" build/rtl/ctrl_tb.log
 
 signoff: all
 	@for config in $(SIGNOFF_CONFIGS); do \
@@ -47,10 +58,6 @@ signoff: all
 test: all unit signoff
 
 # Controller: RTL for Icarus and d_cosim, synthesis to kit cells, and the conversion bench
-KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-RTL := rtl/arits_ctrl.sv
-RTL_MODELS := rtl/models/sky130_fd_sc_hd__dlclkp_1.sv
 
 rtl: build/rtl/arits_ctrl.vvp
 
@@ -68,5 +75,5 @@ build/synth/arits_ctrl.v: $(RTL) scripts/synth.tcl
 build/synth/arits_ctrl.spice: build/synth/arits_ctrl.v scripts/synth2spice.py
 	$(PYTHON) scripts/synth2spice.py $< $(KIT_CELLS) $@
 
-conversion: rtl
+conversion: netlists rtl
 	signoff sim signoff/arits.toml conversion --corner tt
