@@ -2,7 +2,8 @@ ARITS core loop: phase margin of the op-amp loop (Middlebrook double injection a
 * The core is instantiated from its leaf cells as in spice/arits_core.spice, with the loop broken
 * between the op-amp output (oo) and the mirror gate (vg) by a 0 V probe source vz and a current
 * probe iz: the DC path stays closed, so the AC runs at the real operating point.
-* T = (Tv*Ti - 1)/(Tv + Ti + 2): Tv from voltage injection, Ti from current injection.
+* T = (Tv*Ti - 1)/(Tv + Ti + 2): Tv from voltage injection, Ti from current injection (the
+* measurement is benches/measure/phase_margin.ctl, which the tests in tests/ also run).
 * The start-up cell is in place, so the operating point is the running one; the bench prints the
 * core current and the start-up sense node to show it (ith_ua about 2 at tt, delta-V_EB across R1
 * about 54 mV, sn near 0: the kick is off).
@@ -48,29 +49,7 @@ echo "vg_v = $&v(vg)"
 echo "startup_sn_v = $&v(xsu.sn)"
 let idd = -1e6*i(vdd)
 echo "idd_ua = $&idd"
-ac dec 40 10 1g
-let tv = -v(oo)/v(vg)
-alter vz acmag=0
-alter iz acmag=1
-ac dec 40 10 1g
-let iff = -i(vz)
-let ti = -(iff-1)/iff
-let tl = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
-let tdb = db(tl)
-let tph = 180/pi*cph(tl)
-let tdc = tdb[0]
-echo "loop_gain_dc_db = $&tdc"
-meas ac fu when tdb=0
-meas ac phu find tph when tdb=0
-* Wrap the margin into (-180, 180]: an unstable loop must read negative, never as 180 + 360 - x
-let pm = 180 + phu
-if pm > 180
-  let pm = pm - 360
-end
-if pm <= -180
-  let pm = pm + 360
-end
-echo "ugf_hz = $&fu"
-echo "phase_margin_deg = $&pm"
 .endc
+* the loop gain and phase margin by double injection at vz and iz (benches/measure/)
+.include measure/phase_margin.ctl
 .end

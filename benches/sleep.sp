@@ -1,7 +1,8 @@
 ARITS power-down current
 * The whole analog sensor with run held low: every node settles to a rail and only leakage remains.
 * The figure is the supply current averaged over the second half of a 20 us transient, never an
-* operating point, because a failed operating point silently turns into a transient one.
+* operating point, because a failed operating point silently turns into a transient one. The mean
+* is benches/measure/supply_current.ctl.
 
 .include ../spice/arits_analog.spice
 
@@ -18,8 +19,12 @@ cosc osc 0 10f
 .control
 set num_threads=1
 tran 20n 20u
-meas tran idd_avg avg i(vdd) from=10u to=20u
-let idd_off_na = -idd_avg*1e9
+let win_from = 10u
+let win_to = 20u
+.endc
+.include measure/supply_current.ctl
+.control
+let idd_off_na = idd_a*1e9
 echo "idd_off_na = $&idd_off_na"
 .endc
 .end

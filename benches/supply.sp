@@ -3,7 +3,8 @@ ARITS supply sensitivity: settled period and core current at 1.62 V and at 1.98 
 * bench's temperature (27 C). Each run: run low for 2 us, then high through 1 kOhm with a 1 ns
 * edge; the settled period is the mean of periods 6 to 9 after run rises (rising osc edges), the
 * core current is read as the voltage across R1 in the PTAT cell (vb to Q2's emitter qe),
-* averaged over the same periods.
+* averaged over the same periods. The measurements are the scripts in benches/measure/
+* (periods.ctl, as in the osc bench, core_current.ctl and supply_shift.ctl):
 *   period_shift_pct = |Ps(1.98) - Ps(1.62)| / Ps(1.62) * 100
 *   iptat_shift_pct  = |V_R1(1.98) - V_R1(1.62)| / V_R1(1.62) * 100
 * reltol 1e-5, as in the osc bench: the period must be resolved to far better than 0.1 %.
@@ -25,42 +26,32 @@ cosc osc 0 10f
 .control
 set num_threads=1
 save v(vdd) v(osc) v(xdut.xcore.vb) v(xdut.xcore.xptat.qe)
-
 * ---- 1.62 V
 alterparam vdd=1.62
 reset
 tran 5n 130u 0 10n
-let vh = 0.5*v(vdd)[0]
-meas tran e6 when v(osc)=$&vh rise=6
-meas tran e10 when v(osc)=$&vh rise=10
-let vr1 = v(xdut.xcore.vb) - v(xdut.xcore.xptat.qe)
-meas tran vr1avg avg vr1 from=$&e6 to=$&e10
-let ps = (e10 - e6)/4
+.endc
+.include measure/periods.ctl
+.include measure/core_current.ctl
+.control
 set ps_lo = "$&ps"
 set vr_lo = "$&vr1avg"
-
-* ---- 1.98 V (new names: a measure that failed here must not reuse a value of the first run)
+let period_162_us = ps*1e6
+let vr1_162_mv = vr1avg*1e3
+echo "period_162_us = $&period_162_us"
+echo "vr1_162_mv = $&vr1_162_mv"
+* ---- 1.98 V: a new plot, so no measure of the first run can stand in for one that fails here
 alterparam vdd=1.98
 reset
 tran 5n 130u 0 10n
-let vhh = 0.5*v(vdd)[0]
-meas tran e6h when v(osc)=$&vhh rise=6
-meas tran e10h when v(osc)=$&vhh rise=10
-let vr1b = v(xdut.xcore.vb) - v(xdut.xcore.xptat.qe)
-meas tran vr1h avg vr1b from=$&e6h to=$&e10h
-let psh = (e10h - e6h)/4
-
-let period_shift_pct = abs(psh - $ps_lo)/$ps_lo*100
-let iptat_shift_pct = abs(vr1h - $vr_lo)/$vr_lo*100
-let period_162_us = $ps_lo*1e6
-let period_198_us = psh*1e6
-let vr1_162_mv = $vr_lo*1e3
-let vr1_198_mv = vr1h*1e3
-echo "period_162_us = $&period_162_us"
-echo "period_198_us = $&period_198_us"
-echo "vr1_162_mv = $&vr1_162_mv"
-echo "vr1_198_mv = $&vr1_198_mv"
-echo "period_shift_pct = $&period_shift_pct"
-echo "iptat_shift_pct = $&iptat_shift_pct"
 .endc
+.include measure/periods.ctl
+.include measure/core_current.ctl
+.control
+let period_198_us = ps*1e6
+let vr1_198_mv = vr1avg*1e3
+echo "period_198_us = $&period_198_us"
+echo "vr1_198_mv = $&vr1_198_mv"
+.endc
+.include measure/supply_shift.ctl
 .end

@@ -1,0 +1,348 @@
+"""Tests of the benches' measurements (benches/measure/*.ctl): each case deck in
+tests/cases/measure/ drives the nets that the benches measure with ideal signals of known answer,
+runs the same measurement scripts in ngspice, and its printed figures are checked here against
+answers worked out from the case's own parameters. Garbled cases must fail: an ngspice error or
+a non-zero exit, and no number printed under the figure's name."""
+import math
+import os
+import re
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+CASES = os.path.join(HERE, "cases", "measure")
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?$", re.I)
+# ngspice's errors: "Error: ...", "ERROR: fatal error ...", and a measure's "... failed!"
+NGSPICE_ERROR = re.compile(r"^\s*error\b|failed!", re.I | re.M)
+
+
+def spice_number(text):
+    m = re.match(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$", text.lower())
+    if not m:
+        raise ValueError(f"not a number: {text}")
+    return float(m.group(1)) * SUFFIX.get(m.group(2), 1.0)
+
+
+def deck_lines(name):
+    """The case deck's lines, continuations joined."""
+    lines = []
+    with open(os.path.join(CASES, name)) as f:
+        for raw in f:
+            raw = raw.rstrip("\n")
+            if raw.startswith("+") and lines:
+                lines[-1] += " " + raw[1:].strip()
+            else:
+                lines.append(raw)
+    return lines
+
+
+def deck_params(name, start):
+    """Numeric name=value pairs of the first line of the deck that starts with `start`."""
+    for line in deck_lines(name):
+        if line.lower().startswith(start):
+            pairs = re.findall(r"(\w+)=(\S+)", line)
+            return {k: spice_number(v) for k, v in pairs if not v.startswith("{")}
+    raise AssertionError(f"{name} has no line starting with {start!r}")
+
+
+class Run:
+    def __init__(self, proc):
+        self.rc = proc.returncode
+        self.out = proc.stdout
+        self.err = proc.stderr
+        self.figures = {}
+        for line in proc.stdout.splitlines():
+            m = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)", line)
+            if m:
+                self.figures.setdefault(m.group(1), []).append(m.group(2))
+
+    def log(self):
+        return f"exit {self.rc}\n--- stdout\n{self.out}\n--- stderr\n{self.err}"
+
+    def value(self, name):
+        """The last number printed under name; the run must be clean."""
+        assert self.rc == 0, self.log()
+        errors = [l for l in (self.out + self.err).splitlines() if NGSPICE_ERROR.search(l)]
+        assert not errors, "\n".join(errors) + "\n" + self.log()
+        printed = self.figures.get(name)
+        assert printed, f"{name} not printed\n" + self.log()
+        assert NUMBER.match(printed[-1]), f"{name} = {printed[-1]!r}\n" + self.log()
+        return float(printed[-1])
+
+    def assert_fails(self, *names):
+        """An ngspice error or a non-zero exit, and no number under any of names."""
+        failed = self.rc != 0 or NGSPICE_ERROR.search(self.out + self.err) is not None
+        assert failed, "no error and exit 0\n" + self.log()
+        for name in names:
+            for printed in self.figures.get(name, []):
+                assert not NUMBER.match(printed), f"{name} = {printed}\n" + self.log()
+
+
+def run(name, tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH: the measurement tests need it")
+    # an empty HOME and working folder: no .spiceinit but the system's, nothing written here
+    env = dict(os.environ, HOME=str(tmp_path), OMP_NUM_THREADS="1")
+    proc = subprocess.run(["ngspice", "-b", os.path.join(CASES, name)], cwd=tmp_path, env=env,
+                          capture_output=True, text=True, timeout=120)
+    return Run(proc)
+
+
+# ---------------------------------------------------------------- oscillator (osc bench)
+
+TRUN = 2.0005e-6  # vrun: 0 to 1.8 V from 2 us to 2.001 us, through half the supply at the middle
+
+
+def osc_answers(name):
+    """Every osc figure, from the stand-in's parameters on the case's xdut line."""
+    p = deck_params("standin_analog.spice", ".subckt standin_analog")  # its defaults
+    p.update(deck_params(name, "xdut "))
+    per = [p[f"p{k}"] for k in range(1, 12)]
+    edges = [p["t1"] + sum(per[:k]) for k in range(11)]  # edges 1 to 11
+    ps = (edges[9] - edges[5]) / 4  # periods 6 to 9
+    first = next((k for k in range(5) if abs(per[k] - ps) <= 0.01 * ps), 5)
+    p7, p8 = per[6], per[7]
+    dead_a = (p["fa0"] + 7 * p["fa1"]) * p7
+    dead_b = (p["fb0"] + 7 * p["fb1"]) * p7 + p["ea"] * p8
+    return {
+        "first": first + 1,
+        "settled_period_us": ps * 1e6,
+        "first_period_us": per[0] * 1e6,
+        "startup_us": (edges[first] - TRUN) * 1e6,
+        "first_period_error_pct": abs(per[0] - ps) / ps * 100,
+        "dead_a_ns": dead_a * 1e9,
+        "dead_b_ns": dead_b * 1e9,
+        "dead_time_pct": (dead_a + dead_b) / p7 * 100,
+        "idd_analog_ua": (p["i0"] + 7 * p["i1"]) * 1e6,
+    }
+
+
+# meas keeps 7 significant digits of each time (10 ps at 10 us): the tolerances allow for that
+OSC_TOL = {"settled_period_us": 1e-5, "first_period_us": 2e-5, "startup_us": 1e-4,
+           "first_period_error_pct": 5e-3, "dead_a_ns": 0.03, "dead_b_ns": 0.03,
+           "dead_time_pct": 5e-3, "idd_analog_ua": 0.01}
+
+
+def check_osc(name, tmp_path):
+    want = osc_answers(name)
+    r = run(name, tmp_path)
+    for fig, tol in OSC_TOL.items():
+        assert r.value(fig) == pytest.approx(want[fig], abs=tol), fig
+    return want
+
+
+def test_first_settled_is_period_1_when_periods_1_and_3_settle(tmp_path):
+    # periods 1 and 3 within 1 % of the settled mean, 2 not; dead time A (27 ns) < B (60 ns)
+    want = check_osc("osc_first_settled_1.sp", tmp_path)
+    assert want["first"] == 1
+    assert want["dead_a_ns"] < want["dead_b_ns"]
+
+
+def test_first_settled_is_period_3_when_period_1_is_off(tmp_path):
+    # period 1 20 % long, 2 and 4 off, 3 and 5 within 1 %; dead time A (63 ns) > B (22 ns)
+    want = check_osc("osc_first_settled_3.sp", tmp_path)
+    assert want["first"] == 3
+    assert want["dead_a_ns"] > want["dead_b_ns"]
+    assert want["first_period_error_pct"] == pytest.approx(20)
+
+
+def test_first_settled_is_period_6_when_none_of_1_to_5_settle(tmp_path):
+    # period 1 20 % short: the error reads 20 % either way
+    want = check_osc("osc_none_settled.sp", tmp_path)
+    assert want["first"] == 6
+    assert want["first_period_error_pct"] == pytest.approx(20)
+
+
+def test_osc_without_edges_fails(tmp_path):
+    r = run("osc_no_edges.sp", tmp_path)
+    r.assert_fails(*OSC_TOL)
+
+
+def test_osc_with_nine_edges_fails_what_rests_on_the_settled_period(tmp_path):
+    r = run("osc_nine_edges.sp", tmp_path)
+    r.assert_fails("settled_period_us", "startup_us", "first_period_error_pct")
+    # period 1 and the dead time in period 7 are measured all the same
+    assert float(r.figures["first_period_us"][-1]) == pytest.approx(1.004, abs=2e-5)
+
+
+def test_dead_time_fails_when_ramp_b_is_never_released(tmp_path):
+    r = run("osc_rst_b_stuck.sp", tmp_path)
+    r.assert_fails("dead_a_ns", "dead_b_ns", "dead_time_pct")
+
+
+def test_dead_time_fails_without_the_inner_nets(tmp_path):
+    r = run("osc_missing_nodes.sp", tmp_path)
+    r.assert_fails("dead_a_ns", "dead_b_ns", "dead_time_pct")
+
+
+# ---------------------------------------------------------------- supply bench
+
+def supply_answers(sign, vr1):
+    """period_shift_pct and iptat_shift_pct of the supply cases: every period
+    1 us*(1 + sign*0.1*(vdd - 1.62)/0.36), edge 1 at 3 us, core voltage
+    50 mV*(1 + vr1*(vdd - 1.62)/0.36)*(1 + t/100 us) averaged over edges 6 to 10."""
+    out = {}
+    for vdd in (1.62, 1.98):
+        per = 1e-6 * (1 + sign * 0.1 * (vdd - 1.62) / 0.36)
+        e6, e10 = 3e-6 + 5 * per, 3e-6 + 9 * per
+        out[vdd] = (per, 50e-3 * (1 + vr1 * (vdd - 1.62) / 0.36) * (1 + (e6 + e10) / 2 / 100e-6))
+    (p_lo, v_lo), (p_hi, v_hi) = out[1.62], out[1.98]
+    return {"period_shift_pct": abs(p_hi - p_lo) / p_lo * 100,
+            "iptat_shift_pct": abs(v_hi - v_lo) / v_lo * 100}
+
+
+@pytest.mark.parametrize("name,sign,vr1", [("supply_period_up.sp", 1, 0.02),
+                                           ("supply_period_down.sp", -1, -0.03)])
+def test_supply_shifts_both_ways(name, sign, vr1, tmp_path):
+    # the shift is over the 1.62 V value: 10 % either way (over the 1.98 V one it would read
+    # 9.09 or 11.1 %)
+    want = supply_answers(sign, vr1)
+    r = run(name, tmp_path)
+    assert r.value("period_shift_pct") == pytest.approx(want["period_shift_pct"], abs=2e-3)
+    assert r.value("iptat_shift_pct") == pytest.approx(want["iptat_shift_pct"], abs=2e-3)
+
+
+def test_supply_fails_without_edges_at_198(tmp_path):
+    # the first run's figures must not stand in for the second's
+    r = run("supply_no_edges_198.sp", tmp_path)
+    r.assert_fails("period_shift_pct", "iptat_shift_pct")
+
+
+# ---------------------------------------------------------------- sleep bench
+
+def test_sleep_current_over_the_second_half(tmp_path):
+    # 5 nA rising to 15 nA over 20 us: 12.5 nA over 10 to 20 us (10 over the whole run, 7.5
+    # over its first half)
+    r = run("sleep_known.sp", tmp_path)
+    assert r.value("idd_off_na") == pytest.approx(12.5, rel=1e-3)
+
+
+def test_sleep_current_fails_on_a_short_run(tmp_path):
+    r = run("sleep_short_run.sp", tmp_path)
+    r.assert_fails("idd_off_na")
+
+
+def test_sleep_current_fails_without_the_supply_source(tmp_path):
+    r = run("sleep_missing_supply.sp", tmp_path)
+    r.assert_fails("idd_off_na")
+
+
+# ---------------------------------------------------------------- loop bench
+
+def loop_gain(name, f):
+    """T(j 2 pi f) of a loop case: T = -A(s)*rin/(rin + ro) with rin = 3k, ro = 1k."""
+    p = deck_params(name, ".param a0")
+    s = 2j * np.pi * f
+    k = 3e3 / (3e3 + 1e3)
+    if name in ("loop_two_pole.sp", "loop_no_crossing.sp", "loop_missing_probe.sp"):
+        a = -p["a0"] / ((1 + s / (2 * np.pi * p["f1"])) * (1 + s / (2 * np.pi * p["f2"])))
+    elif name == "loop_positive_feedback.sp":
+        a = p["a0"] / ((1 + s / (2 * np.pi * p["f1"])) * (1 + s / (2 * np.pi * p["f2"])))
+    elif name == "loop_three_pole_unstable.sp":
+        a = -p["a0"] / (1 + s / (2 * np.pi * p["f1"])) ** 3
+    elif name == "loop_five_pole.sp":
+        a = -p["a0"] / (1 + s / (2 * np.pi * p["f1"])) ** 5
+    elif name == "loop_resonance.sp":
+        w0, q = 2 * np.pi * p["f0"], p["q"]
+        a = -p["a0"] / (1 + s / (2 * np.pi * p["f1"])) / (1 + s / (q * w0) + (s / w0) ** 2)
+    elif name == "loop_notch.sp":
+        w0, q = 2 * np.pi * p["f0"], p["q"]
+        notch = (1 + (s / w0) ** 2) / (1 + s / (q * w0) + (s / w0) ** 2)
+        a = -p["a0"] / ((1 + s / (2 * np.pi * p["f1"])) * (1 + s / (2 * np.pi * p["f2"]))) * notch
+    else:
+        raise KeyError(name)
+    return -a * k
+
+
+def loop_crossings(name):
+    """Every 0 dB crossing from 10 Hz to 1 GHz: (frequency, 180 + continuous phase wrapped
+    into (-180, 180]), the phase continuous from its principal value at 10 Hz."""
+    f = np.logspace(1, 9, 400001)
+    t = loop_gain(name, f)
+    mag_db = 20 * np.log10(np.maximum(np.abs(t), 1e-300))
+    phase = np.degrees(np.unwrap(np.angle(t)))
+    out = []
+    for i in np.nonzero(np.sign(mag_db[:-1]) != np.sign(mag_db[1:]))[0]:
+        x = mag_db[i] / (mag_db[i] - mag_db[i + 1])
+        fu = f[i] + x * (f[i + 1] - f[i])
+        pm = 180 + phase[i] + x * (phase[i + 1] - phase[i])
+        pm = (pm + 180) % 360 - 180
+        out.append((fu, 180.0 if pm == -180 else pm))
+    return out
+
+
+def check_loop(name, tmp_path, pm_tol=0.1):
+    """The bench reads T at 40 points a decade and interpolates linearly in frequency: within
+    0.2 % in frequency, and 0.1 degree in phase where the phase moves slowly."""
+    crossings = loop_crossings(name)
+    assert crossings, name
+    fu, pm = crossings[0]
+    r = run(name, tmp_path)
+    assert r.value("ugf_hz") == pytest.approx(fu, rel=2e-3)
+    assert r.value("phase_margin_deg") == pytest.approx(pm, abs=pm_tol)
+    dc = 20 * math.log10(abs(loop_gain(name, 10.0)))
+    assert r.value("loop_gain_dc_db") == pytest.approx(dc, abs=1e-3)
+    return r, crossings
+
+
+def test_two_pole_loop_margin(tmp_path):
+    r, crossings = check_loop("loop_two_pole.sp", tmp_path)
+    assert 55 < crossings[0][1] < 60
+
+
+def test_three_pole_loop_reads_negative(tmp_path):
+    r, crossings = check_loop("loop_three_pole_unstable.sp", tmp_path)
+    assert crossings[0][1] == pytest.approx(-25.1, abs=0.1)
+
+
+def test_loop_of_the_wrong_sign_reads_negative(tmp_path):
+    # 180 + phase is about 238 degrees: wrapped, -122
+    r, crossings = check_loop("loop_positive_feedback.sp", tmp_path)
+    assert -125 < crossings[0][1] < -120
+
+
+def test_loop_with_a_notch_reads_its_first_and_worst_crossing(tmp_path):
+    # three crossings, margins near 5, 172 and 77 degrees: the first is the worst. The phase
+    # turns by about 7 degrees between the bench's points there, so it is read within 0.5.
+    r, crossings = check_loop("loop_notch.sp", tmp_path, pm_tol=0.5)
+    assert len(crossings) == 3
+    assert crossings[0][1] == min(pm for _, pm in crossings)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="the margin is read at the first 0 dB crossing only: a resonance"
+                   " that lifts |T| above 1 again after it, with less margin (here "
+                   "negative), is not seen (reads about +90 degrees)")
+def test_loop_with_a_later_worse_crossing_reads_the_worst(tmp_path):
+    crossings = loop_crossings("loop_resonance.sp")
+    assert len(crossings) >= 3
+    worst = min(pm for _, pm in crossings)
+    assert worst < 0
+    r = run("loop_resonance.sp", tmp_path)
+    assert r.value("phase_margin_deg") == pytest.approx(worst, abs=0.1)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="wrapping 180 + phase into (-180, 180] reads an unstable loop"
+                   " whose phase is past -360 degrees at its crossing (-387 here, so -207) "
+                   "as +153 degrees")
+def test_loop_with_phase_past_minus_360_reads_negative(tmp_path):
+    r = run("loop_five_pole.sp", tmp_path)
+    assert r.value("phase_margin_deg") < 0
+
+
+def test_loop_without_a_crossing_fails(tmp_path):
+    assert loop_crossings("loop_no_crossing.sp") == []
+    r = run("loop_no_crossing.sp", tmp_path)
+    r.assert_fails("ugf_hz", "phase_margin_deg")
+
+
+def test_loop_without_the_probe_vz_fails(tmp_path):
+    r = run("loop_missing_probe.sp", tmp_path)
+    r.assert_fails("ugf_hz", "phase_margin_deg", "loop_gain_dc_db")
