@@ -135,3 +135,24 @@ simulations (ngspice, the kit's continuous models) at the corner named.
   capacitor on the op-amp's diode node gave a crossover phase of +129 deg, and 180 + phase passed the
   row. Cause: the phase margin was not wrapped. Fix: the margin is wrapped into (-180, 180], so the
   same loop reads -51 deg and fails.
+- Start-up read a plausible figure without a settled period. With fewer than 10 osc edges the
+  settled period ps failed, but startup_us still printed (e6 - trun): each `if abs(perN - ps) <=
+  0.01*ps` on a missing ps only reads false and leaves the default e6. Fix: the default is
+  `e6 + 0*ps`, so start-up rests on ps and fails with it (startup.ctl; test
+  osc_nine_edges).
+- The loop bench printed ugf_hz = 0 with its probe vz missing: ngspice's `meas ac fu when tdb=0`
+  on a vector that does not exist prints 0 and no "failed!" (the phase measure of the same vector
+  does fail). Fix: ugf_hz = fu + 0*phu (phase_margin.ctl; test loop_missing_probe).
+- A mean over a window past the end of the run does not fail in ngspice: `meas avg ... from to`
+  averages what is there when the run ends inside the window, and reads 0 when the window starts
+  after the end. Fix: the window's end is measured first (`meas when time=win_to`) and the
+  figure rests on it (supply_current.ctl; test sleep_short_run). `find time at=` the run's last
+  point fails as out of interval; `when time=` does not.
+- ngspice keeps a control-block meas result to 7 significant digits (10 ps at 10 to 100 us): the
+  settled period is good to about 5 ps and first_period_error_pct to about 1e-4 % at 7.5 us, far
+  inside its 0.1 % row; the tests' tolerances allow for it. echo "$&x" prints 6 digits.
+- numparam has no pi: the loop test decks define twopi.
+- Open (listed misses in tests/test_measures.py, no change to the figure): the phase margin is
+  read at the first 0 dB crossing only, so a resonance that lifts |T| above 1 after it with less
+  margin is not seen; and the wrap into (-180, 180] reads a loop whose phase is past -360 degrees
+  at its crossing (unstable, 180 + phase = -207) as +153.
