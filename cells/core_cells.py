@@ -58,10 +58,14 @@ def copy(nm, out, wm, lm, wc, lc, note):
 # ---------------- arits_ptat
 R1W, R1L, R1N = 0.35, RL_PTAT, 5
 d = []
-d += [dev(PL,'MA',(2,2),dict(D='sa',G='vg',S='vdd',B='vdd'),'mirror A, 2 uA, lvt: V_SG 0.73 V (tt) to 0.9 V (ss, -40 C) leaves cascode headroom at 1.62 V'),
-      dev(PL,'MB',(2,2),dict(D='sb',G='vg',S='vdd',B='vdd'),'mirror B, same unit as MA'),
-      dev(PL,'MCA',(2,1),dict(D='va',G='vc',S='sa',B='vdd'),'cascode A: equal mirror V_DS in both branches'),
-      dev(PL,'MCB',(2,1),dict(D='vb',G='vc',S='sb',B='vdd'),'cascode B')]
+d += [dev(PL,'MA1',(1,2),dict(D='sa',G='vg',S='vdd',B='vdd'),'mirror A unit 1 of 2, 1 uA, lvt: V_SG 0.73 V (tt) to 0.9 V (ss, -40 C) leaves cascode headroom at 1.62 V'),
+      dev(PL,'MA2',(1,2),dict(D='sa',G='vg',S='vdd',B='vdd'),'mirror A unit 2 of 2: the copies in arits_bias are this same unit, so their ratio holds as V_DS follows vdd'),
+      dev(PL,'MB1',(1,2),dict(D='sb',G='vg',S='vdd',B='vdd'),'mirror B unit 1 of 2'),
+      dev(PL,'MB2',(1,2),dict(D='sb',G='vg',S='vdd',B='vdd'),'mirror B unit 2 of 2'),
+      dev(PL,'MCA1',(1,1),dict(D='va',G='vc',S='sa',B='vdd'),'cascode A unit 1 of 2: equal mirror V_DS in both branches'),
+      dev(PL,'MCA2',(1,1),dict(D='va',G='vc',S='sa',B='vdd'),'cascode A unit 2 of 2, the copies\' cascode unit'),
+      dev(PL,'MCB1',(1,1),dict(D='vb',G='vc',S='sb',B='vdd'),'cascode B unit 1 of 2'),
+      dev(PL,'MCB2',(1,1),dict(D='vb',G='vc',S='sb',B='vdd'),'cascode B unit 2 of 2')]
 d += [dev(Q,'Q1',None,dict(C='vss',B='vss',E='va'),'Q1 x1, 2 uA')]
 for i in range(8):
     d += [dev(Q,'Q2%s'%'abcdefgh'[i],None,dict(C='vss',B='vss',E='qe'),'Q2 unit %d of 8'%(i+1))]
@@ -131,9 +135,10 @@ write('arits_startup',[('vdd','inout'),('vss','inout'),('pd','in'),('vg','inout'
 
 # ---------------- arits_bias
 d = inv_pd()
-d += copy('th','ith',2,2,2,1,'ith 2 uA')
-d += copy('a','ia',1,2,1,1,'ia 1 uA')
-d += copy('b','ib',1,2,1,1,'ib 1 uA')
+d += copy('th1','ith',1,2,1,1,'ith unit 1 of 2, 1 uA')
+d += copy('th2','ith',1,2,1,1,'ith unit 2 of 2: two core units, so ith stays the core current at any vdd')
+d += copy('a','ia',1,2,1,1,'ia 1 uA, one core unit: another width drifts in ratio as the mirror V_DS follows vdd')
+d += copy('b','ib',1,2,1,1,'ib 1 uA, one core unit')
 d += copy('op','iop',1,2,1,1,'iop 1 uA')
 d += copy('ca','icmpa',2,2,2,1,'icmpa 2 uA')
 d += copy('cb','icmpb',2,2,2,1,'icmpb 2 uA')
