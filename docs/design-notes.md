@@ -45,6 +45,40 @@ simulations (ngspice, the kit's continuous models) at the corner named.
   output resistance: the core's supply shift rose from 0.046 % to 0.091 % at tt (input-referred
   shift 22.6 -> 49.5 uV). Kept the L = 4 units; open.
 
+- **Period moved 0.75 % from 1.62 to 1.98 V at ss (limit 0.6 %), 0.32 % at tt.** The ramp copies
+  ia, ib fell 0.76 % (ss) and 0.22 % (tt) against the core current as vdd rose. Cause: vc is a
+  V_GS above ground, so every mirror on vg has V_DS = vdd - vc - V_SG(cascode), which moves by
+  0.3 V over the supply range; the core's mirror and cascode were single W = 2 devices, the copies
+  W = 1. The two widths fall in different model bins (different V_T, output conductance and body
+  effect), so the copies' source node sat 16 mV away from the core's and their current moved
+  differently with V_DS. In a DC deck at ss, 27 C (ia through the real ramp switch, ramp at 0, 0.35
+  and 0.7 V): splitting only the core mirror into W = 1 units left -0.17 %, only the cascodes -0.48 %,
+  both 0.000 %. Fix: the core's mirror (MA1, MA2, MB1, MB2) and cascodes (MCA1..MCB2) are two
+  W = 1 units each, the unit of ia, ib and iop; ith is two such units too. supply bench: 0.022 %
+  (tt), 0.017 % (ss), 0.022 % (ff). A vc made from vdd (mirror V_DS held constant) also removed the
+  shift in the DC deck, but needs its own tracking over corners and start-up; not taken.
+- **The matched copies are 3 to 6 % smaller than before.** A single W = 2 device carries more than
+  two W = 1 devices at the same V_SG (narrow-width effect), so ia was 1.06 uA at tt, not 1 uA.
+  Settled period (osc bench) now 7.53 us at tt (was 7.10), 13.61 us at ss (13.08), 3.46 us at ff
+  (3.20); start-up 4.68 / 7.43 / 3.02 us (tt / ss / ff), dead time 0.63 / 0.43 / 1.02 %.
+- **sigma(Vos) of the core op-amp stays at 0.9 mV (target 0.5 mV); not changed.** Where it comes from,
+  at tt: the kit's only mismatch term for these devices is a V_T shift of A/sqrt(WL), with A = 5.46
+  mV um (nfet_01v8_lvt) and 10.9 mV um (pfet_01v8_lvt). A 1 mV V_T step on each device in the opamp
+  deck gives the input-referred weights: pair 1.0, load upper half 0.08, load lower half 0.15, M6
+  0.006, M7 0.01, tail 0.02. So the pair gives 0.77 mV (100 um2 each) and the loads 0.5 to 0.65 mV
+  (weight times sigma(V_T) falls only with load L, not W). Scratch Monte Carlo, 100 seeds: 0.885 mV
+  as built; pair W 20 L 10: 0.73 mV; pair W 20 L 20: 0.68 mV; pair W 40 L 10: 0.60 mV; pair W 80
+  L 5: 0.57 mV; loads three L = 8 in series: 0.92 mV (within the spread of 100 seeds). Every larger
+  pair cost phase margin in the core loop (loop deck): L 10: 52 deg (tt), 46 (ff); L 20: 17, 11;
+  W 40 L 10: 22, 16; W 80 L 5: 25, 20. Likely cause (from the added-capacitor runs, not proven): the pair's gate capacitance loads vb, the node above
+  R1 (about 28 kOhm), so the negative path through R1 rolls off before the positive path through
+  Q1's emitter (13 kOhm): 1 pF added on vb alone took PM from 68 to 49 deg at tt; 1 pF on va gave
+  +2 deg, 1 pF on the tail node +1.5 deg, 0.3 pF on the mirror node n0 -3 deg. 2 pF on va as a
+  balance brought the L 10 pair back only to 56 deg. Twice the op-amp bias (a second iop unit)
+  with the same second stage lost the operating point. Open: the 0.5 mV target needs about four
+  times the pair area and a longer load, which this loop's vb node cannot take; a larger delta-V_EB
+  (more Q2 units) or chopping would lower the offset's weight instead.
+
 ## Oscillator: ramps, comparators and latch
 
 - **pfet_01v8_lvt below its minimum length.** First netlists used L = 0.15 and 0.25 um on
