@@ -97,7 +97,7 @@ for i in range(NRF):
 d += [
       dev(N,'MCF',(CF7,CF7),dict(D='vss',G='m7g',S='vss',B='vss'),'filter C (MOS): with the filter R keeps the ibias-to-M7 path (positive feedback) out of the crossover region'),
       dev(N,'MP6',(0.42,1),dict(D='m7g',G='pd',S='vss',B='vss'),'m7g to vss in power-down'),
-      dev('res','RZ',(0.35,RZ_L),dict(P='out',M='nz',B='vss'),'Miller zero resistor, about 120 kOhm: PM 74 to 85 deg in the core loop'),
+      dev('res','RZ',(0.35,RZ_L),dict(P='out',M='nz',B='vss'),'Miller zero resistor, about 120 kOhm: PM 63 to 80 deg in the core loop (loop bench, ff to ss)'),
       dev('cap','CC',(CC_W,CC_W),dict(P='n1',M='nz'),'Miller capacitor, about 0.5 pF: loop crossover near 1 MHz, settling in 2.4 us at tt'),
       dev(P,'MP1',(0.42,0.5),dict(D='out',G='pdb',S='vdd',B='vdd'),'out (vg) to vdd in power-down'),
       dev(P,'MP2',(0.42,0.5),dict(D='n1',G='pdb',S='vdd',B='vdd'),'n1 to vdd in power-down (M6 off); n0 is left on its diode: precharged to vdd it held M4 off for microseconds at wake'),
