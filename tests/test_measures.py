@@ -346,3 +346,102 @@ def test_loop_without_a_crossing_fails(tmp_path):
 def test_loop_without_the_probe_vz_fails(tmp_path):
     r = run("loop_missing_probe.sp", tmp_path)
     r.assert_fails("ugf_hz", "phase_margin_deg", "loop_gain_dc_db")
+
+
+# ---------------------------------------------------------------- conversion bench
+
+ROOT = os.path.dirname(HERE)
+CTRL_VVP = os.path.join("build", "rtl", "arits_ctrl.vvp")
+TCLK = 31.25e-9  # vclk: 32 MHz
+TCLK0 = 5.5e-9  # vclk's first rising edge through 0.9 V: 5 ns delay, half of its 1 ns rise
+
+
+@pytest.fixture(scope="module")
+def ctrl_vvp():
+    """The controller as d_cosim loads it, built by `make rtl` (a clean clone has no build/)."""
+    if shutil.which("make") is None:
+        pytest.fail("make is not on PATH: the conversion tests build the controller with it")
+    proc = subprocess.run(["make", "-s", "rtl"], cwd=ROOT, capture_output=True, text=True,
+                          timeout=120)
+    path = os.path.join(ROOT, CTRL_VVP)
+    assert proc.returncode == 0 and os.path.isfile(path), proc.stdout + proc.stderr
+    return path
+
+
+def run_conversion(name, tmp_path, vvp):
+    # the case decks load build/rtl/arits_ctrl.vvp from the working folder, as from the root
+    os.makedirs(tmp_path / "build" / "rtl")
+    os.symlink(vvp, tmp_path / CTRL_VVP)
+    return run(name, tmp_path)
+
+
+def conversion_edges(name):
+    """Rising osc edges 1 to 14 of a case, from the stand-in's parameters on its xana line."""
+    p = deck_params("standin_conversion.spice", ".subckt arits_analog")  # its defaults
+    p.update(deck_params(name, "xana "))
+    t = [p["t1"]]
+    for k in range(1, 14):
+        t.append(t[-1] + p[f"p{k}"])
+    return t
+
+
+def conversion_reference(name):
+    """clk rising edges in (t5, t13], counted by hand from the case's edges and the clk phase;
+    each of the two edges at least a tenth of a clk period from a clk edge, so that the
+    controller's count does not hang on the step of the simulation."""
+    t = conversion_edges(name)
+    x5, x13 = (t[4] - TCLK0) / TCLK, (t[12] - TCLK0) / TCLK
+    for x in (x5, x13):
+        assert 0.1 < x - math.floor(x) < 0.9, (name, x)
+    return math.floor(x13) - math.floor(x5), (t[12] - t[4]) / TCLK
+
+
+def check_conversion(name, tmp_path, vvp):
+    ref, cycles = conversion_reference(name)
+    r = run_conversion(name, tmp_path, vvp)
+    assert r.value("done") == 1
+    assert r.value("count_reference") == ref
+    assert r.value("count") == ref  # the controller's own count
+    assert r.value("count_error_lsb") == 0
+    return ref, cycles
+
+
+def test_conversion_known_edges(tmp_path, ctrl_vvp):
+    # periods 2.41 to 2.6 us; edge 5 at 11.21 us, edge 13 at 31.2344 us: 641 clk edges
+    ref, cycles = check_conversion("conv_known.sp", tmp_path, ctrl_vvp)
+    assert ref == 641
+
+
+def test_conversion_reference_one_above_the_edge_difference(tmp_path, ctrl_vvp):
+    # (t13 - t5)/T = 640.30, but edge 5 lies late in its clk period (0.85) and edge 13 just past
+    # the next clk edge: 641 edges, one more than the difference floored or rounded
+    ref, cycles = check_conversion("conv_phase_late.sp", tmp_path, ctrl_vvp)
+    assert (ref, math.floor(cycles), round(cycles)) == (641, 640, 640)
+
+
+def test_conversion_reference_one_below_the_edge_difference_rounded(tmp_path, ctrl_vvp):
+    # (t13 - t5)/T = 640.70, edge 5 early in its clk period (0.15), edge 13 just before a clk
+    # edge: 640 edges, one less than the difference rounded (or taken to the next integer)
+    ref, cycles = check_conversion("conv_phase_early.sp", tmp_path, ctrl_vvp)
+    assert (ref, round(cycles), math.ceil(cycles)) == (640, 641, 641)
+
+
+def test_conversion_without_osc_edges_fails(tmp_path, ctrl_vvp):
+    r = run_conversion("conv_no_osc.sp", tmp_path, ctrl_vvp)
+    r.assert_fails("count", "count_reference", "count_error_lsb")
+    assert r.figures.get("done") == ["0"], r.log()
+
+
+def test_conversion_without_done_prints_no_error_figure(tmp_path, ctrl_vvp):
+    # every edge is there, but the run ends before done rises: the count (still 0 in the
+    # controller) must not be read, and the figure is missing rather than the reference
+    r = run_conversion("conv_before_done.sp", tmp_path, ctrl_vvp)
+    assert r.figures.get("done") == ["0"], r.log()
+    for name in ("count", "count_error_lsb"):
+        assert name not in r.figures, r.log()
+
+
+def test_conversion_with_a_missing_output_bit_fails(tmp_path, ctrl_vvp):
+    # bit 8 of 641 is clear: a count that dropped the bit would still read 641
+    r = run_conversion("conv_missing_bit.sp", tmp_path, ctrl_vvp)
+    r.assert_fails("count", "count_error_lsb")

@@ -1,0 +1,41 @@
+Measurement test: osc never toggles in a short run
+* The first osc edge lies far past the end of a 5 us run: done never rises (the controller's own
+* time-out for a missing first edge is 4,096 clk cycles, 128 us), and no count_error_lsb may be
+* printed.
+* The controller (RTL through d_cosim, as in the conversion bench) with the stand-in analog sensor.
+* Run from the project's root (ngspice -b tests/cases/measure/conv_known.sp): the controller's
+* build/rtl/arits_ctrl.vvp is found from the working folder.
+.include standin_conversion.spice
+
+vdd vdd 0 1.8
+vss vss 0 0
+vref vref 0 1.8
+
+* as the bench: clk32 with its first rising edge (through 0.9 V) at 5.5 ns, en at 200 ns, N = 8
+vclk clks 0 pulse(0 1.8 5n 1n 1n 14.625n 31.25n)
+rclk clks clk 1k
+ven ens 0 pwl(0 0 200n 0 201n 1.8)
+ren ens en 1k
+vn2 navg2 0 0
+vn1 navg1 0 0
+vn0 navg0 0 1.8
+
+abin [clk en navg2 navg1 navg0 osc] [dclk den dn2 dn1 dn0 dosc] bin
+.model bin adc_bridge in_low=0.9 in_high=0.9
+actrl [dclk den dn2 dn1 dn0 dosc] [drun dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 ddone] ctrl
+.model ctrl d_cosim simulation="ivlng" sim_args=["build/rtl/arits_ctrl.vvp"]
+about [drun ddone dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] [runb done c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] bout
+.model bout dac_bridge out_low=0 out_high=1.8 t_rise=1n t_fall=1n
+rrun runb run 1k
+
+xana vdd vss run osc arits_analog t1=1m
+
+.control
+set num_threads=1
+save v(clk) v(osc) v(done) v(vref) v(c15) v(c14) v(c13) v(c12) v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
+stop when v(done) > 1.5
+tran 5n 5u
+let tclk = 31.25n
+.endc
+.include ../../../benches/measure/count.ctl
+.end
