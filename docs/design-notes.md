@@ -190,3 +190,27 @@ simulations (ngspice, the kit's continuous models) at the corner named.
   read at the first 0 dB crossing only, so a resonance that lifts |T| above 1 after it with less
   margin is not seen; and the wrap into (-180, 180] reads a loop whose phase is past -360 degrees
   at its crossing (unstable, 180 + phase = -207) as +153.
+- **A missing output bit dropped out of the count without a failure.** The conversion deck built
+  the count one bit at a time (`let cnt = cnt + 256*(v(c8)[last] gt vh)`, sixteen lines). With
+  v(c8) not there, that line's let fails with an error, cnt keeps its value, and count and
+  count_error_lsb are still printed: 0 LSB when the bit is clear (641 with bit 8 missing reads
+  641). Fix: the count is one expression of all sixteen bits, so a missing bit makes the count's
+  let fail and nothing is printed under count or count_error_lsb (count.ctl; test
+  conv_missing_bit). Against the old code this test fails; the others pass with either.
+- tclk0, t5 and t13 were set to -1 before their measures. A failed meas keeps the old value, so a
+  missing clk edge would have fed tclk0 = -1 into the reference (only t13 was guarded, by
+  `if t13 > 0`). Fix: no presets; a failed measure leaves its vector undefined and the reference's
+  let fails. (In the bench a missing clk edge also leaves done low, so this was not seen in a run.)
+- Test decks with d_cosim: the controller's sim_args path is opened from ngspice's working folder,
+  not from the deck's. The bench has $ROOT (signoff fills it in); the case decks name
+  build/rtl/arits_ctrl.vvp, so they run from the project's root, and the tests link that file
+  into their empty working folder. A clean clone has no build/: the tests run `make rtl` first.
+- Done low at the end of the run (run too short) prints done = 0 and neither count nor
+  count_error_lsb, with no ngspice error: the figure is missing. Where osc has no edges at all,
+  the meas of t5 and t13 fail as well (errors). The controller ends a run with no first osc edge
+  by itself only after 4,096 clk cycles (128 us): count = 65535, done = 1, and the reference
+  fails on the missing edges.
+- Limits of the reference: meas keeps 7 significant digits (10 ps at 100 us), and the controller
+  sees an osc edge at the simulation step after it crosses. An osc edge within about a step of a
+  clk edge can make count and reference differ by one; the row allows 1 LSB. The test cases keep
+  every counted edge at least 0.1 clk period (3 ns) from a clk edge, and the tests check that.
