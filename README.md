@@ -117,3 +117,28 @@ Ports added to the plan's table: `vc` on arits_ptat and arits_bias (the cascode 
 on vg, made in arits_bias), `kb` on arits_startup (the start-up's kick into the op-amp bias, tied to
 iop), and `run` and `pd` on arits_latch (the latch buffers the controller's run into the
 active-high power-down of every block, so that pd is made once, of transistors).
+
+## Tests
+
+`make test` builds the netlists, the controller for Icarus and its synthesis to kit cells, then runs:
+
+- the controller's self-checking Icarus bench (`tests/ctrl_tb.sv`): every navg code against a
+  reference count, a 16 us period, no osc edge, periods of 1.5 and 40 us, en falling mid-conversion;
+- the tests of the project's own measurements (`tests/test_measures.py`, `tests/test_current.py`):
+  each figure that a bench computes, run on small decks in `tests/cases/` with known answers, both
+  orders where a first or a worst is picked, and missing or garbled inputs that must fail. Cases
+  that the measurement still gets wrong stay in as strict xfails with their reason;
+- `signoff run signoff/arits.toml`, with its planted fault, and prints `signoff/pending`.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| cells/ | xschem leaf cells and their generators |
+| spice/ | hand-written levels above the leaf cells: arits_core, arits_analog |
+| rtl/ | the controller, and an Icarus model of the kit's clock-gate cell |
+| benches/ | ngspice decks, the current bench's script, and the shared measurements in benches/measure/ |
+| scripts/ | the schematic writer, the Yosys script and the netlist converter |
+| signoff/ | the sign-off configuration, the copy of the locked limits, the pending list |
+| tests/ | tests, their cases, and the planted faults |
+| doc/, docs/ | the plan's review, the review findings with their figures, the design notes |
