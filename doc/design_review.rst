@@ -92,7 +92,11 @@ Second review
      - Medium
      - The temperature model runs the ramp and dead-time benches at -40, 27 and 125 C for every
        corner and mismatch sample, keeps each sample's draws, and interpolates.
-     - the tempmodel bench (not built yet; pending as tempmodel_temperature_runs)
+     - the tempmodel bench (not built yet; pending as tempmodel_temperature_runs). The case held
+       on the schematic: the osc bench at tt over -40 to 125 C (signoff sim, --at temp) gives a
+       comparator-plus-latch delay that stays at 47 to 50 ns for both edges while the period falls
+       from 11.0 to 4.4 us, so the dead time grows from 0.45 % to 1.08 % of the period. Carried as
+       a share of the period from 27 C, it would read about 0.8 C low at 125 C.
    * - T2
      - R1 sets I_th and so V_EB, whose value at 27 C sets the slope after trim. R1 20 % high lowers
        V_EB by about 4.7 mV, about 0.9 C at 125 C, and a pnp saturation current 20 % high doubles
@@ -100,4 +104,6 @@ Second review
      - Medium
      - V_EB spread enters the error split, and tempmodel.error_c is held to 4 C in project rows at
        ss with low R and at ff with high R.
-     - the tempmodel bench (not built yet; pending as tempmodel_veb_spread)
+     - the tempmodel bench (not built yet; pending as tempmodel_veb_spread). Not simulated: the
+       locked corners pair ss with high R and ff with low R, so the opposite pairing needs corners
+       of the project's own, which come with the model.

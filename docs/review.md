@@ -48,3 +48,16 @@ The kit's pnp model moves little with process, so V_EB spreads by about 4 mV acr
   weighs on the mismatch row of the temperature error, which comes with the model. Larger input
   pairs cost phase margin (docs/design-notes.md).
 - At ff, 125 C with a 0.45 V input the op-amp's tail is 25 mV short of saturation (gain still 69 dB).
+
+## Rules for the temperature model, which is not built yet
+
+The second review of the plan added two rules that the tempmodel bench must keep when it is built.
+Both stand in signoff/pending until then.
+
+- The ramp and dead-time parameters are taken from runs at -40, 27 and 125 C for every corner and
+  every mismatch sample, keeping each sample's draws, and interpolated. The osc bench at tt shows why:
+  the comparator-plus-latch delay stays at 47 to 50 ns from -40 to 125 C while the period falls from
+  11.0 to 4.4 us, so the dead time grows from 0.45 % to 1.08 % of the period.
+- The error split carries the spread of V_EB that R1 and the pnp's saturation current cause, and
+  tempmodel.error_c is held to 4 C in project rows at ss with low R and at ff with high R, corners
+  of the project's own beside the locked ones.
