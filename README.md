@@ -54,7 +54,9 @@ into -51 deg at tt and fails the row at every corner, as the faults check requir
 Other figures of the same run: settled period 7.53 us (tt), 13.61 us (ss), 3.46 us (ff); one
 conversion at N = 8 reads 1926, 3484 and 884 counts; the analog sensor draws 27.2 uA at tt and the
 synthesised controller 8.2 uA while counting. The whole `make test` took 692 CPU-s (3 min 37 s on
-8 cores). Start-up at ss leaves little margin on the 8 us stretch goal.
+8 cores). Start-up at ss leaves little margin on the 8 us stretch goal. The osc bench times
+start-up from the analog sensor's run input, because it runs the analog sensor alone; the controller
+raises run on the third clk32 edge after en, which adds at most 94 ns (7.52 us at ss).
 
 What stands open, and why, is in `signoff/pending`, which CI prints: the temperature model, the
 model's agreement with the transistors, the controller's logic bench and flow, the drawn cells, and
