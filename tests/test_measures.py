@@ -244,6 +244,10 @@ def loop_gain(name, f):
         a = -p["a0"] / ((1 + s / (2 * np.pi * p["f1"])) * (1 + s / (2 * np.pi * p["f2"])))
     elif name == "loop_positive_feedback.sp":
         a = p["a0"] / ((1 + s / (2 * np.pi * p["f1"])) * (1 + s / (2 * np.pi * p["f2"])))
+    elif name == "loop_positive_feedback_lead.sp":
+        a = p["a0"] * (1 + s / (2 * np.pi * p["fz"])) / (1 + s / (2 * np.pi * p["fp"]))
+    elif name == "loop_rhp_pole.sp":
+        a = -p["a0"] / ((1 - s / (2 * np.pi * p["fp"])) * (1 + s / (2 * np.pi * p["f2"])))
     elif name == "loop_three_pole_unstable.sp":
         a = -p["a0"] / (1 + s / (2 * np.pi * p["f1"])) ** 3
     elif name == "loop_five_pole.sp":
@@ -260,33 +264,57 @@ def loop_gain(name, f):
     return -a * k
 
 
+F0 = 10.0  # the bench's lowest frequency
+
+
+def loop_phase_start(name):
+    """The principal value of T's phase at 10 Hz, in (-180, 180]."""
+    return float(np.degrees(np.angle(loop_gain(name, F0))))
+
+
 def loop_crossings(name):
-    """Every 0 dB crossing from 10 Hz to 1 GHz: (frequency, 180 + continuous phase wrapped
-    into (-180, 180]), the phase continuous from its principal value at 10 Hz."""
+    """Every 0 dB crossing from 10 Hz to 1 GHz, down or up: (frequency, margin). The phase is
+    continuous from its principal value at 10 Hz, never wrapped, and d is its turn from the
+    reference there: 0, or +-180 (the nearer) when the phase at 10 Hz is more than 90 degrees
+    from 0 (positive feedback). Negative feedback: 180 + d with lag (d <= 0), -d with lead;
+    positive feedback: -|d|."""
     f = np.logspace(1, 9, 400001)
     t = loop_gain(name, f)
-    mag_db = 20 * np.log10(np.maximum(np.abs(t), 1e-300))
+    # a point exactly on a zero of T (the notch's, at 100 kHz) has no phase: left out, the phase
+    # turns by just under +180 degrees across it, as across a notch with the least loss
+    f, t = f[t != 0], t[t != 0]
+    mag_db = 20 * np.log10(np.abs(t))
     phase = np.degrees(np.unwrap(np.angle(t)))
+    positive = abs(phase[0]) > 90
+    if positive:
+        phase -= 180 * np.sign(phase[0])
     out = []
     for i in np.nonzero(np.sign(mag_db[:-1]) != np.sign(mag_db[1:]))[0]:
         x = mag_db[i] / (mag_db[i] - mag_db[i + 1])
         fu = f[i] + x * (f[i + 1] - f[i])
-        pm = 180 + phase[i] + x * (phase[i + 1] - phase[i])
-        pm = (pm + 180) % 360 - 180
-        out.append((fu, 180.0 if pm == -180 else pm))
+        d = phase[i] + x * (phase[i + 1] - phase[i])
+        out.append((fu, -abs(d) if positive else 180 + d if d <= 0 else -d))
     return out
 
 
+def loop_margin(name):
+    """(margin, frequency) of the worst crossing."""
+    pm, fu = min((pm, fu) for fu, pm in loop_crossings(name))
+    return pm, fu
+
+
 def check_loop(name, tmp_path, pm_tol=0.1):
-    """The bench reads T at 40 points a decade and interpolates linearly in frequency: within
-    0.2 % in frequency, and 0.1 degree in phase where the phase moves slowly."""
+    """The bench reads T at 1000 points a decade and interpolates linearly in frequency: within
+    0.2 % in frequency, and 0.1 degree in phase where the phase moves slowly. ugf_hz is the
+    first crossing; phase_margin_deg and pm_hz the worst."""
     crossings = loop_crossings(name)
     assert crossings, name
-    fu, pm = crossings[0]
+    pm, fpm = loop_margin(name)
     r = run(name, tmp_path)
-    assert r.value("ugf_hz") == pytest.approx(fu, rel=2e-3)
+    assert r.value("ugf_hz") == pytest.approx(crossings[0][0], rel=2e-3)
     assert r.value("phase_margin_deg") == pytest.approx(pm, abs=pm_tol)
-    dc = 20 * math.log10(abs(loop_gain(name, 10.0)))
+    assert r.value("pm_hz") == pytest.approx(fpm, rel=2e-3)
+    dc = 20 * math.log10(abs(loop_gain(name, F0)))
     assert r.value("loop_gain_dc_db") == pytest.approx(dc, abs=1e-3)
     return r, crossings
 
@@ -302,23 +330,20 @@ def test_three_pole_loop_reads_negative(tmp_path):
 
 
 def test_loop_of_the_wrong_sign_reads_negative(tmp_path):
-    # 180 + phase is about 238 degrees: wrapped, -122
+    # the phase starts near +179.4 degrees at 10 Hz, referred to +180: it has turned by about
+    # -122 at the crossing, and reads -122 (180 + phase, 238, wrapped, read the same)
     r, crossings = check_loop("loop_positive_feedback.sp", tmp_path)
     assert -125 < crossings[0][1] < -120
 
 
 def test_loop_with_a_notch_reads_its_first_and_worst_crossing(tmp_path):
-    # three crossings, margins near 5, 172 and 77 degrees: the first is the worst. The phase
-    # turns by about 7 degrees between the bench's points there, so it is read within 0.5.
+    # three crossings, margins near 5, 169 and 79 degrees: the first is the worst. The phase
+    # turns fast between the bench's points there, so it is read within 0.5.
     r, crossings = check_loop("loop_notch.sp", tmp_path, pm_tol=0.5)
     assert len(crossings) == 3
     assert crossings[0][1] == min(pm for _, pm in crossings)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the margin is read at the first 0 dB crossing only: a resonance"
-                   " that lifts |T| above 1 again after it, with less margin (here "
-                   "negative), is not seen (reads about +90 degrees)")
 def test_loop_with_a_later_worse_crossing_reads_the_worst(tmp_path):
     crossings = loop_crossings("loop_resonance.sp")
     assert len(crossings) >= 3
@@ -328,24 +353,45 @@ def test_loop_with_a_later_worse_crossing_reads_the_worst(tmp_path):
     assert r.value("phase_margin_deg") == pytest.approx(worst, abs=0.1)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="wrapping 180 + phase into (-180, 180] reads an unstable loop"
-                   " whose phase is past -360 degrees at its crossing (-387 here, so -207) "
-                   "as +153 degrees")
 def test_loop_with_phase_past_minus_360_reads_negative(tmp_path):
     r = run("loop_five_pole.sp", tmp_path)
     assert r.value("phase_margin_deg") < 0
 
 
+def test_loop_with_phase_past_minus_360_reads_its_unwrapped_margin(tmp_path):
+    # about -207 degrees, at its one crossing
+    r, crossings = check_loop("loop_five_pole.sp", tmp_path)
+    assert crossings[0][1] == pytest.approx(-206.8, abs=0.1)
+
+
+def test_loop_of_the_wrong_sign_with_a_lead_reads_negative(tmp_path):
+    # positive feedback, its phase at 10 Hz just past 180 (principal value near -179.4), and
+    # unstable (1 + T has a zero near +1.02 kHz). Its one crossing, |T| rising through 1 near
+    # 1.7 kHz, is reached with about 59 degrees of lead, and 180 + phase there, referred to -180
+    # at 10 Hz, is +59: that would pass a 55 degree limit. It reads -59.
+    r, crossings = check_loop("loop_positive_feedback_lead.sp", tmp_path)
+    assert len(crossings) == 1
+    assert loop_phase_start("loop_positive_feedback_lead.sp") < -179
+    assert crossings[0][1] == pytest.approx(-59.0, abs=0.1)
+
+
+def test_loop_with_a_right_half_plane_pole_reads_its_lead_negative(tmp_path):
+    # the gain falls while the phase rises to about +86 degrees at the crossing (180 + phase
+    # would read 266): unstable, it reads -86
+    r, crossings = check_loop("loop_rhp_pole.sp", tmp_path)
+    assert len(crossings) == 1
+    assert crossings[0][1] == pytest.approx(-85.6, abs=0.1)
+
+
 def test_loop_without_a_crossing_fails(tmp_path):
     assert loop_crossings("loop_no_crossing.sp") == []
     r = run("loop_no_crossing.sp", tmp_path)
-    r.assert_fails("ugf_hz", "phase_margin_deg")
+    r.assert_fails("ugf_hz", "phase_margin_deg", "pm_hz")
 
 
 def test_loop_without_the_probe_vz_fails(tmp_path):
     r = run("loop_missing_probe.sp", tmp_path)
-    r.assert_fails("ugf_hz", "phase_margin_deg", "loop_gain_dc_db")
+    r.assert_fails("ugf_hz", "phase_margin_deg", "pm_hz", "loop_gain_dc_db")
 
 
 # ---------------------------------------------------------------- conversion bench

@@ -167,8 +167,8 @@ simulations (ngspice, the kit's continuous models) at the corner named.
 
 - **The loop bench read an unstable loop as a phase margin of 309 deg.** Planting the Miller
   capacitor on the op-amp's diode node gave a crossover phase of +129 deg, and 180 + phase passed the
-  row. Cause: the phase margin was not wrapped. Fix: the margin is wrapped into (-180, 180], so the
-  same loop reads -51 deg and fails.
+  row. Cause: the phase margin was not wrapped. First fix: the margin was wrapped into (-180, 180],
+  so the same loop read -51 deg; the rework of the phase reference below replaced the wrap.
 - Start-up read a plausible figure without a settled period. With fewer than 10 osc edges the
   settled period ps failed, but startup_us still printed (e6 - trun): each `if abs(perN - ps) <=
   0.01*ps` on a missing ps only reads false and leaves the default e6. Fix: the default is
@@ -186,10 +186,8 @@ simulations (ngspice, the kit's continuous models) at the corner named.
   settled period is good to about 5 ps and first_period_error_pct to about 1e-4 % at 7.5 us, far
   inside its 0.1 % row; the tests' tolerances allow for it. echo "$&x" prints 6 digits.
 - numparam has no pi: the loop test decks define twopi.
-- Open (listed misses in tests/test_measures.py, no change to the figure): the phase margin is
-  read at the first 0 dB crossing only, so a resonance that lifts |T| above 1 after it with less
-  margin is not seen; and the wrap into (-180, 180] reads a loop whose phase is past -360 degrees
-  at its crossing (unstable, 180 + phase = -207) as +153.
+- Two listed misses of the phase-margin measurement (the first 0 dB crossing only, and the wrap
+  into (-180, 180]) were closed by the rework below.
 - **A missing output bit dropped out of the count without a failure.** The conversion deck built
   the count one bit at a time (`let cnt = cnt + 256*(v(c8)[last] gt vh)`, sixteen lines). With
   v(c8) not there, that line's let fails with an error, cnt keeps its value, and count and
@@ -214,3 +212,39 @@ simulations (ngspice, the kit's continuous models) at the corner named.
   sees an osc edge at the simulation step after it crosses. An osc edge within about a step of a
   clk edge can make count and reference differ by one; the row allows 1 LSB. The test cases keep
   every counted edge at least 0.1 clk period (3 ns) from a clk edge, and the tests check that.
+- **Unwrapping the phase brought back the Miller fault's pass.** The first cut of the fix used
+  180 + continuous phase with no wrap, and the planted fault (Miller capacitor on the diode node)
+  read +309.7 deg (tt), +307.8 (ss), +316.3 (ff): the row passed. Cause: that loop has a
+  right-half-plane pole. Its gain falls 20 dB a decade while its phase rises, from +1.5 deg at
+  10 Hz to +170 at 1.8 MHz and +130 at the 6.6 MHz crossing. 180 + phase counts that lead as
+  margin. The old wrap caught this only by chance (-50.3, -52.2, -43.7). Fix: d is the phase's
+  turn from its reference at 10 Hz. A negative-feedback crossing with lag (d <= 0) reads 180 + d;
+  one with lead reads -d. T alone cannot tell the open-loop poles that Nyquist needs. The fault
+  now reads -129.7 / -127.8 / -136.3. Test: loop_rhp_pole (a right-half-plane pole built from
+  E-sources: 180 + phase would read +266, and the old wrap gave -94.4; it now reads -85.6).
+- **The old measurement passed an unstable positive-feedback loop at 59 deg.** T = -0.5(1 + s/wz)/
+  (1 + s/wp) rises through 1 after 59 deg of lead. Its phase at 10 Hz is just past 180
+  (principal value -179.4), and the wrapped 180 + phase read +59.0, above the 55 deg limit.
+  Cause: the phase was not referred to the loop's sign at 10 Hz. Fix: a loop more than 90 deg from
+  0 at 10 Hz is positive feedback. It is referred to +-180 (the nearer one) and reads -|d| at
+  every crossing, here -59.0. Test: loop_positive_feedback_lead.
+- **A Q = 30 resonance read -42.9 deg instead of -61.8.** At 40 points a decade (5.9 % apart) the
+  phase turns about 120 deg between two points at the resonance's crossing, so linear
+  interpolation misses it. Fix: 1000 points a decade (0.23 % apart). The case now reads -61.754
+  (reference -61.771). The real bench takes about 1.3 s more (ngspice alone: 1.1 s to 2.4 s).
+  Its figures rise by 0.011 (tt), 0.003 (ss) and 0.012 (ff) deg: the coarse interpolation was
+  low by that much.
+- ngspice: in an included file whose first line is `.control`, `set tvplot = $curplot` set
+  nothing ("tvplot equals what?"), and every later line of the block failed. Fix: the file opens
+  with its comment header, as before.
+- ngspice has no sgn(). That `let` failed with an error, the run went on, and tph kept its old
+  value, so the positive-feedback case read -57.7 instead of -122.3. Fix:
+  (ph0 gt 0) - (ph0 lt 0). A failed `let` does not stop a control block, so every step needs a
+  case with a known answer.
+- The notch case has zeros exactly on the jw axis, and 100 kHz is a point of the grid. numpy's
+  angle of an exact 0 is 0, so the tests' reference turned -180 across the notch and read the
+  later crossings as -190.8 and -280.9. Fix: the reference leaves out points exactly on a zero;
+  the phase then turns just under +180 across the notch, as across a notch with the least loss.
+  ngspice reads -230 dB there, with the phase of the point below, and also turns +179.7. Limit:
+  across a lossless notch the sign of that turn is set by rounding; a real (lossy) notch has
+  none of this.
