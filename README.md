@@ -49,7 +49,7 @@ and C); the sleep row runs each process at 125 C and the supply rows at 27 C.
 | flow.setup_slack_ns, flow.hold_slack_ns, flow.violations | >= 0, >= 0, 0 | | | | pending: comes with the controller's bench and flow |
 
 The planted fault (the op-amp's Miller capacitor on the wrong drain) turns loop.phase_margin_deg
-into -51 deg at tt and fails the row at every corner, as the faults check requires.
+into -130 deg at tt and fails the row at every corner, as the faults check requires.
 
 Other figures of the same run: settled period 7.53 us (tt), 13.61 us (ss), 3.46 us (ff); one
 conversion at N = 8 reads 1926, 3484 and 884 counts; the analog sensor draws 27.2 uA at tt and the
