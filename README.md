@@ -26,7 +26,7 @@ raising load current, so its wake-up time and sleep current are specified beside
 
 All figures come from the schematic: ngspice 45 on the kit's continuous models, every analog block
 as transistors, no layout extracted. They are the whole `signoff run signoff/arits.toml` that
-`.ci/run` made on a clean clone of commit a98e256 with an empty HOME, signoff 1.6c, ending
+`.ci/run` made on a clean clone of commit c1cfacc with an empty HOME, signoff 1.6c, ending
 SIGNOFF OPEN. Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V, 125 C, low R
 and C); the sleep row runs each process at 125 C and the supply rows at 27 C.
 
@@ -53,7 +53,7 @@ into -130 deg at tt and fails the row at every corner, as the faults check requi
 
 Other figures of the same run: settled period 7.53 us (tt), 13.61 us (ss), 3.46 us (ff); one
 conversion at N = 8 reads 1926, 3484 and 884 counts; the analog sensor draws 27.2 uA at tt and the
-synthesised controller 8.2 uA while counting. The whole `make test` took 692 CPU-s (3 min 37 s on
+synthesised controller 8.2 uA while counting. The whole `make test` took 705 CPU-s (3 min 44 s on
 8 cores). Start-up at ss leaves little margin on the 8 us stretch goal. The osc bench times
 start-up from the analog sensor's run input, because it runs the analog sensor alone; the controller
 raises run on the third clk32 edge after en, which adds at most 94 ns (7.52 us at ss).

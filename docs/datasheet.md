@@ -103,7 +103,8 @@ Corners: tt is typical process at 1.80 V and 27 C; ss is slow process with high 
 capacitor values at 1.62 V and -40 C; ff is fast process with low resistor and capacitor values at
 1.98 V and 125 C. Where a row holds another temperature or supply, the condition column says so.
 Every value is from the schematic, made by the bench named in the last column at the corner of its
-column; `signoff sim signoff/arits.toml BENCH --corner tt` (or `ss`, `ff`) repeats one.
+column; `signoff sim signoff/arits.toml BENCH --corner tt` (or `ss`, `ff`) repeats one. The table
+holds the figures of the whole `signoff run signoff/arits.toml` that `.ci/run` made on commit c1cfacc.
 
 | parameter | condition | limit | tt | ss | ff | unit | run |
 |---|---|---|---|---|---|---|---|

@@ -3,7 +3,7 @@
 Each finding of the plan's review (R1 to R9) with the bench, figure or test that shows it, the
 figure where there is one, and its status. Figures come from the schematic (ngspice on the kit's
 continuous models, no layout extracted). Unless a line names another run, they come from the whole
-`signoff run signoff/arits.toml` that `.ci/run` made on a clean clone of commit a98e256 with an
+`signoff run signoff/arits.toml` that `.ci/run` made on a clean clone of commit c1cfacc with an
 empty HOME (signoff 1.6c).
 
 | finding | shown by | figure | status |
@@ -16,7 +16,7 @@ empty HOME (signoff 1.6c).
 | R6, settling before counting at hot | osc.first_period_error_pct at ff; a conversion at navg = 0 at ff (a copy of the conversion deck with navg = 0, counting from the 5th to the 9th osc edge, `signoff sim` at ff on the working tree of 21:10 UTC, before the last change of the core copies) | 0.0013 %; count 442 against 442 clock edges | met; the navg = 0 run is not part of CI |
 | R7, wrong-speed oscillator | the controller's period window (64 to 1,024 cycles, judged in steps of 8 cycles); the controller's own Icarus bench (tests/ctrl_tb.sv, in `make unit`) reads FFFF for 1.5 us and 40 us periods and for no osc edge | 0 failures | open: the logic rows with the oscillator model come with the controller's bench |
 | R8, power-up with en high | unused states 101 and 111 decode to idle with run and done low, and stop both clocks | none | open: the random-start case comes with the controller's bench |
-| R9, CI time | the whole `make test` in `.ci/run` (build, tests, sign-off with the planted fault) | 692 CPU-s, 3 min 37 s on 8 cores | met (limit 2,400 CPU-s) |
+| R9, CI time | the whole `make test` in `.ci/run` (build, tests, sign-off with the planted fault) | 705 CPU-s, 3 min 44 s on 8 cores | met (limit 2,400 CPU-s) |
 
 ## Threshold V_EB(T) of Q3 at I_th (R3)
 
