@@ -13,7 +13,7 @@ empty HOME (signoff 1.6c).
 | R3, V_EB and input ranges | veb bench (table below); comp and opamp benches at ss (1.62 V, -40 C) | comparator delay 26.7 ns with its threshold at 0.90 V; op-amp at 0.90 V common mode: 79.1 dB, input pair 0.25 V above saturation, tail 0.31 V | met |
 | R4, start-up closes | osc bench from power-down at every corner (core, op-amp and ramps start from the rails); loop bench prints the running core (54.4 mV across R1 at tt) | osc starts at tt, ss and ff | met |
 | R5, start-up budget | osc.startup_us and osc.first_period_error_pct, tt / ss / ff | 4.68 / 7.43 / 3.02 us (row 20 us, stretch 8 us); 0.0007 / 0.000004 / 0.0013 % (row 0.1 %) | met |
-| R6, settling before counting at hot | osc.first_period_error_pct at ff; a conversion at navg = 0 at ff (a copy of the conversion deck with navg = 0, counting from the 5th to the 9th osc edge, `signoff sim` at ff on the working tree of 21:10 UTC, before the last change of the core copies) | 0.0013 %; count 442 against 442 clock edges | met; the navg = 0 run is not part of CI |
+| R6, settling before counting at hot | osc.first_period_error_pct at ff; a conversion at navg = 0 at ff (a copy of the conversion deck with navg = 0, counting from the 5th to the 9th osc edge, `signoff sim` at ff on the netlists of commit c1cfacc) | 0.0013 %; count 442 against 442 clock edges | met; the navg = 0 run is not part of CI |
 | R7, wrong-speed oscillator | the controller's period window (64 to 1,024 cycles, judged in steps of 8 cycles); the controller's own Icarus bench (tests/ctrl_tb.sv, in `make unit`) reads FFFF for 1.5 us and 40 us periods and for no osc edge | 0 failures | open: the logic rows with the oscillator model come with the controller's bench |
 | R8, power-up with en high | unused states 101 and 111 decode to idle with run and done low, and stop both clocks | none | open: the random-start case comes with the controller's bench |
 | R9, CI time | the whole `make test` in `.ci/run` (build, tests, sign-off with the planted fault) | 705 CPU-s, 3 min 44 s on 8 cores | met (limit 2,400 CPU-s) |
