@@ -23,7 +23,7 @@ LK, NK = 8, 3    # start-up vg kick: length, devices in series
 NS = 2           # start-up sense sinks
 LKB = 4          # start-up bias kick length
 VC_W = 4         # cascode bias diode width
-CT_W = 16        # rdy timer capacitor side
+CT_W = 28        # rdy timer capacitor side
 RF_L = 20        # veb filter resistor length
 CF_W = 30        # veb decoupling capacitor side
 
@@ -147,15 +147,31 @@ d += copy('vc','vc',0.5,2,0.5,1,'cascode bias 0.5 uA')
 d += [dev(NL,'MVC',(VC_W,1),dict(D='vc',G='vc',S='vcs',B='vss'),'vc = V_GS of a wide lvt diode, near V_T'),
       dev(N,'MVCS',(4,0.5),dict(D='vcs',G='pdb',S='vss',B='vss'),'diode foot, off in power-down (wide: a few mV drop)'),
       dev(P,'MPVC',(0.42,0.5),dict(D='vc',G='pdb',S='vdd',B='vdd'),'vc to vdd in power-down: every cascode off, so each off mirror is a stack of two (lvt leaks at 125 C)')]
-d += copy('h','h',0.42,8,0.42,1,'veb detector pull-up 0.1 uA')
+d += copy('h','h',0.42,2,0.42,1,'veb detector pull-up about 0.4 uA, short L: a small gate on vg pays for the timer\'s copies')
 d += [dev(NL,'MV',(1,2),dict(D='h',G='veb',S='vss',B='vss'),'veb detector: h low once veb is up'),
       dev(N,'MPH',(0.42,1),dict(D='h',G='pd',S='vss',B='vss'),'h to vss in power-down')]
-d += copy('t','t',0.42,8,0.42,1,'timer charge 0.1 uA')
-d += [dev('cap','CT',(CT_W,CT_W),dict(P='t',M='vss'),'timer capacitor, about 0.5 pF: rdy at 4.3 us (tt), after the 0.1 % settling at every corner'),
+# rdy timer: CT charges with I_t and is compared with I_r RT, so rdy comes after
+# CT RT I_r / I_t: vdd drops out, and the PTAT current nearly so, as I_r and I_t are copies of
+# one core current (an inverter on t switched near vdd/2 and fired early at 1.62 V, before the
+# core had settled)
+RT_N, RT_L = 4, 51   # timer reference resistor: units in series, length of each (um)
+d += copy('t','t',0.42,8,0.42,1,'timer charge I_t 0.1 uA')
+d += [dev('cap','CT',(CT_W,CT_W),dict(P='t',M='vss'),'timer capacitor, about 1.6 pF: rdy 4.5 us after run (tt), 5.0 us (ss), 3.8 us (ff), 3.9 us (ff at 1.62 V), after the 0.1 % settling at any supply'),
       dev(N,'MHT',(0.42,1),dict(D='t',G='h',S='vss',B='vss'),'holds the timer at 0 until veb is up'),
-      dev(N,'MPT',(0.42,1),dict(D='t',G='pd',S='vss',B='vss'),'timer to vss in power-down'),
-      dev(P,'MR1',(0.42,2),dict(D='r1',G='t',S='vdd',B='vdd'),'first inverter, long L: small crossover current'),
-      dev(N,'MR2',(0.42,2),dict(D='r1',G='t',S='vss',B='vss'),'first inverter'),
+      dev(N,'MPT',(0.42,1),dict(D='t',G='pd',S='vss',B='vss'),'timer to vss in power-down')]
+d += copy('r','tr',0.42,1,0.42,1,'timer reference I_r about 1 uA (tt), small gate: every copy loads vg, the core loop\'s output')
+rn = ['tr'] + ['rt%d'%i for i in range(1,RT_N)] + ['vss']
+for i in range(RT_N):
+    d += [dev('res','RT%s'%'abcdefgh'[i],(0.35,RT_L),dict(P=rn[i],M=rn[i+1],B='vss'),'timer reference unit %d of %d, RT about 205 kOhm in all: tr 0.12 V (ss, -40 C), 0.21 V (tt) to 0.32 V (ff, 125 C), low enough for the PMOS pair'%(i+1,RT_N))]
+d += copy('k','ks',0.42,2,0.42,1,'timer comparator tail about 0.4 uA, short L: a small gate on vg')
+d += [dev(PL,'MK1',(1,2),dict(D='ka',G='t',S='ks',B='vdd'),'timer comparator pair, lvt PMOS: inputs at 0.12 to 0.33 V'),
+      dev(PL,'MK2',(1,2),dict(D='kb',G='tr',S='ks',B='vdd'),'timer comparator pair'),
+      dev(N,'MK3',(0.42,2),dict(D='ka',G='ka',S='vss',B='vss'),'comparator load diode'),
+      dev(N,'MK4',(0.42,2),dict(D='kb',G='ka',S='vss',B='vss'),'comparator load mirror: kb high once t passes tr'),
+      dev(N,'MPK',(0.42,1),dict(D='kb',G='pd',S='vss',B='vss'),'kb to vss in power-down')]
+d += copy('r1','r1',0.42,2,0.42,1,'gain stage pull-up about 0.4 uA, short L: a small gate on vg')
+d += [dev(N,'MR2',(1,0.5),dict(D='r1',G='kb',S='vss',B='vss'),'gain stage: kb swings only to the tail, so an NMOS against the 0.4 uA pull-up makes it full swing'),
+      dev(P,'MPR',(0.42,0.5),dict(D='r1',G='pdb',S='vdd',B='vdd'),'r1 to vdd in power-down: rdy low'),
       dev(P,'MR3',(0.84,0.5),dict(D='rdy',G='r1',S='vdd',B='vdd'),'output inverter, L 0.5: low leakage at 125 C'),
       dev(N,'MR4',(0.42,0.5),dict(D='rdy',G='r1',S='vss',B='vss'),'output inverter, L 0.5: low leakage at 125 C')]
 write('arits_bias',[('vdd','inout'),('vss','inout'),('pd','in'),('vg','in'),('veb','in'),('ith','out'),('ia','out'),('ib','out'),
