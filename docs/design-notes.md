@@ -79,6 +79,55 @@ simulations (ngspice, the kit's continuous models) at the corner named.
   times the pair area and a longer load, which this loop's vb node cannot take; a larger delta-V_EB
   (more Q2 units) or chopping would lower the offset's weight instead.
 
+## Core: rdy timer, from the crossing at fast process, 125 C, 1.62 V
+
+The first timer below (0.5 pF and an inverter) was replaced by this one.
+
+### First period missed at fast process, 125 C, 1.62 V (0.113 % against 0.1 %)
+- Seen: osc at ff with vdd = 1.62 V gave first_period_error_pct = 0.113 % (P1 3.45367 us,
+  settled 3.45758 us). rdy rose 2.77 us after run. The locked corners passed.
+- Cause: a scratch copy of the osc deck (schematic), with a 0 V ammeter in ith (two core units)
+  and veb saved. Errors are against the mean over 34 to 40 us.
+  | run              | rdy after run | ith error at rdy | ith error, mean over P1 | veb error, mean over P1 |
+  | ff 125 C 1.62 V  | 2.78 us | +0.90 %  | +0.110 %  | +0.013 %  |
+  | ff 125 C 1.98 V  | 3.03 us | -0.005 % | -0.001 %  | +0.003 %  |
+  | tt 27 C 1.8 V    | 4.68 us | +0.023 % | -0.0005 % | +0.0008 % |
+  | ss -40 C 1.62 V  | 7.30 us | -0.005 % | +0.0001 % | +0.0004 % |
+  The core current was still settling, from above, with a time constant of about 0.45 us when rdy
+  rose. veb had already settled. Two effects add at low supply:
+  - the core wakes about 0.5 us later at 1.62 V than at 1.98 V. It is within 0.1 % at about
+    3.6 us after run, against 2.2 us at 1.98 V. The cause of this lies outside arits_bias and
+    was not looked into.
+  - the timer fired 0.25 us sooner, because its sense inverter MR1/MR2 switched at about 0.63 V
+    at 1.62 V against 0.77 V at 1.98 V.
+  The timer was a PTAT current into CT with a threshold near vdd/2. Its time spread 2.6 to 1
+  between ss, cold and ff, hot, so adding CT alone would have pushed ss (7.43 us) past the
+  8 us stretch target.
+- Fix: the timer now ends when t passes a reference tr = I_r RT, where I_r is a core copy and
+  RT is 4 x 0.35/51 um of res_high_po, about 205 kOhm. The chain is a PMOS-pair comparator
+  (MK1..MK4, tail about 0.4 uA), then an NMOS gain stage MR2 against a 0.4 uA pull-up, then
+  the output inverter MR3/MR4. The time is CT RT I_r / I_t. vdd drops out of it, and the
+  PTAT current nearly does (I_r and I_t are copies of one core current). tr is 0.12 V (ss)
+  to 0.32 V (ff). CT is 28 x 28 um (about 1.6 pF) and I_t is 0.1 uA.
+
+### The first form of the fix cost phase margin in the core loop
+- Seen: with three new copies on vg (I_r 1/2, tail 0.42/8, pull-up 0.42/8) and I_t at L = 16,
+  loop at ss and 1.98 V fell from 57.7 to 56.2 deg, and tt / ff / ss to 65.7 / 60.0 / 78.2 deg.
+- Cause: vg is the op-amp output. The new gates added about 12 um2 to roughly 36 um2 of gate
+  already on that node.
+- Fix: I_t went back to 0.42/8 (CT 28 x 28 um to match). I_r became 0.42/1, and the tail and
+  pull-up 0.42/2. The veb detector pull-up 'h' went from 0.42/8 (0.1 uA) to 0.42/2 (about
+  0.4 uA). The net gate on vg is now slightly less than before. Phase margin is back at
+  68.0 / 80.1 / 62.7 deg (tt / ss / ff) and 57.8 deg at ss, 1.98 V.
+
+### The short-L reference copy moved the timer's corner spread
+- Seen: with the 0.42/1 copy for I_r, RT of 4 x 62 um gave 4.6 us at ff and 1.62 V.
+- Cause: a short-L copy's ratio to the long-L unit changes with process and temperature, so
+  I_r / I_t is no longer fixed.
+- Fix: RT is 4 x 51 um. rdy (after run) is now 4.5 us (tt), 5.0 us (ss), 3.8 us (ff),
+  3.9 us (ff, 1.62 V) and 4.7 us (ss, 1.98 V). ss now has the least margin: first period
+  0.012 %, and ith is still +0.22 % at rdy there.
+
 ## Oscillator: ramps, comparators and latch
 
 - **pfet_01v8_lvt below its minimum length.** First netlists used L = 0.15 and 0.25 um on
