@@ -26,20 +26,20 @@ raising load current, so its wake-up time and sleep current are specified beside
 
 All figures come from the schematic: ngspice 45 on the kit's continuous models, every analog block
 as transistors, no layout extracted. They are the whole `signoff run signoff/arits.toml` that
-`.ci/run` made on a clean clone of commit c1cfacc with an empty HOME, signoff 1.6c, ending
+`.ci/run` made on a clean clone of commit d952b57 with an empty HOME, signoff 1.6c, ending
 SIGNOFF OPEN. Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V, 125 C, low R
 and C); the sleep row runs each process at 125 C and the supply rows at 27 C.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| osc.startup_us, en to the first settled period | <= 20 us (stretch 8) | 4.68 | 7.43 | 3.02 | met, stretch met |
-| osc.dead_time_pct | <= 3 % | 0.63 | 0.43 | 1.02 | met |
-| osc.first_period_error_pct (project row) | <= 0.1 % | 0.0007 | 0.000004 | 0.0013 | met |
-| current.idd_run_ua, analog plus controller at 32 MHz | <= 75 uA | 35.4 | | | met |
-| sleep.idd_off_na at 125 C | <= 500 nA | 11.6 | 5.0 | 43.2 | met |
+| osc.startup_us, en to the first settled period | <= 20 us (stretch 8) | 4.50 | 5.01 | 3.85 | met, stretch met |
+| osc.dead_time_pct | <= 3 % | 0.63 | 0.44 | 1.02 | met |
+| osc.first_period_error_pct (project row) | <= 0.1 % | 0.0023 | 0.012 | 0.0058 | met |
+| current.idd_run_ua, analog plus controller at 32 MHz | <= 75 uA | 37.2 | | | met |
+| sleep.idd_off_na at 125 C | <= 500 nA | 12.4 | 5.1 | 49.6 | met |
 | supply.period_shift_pct, 1.62 to 1.98 V at 27 C | <= 0.6 % | 0.022 | 0.017 | 0.022 | met |
 | supply.iptat_shift_pct (project row) | <= 0.15 % | 0.046 | 0.047 | 0.046 | met |
-| loop.phase_margin_deg | >= 55 deg | 68.0 | 80.0 | 62.6 | met |
+| loop.phase_margin_deg | >= 55 deg | 68.0 | 80.1 | 62.7 | met |
 | conversion.count_error_lsb at tt (conversion_tt) | <= 1 LSB | 0 | | | met |
 | conversion.count_error_lsb | <= 1 LSB | 0 | 0 | 0 | met |
 | tempmodel.error_c, process and supply (stretch 2 C) | <= 4 C | | | | pending: comes with the model |
@@ -52,11 +52,17 @@ The planted fault (the op-amp's Miller capacitor on the wrong drain) turns loop.
 into -130 deg at tt and fails the row at every corner, as the faults check requires.
 
 Other figures of the same run: settled period 7.53 us (tt), 13.61 us (ss), 3.46 us (ff); one
-conversion at N = 8 reads 1926, 3484 and 884 counts; the analog sensor draws 27.2 uA at tt and the
-synthesised controller 8.2 uA while counting. The whole `make test` took 705 CPU-s (3 min 44 s on
-8 cores). Start-up at ss leaves little margin on the 8 us stretch goal. The osc bench times
-start-up from the analog sensor's run input, because it runs the analog sensor alone; the controller
-raises run on the third clk32 edge after en, which adds at most 94 ns (7.52 us at ss).
+conversion at N = 8 reads 1926, 3485 and 884 counts; the analog sensor draws 29.0 uA at tt and the
+synthesised controller 8.2 uA while counting. The whole `make test` took 683 CPU-s (3 min 29 s on 8
+cores). The osc bench times start-up from the analog sensor's run input, because it runs the analog
+sensor alone; the controller raises run on the third clk32 edge after en, which adds at most 94 ns
+(5.10 us at ss).
+
+Beyond the locked corners, the osc and loop benches were run once at the crossings fast and hot at
+1.62 V and slow and cold at 1.98 V (`signoff sim ... --corner ff --at vdd=1.62`, `--corner ss --at
+vdd=1.98`): start-up 3.93 and 4.71 us, first period 0.0014 and 0.0010 %, phase margin 67.8 and 57.8
+deg. The first of these once missed the first-period row (0.113 %), which led to the present rdy
+timer (docs/design-notes.md).
 
 What stands open, and why, is in `signoff/pending`, which CI prints: the temperature model, the
 model's agreement with the transistors, the controller's logic bench and flow, the drawn cells, and

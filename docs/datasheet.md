@@ -58,7 +58,7 @@ clk32 rising edges between the two synchronised edges.
 | event | time | condition |
 |---|---|---|
 | Analog sensor starts (internal run rises) | 2 to 3 clk32 cycles after en rises (63 to 94 ns) | en is asynchronous to clk32 |
-| First rising osc edge, start of period 1 | 4.68 us (tt), 7.43 us (ss), 3.02 us (ff) after run | osc bench, start-up figure |
+| First rising osc edge, start of period 1 | 4.50 us (tt), 5.01 us (ss), 3.85 us (ff) after run | osc bench, start-up figure |
 | Counting starts | 4 periods after the first osc edge | |
 | done rises | 2 to 3 clk32 cycles after the (5 + N)th rising osc edge | run falls on the same clock edge |
 | count and done held | until en falls | en low clears both asynchronously |
@@ -74,13 +74,14 @@ temperature).
 
 | N | tt, 27 C (us) | ss, -40 C, slowest (us) | ff, 125 C, fastest (us) |
 |---|---|---|---|
-| 4 | 65 | 117 | 31 |
-| 8 | 95 | 171 | 45 |
-| 64 | 517 | 933 | 238 |
+| 4 | 65 | 114 | 32 |
+| 8 | 95 | 169 | 46 |
+| 64 | 517 | 931 | 239 |
 
 One conversion of the whole sensor with its controller at tt and N = 8 (schematic,
-`signoff sim signoff/arits.toml conversion --corner tt`) put the last counted osc edge 95.08 us after
-`en` rose and read 1,926 counts. The osc bench's period at tt gives 95.1 us and 1,926.8 counts.
+`signoff sim signoff/arits.toml conversion --corner tt`) put the last counted osc edge 94.89 us after
+`en` rose and read 1,926 counts. The osc bench's start-up and period at tt give 94.9 us and 1,926.8
+counts.
 
 ### Errors
 
@@ -104,26 +105,26 @@ capacitor values at 1.62 V and -40 C; ff is fast process with low resistor and c
 1.98 V and 125 C. Where a row holds another temperature or supply, the condition column says so.
 Every value is from the schematic, made by the bench named in the last column at the corner of its
 column; `signoff sim signoff/arits.toml BENCH --corner tt` (or `ss`, `ff`) repeats one. The table
-holds the figures of the whole `signoff run signoff/arits.toml` that `.ci/run` made on commit c1cfacc.
+holds the figures of the whole `signoff run signoff/arits.toml` that `.ci/run` made on commit d952b57.
 
 | parameter | condition | limit | tt | ss | ff | unit | run |
 |---|---|---|---|---|---|---|---|
-| Start-up, en to the first period within 1 % of the settled period | from run rising | max 20 (stretch 8) | 4.68 | 7.43 | 3.02 | us | schematic, osc |
-| First period against the settled period | | max 0.1 (project) | 0.0007 | 0.000004 | 0.0013 | % | schematic, osc |
-| Dead time, both edges, share of the period | | max 3 | 0.63 | 0.43 | 1.02 | % | schematic, osc |
-| Supply current while running, analog sensor and controller | tt only | max 75 | 35.4 | | | uA | schematic, current |
-| Supply current of the analog sensor while running | | none | 27.2 | 19.8 | 36.7 | uA | schematic, osc |
-| Power-down current of the analog sensor | 125 C, supply of the corner | max 500 | 11.6 | 5.0 | 43.2 | nA | schematic, sleep |
+| Start-up, en to the first period within 1 % of the settled period | from run rising | max 20 (stretch 8) | 4.50 | 5.01 | 3.85 | us | schematic, osc |
+| First period against the settled period | | max 0.1 (project) | 0.0023 | 0.012 | 0.0058 | % | schematic, osc |
+| Dead time, both edges, share of the period | | max 3 | 0.63 | 0.44 | 1.02 | % | schematic, osc |
+| Supply current while running, analog sensor and controller | tt only | max 75 | 37.2 | | | uA | schematic, current |
+| Supply current of the analog sensor while running | | none | 29.0 | 20.8 | 39.5 | uA | schematic, osc |
+| Power-down current of the analog sensor | 125 C, supply of the corner | max 500 | 12.4 | 5.1 | 49.6 | nA | schematic, sleep |
 | Period shift, vdd 1.62 to 1.98 V | 27 C | max 0.6 | 0.022 | 0.017 | 0.022 | % | schematic, supply |
 | Core current shift, vdd 1.62 to 1.98 V | 27 C | max 0.15 (project) | 0.046 | 0.047 | 0.046 | % | schematic, supply |
-| Phase margin of the core's op-amp loop | | min 55 | 68.0 | 80.0 | 62.6 | deg | schematic, loop |
+| Phase margin of the core's op-amp loop | | min 55 | 68.0 | 80.1 | 62.7 | deg | schematic, loop |
 | Count error of one conversion, N = 8 | | max 1 | 0 | 0 | 0 | LSB | schematic, conversion |
 | Temperature error after trim and fit, -40 to 125 C | | max ±4 (stretch ±2) | not yet run | | | C | model, not built |
 | Model period against the transistors | | max 0.5 | not yet run | | | % | model, not built |
 
 Limits are the specification's, except the two marked "project", which come from the design review.
 The start-up time is measured from the analog sensor's run input. Counted from `en` it is up to three
-clk32 cycles (94 ns) longer, which leaves 0.48 us of margin on the 8 us stretch target at ss.
+clk32 cycles (94 ns) longer, which leaves 2.9 us of margin on the 8 us stretch target at ss.
 The running current with the controller comes from the current bench, which simulates the analog
 sensor together with the controller's synthesised netlist as kit cells while counting at 32 MHz.
 The count error comes from the conversion bench, which runs the analog sensor on transistors with
@@ -136,7 +137,10 @@ the measured osc edges.
 
 Settled period (mean of periods 6 to 9) against temperature at each process corner at its own supply,
 from the schematic: `signoff sim signoff/arits.toml osc --corner tt --at temp=-40,0,27,60,90,125`,
-and the same with `--corner ss` and `--corner ff`. Plotted by scripts/plots.py.
+and the same with `--corner ss` and `--corner ff`. Plotted by scripts/plots.py. These sweeps ran on
+the netlists of commit c1cfacc, before the last change of the rdy timer, which moves neither the
+settled period nor the dead time: the sign-off run of d952b57 gives the same figures at the three
+corners.
 
 ![Dead time against temperature](osc_dead_time.png)
 
@@ -185,8 +189,8 @@ With `en` low, the controller is held in reset, clk32 reaches only its two clock
 analog block is in power-down: the core's mirror gate is held at vdd, its emitters and both ramps at
 0 V, and the oscillator latch in its start state. The analog sensor also powers down on its own when
 `done` rises, because the controller lowers run on the same clock edge, so the analog sensor draws
-only leakage while you read `count`. The power-down current of the analog sensor at 125 C is 11.6 nA
-(tt, 1.80 V), 5.0 nA (ss, 1.62 V) and 43.2 nA (ff, 1.98 V), against the specification's 500 nA
+only leakage while you read `count`. The power-down current of the analog sensor at 125 C is 12.4 nA
+(tt, 1.80 V), 5.1 nA (ss, 1.62 V) and 49.6 nA (ff, 1.98 V), against the specification's 500 nA
 (schematic, sleep bench, a 20 us transient with run low, averaged over its second half).
 
 ## Not yet characterised

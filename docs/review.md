@@ -3,20 +3,20 @@
 Each finding of the plan's review (R1 to R9) with the bench, figure or test that shows it, the
 figure where there is one, and its status. Figures come from the schematic (ngspice on the kit's
 continuous models, no layout extracted). Unless a line names another run, they come from the whole
-`signoff run signoff/arits.toml` that `.ci/run` made on a clean clone of commit c1cfacc with an
+`signoff run signoff/arits.toml` that `.ci/run` made on a clean clone of commit d952b57 with an
 empty HOME (signoff 1.6c).
 
 | finding | shown by | figure | status |
 |---|---|---|---|
-| R1, controller clock power | current.idd_run_ua at tt: the analog sensor over settled periods plus the synthesised controller (230 kit cells, 43 flops, 2 clock gates) on transistors, counting at 32 MHz | 35.4 uA (analog 27.2 uA, controller 8.2 uA) against 75 uA | met |
+| R1, controller clock power | current.idd_run_ua at tt: the analog sensor over settled periods plus the synthesised controller (230 kit cells, 43 flops, 2 clock gates) on transistors, counting at 32 MHz | 37.2 uA (analog 29.0 uA, controller 8.2 uA) against 75 uA | met |
 | R2, supply rejection | supply.period_shift_pct and supply.iptat_shift_pct at 27 C, tt / ss / ff | period 0.022 / 0.017 / 0.022 %; core current 0.046 / 0.047 / 0.046 % (row 0.15 %) | met |
 | R3, V_EB and input ranges | veb bench (table below); comp and opamp benches at ss (1.62 V, -40 C) | comparator delay 26.7 ns with its threshold at 0.90 V; op-amp at 0.90 V common mode: 79.1 dB, input pair 0.25 V above saturation, tail 0.31 V | met |
 | R4, start-up closes | osc bench from power-down at every corner (core, op-amp and ramps start from the rails); loop bench prints the running core (54.4 mV across R1 at tt) | osc starts at tt, ss and ff | met |
-| R5, start-up budget | osc.startup_us and osc.first_period_error_pct, tt / ss / ff | 4.68 / 7.43 / 3.02 us (row 20 us, stretch 8 us); 0.0007 / 0.000004 / 0.0013 % (row 0.1 %) | met |
-| R6, settling before counting at hot | osc.first_period_error_pct at ff; a conversion at navg = 0 at ff (a copy of the conversion deck with navg = 0, counting from the 5th to the 9th osc edge, `signoff sim` at ff on the netlists of commit c1cfacc) | 0.0013 %; count 442 against 442 clock edges | met; the navg = 0 run is not part of CI |
+| R5, start-up budget | osc.startup_us and osc.first_period_error_pct, tt / ss / ff | 4.50 / 5.01 / 3.85 us (row 20 us, stretch 8 us); 0.0023 / 0.012 / 0.0058 % (row 0.1 %) | met |
+| R6, settling before counting at hot | osc.first_period_error_pct at ff; a conversion at navg = 0 at ff (a copy of the conversion deck with navg = 0, counting from the 5th to the 9th osc edge, `signoff sim` at ff on the netlists of commit d952b57) | 0.0058 %; count 442 against 442 clock edges | met; the navg = 0 run is not part of CI |
 | R7, wrong-speed oscillator | the controller's period window (64 to 1,024 cycles, judged in steps of 8 cycles); the controller's own Icarus bench (tests/ctrl_tb.sv, in `make unit`) reads FFFF for 1.5 us and 40 us periods and for no osc edge | 0 failures | open: the logic rows with the oscillator model come with the controller's bench |
 | R8, power-up with en high | unused states 101 and 111 decode to idle with run and done low, and stop both clocks | none | open: the random-start case comes with the controller's bench |
-| R9, CI time | the whole `make test` in `.ci/run` (build, tests, sign-off with the planted fault) | 705 CPU-s, 3 min 44 s on 8 cores | met (limit 2,400 CPU-s) |
+| R9, CI time | the whole `make test` in `.ci/run` (build, tests, sign-off with the planted fault) | 683 CPU-s, 3 min 29 s on 8 cores | met (limit 2,400 CPU-s) |
 
 ## Threshold V_EB(T) of Q3 at I_th (R3)
 
@@ -39,7 +39,7 @@ The kit's pnp model moves little with process, so V_EB spreads by about 4 mV acr
 - Op-amp (`signoff sim ... opamp --corner ss`): inputs at 0.90 V, output held at 0.755 V. DC gain
   79.1 dB, offset -0.08 mV, input pair 0.25 V and tail 0.31 V above saturation. As a unity-gain
   follower its phase margin is 34.5 deg; in the core loop, which feeds back about a third, it is
-  80 deg at ss (loop bench).
+  80.1 deg at ss (loop bench).
 
 ## Not met among the design targets (no row binds them yet)
 
