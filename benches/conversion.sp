@@ -38,7 +38,7 @@ xana vdd vss run osc arits_analog
 .control
 set num_threads=1
 save v(clk) v(osc) v(done) v(vref) v(c15) v(c14) v(c13) v(c12) v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
-* stop once done is high; 230 us holds 13 periods of 16 us (ss, -40 C) and the start-up
+* stop once done is high; 230 us holds 13 periods at ss, -40 C (13.6 us each) and the start-up
 stop when v(done) > 1.5
 tran 5n 230u
 * the clk period of vclk

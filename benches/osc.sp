@@ -14,7 +14,7 @@ ARITS oscillator start-up, dead time and first period
 * supply_current.ctl)
 * reltol 1e-5: at the default the period wanders by 0.1 % from step to step and the comparator
 * delay is half lost, both larger than what the bench must resolve.
-* 200 us holds 11 edges at ss, -40 C (P about 16 us) after the core's settling.
+* 200 us holds 11 edges at ss, -40 C (P about 13.6 us) after the core's settling.
 
 .include ../spice/arits_analog.spice
 .options reltol=1e-5

@@ -8,7 +8,7 @@ ARITS supply sensitivity: settled period and core current at 1.62 V and at 1.98 
 *   period_shift_pct = |Ps(1.98) - Ps(1.62)| / Ps(1.62) * 100
 *   iptat_shift_pct  = |V_R1(1.98) - V_R1(1.62)| / V_R1(1.62) * 100
 * reltol 1e-5, as in the osc bench: the period must be resolved to far better than 0.1 %.
-* 130 us holds 10 edges after the core's settling at ss process (P about 10 us at 27 C).
+* 130 us holds 10 edges after the core's settling at ss process (P about 9.3 us at 27 C).
 
 .include ../spice/arits_analog.spice
 .options reltol=1e-5
