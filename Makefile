@@ -10,21 +10,29 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 RTL := rtl/arits_ctrl.sv
 RTL_MODELS := rtl/models/sky130_fd_sc_hd__dlclkp_1.sv
 
-.PHONY: all schematics netlists rtl synth test unit ctrl-tb signoff conversion clean
+.PHONY: all netlists layout rtl synth test unit ctrl-tb signoff conversion clean
 
 all: netlists rtl synth
 
-# Leaf cells: xschem schematics typed out by their generators, then netlisted
-schematics:
-	$(PYTHON) cells/core_cells.py
-	$(PYTHON) cells/osc_cells.py
-
+# Leaf cells: hand-drawn xschem schematics, netlisted
 netlists: $(NETLISTS)
 
 build/xschem/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p build/xschem "$(HOME)/.xschem"
 	cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o ../build/xschem $*.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# Drawn cells: one Magic Tcl script each, run in build/layout, writes CELL.gds there
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := arits_comp arits_ramp arits_latch
+LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no GDS for $*"; tail -20 build/layout/$*.log; exit 1; }
 
 clean:
 	rm -rf build
