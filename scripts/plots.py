@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Datasheet plots.
 
-Generates docs/osc_period.png and docs/osc_dead_time.png, the settled period and the dead time of
+Generates doc/osc_period.png and doc/osc_dead_time.png, the settled period and the dead time of
 the oscillator against temperature, from the schematic. The inputs are the run folders left by
 three sweeps of the osc bench, one for each process corner at its own supply:
 

@@ -62,11 +62,11 @@ Beyond the locked corners, the osc and loop benches were run once at the crossin
 1.62 V and slow and cold at 1.98 V (`signoff sim ... --corner ff --at vdd=1.62`, `--corner ss --at
 vdd=1.98`): start-up 3.93 and 4.71 us, first period 0.0014 and 0.0010 %, phase margin 67.8 and 57.8
 deg. The first of these once missed the first-period row (0.113 %), which led to the present rdy
-timer (docs/design-notes.md).
+timer (doc/design-notes.md).
 
 What stands open, and why, is in `signoff/pending`, which CI prints: the temperature model, the
 model's agreement with the transistors, the controller's logic bench and flow, the drawn cells, and
-three planted faults still to come. The review findings and their status are in docs/review.md.
+three planted faults still to come. The review findings and their status are in doc/review.md.
 
 ## Quick start
 
@@ -149,4 +149,4 @@ active-high power-down of every block, so that pd is made once, of transistors).
 | scripts/ | the schematic writer, the Yosys script and the netlist converter |
 | signoff/ | the sign-off configuration, the copy of the locked limits, the pending list |
 | tests/ | tests, their cases, and the planted faults |
-| doc/, docs/ | the plan's review, the review findings with their figures, the design notes |
+| doc/, doc/ | the plan's review, the review findings with their figures, the design notes |

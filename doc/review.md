@@ -46,7 +46,7 @@ The kit's pnp model moves little with process, so V_EB spreads by about 4 mV acr
 - The op-amp's sigma(Vos) is 0.95 mV (`signoff sim ... opamp --corner tt --samples 20`) against the
   plan's 0.5 mV. The error split gives 1 mV of offset about 0.8 C at the ends of the range, so this
   weighs on the mismatch row of the temperature error, which comes with the model. Larger input
-  pairs cost phase margin (docs/design-notes.md).
+  pairs cost phase margin (doc/design-notes.md).
 - At ff, 125 C with a 0.45 V input the op-amp's tail is 25 mV short of saturation (gain still 69 dB).
 
 ## Rules for the temperature model, which is not built yet
