@@ -23,7 +23,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-DOCS = Path(__file__).resolve().parent.parent / "docs"
+DOCS = Path(__file__).resolve().parent.parent / "doc"
 CORNERS = {"tt": "tt, 1.80 V", "ss": "ss, 1.62 V, R and C high", "ff": "ff, 1.98 V, R and C low"}
 STYLES = {"tt": "o-", "ss": "s--", "ff": "^-."}
 FIGURES = ("settled_period_us", "dead_time_pct", "startup_us", "idd_analog_ua")
