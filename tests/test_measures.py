@@ -108,7 +108,9 @@ def osc_answers(name):
     ps = (edges[9] - edges[5]) / 4  # periods 6 to 9
     first = next((k for k in range(5) if abs(per[k] - ps) <= 0.01 * ps), 5)
     p7, p8 = per[6], per[7]
-    dead_a = (p["fa0"] + 7 * p["fa1"]) * p7
+    # ramp A's straight line meets veb at y = ea + (ya - ea)/ka, before or after its reset
+    reach_a = p["ea"] + (p["ya"] - p["ea"]) / p["ka"]
+    dead_a = (p["ya"] + p["fa0"] + 7 * p["fa1"] - reach_a) * p7
     dead_b = (p["fb0"] + 7 * p["fb1"]) * p7 + p["ea"] * p8
     return {
         "first": first + 1,
@@ -169,6 +171,14 @@ def test_osc_with_nine_edges_fails_what_rests_on_the_settled_period(tmp_path):
     r.assert_fails("settled_period_us", "startup_us", "first_period_error_pct")
     # period 1 and the dead time in period 7 are measured all the same
     assert float(r.figures["first_period_us"][-1]) == pytest.approx(1.004, abs=2e-5)
+
+
+def test_dead_time_when_ramp_a_resets_below_veb(tmp_path):
+    # ramp A peaks at 0.955 veb, its line meets veb 22.7 ns after its reset: dead A reads negative,
+    # as a comparator with a negative offset makes it, and dead B is unchanged
+    want = check_osc("osc_ramp_a_below_veb.sp", tmp_path)
+    assert want["dead_a_ns"] == pytest.approx(-22.7, abs=0.1)
+    assert want["dead_b_ns"] > 0
 
 
 def test_dead_time_fails_when_ramp_b_is_never_released(tmp_path):

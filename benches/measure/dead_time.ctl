@@ -1,18 +1,35 @@
 * Dead time in period 7 (e7 to e8), after periods.ctl, from the same transient.
 * Needs v(xdut.ramp_a), v(xdut.ramp_b), v(xdut.veb), v(xdut.rst_a), v(xdut.rst_b) saved.
-*   dead A  ramp A crossing veb (rising) to the release of ramp B (rst_b falling through vh)
-*   dead B  ramp B crossing veb (rising) to the release of ramp A (rst_a falling through vh)
-* Each 'from' lies far from the crossing it finds: A's release that starts period 7 lies at e7
-* itself, so A's next release is searched from B's release.
+*   dead A  ramp A reaching veb (rising) to the release of ramp B (rst_b falling through vh)
+*   dead B  ramp B reaching veb (rising) to the release of ramp A (rst_a falling through vh)
+* A ramp reaches veb where the straight line through its crossings of 0.6 and 0.9 veb meets veb.
+* The line stands where the ramp itself would fail: a comparator whose offset is negative resets
+* its ramp below veb. It does not remove the offset: each mV of it still reads as about 5 ns of
+* delay, so this figure is held at the corners only, never over mismatch samples.
+* Each 'from' lies a quarter period from the crossing it finds, where the ramp rests in reset: a
+* 'from' just before a crossing can return a wrong time.
 * Prints dead_a_ns, dead_b_ns and dead_time_pct = (dead A + dead B)/(e8 - e7)*100.
 .control
-let dra = v(xdut.ramp_a) - v(xdut.veb)
-let drb = v(xdut.ramp_b) - v(xdut.veb)
-meas tran tca when dra=0 rise=1 from=$&e7
+let p7 = e8 - e7
+meas tran vebv find v(xdut.veb) at=$&e7
+let lo = 0.6*vebv
+let hi = 0.9*vebv
+
+* ramp A, released at e7
+let from_a = e7 - p7/4
+meas tran ta_lo when v(xdut.ramp_a)=$&lo rise=1 from=$&from_a
+meas tran ta_hi when v(xdut.ramp_a)=$&hi rise=1 from=$&from_a
+let tca = ta_hi + (vebv - hi)*(ta_hi - ta_lo)/(hi - lo)
 meas tran trb when v(xdut.rst_b)=$&vh fall=1 from=$&e7
-meas tran tcb when drb=0 rise=1 from=$&e7
+
+* ramp B, released at trb
+let from_b = e7 + p7/4
+meas tran tb_lo when v(xdut.ramp_b)=$&lo rise=1 from=$&from_b
+meas tran tb_hi when v(xdut.ramp_b)=$&hi rise=1 from=$&from_b
+let tcb = tb_hi + (vebv - hi)*(tb_hi - tb_lo)/(hi - lo)
 meas tran tra when v(xdut.rst_a)=$&vh fall=1 from=$&trb
-let dead_time_pct = ((trb - tca) + (tra - tcb))/(e8 - e7)*100
+
+let dead_time_pct = ((trb - tca) + (tra - tcb))/p7*100
 let dead_a_ns = (trb - tca)*1e9
 let dead_b_ns = (tra - tcb)*1e9
 echo "dead_a_ns = $&dead_a_ns"

@@ -7,7 +7,8 @@
 * to k) y = phi - floor(phi) runs from 0 to 1, and:
 *   osc     rises through vdd/2 at y = 0 (4 ns wide linear edge at a 1 us period), falls at y = 0.5
 *   rst_a   falls (A released) at y = ea, rises (A reset) at y = ya + fa_k
-*   ramp_a  from 0 at y = ea, linear, through veb at y = ya, back to 0 at y = ya + fa_k
+*   ramp_a  from 0 at y = ea, linear, through ka*veb at y = ya, back to 0 at y = ya + fa_k (ka < 1:
+*           a comparator whose negative offset resets the ramp before it reaches veb)
 *   rst_b   rises (B reset) at y = ea, falls (B released) at y = ya + fa_k
 *   ramp_b  from 0 at y = ya + fa_k, linear, through veb at y = 1 - fb_k, held high from the
 *           period's end until y = ea of the next period
@@ -17,7 +18,7 @@
 * vr0*(1 + vr1*(vdd - 1.62)/0.36)*(1 + time/100u). hold_b = 1 keeps rst_b high from period 7 on.
 .subckt standin_analog vdd vss run osc t1=3u p1=1u p2=1u p3=1u p4=1u p5=1u p6=1u p7=1u p8=1u
 + p9=1u p10=1u p11=1u ea=0.005 ya=0.45 fa0=0.02 fa1=0.001 fb0=0.03 fb1=0.001 i0=20u i1=1u
-+ vr0=50m vr1=0 hold_b=0
++ vr0=50m vr1=0 hold_b=0 ka=1
 .param t2={t1+p1} t3={t2+p2} t4={t3+p3} t5={t4+p4} t6={t5+p5} t7={t6+p6} t8={t7+p7}
 .param t9={t8+p8} t10={t9+p9} t11={t10+p10} t12={t11+p11}
 .param w=0.004 veb=0.6
@@ -36,7 +37,7 @@ brsta rst_a vss v = v(vdd)*max(min(max(0.5 - (v(y) - ea)/w, 0), 1),
 + 1 - min(max(0.5 - (v(y) - ya - v(fa))/w, 0), 1))
 brstb rst_b vss v = (hold_b > 0.5 && v(k) > 6.5) ? v(vdd) : v(vdd)*min(1 - min(max(0.5 - (v(y) -
 + ea)/w, 0), 1), min(max(0.5 - (v(y) - ya - v(fa))/w, 0), 1))
-brampa ramp_a vss v = (v(y) >= ea && v(y) < ya + v(fa)) ? veb*(v(y) - ea)/(ya - ea) : 0
+brampa ramp_a vss v = (v(y) >= ea && v(y) < ya + v(fa)) ? ka*veb*(v(y) - ea)/(ya - ea) : 0
 brampb ramp_b vss v = v(y) < ea ? v(vdd) : (v(y) < ya + v(fa) ? 0 : veb*(v(y) - ya - v(fa))/(1 -
 + v(fb) - ya - v(fa)))
 bidd vdd vss i = v(phi) < 0 ? i0 : i0 + i1*v(k)
