@@ -2,9 +2,11 @@
 * Needs v(xdut.ramp_a), v(xdut.ramp_b), v(xdut.veb), v(xdut.rst_a), v(xdut.rst_b) saved.
 *   dead A  ramp A reaching veb (rising) to the release of ramp B (rst_b falling through vh)
 *   dead B  ramp B reaching veb (rising) to the release of ramp A (rst_a falling through vh)
-* A ramp reaches veb where the straight line through its crossings of 0.6 and 0.9 veb meets veb.
-* The line stands where the ramp itself would fail: a comparator whose offset is negative resets
-* its ramp below veb. It does not remove the offset: each mV of it still reads as about 5 ns of
+* A ramp reaches veb where the straight line through its crossings of 0.8 and 0.95 veb meets veb
+* (veb as it stands at e7, before the comparators kick it). The line stands where the ramp itself
+* would fail: a comparator whose offset is negative resets its ramp below veb. It also counts the
+* ramp's bend in its last 5 %, where the comparator's input starts to load it, as dead time: at tt
+* about 4 ns an edge more than the ramp's own crossing of veb. It does not remove the offset: each mV of it still reads as about 5 ns of
 * delay, so this figure is held at the corners only, never over mismatch samples.
 * Each 'from' lies a quarter period from the crossing it finds, where the ramp rests in reset: a
 * 'from' just before a crossing can return a wrong time.
@@ -12,8 +14,8 @@
 .control
 let p7 = e8 - e7
 meas tran vebv find v(xdut.veb) at=$&e7
-let lo = 0.6*vebv
-let hi = 0.9*vebv
+let lo = 0.8*vebv
+let hi = 0.95*vebv
 
 * ramp A, released at e7
 let from_a = e7 - p7/4
