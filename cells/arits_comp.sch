@@ -7,7 +7,7 @@ E {}
 T {arits_comp: ramp comparator} -500 -860 0 0 0.5 0.5 {}
 T {lvt NMOS pair on a lvt PMOS mirror, PMOS common-source second stage, two inverters; hysteresis on the falling trip only} -500 -800 0 0 0.25 0.25 {}
 T {The ramp (inp) drives M2 on the mirror output side: while it is low, M1 takes the whole tail and d2 rests at vdd, so nothing starves.} -500 -770 0 0 0.2 0.2 {}
-T {ibias: 2 uA PTAT; tail 3 units (6 uA), second stage 1 unit (2 uA), drawn only near a decision. Gates outside the signal path at L 0.5 for leakage at 125 C.} -500 -745 0 0 0.2 0.2 {}
+T {ibias: 2 uA PTAT; tail 4 units (8 uA), second stage 1 unit (2 uA), drawn only near a decision. Gates outside the signal path at L 0.5 for leakage at 125 C.} -500 -745 0 0 0.2 0.2 {}
 T {Hysteresis: while out is high, MHS adds M3H beside the diode M3; the falling trip sits a few mV low, the rising trip keeps zero offset and delay.} -500 -720 0 0 0.2 0.2 {}
 T {Power-down: pd pulls the bias and o2 to vss, pdb pulls d1 and d2 to vdd, MS5 opens: no current, out low.} -500 -695 0 0 0.2 0.2 {}
 T {MPB: pd pulls the
@@ -28,16 +28,17 @@ M3 without DIBL offset} 915 -330 0 0 0.2 0.2 {}
 T {M1, M2: input pair, lvt, W 24 L 0.5:
 weak inversion; low V_GS keeps the tail
 saturated at V_EB 0.45 V, 125 C} 915 -130 0 0 0.2 0.2 {}
-T {MT1 to MT3: tail,
-3 units: 6 uA} 1215 380 0 0 0.2 0.2 {}
+T {MT1 to MT4: tail,
+4 units: 8 uA} 1365 380 0 0 0.2 0.2 {}
 T {MPO: pd pulls d2
 to vdd, M5 off} 1440 -400 0 0 0.2 0.2 {}
 T {MS5: pd switch on M5:
 cuts its lvt leakage
 at 125 C} 1700 -400 0 0 0.2 0.2 {}
-T {M5: 2/3 of M3 at equal L,
-sources the 1-unit sink
-at balance: zero offset} 1690 -205 0 0 0.2 0.2 {}
+T {M5: 3/4 of M3 at equal L: 1.5 units
+at balance against the 1-unit sink,
+so o2 trips before d2 has fallen
+to d1: less swing, less delay} 1690 -205 0 0 0.2 0.2 {}
 T {M6: second-stage
 sink, 1 unit: 2 uA} 1680 380 0 0 0.2 0.2 {}
 T {MPN: pd: o2
@@ -72,6 +73,8 @@ N 1050 330 1050 550 {lab=vss}
 N 1050 300 1050 330 {lab=vss}
 N 1200 330 1200 550 {lab=vss}
 N 1200 300 1200 330 {lab=vss}
+N 1350 330 1350 550 {lab=vss}
+N 1350 300 1350 330 {lab=vss}
 N 1420 -600 1420 -480 {lab=vdd}
 N 1420 -480 1420 -450 {lab=vdd}
 N 1670 -600 1670 -480 {lab=vdd}
@@ -138,6 +141,8 @@ N 900 200 1050 200 {lab=tail}
 N 1050 200 1200 200 {lab=tail}
 N 1050 200 1050 270 {lab=tail}
 N 1200 200 1200 270 {lab=tail}
+N 1200 200 1350 200 {lab=tail}
+N 1350 200 1350 270 {lab=tail}
 N 1670 -420 1670 -280 {lab=s5}
 N 1670 -220 1670 25 {lab=o2}
 N 1670 25 1670 200 {lab=o2}
@@ -176,7 +181,8 @@ N -180 550 120 550 {lab=vss}
 N 120 550 900 550 {lab=vss}
 N 900 550 1050 550 {lab=vss}
 N 1050 550 1200 550 {lab=vss}
-N 1200 550 1670 550 {lab=vss}
+N 1200 550 1350 550 {lab=vss}
+N 1350 550 1670 550 {lab=vss}
 N 1670 550 1820 550 {lab=vss}
 N 1820 550 1970 550 {lab=vss}
 N 1970 550 2220 550 {lab=vss}
@@ -201,9 +207,10 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 0 0 1 {name=M2 L=0.5 W=24 nf=1 mult=1 ad
 C {sky130_fd_pr/nfet_01v8.sym} 880 300 0 0 {name=MT1 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1030 300 0 0 {name=MT2 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 300 0 0 {name=MT3 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1330 300 0 0 {name=MT4 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -450 0 0 {name=MPO L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1650 -450 0 0 {name=MS5 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1650 -250 0 0 {name=M5 L=1 W=1.33 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1650 -250 0 0 {name=M5 L=1 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1650 300 0 0 {name=M6 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=MPN L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1950 -100 0 0 {name=MOP1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -211,9 +218,11 @@ C {sky130_fd_pr/nfet_01v8.sym} 1950 150 0 0 {name=MON1 L=0.15 W=0.42 nf=1 mult=1
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -100 0 0 {name=MOP2 L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 150 0 0 {name=MON2 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_wire.sym} 300 -150 0 0 {name=w5 sig_type=std_logic lab=pdb}
+C {lab_wire.sym} 620 -280 0 0 {name=w6 sig_type=std_logic lab=hs}
 C {lab_wire.sym} 900 -180 0 0 {name=w8 sig_type=std_logic lab=d1}
 C {lab_wire.sym} 1050 120 0 0 {name=w9 sig_type=std_logic lab=tail}
 C {lab_wire.sym} 1200 -250 0 0 {name=w10 sig_type=std_logic lab=d2}
+C {lab_wire.sym} 1670 -280 0 0 {name=w12 sig_type=std_logic lab=s5}
 C {lab_wire.sym} 1670 25 0 0 {name=w13 sig_type=std_logic lab=o2}
 C {lab_wire.sym} 2100 25 0 0 {name=w14 sig_type=std_logic lab=o2b}
 C {lab_pin.sym} 680 -250 0 1 {name=l1 lab=vdd}
@@ -224,6 +233,7 @@ C {lab_pin.sym} -380 300 0 0 {name=l5 lab=pd}
 C {lab_pin.sym} 860 300 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 1010 300 0 0 {name=l7 lab=ibias}
 C {lab_pin.sym} 1160 300 0 0 {name=l8 lab=ibias}
-C {lab_pin.sym} 1630 300 0 0 {name=l9 lab=ibias}
-C {lab_pin.sym} 1630 -450 0 0 {name=l10 lab=pd}
-C {lab_pin.sym} 1780 300 0 0 {name=l11 lab=pd}
+C {lab_pin.sym} 1310 300 0 0 {name=l9 lab=ibias}
+C {lab_pin.sym} 1630 300 0 0 {name=l10 lab=ibias}
+C {lab_pin.sym} 1630 -450 0 0 {name=l11 lab=pd}
+C {lab_pin.sym} 1780 300 0 0 {name=l12 lab=pd}
