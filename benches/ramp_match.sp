@@ -3,8 +3,10 @@ ARITS ramps: times from release to V_EB on equal currents
 * units), so each corner's process, temperature and passives act; the threshold is V_EB of Q3 on a
 * 1:1 copy. Each copy has 200 MOhm beside it (a cascoded mirror's output), each ramp drives the
 * comparator's lvt input pair on its 6 uA tail, and each reset gate is driven through 2 kOhm
-* with a 1 ns edge, as by the latch's NAND. Both ramps are released together at 0.2 us.
-* mismatch_pct is the difference of the two times over their mean.
+* with a 1 ns edge, as by the latch's NAND. As in the oscillator's first period, ramp A is
+* released at 0.2 us with ramp B held; when A reaches V_EB it is reset and B released at once, so
+* B also takes the kick of A's reset through whatever couples the two. mismatch_pct is the
+* difference of the two times over their mean.
 
 * PTAT current and its copies
 bdv rtop 0 v = 8.617333e-5*(temper+273.15)*ln(8)
@@ -25,13 +27,21 @@ ftb 0 tailb vptat -3
 * threshold: Q3
 xq3 0 0 veb sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* supplies, power-down low, reset drivers
+* supplies, power-down low, reset drivers: A held until 0.2 us, then swapped at A's crossing
 vdd vdd 0 {vdd}
 vpd pdi 0 0
 rpd pdi pd 1k
-vrst rsti 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0)
-rra rsti rst_a 2k
-rrb rsti rst_b 2k
+vhold hold 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0)
+strig vdd trig ramp_a veb swtrig
+ctrig trig 0 1p
+rtrig trig 0 1e12
+shold vdd trig trig 0 swhold
+.model swtrig sw vt=0 vh=1m ron=1k roff=1e15
+.model swhold sw vt=0.3 vh=0.1 ron=1k roff=1e15
+brsta rsta 0 v = v(hold) > v(trig) ? v(hold) : v(trig)
+brstb rstb 0 v = {vdd} - v(trig)
+rra rsta rst_a 2k
+rrb rstb rst_b 2k
 
 xdut vdd 0 pd ia ib rst_a rst_b ramp_a ramp_b arits_ramp
 
@@ -47,15 +57,16 @@ cwb ramp_b 0 3f
 .options reltol=1e-6 vntol=1e-8 abstol=1e-15
 .control
 set num_threads=1
-tran 1n 12u 0 2n
+tran 1n 18u 0 2n
 let vh = 0.5*v(vdd)[0]
-meas tran trel when v(rst_a)=$&vh fall=1
+meas tran trela when v(rst_a)=$&vh fall=1
+meas tran trelb when v(rst_b)=$&vh fall=1
 meas tran vth find v(veb) at=0.2u
 meas tran ta when v(ramp_a)=v(veb) rise=1
 meas tran tb when v(ramp_b)=v(veb) rise=1
-let ramp_a_us = (ta - trel)*1e6
-let ramp_b_us = (tb - trel)*1e6
-let mismatch_pct = 200*abs(ta - tb)/(ta + tb - 2*trel)
+let ramp_a_us = (ta - trela)*1e6
+let ramp_b_us = (tb - trelb)*1e6
+let mismatch_pct = 200*abs(ramp_a_us - ramp_b_us)/(ramp_a_us + ramp_b_us)
 echo "veb_v = $&vth"
 echo "ramp_a_us = $&ramp_a_us"
 echo "ramp_b_us = $&ramp_b_us"

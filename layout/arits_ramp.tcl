@@ -32,14 +32,17 @@ proc label_on {name layer x y} {
     port make
 }
 
-# MIM array: 6 x 4 units at 28 x 27 um pitch, core rows A A B B over B B A A, ring of dummies
+# MIM array: 6 x 4 units at 28 x 27 um pitch, core rows A A B B under B B A A, ring of dummies;
+# an 11 um channel between the core rows carries the two top-plate buses with a vss shield
+# between them, so that neither ramp's wiring passes over or beside the other's
 set core {{1 1 a} {2 1 a} {3 1 b} {4 1 b} {1 2 b} {2 2 b} {3 2 a} {4 2 a}}
+set bus {a 58.05 b 65.25}
 for {set j 0} {$j < 4} {incr j} {
     for {set i 0} {$i < 6} {incr i} {
         # right half drawn as the mirror image of the left
         set mirror [expr {$i >= 3}]
         set cx [expr {14 + 28 * ($mirror ? 5 - $i : $i)}]
-        set cy [expr {13.5 + 27 * $j}]
+        set cy [expr {13.5 + 27 * $j + ($j >= 2 ? 15.3 : 0)}]
         place sky130_fd_pr__cap_mim_m3_1 C${i}_$j $cx $cy w 25.5 l 25.5
         set side ""
         foreach unit $core { if {[lindex $unit 0] == $i && [lindex $unit 1] == $j} { set side [lindex $unit 2] } }
@@ -47,35 +50,48 @@ for {set j 0} {$j < 4} {incr j} {
             # dummy: top plate shorted to the bottom plate, both on vss
             rect m4 [expr {$cx + 11.7}] [expr {$cy - 5}] [expr {$cx + 13.3}] [expr {$cy + 5}]
         } else {
-            set sy [expr {$j == 2 && $side eq "a" ? $cy - 4 : $cy + 4}]
-            pad via4 $cx $sy 1.3
-            pad m4 $cx $sy 1.9
+            # metal4 spur from the top plate into the channel, up to its own bus
+            # (rows 1 and 2 off the centre line to opposite sides, so their spurs never meet)
+            set by [dict get $bus $side]
+            # (narrow where it passes under the other bus)
+            if {$j == 1} {
+                set sx [expr {$cx - 6}]
+                rect m4 [expr {$sx - 0.15}] [expr {$cy + 12}] [expr {$sx + 0.15}] $by
+            } else {
+                set sx [expr {$cx + 6}]
+                rect m4 [expr {$sx - 0.15}] $by [expr {$sx + 0.15}] [expr {$cy - 12}]
+            }
+            pad m4 $sx $by 1.8
+            pad via4 $sx $by 1.2
         }
     }
 }
-
 set mirror 0
 
 # bottom plates: one m3 plane, reaching down to the vss bar
-rect m3 0.32 -4 167.68 107.45
+rect m3 0.32 -4 167.68 122.75
 
-# top plates: m5 rows to a bus at each side
-rect m5 -5 43.5 72 45.5
-rect m5 -5 62.5 128 64.5
-rect m5 96 43.5 173 45.5
-rect m5 40 70.5 173 72.5
+# shield between the buses, tied to the bottom-plate plane in the dummy columns
+rect m5 2 60.85 166 62.45
+foreach x {14 154} {
+    pad via4 $x 61.65 1.2
+    pad m4 $x 61.65 1.8
+    pad via3 $x 61.65 0.5
+}
+
 foreach side {0 1} {
     set mirror $side
-    rect m5 -5 43.5 -2 72.5
+    set by [dict get $bus [expr {$side ? "b" : "a"}]]
 
-    # bus down to m2 at x = -6.5
-    pad m5 -5 54 2.0
-    pad via4 -5 54 1.3
-    rect m4 -7.2 52.8 -4.0 55.2
-    pad via3 -6.5 54 0.5
-    pad m3 -6.5 54 1.0
-    via2 -6.5 54
-    rect m2 -6.85 16.2 -6.15 54.3
+    # top-plate bus along the channel, down to m2 at x = -6.5
+    rect m5 -6 [expr {$by - 1}] 127.2 [expr {$by + 1}]
+    pad via4 -5 $by 1.2
+    rect m4 -7.2 [expr {$by - 1.2}] -4.0 [expr {$by + 1.2}]
+    pad via3 -6.5 $by 0.5
+    pad m3 -6.5 $by 1.0
+    via2 -6.5 $by
+    # both ramps' m2 as long as the longer one
+    rect m2 -6.85 16.2 -6.15 65.55
 
     # reset switch and series switch beside their capacitor
     set n [expr {$side ? "b" : "a"}]
