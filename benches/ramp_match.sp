@@ -4,7 +4,8 @@ ARITS ramps: times from release to V_EB on equal currents
 * 1:1 copy. Each copy has 200 MOhm beside it (a cascoded mirror's output), each ramp drives the
 * comparator's lvt input pair on its 6 uA tail, and each reset gate is driven through 2 kOhm
 * with a 1 ns edge, as by the latch's NAND. As in the oscillator's first period, ramp A is
-* released at 0.2 us with ramp B held; when A reaches V_EB it is reset and B released at once, so
+* released at 0.2 us with ramp B held; when A reaches V_EB (a latching switch here stands in for
+* the comparator and latch) A is reset and B released at once, so
 * B also takes the kick of A's reset through whatever couples the two. mismatch_pct is the
 * difference of the two times over their mean.
 
@@ -35,7 +36,7 @@ vhold hold 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0)
 strig vdd trig ramp_a veb swtrig
 ctrig trig 0 1p
 rtrig trig 0 1e12
-shold vdd trig trig 0 swhold
+shold vdd trig trig hold swhold
 .model swtrig sw vt=0 vh=1m ron=1k roff=1e15
 .model swhold sw vt=0.3 vh=0.1 ron=1k roff=1e15
 brsta rsta 0 v = v(hold) > v(trig) ? v(hold) : v(trig)
