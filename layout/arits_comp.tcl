@@ -209,7 +209,7 @@ foreach {x y} [list $gl $c0(vss) $gp $c2p(vdd)] {
 
 # Ports, labelled on their tracks
 foreach {name x y} [list vdd 3.5 $c2p(vdd) vss -0.6 $c0(vss) pd 1.0 $c1(pd) ibias 5.0 $c1(ibias) \
-                        inp 14.9 $c1(inp) inn 14.9 $c1(inn) out 28.0 $c3(out)] {
+                        inp [lindex $pin(M2A,G) 0] $c1(inp) inn [lindex $pin(M1A,G) 0] $c1(inn) out 28.0 $c3(out)] {
     box [um $x] [um $y] [um $x] [um $y]
     label $name c m2
     port make
