@@ -6,6 +6,8 @@ S {}
 E {}
 T {arits_ramp: two ramps, C_R with reset and power-down switches} -200 -640 0 0 0.4 0.4 {}
 T {P = 2 C_R V_EB / I_R + 2 t_d, about 7 to 8 us at tt 27 C} -200 -590 0 0 0.2 0.2 {}
+T {Layout: the eight units common-centroid in a ring of 16 dummy units whose plates are both on vss;
+the dummies are left off this sheet, as LVS drops shorted capacitors} -200 -560 0 0 0.2 0.2 {}
 N -200 -480 1840 -480 {lab=vdd}
 C {iopin.sym} -200 -480 0 1 {name=p1 lab=vdd}
 N -200 240 1840 240 {lab=vss}
