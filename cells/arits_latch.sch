@@ -8,9 +8,9 @@ T {arits_latch: SR latch of NOR gates, ready gating, reset drivers, osc and pd b
 T {q high: ramp A runs (osc high). set_a clears q, set_b sets it. rdyb = NOT(rdy AND run) forces q high (A next)
 and holds both ramps in reset with osc low; rdy rising releases ramp A, the rising osc edge of period 1.
 Logic at L 0.25 for low leakage at ff 125 C; gate delays stay under 1 ns.} -260 -950 0 0 0.2 0.2 {}
-N -260 -800 3320 -800 {lab=vdd}
+N -260 -800 3360 -800 {lab=vdd}
 C {iopin.sym} -260 -800 0 1 {name=p1 lab=vdd}
-N -260 300 3320 300 {lab=vss}
+N -260 300 3360 300 {lab=vss}
 C {iopin.sym} -260 300 0 1 {name=p2 lab=vss}
 T {run buffer and pd driver} 0 -620 0 0 0.3 0.3 {}
 T {ready gate} 800 -620 0 0 0.3 0.3 {}
@@ -231,48 +231,48 @@ N 2500 -320 2500 200 {lab=rst_b}
 C {opin.sym} 2500 200 0 0 {name=p9 lab=rst_b}
 T {MPBBA to MNBBB: rst_b = NAND(qb, rdyi),
 drives reset switch B} 2440 330 0 0 0.2 0.2 {}
-N 1000 -720 2900 -720 {lab=rdyb}
-N 2720 -250 3100 -250 {lab=qb}
+N 1000 -720 2880 -720 {lab=rdyb}
+N 2720 -250 3140 -250 {lab=qb}
 N 2820 -250 2820 -660 {lab=qb}
-C {sky130_fd_pr/pfet_01v8.sym} 3120 -560 0 1 {name=MPB0 L=0.25 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 3080 -460 0 0 {name=MPB1 L=0.25 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 3080 -360 0 0 {name=MPB2 L=0.25 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3120 -150 0 1 {name=MNB0 L=0.25 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2920 -150 0 0 {name=MNB1 L=0.25 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3160 -560 0 1 {name=MPB0 L=0.25 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3120 -460 0 0 {name=MPB1 L=0.25 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3120 -360 0 0 {name=MPB2 L=0.25 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3160 -150 0 1 {name=MNB0 L=0.25 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 -150 0 0 {name=MNB1 L=0.25 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 -150 0 0 {name=MNB2 L=0.25 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 3100 -560 3080 -560 {lab=vdd}
-N 3080 -560 3080 -590 {lab=vdd}
-N 3080 -590 3100 -590 {lab=vdd}
-C {lab_pin.sym} 3100 -460 0 1 {name=l2 lab=vdd}
-C {lab_pin.sym} 3100 -360 0 1 {name=l3 lab=vdd}
-N 3100 -150 3080 -150 {lab=vss}
-N 3080 -150 3080 -120 {lab=vss}
-N 3080 -120 3100 -120 {lab=vss}
-N 2940 -150 2960 -150 {lab=vss}
-N 2960 -150 2960 -120 {lab=vss}
-N 2960 -120 2940 -120 {lab=vss}
+N 3140 -560 3120 -560 {lab=vdd}
+N 3120 -560 3120 -590 {lab=vdd}
+N 3120 -590 3140 -590 {lab=vdd}
+C {lab_pin.sym} 3140 -460 0 1 {name=l2 lab=vdd}
+C {lab_pin.sym} 3140 -360 0 1 {name=l3 lab=vdd}
+N 3140 -150 3120 -150 {lab=vss}
+N 3120 -150 3120 -120 {lab=vss}
+N 3120 -120 3140 -120 {lab=vss}
+N 2920 -150 2940 -150 {lab=vss}
+N 2940 -150 2940 -120 {lab=vss}
+N 2940 -120 2920 -120 {lab=vss}
 N 2820 -150 2840 -150 {lab=vss}
 N 2840 -150 2840 -120 {lab=vss}
 N 2840 -120 2820 -120 {lab=vss}
-N 3100 -590 3100 -800 {lab=vdd}
-N 3100 -530 3100 -490 {lab=yB0}
-N 3100 -430 3100 -390 {lab=yB1}
-N 3100 -330 3100 -180 {lab=qb}
-N 2940 -180 2940 -250 {lab=qb}
+N 3140 -590 3140 -800 {lab=vdd}
+N 3140 -530 3140 -490 {lab=yB0}
+N 3140 -430 3140 -390 {lab=yB1}
+N 3140 -330 3140 -180 {lab=qb}
+N 2920 -180 2920 -250 {lab=qb}
 N 2820 -180 2820 -250 {lab=qb}
-N 3100 -120 3100 300 {lab=vss}
-N 2940 -120 2940 300 {lab=vss}
+N 3140 -120 3140 300 {lab=vss}
+N 2920 -120 2920 300 {lab=vss}
 N 2820 -120 2820 300 {lab=vss}
-N 2900 -720 2900 -460 {lab=rdyb}
-N 2900 -460 3060 -460 {lab=rdyb}
-N 2900 -460 2900 -150 {lab=rdyb}
+N 2880 -720 2880 -460 {lab=rdyb}
+N 2880 -460 3100 -460 {lab=rdyb}
+N 2880 -460 2880 -150 {lab=rdyb}
 N 2780 -680 2780 -360 {lab=q}
-N 2780 -360 3060 -360 {lab=q}
+N 2780 -360 3100 -360 {lab=q}
 N 2780 -360 2780 -150 {lab=q}
-C {ipin.sym} 3260 -280 0 1 {name=p10 lab=set_b}
-N 3180 -280 3260 -280 {lab=set_b}
-N 3180 -560 3180 -150 {lab=set_b}
-N 3140 -560 3180 -560 {lab=set_b}
-N 3140 -150 3180 -150 {lab=set_b}
+C {ipin.sym} 3300 -280 0 1 {name=p10 lab=set_b}
+N 3220 -280 3300 -280 {lab=set_b}
+N 3220 -560 3220 -150 {lab=set_b}
+N 3180 -560 3220 -560 {lab=set_b}
+N 3180 -150 3220 -150 {lab=set_b}
 T {MPB0 to MNB2: qb = NOR(set_b, rdyb, q),
 rdyb forces A next} 2780 380 0 0 0.2 0.2 {}
