@@ -33,7 +33,7 @@ proc label_on {name layer x y} {
 }
 
 # MIM array: 6 x 4 units at 28 x 27 um pitch, core rows A A B B under B B A A, ring of dummies;
-# an 11 um channel between the core rows carries the two top-plate buses with a vss shield
+# a 15 um channel between the core rows carries the two top-plate buses with a vss shield
 # between them, so that neither ramp's wiring passes over or beside the other's
 set core {{1 1 a} {2 1 a} {3 1 b} {4 1 b} {1 2 b} {2 2 b} {3 2 a} {4 2 a}}
 set bus {a 58.05 b 65.25}
