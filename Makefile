@@ -12,7 +12,7 @@ RTL_MODELS := rtl/models/sky130_fd_sc_hd__dlclkp_1.sv
 
 .PHONY: all netlists layout rtl synth test unit ctrl-tb signoff conversion clean
 
-all: netlists rtl synth
+all: netlists layout rtl synth
 
 # Leaf cells: hand-drawn xschem schematics, netlisted
 netlists: $(NETLISTS)
