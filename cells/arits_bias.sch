@@ -168,13 +168,11 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -400 0 0 {name=MMk L=2 W=0.42 nf=1 mult=
 N 2820 -480 2820 -430 {lab=vdd}
 N 2820 -400 2820 -430 {lab=vdd}
 N 2780 -400 2780 -330 {lab=vg}
-N 2820 -370 2820 -260 {lab=sk}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -230 0 0 {name=MCk L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-N 2820 -230 2910 -230 {lab=vdd}
-C {lab_pin.sym} 2910 -230 0 1 {name=lbk lab=vdd}
-N 2780 -230 2780 -160 {lab=vc}
+N 2820 -370 2820 -200 {lab=ks}
 T {comparator tail about
-0.4 uA, short L} 2830 -150 0 0 0.18 0.18 {}
+0.4 uA, short L; no
+cascode: ks stays in
+range at 125 C, 1.62 V} 2830 -150 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 -400 0 0 {name=MMr1 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 3320 -480 3320 -430 {lab=vdd}
 N 3320 -400 3320 -430 {lab=vdd}
@@ -220,20 +218,15 @@ N 1620 -200 1620 -60 {lab=icopy}
 C {opin.sym} 1620 -60 1 0 {name=p12 lab=icopy}
 N 1920 -200 1920 70 {lab=h}
 C {lab_wire.sym} 1920 -80 0 1 {name=l3 lab=h}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 100 0 0 {name=MV L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 100 0 0 {name=MV L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N 1920 100 1920 560 {lab=vss}
 C {ipin.sym} 1820 100 0 0 {name=p5 lab=veb}
 N 1820 100 1880 100 {lab=veb}
-T {veb detector:
-h low once
-veb is up} 1930 140 0 0 0.18 0.18 {}
+T {veb detector, W 4: at
+fs, 125 C, W 1 sank no more
+than the 0.6 uA pull-up at
+the settled veb (0.517 V)} 1930 140 0 0 0.18 0.18 {}
 N 1920 0 2140 0 {lab=h}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 280 0 0 {name=MPH L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 2020 250 2020 0 {lab=h}
-N 2020 280 2020 560 {lab=vss}
-C {lab_pin.sym} 1980 280 0 0 {name=l4 lab=pd}
-T {h to vss in
-power-down} 2030 320 0 0 0.18 0.18 {}
 N 2220 -200 2220 220 {lab=t}
 C {lab_wire.sym} 2220 -80 0 1 {name=l5 lab=t}
 C {sky130_fd_pr/nfet_01v8.sym} 2160 150 0 0 {name=MHT L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -277,7 +270,7 @@ about 205 kOhm: tr 0.12 V
 enough for the PMOS pair} 2540 400 0 0 0.18 0.18 {}
 N 2820 -200 2820 0 {lab=ks}
 N 2720 0 2940 0 {lab=ks}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 60 0 0 {name=MK1 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 60 0 0 {name=MK1 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 2720 30 2720 0 {lab=ks}
 N 2720 60 2810 60 {lab=vdd}
 C {lab_pin.sym} 2810 60 0 1 {name=l8 lab=vdd}
@@ -292,7 +285,9 @@ N 2520 -20 2870 -20 {lab=tr}
 N 2870 -20 2870 60 {lab=tr}
 N 2870 60 2900 60 {lab=tr}
 T {timer comparator pair, lvt
-PMOS: inputs at 0.12 to 0.33 V} 2735 100 0 0 0.18 0.18 {}
+PMOS: inputs at 0.12 to 0.33 V;
+MK1 twice MK2: kb stays low
+while t and tr are both near 0} 2735 100 0 0 0.18 0.18 {}
 N 2720 90 2720 170 {lab=ka}
 C {sky130_fd_pr/nfet_01v8.sym} 2740 200 0 1 {name=MK3 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 2720 200 2720 560 {lab=vss}
@@ -320,7 +315,7 @@ N 3200 130 3200 150 {lab=kb}
 N 3200 150 3280 150 {lab=kb}
 T {gain stage: kb swings only to
 the tail, so an NMOS against the
-0.4 uA pull-up makes it full swing} 3330 190 0 0 0.18 0.18 {}
+0.4 uA pull-up makes it full swing} 3330 400 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3450 -300 0 0 {name=MPR L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 3470 -480 3470 -330 {lab=vdd}
 N 3470 -300 3470 -330 {lab=vdd}
@@ -341,3 +336,20 @@ N 3620 60 3780 60 {lab=rdy}
 C {opin.sym} 3780 60 0 0 {name=p13 lab=rdy}
 T {output inverter, L 0.5:
 low leakage at 125 C} 3630 160 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2060 -60 0 0 {name=MPH L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 2080 -60 2080 -90 {lab=vdd}
+C {lab_pin.sym} 2080 -90 0 1 {name=l4 lab=vdd}
+N 2080 -30 2080 0 {lab=h}
+N 2040 -60 2040 -540 {lab=pdb}
+T {h to vdd in power-down:
+the timer is held at 0
+from wake until veb is up} 2090 -30 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 150 0 1 {name=MRL L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 3480 120 3480 60 {lab=r1}
+N 3480 150 3480 560 {lab=vss}
+N 3700 60 3700 210 {lab=rdy}
+N 3700 210 3540 210 {lab=rdy}
+N 3540 210 3540 150 {lab=rdy}
+N 3540 150 3520 150 {lab=rdy}
+T {rdy hold: once rdy is high r1 stays
+low until pd; long L, so MPR wins} 3490 250 0 0 0.18 0.18 {}

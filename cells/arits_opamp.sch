@@ -6,8 +6,8 @@ S {}
 E {}
 T {arits_opamp: two-stage Miller op-amp of the core loop, lvt NMOS pair, biased from a core copy} -900 -680 0 0 0.4 0.4 {}
 T {inp = vb, inn = va, out = vg: mirror-loaded pair, PMOS second stage M6 with sink M7, Miller CC with zero resistor RZ; M7's gate filtered} -900 -630 0 0 0.25 0.25 {}
-N -900 -440 1600 -440 {lab=vdd}
-N -900 700 1600 700 {lab=vss}
+N -900 -440 1800 -440 {lab=vdd}
+N -900 700 1800 700 {lab=vss}
 C {iopin.sym} -900 -440 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -900 700 0 1 {name=p2 lab=vss}
 C {ipin.sym} -900 -240 0 0 {name=p3 lab=pd}
@@ -26,7 +26,7 @@ N -900 -240 -820 -240 {lab=pd}
 N -780 -270 -780 -210 {lab=pdb}
 N -780 -240 -700 -240 {lab=pdb}
 N -700 -240 -700 -480 {lab=pdb}
-N -700 -480 1160 -480 {lab=pdb}
+N -700 -480 980 -480 {lab=pdb}
 C {lab_wire.sym} -620 -480 0 0 {name=l2 lab=pdb}
 T {pd inverter} -730 -340 0 0 0.2 0.2 {}
 N -900 40 1220 40 {lab=ibias}
@@ -153,48 +153,95 @@ N 1020 480 820 480 {lab=out}
 N 1020 560 1020 700 {lab=vss}
 N 980 560 980 640 {lab=m7g}
 T {sink 2 of 2} 1030 600 0 0 0.2 0.2 {}
-N 780 640 1330 640 {lab=m7g}
+N 780 640 1530 640 {lab=m7g}
 C {lab_wire.sym} 900 640 0 0 {name=l13 lab=m7g}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 120 0 0 {name=MRF1 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MRF2 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 280 0 0 {name=MRF3 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 360 0 0 {name=MRF4 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 440 0 0 {name=MRF5 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 1220 90 1220 40 {lab=ibias}
-N 1220 150 1220 170 {lab=mf1}
-N 1220 230 1220 250 {lab=mf2}
-N 1220 310 1220 330 {lab=mf3}
-N 1220 390 1220 410 {lab=mf4}
-N 1220 470 1220 640 {lab=m7g}
-N 1180 120 1160 120 {lab=pdb}
-N 1180 200 1160 200 {lab=pdb}
-N 1180 280 1160 280 {lab=pdb}
-N 1180 360 1160 360 {lab=pdb}
-N 1180 440 1160 440 {lab=pdb}
-N 1160 -480 1160 440 {lab=pdb}
-N 1220 120 1300 120 {lab=vss}
-N 1220 200 1300 200 {lab=vss}
-N 1220 280 1300 280 {lab=vss}
-N 1220 360 1300 360 {lab=vss}
-N 1220 440 1300 440 {lab=vss}
-N 1300 120 1300 470 {lab=vss}
-C {lab_pin.sym} 1300 470 0 1 {name=l14 lab=vss}
-T {filter R (triode), 5 devices: ibias
+N 1220 40 1220 70 {lab=ibias}
+C {sky130_fd_pr/res_high_po.sym} 1220 100 0 0 {name=RF1 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+N 1200 100 1180 100 {lab=vss}
+N 1220 130 1220 150 {lab=rf1}
+C {sky130_fd_pr/res_high_po.sym} 1220 180 0 0 {name=RF2 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+N 1200 180 1180 180 {lab=vss}
+N 1220 210 1220 230 {lab=rf2}
+C {sky130_fd_pr/res_high_po.sym} 1220 260 0 0 {name=RF3 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+N 1200 260 1180 260 {lab=vss}
+N 1220 290 1220 310 {lab=rf3}
+C {sky130_fd_pr/res_high_po.sym} 1220 340 0 0 {name=RF4 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+N 1200 340 1180 340 {lab=vss}
+N 1220 370 1220 390 {lab=rf4}
+C {sky130_fd_pr/res_high_po.sym} 1220 420 0 0 {name=RF5 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+N 1200 420 1180 420 {lab=vss}
+N 1220 450 1220 470 {lab=rf5}
+C {sky130_fd_pr/res_high_po.sym} 1220 500 0 0 {name=RF6 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+N 1200 500 1180 500 {lab=vss}
+N 1180 100 1180 600 {lab=vss}
+C {lab_pin.sym} 1180 600 0 0 {name=l14 lab=vss}
+N 1220 530 1220 560 {lab=rf6}
+N 1220 560 1340 560 {lab=rf6}
+N 1340 560 1340 530 {lab=rf6}
+C {sky130_fd_pr/res_high_po.sym} 1340 500 2 0 {name=RF7 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+N 1360 500 1380 500 {lab=vss}
+N 1340 470 1340 450 {lab=rf7}
+C {sky130_fd_pr/res_high_po.sym} 1340 420 2 0 {name=RF8 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+N 1360 420 1380 420 {lab=vss}
+N 1340 390 1340 370 {lab=rf8}
+C {sky130_fd_pr/res_high_po.sym} 1340 340 2 0 {name=RF9 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+N 1360 340 1380 340 {lab=vss}
+N 1340 310 1340 290 {lab=rf9}
+C {sky130_fd_pr/res_high_po.sym} 1340 260 2 0 {name=RF10 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+N 1360 260 1380 260 {lab=vss}
+N 1340 230 1340 210 {lab=rf10}
+C {sky130_fd_pr/res_high_po.sym} 1340 180 2 0 {name=RF11 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+N 1360 180 1380 180 {lab=vss}
+N 1340 150 1340 130 {lab=rf11}
+C {sky130_fd_pr/res_high_po.sym} 1340 100 2 0 {name=RF12 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+N 1360 100 1380 100 {lab=vss}
+N 1380 100 1380 600 {lab=vss}
+C {lab_pin.sym} 1380 600 0 1 {name=l18 lab=vss}
+N 1340 70 1340 40 {lab=m7g}
+N 1340 40 1460 40 {lab=m7g}
+N 1460 40 1460 640 {lab=m7g}
+T {filter R: 12 res_high_po units in
+series, about 1.2 MOhm, down RF1 to
+RF6 and up RF7 to RF12. A resistor,
+not a triode stack: a stack with its
+gates on vdd lost half its resistance
+from 1.62 to 1.98 V, which took the
+loop's phase margin from 67 to 38 deg
+(ff, -40 C, high R and C). ibias
 follows vg, and a fast path from
-ibias to out is positive feedback} 1320 130 0 0 0.2 0.2 {}
-T {MRF1 to MRF5 in series} 1320 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1350 560 0 0 {name=MCF L=6 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 1330 560 1330 640 {lab=m7g}
-N 1370 530 1370 700 {lab=vss}
+ibias to out is positive feedback} 1480 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1550 560 0 0 {name=MCF L=6 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1530 560 1530 640 {lab=m7g}
+N 1570 530 1570 700 {lab=vss}
 T {filter C (MOS): with the filter R
 keeps the ibias-to-M7 path (positive
-feedback) out of the crossover region} 1380 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 440 0 0 {name=MP6 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 1520 410 1520 390 {lab=m7g}
-N 1520 390 1460 390 {lab=m7g}
-N 1460 390 1460 500 {lab=m7g}
-N 1220 500 1460 500 {lab=m7g}
-N 1520 440 1520 700 {lab=vss}
-C {lab_pin.sym} 1480 440 0 0 {name=l15 lab=pd}
+feedback) out of the crossover region} 1580 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 440 0 0 {name=MP6 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1720 410 1720 380 {lab=m7g}
+N 1720 380 1460 380 {lab=m7g}
+N 1720 440 1720 700 {lab=vss}
+C {lab_pin.sym} 1680 440 0 0 {name=l15 lab=pd}
 T {m7g to vss
-in power-down} 1530 470 0 0 0.2 0.2 {}
+in power-down} 1730 470 0 0 0.2 0.2 {}
+C {ipin.sym} 1100 -560 0 0 {name=p8 lab=byp}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -600 0 0 {name=MBI1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -520 0 0 {name=MBI2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1180 -600 1180 -520 {lab=byp}
+N 1100 -560 1180 -560 {lab=byp}
+N 1220 -600 1220 -630 {lab=vdd}
+C {lab_pin.sym} 1220 -630 0 1 {name=l20 lab=vdd}
+N 1220 -520 1220 -490 {lab=vss}
+C {lab_pin.sym} 1220 -490 0 1 {name=l21 lab=vss}
+N 1220 -570 1220 -550 {lab=bypb}
+N 1220 -560 1300 -560 {lab=bypb}
+C {sky130_fd_pr/pfet_01v8.sym} 1320 -330 0 1 {name=MNC L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 1300 -560 1340 -560 {lab=bypb}
+N 1340 -560 1340 -330 {lab=bypb}
+N 1300 -360 1300 -440 {lab=vdd}
+N 1300 -330 1300 -360 {lab=vdd}
+N 1300 -300 1300 -190 {lab=n1}
+N 1300 -190 760 -190 {lab=n1}
+T {byp (kg) is high while the start-up
+kicks: MNC holds n1 at vdd so M6 is off
+and cannot fight the kick, nor throw
+vg up when the kick ends} 1360 -420 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 120 {}
-L 4 80 120 -80 120 {}
-L 4 -80 120 -80 -20 {}
+L 4 80 -20 80 140 {}
+L 4 80 140 -80 140 {}
+L 4 -80 140 -80 -20 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
 L 4 -100 0 -80 0 {}
 T {vdd} -75 -6 0 0 0.2 0.2 {}
@@ -32,5 +32,8 @@ T {inn} -75 94 0 0 0.2 0.2 {}
 B 5 97.5 -2.5 102.5 2.5 {name=out dir=out}
 L 4 80 0 100 0 {}
 T {out} 75 -6 0 1 0.2 0.2 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=byp dir=in}
+L 4 -100 120 -80 120 {}
+T {byp} -75 114 0 0 0.2 0.2 {}
 T {@symname} -60 -40 0 0 0.2 0.2 {}
 T {@name} 60 -40 0 0 0.2 0.2 {}

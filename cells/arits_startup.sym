@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 100 {}
-L 4 80 100 -80 100 {}
-L 4 -80 100 -80 -20 {}
+L 4 80 -20 80 120 {}
+L 4 80 120 -80 120 {}
+L 4 -80 120 -80 -20 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
 L 4 -100 0 -80 0 {}
 T {vdd} -75 -6 0 0 0.2 0.2 {}
@@ -29,5 +29,11 @@ T {icopy} -75 74 0 0 0.2 0.2 {}
 B 5 97.5 -2.5 102.5 2.5 {name=kb dir=out}
 L 4 80 0 100 0 {}
 T {kb} 75 -6 0 1 0.2 0.2 {}
+B 5 97.5 17.5 102.5 22.5 {name=kg dir=out}
+L 4 80 20 100 20 {}
+T {kg} 75 14 0 1 0.2 0.2 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=rdy dir=in}
+L 4 -100 100 -80 100 {}
+T {rdy} -75 94 0 0 0.2 0.2 {}
 T {@symname} -60 -40 0 0 0.2 0.2 {}
 T {@name} 60 -40 0 0 0.2 0.2 {}

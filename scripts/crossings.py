@@ -32,6 +32,18 @@ schematic = "build/xschem/{cell}.spice"
 bench = "osc"
 reason = "an analog block with no logic function of its own, judged through the whole oscillator"
 
+[[cell]]
+name = "arits_comp"
+layout = "build/layout/arits_comp.gds"
+
+[[cell]]
+name = "arits_ramp"
+layout = "build/layout/arits_ramp.gds"
+
+[[cell]]
+name = "arits_latch"
+layout = "build/layout/arits_latch.gds"
+
 [spice]
 init = ["set num_threads=1"]
 
