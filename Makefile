@@ -10,7 +10,7 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 RTL := rtl/arits_ctrl.sv
 RTL_MODELS := rtl/models/sky130_fd_sc_hd__dlclkp_1.sv
 
-.PHONY: all netlists layout rtl synth test unit ctrl-tb signoff conversion clean
+.PHONY: all netlists layout rtl synth test unit ctrl-tb signoff conversion crossings clean
 
 all: netlists layout rtl synth
 
@@ -85,3 +85,8 @@ build/synth/arits_ctrl.spice: build/synth/arits_ctrl.v scripts/synth2spice.py
 
 conversion: netlists rtl
 	signoff sim signoff/arits.toml conversion --corner tt
+
+# The osc and loop benches at all 40 crossings of the specification's ranges (outside CI, about
+# 40 CPU-min): table in build/crossings/table.md
+crossings: all
+	$(PYTHON) scripts/crossings.py --out build/crossings
