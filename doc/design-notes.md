@@ -128,6 +128,83 @@ The first timer below (0.5 pF and an inverter) was replaced by this one.
   3.9 us (ff, 1.62 V) and 4.7 us (ss, 1.98 V). ss now has the least margin: first period
   0.012 %, and ith is still +0.22 % at rdy there.
 
+## Leaf sheets redrawn by hand
+
+The eight leaf cells were redrawn as xschem sheets to be read (supplies at top and bottom, wires for
+local nets, labels only on ports, the reason for each size beside its device), replacing the two
+Python generators that had typed them out as a grid of labelled devices. Before any circuit change,
+each new netlist was compared with the netlist of the generated sheet (commit 459890f) in netgen
+1.5 with the kit's sky130A_setup.tcl. netgen merges parallel and series units, so its device counts
+are below the instance counts.
+
+| cell | instances | devices compared | nets | netgen |
+|---|---|---|---|---|
+| arits_ptat | 23 | 10 | 10 | Circuits match uniquely, no property errors |
+| arits_opamp | 26 | 25 | 19 | Circuits match uniquely, no property errors |
+| arits_startup | 27 | 26 | 24 | Circuits match uniquely, no property errors |
+| arits_bias | 51 | 48 | 37 | Circuits match uniquely, no property errors |
+| arits_vbe | 4 | 4 | 4 | Circuits match uniquely, no property errors |
+| arits_comp | 23 | 21 | 15 | Circuits match uniquely, no property errors |
+| arits_ramp | 12 | 6 | 8 | Circuits match uniquely, no property errors |
+| arits_latch | 32 | 32 | 22 | Circuits match uniquely, no property errors |
+
+- **netgen found no cell in either netlist.** xschem writes the top `.subckt` and `.ends` lines of a
+  leaf as comments (`**.subckt`). The comparisons ran on scratch copies with those two lines
+  uncommented.
+- **The sheets rendered without wires or text.** ImageMagick's own SVG reader ignores the CSS classes
+  of xschem's SVG and has no default font. rsvg-convert (Debian's librsvg2-bin), or inlined styles
+  with a named font, draws them as they are.
+
+## Comparator
+
+- **Delay over its share of the budget at fast NMOS, 125 C, low R and C.** Comparator bench (the
+  schematic as redrawn) at the 16 fs and sf crossings: 24.9 ns, 0.74 % of the 3.37 us period at fs,
+  125 C, 1.62 V, low R and C, against 0.6 % an edge; cold crossings under 0.28 %. Cause: o2 rose only
+  once M5 outran the one-unit sink M6, and M5 was sized to balance it exactly at d2 = d1, so d2 had
+  to fall about 340 mV from its rest near vdd. More tail current at the same M5 to M6 balance gave
+  nothing there (its added capacitance ate the gain); M5 at L = 0.5 gave 9.8 ns but through a
+  short-channel shift of 1.4 mV that moves with process. Fix: M5 wider at the length of M3, so at
+  d2 = d1 it sources more than the sink and o2 trips on less swing of d2 (schematic worst 0.47 %).
+- **The drawn layout doubled the delay.** First floorplan, `signoff run signoff/arits_comp.toml`:
+  31.8 ns at tt, 23.5 ns (0.68 %) at ff, against 14.0 and 9.0 ns on the schematic. The extraction
+  put 13.5 fF of wiring on d2 and 7.2 fF on o2; either, added to the schematic, took ff from 9.0 to
+  13 to 14 ns. Fix: the second-stage sink, the o2 pull-down and the inverter NMOS beside the pair,
+  the inverter PMOS beside M5, so o2 stays in the channel between the rings (4.1 fF); the pair as
+  two-finger devices about one drain. The hot, low crossings then still read 0.68 to 0.76 %
+  extracted, so the tail got a fifth unit (10 uA at tt, 12 uA with ibias) and M5 became W 1.6 L 1,
+  four fifths of M3. W 1.4 left 0.60 % at fs, 125 C, 1.62 V, low, too close to the budget.
+- **The faster second stage trips early.** Offset bench (slow ramp, rising trip minus V_EB): -0.8 to
+  -3.3 mV on the schematic, -0.8 to -2.75 mV extracted, over the crossings. Accepted: it is a fixed
+  shift of the threshold, which the gain trim takes out. sigma(Vos) over 20 samples at tt is 2.58 mV
+  on the schematic and 3.22 mV extracted.
+
+## Ramps and latch drawn
+
+- **Ramp layout: pd shorted to ia and ib.** LVS. Cause: the series switch's gate wire left its
+  contact on metal1 at the height of the metal1 strip that the kit's generator puts on the guard
+  ring, so the gate touched the well ring. Fix: the gate wire drops 0.6 um lower.
+- **Ramp array: ramp B 0.03 % slower than A.** Cause: every MIM unit has its bottom-plate contact
+  strip on one side, so with all units in one orientation A and B units saw different neighbours.
+  Fix: the right half of the array is drawn as the mirror image of the left.
+- **Extracted ramps put the first period 0.31 % off (row 0.1 %).** The osc bench with the extracted
+  ramp and latch at tt (schematic 0.0022 %). Cause: each ramp's metal5 bus crossed the other ramp's
+  top plates, 35.7 fF from ramp_a to ramp_b. A's reset (0.7 V in a few ns) kicked B down by about
+  4.5 mV just as B was released, which every settled half-period has and the first ramp after rdy
+  does not. The first ramp bench released both ramps together and could not see it. Fix: the bench
+  now releases B at A's crossing, as the oscillator does; the two buses run in a channel between the
+  core rows with a vss shield between them, and each unit reaches its own bus by a metal4 spur.
+  ramp_a to ramp_b fell to 1.5 fF and the ramp figure to 0.025 to 0.033 %.
+- **Ramp bench gave no value at some corners.** At ss, -40 C the ramp takes 7.2 us and the first
+  transient stopped at 5 us (now 18 us; the longest of the 40 crossings is 7.67 us). At 8 of 41
+  crossings the bench's latching switch, which stands in for the comparator and latch, started
+  latched in the operating point; it is now held clear while ramp A is held.
+- **Magic's extraction adds metal4-over-metal3 capacitance under every MIM unit.** 57.5 fF for a
+  25.5 um unit, beside the cap_mim_m3_1 device whose model holds the plate capacitance. The top
+  plate shields metal3 from metal4 there, so about 230 fF (4.4 %) of each extracted ramp is not in
+  silicon. The extracted period at tt is 7.92 us against 7.51 us on the schematic. The rows are
+  ratios or ends of a gain trim and hardly move; absolute periods from the extracted netlist read
+  about 4 % long.
+
 ## Oscillator: ramps, comparators and latch
 
 - **pfet_01v8_lvt below its minimum length.** First netlists used L = 0.15 and 0.25 um on
