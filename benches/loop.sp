@@ -13,8 +13,8 @@ vdd vdd 0 {vdd}
 vpd pd 0 0
 * core, as in arits_core, with the probe between op-amp out and vg
 xptat  vdd 0 pd vg va vb vc arits_ptat
-xop    vdd 0 pd iop vb va oo arits_opamp
-xsu    vdd 0 pd vg icopy iop arits_startup
+xop    vdd 0 pd iop vb va oo kg arits_opamp
+xsu    vdd 0 pd vg icopy iop kg rdy arits_startup
 xbias  vdd 0 pd vg veb ith ia ib iop icmpa icmpb icopy rdy vc arits_bias
 * the threshold branch, through a 0 V ammeter: its current is a copy of the core current
 vith   ith ithq 0

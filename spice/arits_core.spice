@@ -8,10 +8,11 @@
 * core: Q1 x1 on va, R1 over Q2 x8 on vb, PMOS mirror on vg
 xptat  vdd vss pd vg va vb vc arits_ptat
 * op-amp: inp = vb, inn = va; its output is the mirror gate vg
-xop    vdd vss pd iop vb va vg arits_opamp
+xop    vdd vss pd iop vb va vg kg arits_opamp
 * start-up: while the core copy icopy is below its threshold, pulls vg down (weakly) and
-* sources a kick current into the op-amp bias (iop), so the op-amp itself drives vg down
-xsu    vdd vss pd vg icopy iop arits_startup
+* sources a kick current into the op-amp bias (iop), so the op-amp itself drives vg down;
+* kg, high while it kicks, bypasses the filter on the gate of the op-amp's second-stage sink
+xsu    vdd vss pd vg icopy iop kg rdy arits_startup
 * PTAT copies, the cascode bias vc and the ready timer
 xbias  vdd vss pd vg veb ith ia ib iop icmpa icmpb icopy rdy vc arits_bias
 * estimated wire loads on the nets between the blocks (no layout yet)
