@@ -341,9 +341,9 @@ N 2080 -60 2080 -90 {lab=vdd}
 C {lab_pin.sym} 2080 -90 0 1 {name=l4 lab=vdd}
 N 2080 -30 2080 0 {lab=h}
 N 2040 -60 2040 -540 {lab=pdb}
-T {h to vdd in power-down:
-the timer is held at 0
-from wake until veb is up} 2090 -30 0 0 0.18 0.18 {}
+T {MPH: h to vdd in power-down,
+so the timer is held at 0
+from wake until veb is up} 1930 490 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 150 0 1 {name=MRL L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 3480 120 3480 60 {lab=r1}
 N 3480 150 3480 560 {lab=vss}

@@ -6,8 +6,8 @@ S {}
 E {}
 T {arits_opamp: two-stage Miller op-amp of the core loop, lvt NMOS pair, biased from a core copy} -900 -680 0 0 0.4 0.4 {}
 T {inp = vb, inn = va, out = vg: mirror-loaded pair, PMOS second stage M6 with sink M7, Miller CC with zero resistor RZ; M7's gate filtered} -900 -630 0 0 0.25 0.25 {}
-N -900 -440 1800 -440 {lab=vdd}
-N -900 700 1800 700 {lab=vss}
+N -900 -440 1950 -440 {lab=vdd}
+N -900 700 1950 700 {lab=vss}
 C {iopin.sym} -900 -440 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -900 700 0 1 {name=p2 lab=vss}
 C {ipin.sym} -900 -240 0 0 {name=p3 lab=pd}
@@ -130,7 +130,7 @@ N 1020 -270 1020 -230 {lab=out}
 N 1020 -230 820 -230 {lab=out}
 N 980 -300 980 -480 {lab=pdb}
 T {out (vg) to vdd
-in power-down} 1030 -210 0 0 0.2 0.2 {}
+in power-down} 1030 -260 0 0 0.2 0.2 {}
 N 470 -190 470 -120 {lab=n1}
 N 470 -120 530 -120 {lab=n1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -120 3 0 {name=CC model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
@@ -140,7 +140,7 @@ C {sky130_fd_pr/res_high_po.sym} 700 -120 1 0 {name=RZ W=0.35 L=110 model=res_hi
 N 730 -120 820 -120 {lab=out}
 C {lab_pin.sym} 700 -140 0 1 {name=l12 lab=vss}
 T {CC: Miller, about 0.5 pF:
-crossover near 1 MHz} 840 -170 0 0 0.2 0.2 {}
+crossover near 1 MHz} 840 -158 0 0 0.2 0.2 {}
 T {RZ: Miller zero, about 120 kOhm:
 PM 63 to 80 deg (loop bench)} 840 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 560 0 0 {name=M7A L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -153,7 +153,7 @@ N 1020 480 820 480 {lab=out}
 N 1020 560 1020 700 {lab=vss}
 N 980 560 980 640 {lab=m7g}
 T {sink 2 of 2} 1030 600 0 0 0.2 0.2 {}
-N 780 640 1530 640 {lab=m7g}
+N 780 640 1630 640 {lab=m7g}
 C {lab_wire.sym} 900 640 0 0 {name=l13 lab=m7g}
 N 1220 40 1220 70 {lab=ibias}
 C {sky130_fd_pr/res_high_po.sym} 1220 100 0 0 {name=RF1 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
@@ -176,30 +176,30 @@ N 1200 500 1180 500 {lab=vss}
 N 1180 100 1180 600 {lab=vss}
 C {lab_pin.sym} 1180 600 0 0 {name=l14 lab=vss}
 N 1220 530 1220 560 {lab=rf6}
-N 1220 560 1340 560 {lab=rf6}
-N 1340 560 1340 530 {lab=rf6}
-C {sky130_fd_pr/res_high_po.sym} 1340 500 2 0 {name=RF7 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
-N 1360 500 1380 500 {lab=vss}
-N 1340 470 1340 450 {lab=rf7}
-C {sky130_fd_pr/res_high_po.sym} 1340 420 2 0 {name=RF8 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
-N 1360 420 1380 420 {lab=vss}
-N 1340 390 1340 370 {lab=rf8}
-C {sky130_fd_pr/res_high_po.sym} 1340 340 2 0 {name=RF9 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
-N 1360 340 1380 340 {lab=vss}
-N 1340 310 1340 290 {lab=rf9}
-C {sky130_fd_pr/res_high_po.sym} 1340 260 2 0 {name=RF10 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
-N 1360 260 1380 260 {lab=vss}
-N 1340 230 1340 210 {lab=rf10}
-C {sky130_fd_pr/res_high_po.sym} 1340 180 2 0 {name=RF11 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
-N 1360 180 1380 180 {lab=vss}
-N 1340 150 1340 130 {lab=rf11}
-C {sky130_fd_pr/res_high_po.sym} 1340 100 2 0 {name=RF12 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
-N 1360 100 1380 100 {lab=vss}
-N 1380 100 1380 600 {lab=vss}
-C {lab_pin.sym} 1380 600 0 1 {name=l18 lab=vss}
-N 1340 70 1340 40 {lab=m7g}
-N 1340 40 1460 40 {lab=m7g}
-N 1460 40 1460 640 {lab=m7g}
+N 1220 560 1440 560 {lab=rf6}
+N 1440 560 1440 530 {lab=rf6}
+C {sky130_fd_pr/res_high_po.sym} 1440 500 2 0 {name=RF7 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+N 1460 500 1480 500 {lab=vss}
+N 1440 470 1440 450 {lab=rf7}
+C {sky130_fd_pr/res_high_po.sym} 1440 420 2 0 {name=RF8 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+N 1460 420 1480 420 {lab=vss}
+N 1440 390 1440 370 {lab=rf8}
+C {sky130_fd_pr/res_high_po.sym} 1440 340 2 0 {name=RF9 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+N 1460 340 1480 340 {lab=vss}
+N 1440 310 1440 290 {lab=rf9}
+C {sky130_fd_pr/res_high_po.sym} 1440 260 2 0 {name=RF10 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+N 1460 260 1480 260 {lab=vss}
+N 1440 230 1440 210 {lab=rf10}
+C {sky130_fd_pr/res_high_po.sym} 1440 180 2 0 {name=RF11 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+N 1460 180 1480 180 {lab=vss}
+N 1440 150 1440 130 {lab=rf11}
+C {sky130_fd_pr/res_high_po.sym} 1440 100 2 0 {name=RF12 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+N 1460 100 1480 100 {lab=vss}
+N 1480 100 1480 600 {lab=vss}
+C {lab_pin.sym} 1480 600 0 1 {name=l18 lab=vss}
+N 1440 70 1440 40 {lab=m7g}
+N 1440 40 1560 40 {lab=m7g}
+N 1560 40 1560 640 {lab=m7g}
 T {filter R: 12 res_high_po units in
 series, about 1.2 MOhm, down RF1 to
 RF6 and up RF7 to RF12. A resistor,
@@ -209,39 +209,41 @@ from 1.62 to 1.98 V, which took the
 loop's phase margin from 67 to 38 deg
 (ff, -40 C, high R and C). ibias
 follows vg, and a fast path from
-ibias to out is positive feedback} 1480 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1550 560 0 0 {name=MCF L=6 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 1530 560 1530 640 {lab=m7g}
-N 1570 530 1570 700 {lab=vss}
+ibias to out is positive feedback} 1580 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1650 560 0 0 {name=MCF L=6 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1630 560 1630 640 {lab=m7g}
+N 1670 530 1670 700 {lab=vss}
 T {filter C (MOS): with the filter R
 keeps the ibias-to-M7 path (positive
-feedback) out of the crossover region} 1580 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 440 0 0 {name=MP6 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 1720 410 1720 380 {lab=m7g}
-N 1720 380 1460 380 {lab=m7g}
-N 1720 440 1720 700 {lab=vss}
-C {lab_pin.sym} 1680 440 0 0 {name=l15 lab=pd}
+feedback) out of the crossover region} 1680 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 440 0 0 {name=MP6 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1820 410 1820 380 {lab=m7g}
+N 1820 380 1560 380 {lab=m7g}
+N 1820 440 1820 700 {lab=vss}
+C {lab_pin.sym} 1780 440 0 0 {name=l15 lab=pd}
 T {m7g to vss
-in power-down} 1730 470 0 0 0.2 0.2 {}
-C {ipin.sym} 1100 -560 0 0 {name=p8 lab=byp}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -600 0 0 {name=MBI1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -520 0 0 {name=MBI2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 1180 -600 1180 -520 {lab=byp}
-N 1100 -560 1180 -560 {lab=byp}
-N 1220 -600 1220 -630 {lab=vdd}
-C {lab_pin.sym} 1220 -630 0 1 {name=l20 lab=vdd}
-N 1220 -520 1220 -490 {lab=vss}
-C {lab_pin.sym} 1220 -490 0 1 {name=l21 lab=vss}
-N 1220 -570 1220 -550 {lab=bypb}
-N 1220 -560 1300 -560 {lab=bypb}
-C {sky130_fd_pr/pfet_01v8.sym} 1320 -330 0 1 {name=MNC L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 1300 -560 1340 -560 {lab=bypb}
-N 1340 -560 1340 -330 {lab=bypb}
-N 1300 -360 1300 -440 {lab=vdd}
-N 1300 -330 1300 -360 {lab=vdd}
-N 1300 -300 1300 -190 {lab=n1}
-N 1300 -190 760 -190 {lab=n1}
+in power-down} 1830 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -330 0 0 {name=MBI1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 1220 -440 1220 -360 {lab=vdd}
+N 1220 -330 1220 -360 {lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -230 0 0 {name=MBI2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1220 -230 1220 -200 {lab=vss}
+C {lab_pin.sym} 1220 -200 0 1 {name=l20 lab=vss}
+N 1180 -330 1180 -200 {lab=byp}
+C {ipin.sym} 1140 -200 0 0 {name=p8 lab=byp}
+N 1140 -200 1180 -200 {lab=byp}
+N 1220 -300 1220 -260 {lab=bypb}
+N 1220 -280 1360 -280 {lab=bypb}
+N 1360 -280 1360 -330 {lab=bypb}
+N 1360 -330 1380 -330 {lab=bypb}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -330 0 0 {name=MNC L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 1420 -440 1420 -360 {lab=vdd}
+N 1420 -330 1420 -360 {lab=vdd}
+N 1420 -300 1420 -170 {lab=n1}
+N 1420 -170 760 -170 {lab=n1}
+N 760 -190 760 -170 {lab=n1}
+T {byp inverter} 1100 -400 0 0 0.2 0.2 {}
 T {byp (kg) is high while the start-up
-kicks: MNC holds n1 at vdd so M6 is off
-and cannot fight the kick, nor throw
-vg up when the kick ends} 1360 -420 0 0 0.2 0.2 {}
+kicks: MNC holds n1 at vdd, so M6 is
+off and cannot fight the kick, nor
+throw vg up when the kick ends} 1440 -300 0 0 0.2 0.2 {}

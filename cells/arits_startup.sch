@@ -185,7 +185,9 @@ C {sky130_fd_pr/nfet_01v8.sym} 300 470 0 0 {name=MLA L=1 W=0.42 nf=1 mult=1 ad="
 N 320 440 320 380 {lab=sn}
 N 320 470 320 600 {lab=vss}
 N 260 470 280 470 {lab=rdy}
-C {ipin.sym} 260 470 0 0 {name=p8 lab=rdy}
+N 260 470 260 520 {lab=rdy}
+N 240 520 260 520 {lab=rdy}
+C {ipin.sym} 240 520 0 0 {name=p8 lab=rdy}
 T {MLA, hold: once rdy is high sn
 stays low, so the kicks stay off
 until pd (rdy is low in pd)} 700 120 0 0 0.2 0.2 {}
