@@ -346,10 +346,18 @@ so the timer is held at 0
 from wake until veb is up} 1930 490 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 150 0 1 {name=MRL L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 3480 120 3480 60 {lab=r1}
-N 3480 150 3480 560 {lab=vss}
+N 3480 150 3440 150 {lab=vss}
+C {lab_pin.sym} 3440 150 0 0 {name=l12 lab=vss}
+N 3480 180 3480 220 {lab=rl}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 250 0 1 {name=MRL2 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 3480 250 3480 560 {lab=vss}
+N 3430 -540 3560 -540 {lab=pdb}
+N 3560 -540 3560 250 {lab=pdb}
+N 3560 250 3520 250 {lab=pdb}
 N 3700 60 3700 210 {lab=rdy}
 N 3700 210 3540 210 {lab=rdy}
 N 3540 210 3540 150 {lab=rdy}
 N 3540 150 3520 150 {lab=rdy}
-T {rdy hold: once rdy is high r1 stays
-low until pd; long L, so MPR wins} 3490 250 0 0 0.18 0.18 {}
+T {rdy hold: once rdy is high r1 stays low
+until pd; MRL2 opens it in pd, so no
+operating point can start with rdy high} 3580 300 0 0 0.18 0.18 {}
