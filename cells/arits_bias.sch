@@ -245,9 +245,9 @@ T {timer to vss in
 power-down} 2330 190 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2220 250 0 0 {name=CT model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
 N 2220 280 2220 560 {lab=vss}
-T {CT: timer capacitor, about 1.6 pF:
-rdy 4.5 us after run (tt), 5.0 us (ss),
-3.8 us (ff), after the 0.1 % settling} 2230 380 0 0 0.18 0.18 {}
+T {CT: timer capacitor, about 1.6 pF: rdy
+2.4 to 6.9 us after run over the 40
+crossings (osc bench start-up)} 2230 380 0 0 0.18 0.18 {}
 N 2520 -200 2520 70 {lab=tr}
 C {lab_wire.sym} 2520 -80 0 1 {name=l7 lab=tr}
 C {sky130_fd_pr/res_high_po.sym} 2520 100 0 0 {name=RTa W=0.35 L=51 model=res_high_po spiceprefix=X mult=1}

@@ -142,7 +142,8 @@ C {lab_pin.sym} 700 -140 0 1 {name=l12 lab=vss}
 T {CC: Miller, about 0.5 pF:
 crossover near 1 MHz} 840 -158 0 0 0.2 0.2 {}
 T {RZ: Miller zero, about 120 kOhm:
-PM 63 to 80 deg (loop bench)} 840 -110 0 0 0.2 0.2 {}
+PM 64 to 77 deg over the 40
+crossings (loop bench)} 840 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 560 0 0 {name=M7A L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 820 560 820 700 {lab=vss}
 N 780 560 780 640 {lab=m7g}
