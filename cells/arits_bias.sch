@@ -130,7 +130,7 @@ N 1620 -230 1710 -230 {lab=vdd}
 C {lab_pin.sym} 1710 -230 0 1 {name=lbcp lab=vdd}
 N 1580 -230 1580 -160 {lab=vc}
 T {icopy 0.25 uA} 1630 -150 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -400 0 0 {name=MMh L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -400 0 0 {name=MMh L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1920 -480 1920 -430 {lab=vdd}
 N 1920 -400 1920 -430 {lab=vdd}
 N 1880 -400 1880 -330 {lab=vg}
@@ -140,8 +140,8 @@ N 1920 -230 2010 -230 {lab=vdd}
 C {lab_pin.sym} 2010 -230 0 1 {name=lbh lab=vdd}
 N 1880 -230 1880 -160 {lab=vc}
 T {veb detector pull-up
-about 0.4 uA, short L:
-a small gate on vg} 1930 -150 0 0 0.18 0.18 {}
+about 0.1 uA, L 8: h falls
+at 87 to 93 % of veb hot} 1930 -150 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -400 0 0 {name=MMt L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 2220 -480 2220 -430 {lab=vdd}
 N 2220 -400 2220 -430 {lab=vdd}
