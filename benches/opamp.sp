@@ -11,6 +11,7 @@ vdd vdd 0 {vdd}
 vpd pd 0 0
 ib vdd ibias 0.7u
 vp inp 0 dc 0.9 ac 1
+* byp low: no start-up kick, n1 free
 xop vdd 0 pd ibias inp inn out 0 arits_opamp
 cl out 0 0.405p
 * DC servo: inn = out + 0.145 V at DC, open at AC
