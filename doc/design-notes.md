@@ -155,6 +155,72 @@ are below the instance counts.
   of xschem's SVG and has no default font. rsvg-convert (Debian's librsvg2-bin), or inlined styles
   with a named font, draws them as they are.
 
+## Core at every crossing
+
+The osc and loop benches were run at the 40 crossings of the specification's ranges (process tt,
+ss, ff, sf, fs; -40 and 125 C; res and cap both low or both high; 1.62 and 1.98 V). doc/crossings.md
+has the tables before and after the fixes below. Figures here are from the core's schematic.
+
+- **The core loop limit-cycled when cold at 1.98 V (phase margin 38.4 deg at ff, -40 C, high R and
+  C).** Every crossing under 60 deg was at 1.98 V, and the margin sorted with the resistance of the
+  filter on the op-amp's M7 gate: five nfet_01v8 0.42/8 in triode with their gates on pdb, that is
+  on vdd. Their resistance fell from 195 to 87 kOhm a device from 1.62 to 1.98 V (ff, -40 C), so the
+  filter pole (about 0.6 pF) rose from 0.27 to 0.6 MHz, into the loop's 0.65 MHz crossover. The path
+  it filters (vg to iop to M7 to out) is positive feedback of about 0 dB, because M6 and the core's
+  mirror units run at one current density. With the five gates on a fixed 1.62 V in a hand run, the
+  margin went from 38.4 to 67.9 deg. Tried and not kept: a pfet_01v8_lvt triode stack with its gate
+  on vss (59 to 75 deg, but 1.25 to 61 MOhm over the crossings); M6 four times wider (63.7 deg, but
+  the density step shifts V_R1 by up to 5 %). Fix: the filter resistor is twelve res_high_po units
+  of 0.35/110 um in series (about 1.2 MOhm), which do not follow the supply (eight units gave
+  56.1 deg worst, sixteen 65.0 deg). In power-down both ends are pulled to vss.
+- **A start-up that latched off on its first release killed the core when cold at 1.98 V.** With the
+  1.2 MOhm filter, M7's gate lags the kicked bias by about 1 us, so M7 is weak when the kick ends;
+  the kick had also thrown vg down to 0.4 V, which pulled n1 to 0.3 V through CC, so M6 came fully
+  on and threw vg back to vdd: no current, no osc edge (tt and ff, -40 C, 1.98 V, high). A bypass of
+  the filter while kicking made the overshoot worse. Fix: while the start-up kicks (its new output
+  kg, into the op-amp's new input byp), MNC holds n1 at vdd, so M6 is off during the kick and starts
+  off when it ends; the start-up's hold is gated by rdy (a new input), so it may kick again before
+  rdy (two kicks at tt, -40 C, 1.98 V, high) and never after it until pd.
+- **rdy followed the core both ways (R11).** Fix: MRL (0.42/4, gate rdy) holds the timer's node r1
+  low once rdy is high. A first cut let the operating point with run low find that hold latched,
+  and at sf, -40 C, 1.62 V the sensor then woke with rdy already high, so the start-up never kicked.
+  MRL2 (0.42/1, gate pdb) in series opens the hold in power-down.
+- **The oscillator stopped after one edge at fs, 125 C, low R and C (R12).** The veb detector never
+  pulled h low: MV (nfet_01v8_lvt 1/2) at veb = 0.517 V sank 0.60 uA, exactly its pull-up's current,
+  so h sat at 1.15 V and held the timer at zero. In the old circuit h started low (pulled to vss in
+  power-down), so the timer ran from wake and fired 0.5 us after run; then h rose and held it. Fix:
+  MV is W 4; h is pulled to vdd in power-down, so the timer waits from wake until veb is up; MK1 is
+  twice MK2, so the timer's comparator reads "not yet" while t and tr are both near zero; its tail
+  copy has no cascode (with vc at 0.43 V at fs, 125 C the cascoded tail ran out of range). Later the
+  h pull-up went from 0.42/2 to 0.42/8, because h fell at 99 % of the settled veb at ss, 125 C,
+  1.98 V, low; it now falls at 87 to 93 % of veb when hot and 64 to 73 % when cold.
+- **rdy came before the core settled at ss, -40 C, 1.62 V, low R and C (R13, first period 0.276 %).**
+  With the changes above the first period there is 0.021 %: rdy comes 2.7 us after run with V_R1
+  0.3 % from its end value, which it reaches with a time constant near 0.3 us, short against the
+  8.6 us period.
+- **Open: the rdy condition does not check the core current.** The timer ends when t passes
+  tr = I_r RT, so a core that collapsed after h fell would lower tr while CT keeps its charge and
+  read as ready. It happens at none of the 40 crossings, since the kick no longer collapses the core.
+- **Open: sigma(Vos) of the op-amp is 0.744 mV against the 0.5 mV target.** 20 fixed-seed samples at
+  tt. The 8:1 emitter ratio is the specification's, so a larger delta-V_EB is not open. A pair of
+  twice the area (W 40 L 5) gives 0.573 mV but 46.8 deg at sf, 125 C, 1.98 V, low; W 40 L 10 gives
+  15.0 deg, W 80 L 5 18.7 deg; W 40 L 5 with a 1 pF Miller capacitor 53.6 deg. The pair's gate
+  capacitance on vb, the node above R1, is what the loop cannot take, and the loads need a longer
+  device as well. Over the same samples V_R1 has sigma 1.83 mV (3.36 %) and I_th 6.74 %; the PMOS
+  mirror units (sigma(V_T) about 7.7 mV each) weigh more in V_R1 than the op-amp.
+
+## Dead time under mismatch
+
+- **The dead-time figure read a comparator's offset as delay, and failed when the offset was
+  negative.** At 0.19 mV/ns of ramp slope each mV of offset moves the ramp's trip by about 5 ns. Fix:
+  each ramp's reach of veb is the straight line through its crossings of 0.8 and 0.95 veb, which
+  exists whatever the offset. Over 10 fixed-seed samples at tt (osc bench, the netlists of commit
+  459890f) dead A then reads -10.1 to 58.1 ns against 27.9 ns nominal, and no run fails. The offset
+  is still in it, so the dead-time row stays at the corners, and the mismatch rows hold start-up and
+  the first period, which no offset breaks. The line also counts the ramp's bend in its last 5 % as
+  dead time, where the comparator's input starts to load it: 27.9 ns an edge at tt against 23.7 ns
+  from the ramp's own crossing.
+
 ## Comparator
 
 - **Delay over its share of the budget at fast NMOS, 125 C, low R and C.** Comparator bench (the
