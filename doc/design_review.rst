@@ -107,3 +107,77 @@ Second review
      - the tempmodel bench (not built yet; pending as tempmodel_veb_spread). Not simulated: the
        locked corners pair ss with high R and ff with low R, so the opposite pairing needs corners
        of the project's own, which come with the model.
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit (commit 459890f) met every row at the three locked corners. It was then
+reviewed by running its own decks and netlists, unchanged, at the pairings of process, supply,
+temperature and passives that those corners leave out, with mismatch samples, and by driving the
+controller in Icarus. The findings and their fixes are below. "Crossings" is the sweep of
+doc/crossings.md (osc and loop benches at 40 corners, ``make crossings``); the rows named are those
+of signoff/arits_crossings.toml and signoff/arits.toml. Figures after the fix come from the core's
+schematic with the comparator, ramps and latch extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - R10
+     - The core loop limit-cycles at -40 C and 1.98 V with high R and C at tt, ff, sf and fs:
+       settled periods of 0.13 to 0.17 us, dead time 55 to 84 %, phase margin 38.4 deg at ff.
+     - High
+     - The filter on the op-amp's M7 gate was a stack of triode NMOS with their gates on vdd, so
+       its pole rose into the crossover with the supply. It is now a poly resistor of about
+       1.2 MOhm. While the start-up kicks, the op-amp's n1 is held at vdd so M6 cannot throw vg
+       back up when the kick ends.
+     - Phase margin 63.5 to 76.3 deg over the 40 crossings; rows phase_margin at tt_cold_high and
+       ff_cold_high (74.8 and 74.1 deg) and phase_margin_mismatch (20 samples at tt)
+   * - R11
+     - rdy follows the core current both ways, so osc toggles at the limit-cycle rate.
+     - High
+     - rdy is held by a latch in the timer once high, opened only by power-down. The start-up
+       cannot kick once rdy is high.
+     - The osc rows at the five crossing corners and the mismatch rows (start-up and first period
+       over 10 samples at tt)
+   * - R12
+     - At fs, 125 C, low R and C the oscillator stops after one edge; at fs, 125 C, 1.62 V, high
+       the first period is 6.9 % off.
+     - High
+     - The veb detector could not pull its node low there, so the timer had run from wake, fired
+       early and then stopped for good. The detector is four times wider, its node starts high in
+       power-down, and the timer's comparator reads equal inputs as not ready.
+     - Rows at fs_hot_low and fs_hot_high: start-up 4.16 and 6.84 us, first period 0.012 and
+       0.010 %
+   * - R13
+     - At ss, -40 C, 1.62 V, low R and C the first period is 0.276 % off (row 0.1 %).
+     - Medium
+     - As R12: the timer now starts only once veb is up, and the core settles with a time constant
+       of about 0.3 us against an 8.6 us period.
+     - Row at ss_cold_low: first period 0.021 %
+   * - R14
+     - The dead-time figure reads each mV of comparator offset as about 5 ns of delay, and gives no
+       value where the offset is negative.
+     - Medium
+     - Each ramp's reach of veb is taken from its straight line through 0.8 and 0.95 veb, so the
+       figure always exists; it still carries the offset, so the dead-time row stays at the
+       corners, and the mismatch rows hold start-up and the first period.
+     - tests/test_measures.py (ramp reset below veb); 10 samples at tt on the old netlists read
+       dead A from -10.1 to 58.1 ns with no failed run
+   * - R15
+     - In Icarus, en low from time zero with no edge leaves the controller's outputs unknown.
+     - Medium
+     - Not fixed yet: the reset test comes with the controller's logic bench.
+     - logic.unknown_outputs (pending as arits:spec:logic_reset)
+   * - R16
+     - The leaf schematics were typed out by two generators as grids of labelled devices.
+     - Medium
+     - The eight sheets are drawn by hand; the generators are gone. Each redrawn netlist matched
+       the generated one in netgen, device for device, before any circuit change.
+     - The netgen table in doc/design-notes.md; LVS of the three drawn cells in
+       signoff/arits_comp.toml, arits_ramp.toml and arits_latch.toml
