@@ -26,6 +26,7 @@ cw_vb    vb    0 3f
 cw_vc    vc    0 5f
 cw_iop   iop   0 2f
 cw_icopy icopy 0 2f
+cw_kg    kg    0 2f
 * loop probe: vz in series (oo -> vg), iz into the driver side
 vz vg oo dc 0 ac 1
 iz 0 oo dc 0 ac 0

@@ -23,4 +23,5 @@ cw_vb    vb    vss 3f
 cw_vc    vc    vss 5f
 cw_iop   iop   vss 2f
 cw_icopy icopy vss 2f
+cw_kg    kg    vss 2f
 .ends arits_core
