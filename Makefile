@@ -83,7 +83,7 @@ build/synth/arits_ctrl.v: $(RTL) scripts/synth.tcl
 build/synth/arits_ctrl.spice: build/synth/arits_ctrl.v scripts/synth2spice.py
 	$(PYTHON) scripts/synth2spice.py $< $(KIT_CELLS) $@
 
-conversion: netlists rtl
+conversion: netlists layout rtl
 	signoff sim signoff/arits.toml conversion --corner tt
 
 # The osc and loop benches at all 40 crossings of the specification's ranges (outside CI, about

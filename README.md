@@ -12,7 +12,7 @@ raising load current, so its wake-up time and sleep current are specified beside
 ```
  en ───────┐       ┌─────────────────────────── arits_analog (transistors) ───────────────────────────┐
  navg[2:0]─┤       │ arits_startup ─sinks vg─► arits_ptat  Q1 x1 : Q2 x8 (pnp_05v5), R1 (res_high_po)│
- clk32 ────┤       │        ▲ kb                 ▲ va, vb        │ vg, vc (cascoded PMOS mirror)       │
+ clk32 ────┤       │        ▲ kb, kg             ▲ va, vb        │ vg, vc (cascoded PMOS mirror)       │
            ▼       │        └────────────── arits_opamp ◄────────┘                                     │
      arits_ctrl ─run─► arits_latch ─pd─► (every block)  arits_bias: PTAT copies, vc, rdy timer       │
      (SystemVerilog)│   ▲ set_a, set_b   │ rst_a, rst_b       │ ith       │ ia, ib       │ icmpa, icmpb │
@@ -22,60 +22,16 @@ raising load current, so its wake-up time and sleep current are specified beside
       └──── osc ◄───┼───┴──────────────────────────────────────────────────────────────────────────────┘
 ```
 
-## Results
-
-All figures come from the schematic: ngspice 45 on the kit's continuous models, every analog block
-as transistors, no layout extracted. They are the whole `signoff run signoff/arits.toml` that
-`.ci/run` made on a clean clone of commit d952b57 with an empty HOME, signoff 1.6c, ending
-SIGNOFF OPEN. Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V, 125 C, low R
-and C); the sleep row runs each process at 125 C and the supply rows at 27 C.
-
-| row | limit | tt | ss | ff | status |
-|---|---|---|---|---|---|
-| osc.startup_us, en to the first settled period | <= 20 us (stretch 8) | 4.50 | 5.01 | 3.85 | met, stretch met |
-| osc.dead_time_pct | <= 3 % | 0.63 | 0.44 | 1.02 | met |
-| osc.first_period_error_pct (project row) | <= 0.1 % | 0.0023 | 0.012 | 0.0058 | met |
-| current.idd_run_ua, analog plus controller at 32 MHz | <= 75 uA | 37.2 | | | met |
-| sleep.idd_off_na at 125 C | <= 500 nA | 12.4 | 5.1 | 49.6 | met |
-| supply.period_shift_pct, 1.62 to 1.98 V at 27 C | <= 0.6 % | 0.022 | 0.017 | 0.022 | met |
-| supply.iptat_shift_pct (project row) | <= 0.15 % | 0.046 | 0.047 | 0.046 | met |
-| loop.phase_margin_deg | >= 55 deg | 68.0 | 80.1 | 62.7 | met |
-| conversion.count_error_lsb at tt (conversion_tt) | <= 1 LSB | 0 | | | met |
-| conversion.count_error_lsb | <= 1 LSB | 0 | 0 | 0 | met |
-| tempmodel.error_c, process and supply (stretch 2 C) | <= 4 C | | | | pending: comes with the model |
-| tempmodel.error_c, 20 mismatch samples (stretch 2 C) | <= 4 C | | | | pending: comes with the model |
-| agreement.period_error_pct | <= 0.5 % | | | | pending: comes with the model |
-| logic.failures, logic.unknown_outputs | 0 | | | | pending: comes with the controller's bench and flow |
-| flow.setup_slack_ns, flow.hold_slack_ns, flow.violations | >= 0, >= 0, 0 | | | | pending: comes with the controller's bench and flow |
-
-The planted fault (the op-amp's Miller capacitor on the wrong drain) turns loop.phase_margin_deg
-into -130 deg at tt and fails the row at every corner, as the faults check requires.
-
-Other figures of the same run: settled period 7.53 us (tt), 13.61 us (ss), 3.46 us (ff); one
-conversion at N = 8 reads 1926, 3485 and 884 counts; the analog sensor draws 29.0 uA at tt and the
-synthesised controller 8.2 uA while counting. The whole `make test` took 683 CPU-s (3 min 29 s on 8
-cores). The osc bench times start-up from the analog sensor's run input, because it runs the analog
-sensor alone; the controller raises run on the third clk32 edge after en, which adds at most 94 ns
-(5.10 us at ss).
-
-Beyond the locked corners, the osc and loop benches were run once at the crossings fast and hot at
-1.62 V and slow and cold at 1.98 V (`signoff sim ... --corner ff --at vdd=1.62`, `--corner ss --at
-vdd=1.98`): start-up 3.93 and 4.71 us, first period 0.0014 and 0.0010 %, phase margin 67.8 and 57.8
-deg. The first of these once missed the first-period row (0.113 %), which led to the present rdy
-timer (doc/design-notes.md).
-
-What stands open, and why, is in `signoff/pending`, which CI prints: the temperature model, the
-model's agreement with the transistors, the controller's logic bench and flow, the drawn cells, and
-three planted faults still to come. The review findings and their status are in doc/review.md.
+@@RESULTS@@
 
 ## Quick start
 
-The flow's tools must be on the path: ngspice 45, xschem, Icarus Verilog, Yosys with read_slang, and
-the sign-off command `signoff`, with the SKY130 kit in `$PDK_ROOT` (default /opt/pdk). Two commands
+The flow's tools must be on the path: ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog,
+Yosys with read_slang, and the sign-off command `signoff`, with the SKY130 kit in `$PDK_ROOT` (default /opt/pdk). Two commands
 do all the set-up on a fresh machine:
 
 ```
-make conversion     # builds the netlists and the controller, runs one conversion at typical, prints count and done
+make conversion     # builds the netlists, the drawn cells and the controller, runs one conversion at typical, prints count and done
 make test           # builds everything, runs the measurement tests, then signoff run on each configuration
 ```
 
@@ -101,34 +57,44 @@ on the pending list, `signoff/pending`, which CI prints after each run with the 
 
 ## Blocks
 
-Leaf cells are xschem schematics in `cells/`. Each is typed out by a short generator
-(`cells/core_cells.py` for the core, `cells/osc_cells.py` for the oscillator, both on
-`scripts/xschem_cell.py`), which holds every device with the reason for its size; regenerate with
-`make schematics` after editing a generator, and never edit a `.sch` by hand. The levels above are
-hand-written SPICE in `spice/`. The controller is `rtl/arits_ctrl.sv`.
+Leaf cells are xschem schematics in `cells/`, drawn by hand with the reason for each size beside its
+device. The levels above are hand-written SPICE in `spice/`, and the controller is
+`rtl/arits_ctrl.sv`. The oscillator core (the comparators, the ramp capacitors with their switches,
+and the latch) is also drawn in Magic: one Tcl script a cell in `layout/`, which places the kit's own
+devices and wires them. `make layout` builds them into build/layout/.
 
 | cell | ports | job |
 |---|---|---|
 | arits_ptat | vdd vss pd vg va vb vc | Q1 x1 on va, R1 over Q2 x8 on vb, cascoded pfet_01v8_lvt mirror on vg with cascode gate vc |
-| arits_opamp | vdd vss pd ibias inp inn out | two-stage Miller op-amp, nfet_01v8_lvt pair, biased from a core copy |
-| arits_startup | vdd vss pd vg icopy kb | pulls vg down and kicks the op-amp bias while the core copy icopy is low |
-| arits_bias | vdd vss pd vg veb ith ia ib iop icmpa icmpb icopy rdy vc | cascoded PTAT copies, the cascode gate vc, and rdy once the core and V_EB have settled |
+| arits_opamp | vdd vss pd ibias inp inn out byp | two-stage Miller op-amp, nfet_01v8_lvt pair, biased from a core copy; byp holds its first stage's output high while the start-up kicks |
+| arits_startup | vdd vss pd vg icopy kb kg rdy | pulls vg down and kicks the op-amp bias while the core copy icopy is low; never again once rdy is high |
+| arits_bias | vdd vss pd vg veb ith ia ib iop icmpa icmpb icopy rdy vc | cascoded PTAT copies, the cascode gate vc, and rdy once V_EB is up and a timer has run; rdy holds until pd |
 | arits_vbe | vdd vss pd ith veb | Q3 on I_th, RC filtered threshold V_EB |
-| arits_ramp | vdd vss pd ia ib rst_a rst_b ramp_a ramp_b | two C_R of four MIM units each, reset and power-down switches |
-| arits_comp | vdd vss pd ibias inp inn out | ramp comparator with hysteresis on its falling trip |
-| arits_latch | vdd vss run pd set_a set_b rdy rst_a rst_b osc | SR latch, ready gating, reset drivers, osc buffer, and the pd buffer |
+| arits_ramp | vdd vss pd ia ib rst_a rst_b ramp_a ramp_b | two C_R of four MIM units each, reset and power-down switches; drawn common-centroid in a ring of dummy units |
+| arits_comp | vdd vss pd ibias inp inn out | ramp comparator with hysteresis on its falling trip; drawn with its pair and mirror as ABBA |
+| arits_latch | vdd vss run pd set_a set_b rdy rst_a rst_b osc | SR latch, ready gating, reset drivers, osc buffer, and the pd buffer; drawn with mirrored halves |
 | arits_core (SPICE) | vdd vss pd veb ith ia ib icmpa icmpb rdy | ptat, opamp, startup and bias |
 | arits_analog (SPICE) | vdd vss run osc | the whole analog sensor |
 | arits_ctrl (SV) | clk en navg[2:0] osc run count[15:0] done | the conversion controller |
 
 Ports added to the plan's table: `vc` on arits_ptat and arits_bias (the cascode gate of every PMOS
-on vg, made in arits_bias), `kb` on arits_startup (the start-up's kick into the op-amp bias, tied to
-iop), and `run` and `pd` on arits_latch (the latch buffers the controller's run into the
-active-high power-down of every block, so that pd is made once, of transistors).
+on vg, made in arits_bias), `kb`, `kg` and `rdy` on arits_startup (the kick into the op-amp bias,
+tied to iop; high while it kicks, into the op-amp's `byp`; the hold that keeps it off once the
+sensor is ready), and `run` and `pd` on arits_latch (the latch buffers the controller's run into
+the active-high power-down of every block, so that pd is made once, of transistors).
+
+The drawn cells:
+
+| cell | size | drawing | picture |
+|---|---|---|---|
+| arits_comp | 32.8 x 47.4 um | input pair D M1 M2 M2 M1 D (each W 12 as two fingers), mirror load D M3 M4 M4 M3 D, p-tap guard ring round the NMOS, n-well ring round the PMOS | doc/layout_arits_comp.png |
+| arits_ramp | 212.0 x 131.05 um | 8 MIM units, rows A A B B over B B A A, in a ring of 16 dummy units; the two top-plate buses in a shielded channel; each reset switch beside its capacitor | doc/layout_arits_ramp.png |
+| arits_latch | 41.2 x 18.5 um | 16 gate columns over a routing channel; the set_a and set_b halves mirrored | doc/layout_arits_latch.png |
 
 ## Tests
 
-`make test` builds the netlists, the controller for Icarus and its synthesis to kit cells, then runs:
+`make test` builds the netlists, the drawn cells, the controller for Icarus and its synthesis to kit
+cells, then runs:
 
 - the controller's self-checking Icarus bench (`tests/ctrl_tb.sv`): every navg code against a
   reference count, a 16 us period, no osc edge, periods of 1.5 and 40 us, en falling mid-conversion;
@@ -136,17 +102,30 @@ active-high power-down of every block, so that pd is made once, of transistors).
   each figure that a bench computes, run on small decks in `tests/cases/` with known answers, both
   orders where a first or a worst is picked, and missing or garbled inputs that must fail. Cases
   that the measurement still gets wrong stay in as strict xfails with their reason;
-- `signoff run signoff/arits.toml`, with its planted fault, and prints `signoff/pending`.
+- `signoff run` on each configuration in `signoff/`, with their planted faults, and prints
+  `signoff/pending`:
+
+| configuration | kind | what it holds |
+|---|---|---|
+| signoff/arits.toml | models | every locked row at tt, ss and ff, the project's rows, and the mismatch rows at tt; the drawn cells simulated extracted |
+| signoff/arits_crossings.toml | models | the osc and loop rows at five crossings of process, supply, temperature and passives |
+| signoff/arits_comp.toml | analog | DRC, LVS and extraction of the comparator, its delay row, and the planted layout fault |
+| signoff/arits_ramp.toml | analog | DRC, LVS and extraction of the ramps, the match of their two ramp times |
+| signoff/arits_latch.toml | analog | DRC, LVS and extraction of the latch, its set-to-release row |
+
+`make crossings` runs the osc and loop benches at all 40 crossings of the specification's ranges
+(about 40 CPU-minutes, not part of CI); doc/crossings.md has its tables.
 
 ## Repository
 
 | folder | contents |
 |---|---|
-| cells/ | xschem leaf cells and their generators |
+| cells/ | xschem leaf cells |
+| layout/ | Magic scripts of the drawn cells |
 | spice/ | hand-written levels above the leaf cells: arits_core, arits_analog |
 | rtl/ | the controller, and an Icarus model of the kit's clock-gate cell |
 | benches/ | ngspice decks, the current bench's script, and the shared measurements in benches/measure/ |
-| scripts/ | the schematic writer, the Yosys script and the netlist converter |
-| signoff/ | the sign-off configuration, the copy of the locked limits, the pending list |
+| scripts/ | the crossing sweep, the layout picture script, the plot script, the Yosys script and the netlist converter |
+| signoff/ | the sign-off configurations, the copy of the locked limits, the pending list |
 | tests/ | tests, their cases, and the planted faults |
-| doc/, doc/ | the plan's review, the review findings with their figures, the design notes |
+| doc/ | the datasheet, the plan's review with the review findings, the crossings, the design notes |
