@@ -22,7 +22,77 @@ raising load current, so its wake-up time and sleep current are specified beside
       └──── osc ◄───┼───┴──────────────────────────────────────────────────────────────────────────────┘
 ```
 
-@@RESULTS@@
+## Results
+
+The figures below are the whole `.ci/run` on a clean clone of commit 72832c8 with an empty HOME
+(signoff 1.6c): `signoff run` on each configuration in `signoff/`. The comparator, the ramps and the
+latch are simulated from their extracted layouts (Magic, capacitance only) wherever they are
+instantiated; the core (op-amp, PTAT pair, start-up, bias and threshold) and the controller's
+netlist are schematic. Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V,
+125 C, low R and C); the sleep row runs each process at 125 C and the supply rows at 27 C. The run
+took 5 min 58 s on 8 cores, 26 CPU-minutes in all.
+
+| row | limit | tt | ss | ff | netlist | status |
+|---|---|---|---|---|---|---|
+| osc.startup_us, en to the first settled period | <= 20 us (stretch 8) | 4.59 | 4.60 | 4.07 | core schematic, oscillator extracted | met, stretch met |
+| osc.dead_time_pct | <= 3 % | 0.60 | 0.50 | 0.70 | core schematic, oscillator extracted | met |
+| osc.first_period_error_pct (project row) | <= 0.1 % | 0.0110 | 0.0105 | 0.0097 | core schematic, oscillator extracted | met |
+| current.idd_run_ua, analog plus controller at 32 MHz | <= 75 uA | 43.8 | | | as above; controller as kit cells | met |
+| sleep.idd_off_na at 125 C | <= 500 nA | 12.0 | 4.7 | 48.6 | as above | met |
+| supply.period_shift_pct, 1.62 to 1.98 V at 27 C | <= 0.6 % | 0.012 | 0.008 | 0.012 | as above | met |
+| supply.iptat_shift_pct (project row) | <= 0.15 % | 0.046 | 0.047 | 0.046 | as above | met |
+| loop.phase_margin_deg | >= 55 deg | 69.3 | 74.7 | 64.3 | schematic (core only) | met |
+| conversion.count_error_lsb (conversion_tt and conversion) | <= 1 LSB | 0 | 0 | 0 | as osc; controller RTL | met |
+| osc.startup_us, 10 mismatch samples at tt (project row) | <= 20 us | 3.95 to 5.15 | | | as osc | met |
+| osc.first_period_error_pct, 10 samples at tt (project row) | <= 0.1 % | 0.0099 to 0.0116 | | | as osc | met |
+| loop.phase_margin_deg, 20 samples at tt (project row) | >= 55 deg | 67.1 to 70.7 | | | schematic | met |
+| tempmodel.error_c, process and supply (stretch 2 C) | <= 4 C | | | | | pending: comes with the model |
+| tempmodel.error_c, 20 mismatch samples (stretch 2 C) | <= 4 C | | | | | pending: comes with the model |
+| agreement.period_error_pct | <= 0.5 % | | | | | pending: comes with the model |
+| logic.failures, logic.unknown_outputs | 0 | | | | | pending: comes with the controller's bench and flow |
+| flow.setup_slack_ns, flow.hold_slack_ns, flow.violations | >= 0, >= 0, 0 | | | | | pending: comes with the controller's bench and flow |
+
+The crossings configuration (signoff/arits_crossings.toml, same netlists) holds the osc and loop rows
+at the five crossings where the first circuit failed. It ends SIGNOFF PASS:
+
+| corner | process, vdd, temp, R and C | start-up (us) | first period (%) | dead time (%) | phase margin (deg) |
+|---|---|---|---|---|---|
+| tt_cold_high | tt, 1.98 V, -40 C, high | 5.22 | 0.0109 | 0.45 | 74.8 |
+| ff_cold_high | ff, 1.98 V, -40 C, high | 6.25 | 0.0108 | 0.43 | 74.1 |
+| fs_hot_low | fs, 1.62 V, 125 C, low | 4.16 | 0.0123 | 1.11 | 64.1 |
+| fs_hot_high | fs, 1.62 V, 125 C, high | 6.84 | 0.0100 | 0.54 | 69.8 |
+| ss_cold_low | ss, 1.62 V, -40 C, low | 2.65 | 0.0205 | 0.68 | 69.1 |
+
+Before the mend these read a limit cycle (phase margin 38.4 deg at ff_cold_high), a stopped
+oscillator (fs_hot_low), and first periods 6.9 % (fs_hot_high) and 0.276 % (ss_cold_low) off.
+All 40 crossings, before and after, are in doc/crossings.md.
+
+The drawn cells, each in its own configuration of kind analog (zero DRC errors in Magic and KLayout,
+LVS match, capacitance extraction), all SIGNOFF PASS, from the extracted layout:
+
+| row | limit | tt | ss | ff |
+|---|---|---|---|---|
+| comp.delay_pct, delay from the ramp's crossing of V_EB over the period | <= 0.6 % | 0.214 | 0.161 | 0.291 |
+| ramp.mismatch_pct, the two ramps' times to V_EB on equal currents | <= 0.05 % | 0.028 | 0.025 | 0.033 |
+| latch.release_ns, set to the release of the other ramp | <= 5.1 ns | 0.87 | 1.33 | 0.70 |
+
+The planted faults are caught: the op-amp's Miller capacitor on the wrong drain fails the phase
+margin row (-126.8 deg at tt in a separate `signoff sim` of the patched copy), and one finger of the comparator's threshold input wired to the
+ramp input fails LVS.
+
+Other figures of the same run: settled period 7.94 us (tt), 14.29 us (ss), 3.66 us (ff); one
+conversion at N = 8 reads 2033, 3657 and 937 counts; the analog sensor draws 35.6 uA at tt and the
+synthesised controller 8.2 uA while counting. Extracted periods read about 4 % longer than the
+schematic's, because Magic's extraction adds metal4-to-metal3 capacitance under each MIM unit that
+the capacitor's top plate shields in silicon (doc/design-notes.md). The osc bench times start-up
+from the analog sensor's run input; the controller raises run on the third clk32 edge after en,
+which adds at most 94 ns.
+
+Not met among the design targets, with no row: the op-amp's sigma(Vos) is 0.744 mV over 20 samples
+at tt against 0.5 mV (doc/design-notes.md tells what was tried). What stands open, and why, is in
+`signoff/pending`, which CI prints: the temperature model, the model's agreement with the
+transistors, the controller's logic bench and flow, and two planted faults that come with them.
+The review findings and their status are in doc/design_review.rst and doc/review.md.
 
 ## Quick start
 
