@@ -2,7 +2,8 @@
 """Datasheet plots.
 
 Generates doc/osc_period.png and doc/osc_dead_time.png, the settled period and the dead time of
-the oscillator against temperature, from the schematic. The inputs are the run folders left by
+the oscillator against temperature, from the osc bench with the comparator, ramps and latch
+extracted and the core schematic. The inputs are the run folders left by
 three sweeps of the osc bench, one for each process corner at its own supply:
 
     signoff sim signoff/arits.toml osc --corner tt --at temp=-40,0,27,60,90,125 --out RUN_TT -j 2

@@ -7,10 +7,12 @@ current from a delta-V_EB core until it reaches the V_EB of a substrate pnp, so 
 C_R R1 V_EB(T) / T and falls by 0.54 to 0.60 % per kelvin. You turn the count into a temperature with
 a gain trim at 27 C and a fixed third-order fit.
 
-Every figure in this datasheet comes from the schematic: ngspice with the kit's continuous models,
-junction areas on every MOS and estimated wire loads. No block has been drawn or extracted yet, and
-the real-number model that gives the temperature error is not built yet, so this datasheet
-quotes no temperature accuracy. What has not been run is listed at the end.
+Every figure in this datasheet comes from ngspice with the kit's continuous models. The oscillator
+core (the two comparators, the ramp capacitors with their switches, and the latch) is drawn, and its
+extracted netlist (Magic, capacitance only) is what every bench simulates; the PTAT core, op-amp,
+start-up, bias and threshold are schematic, with junction areas on every MOS and estimated wire
+loads between the blocks. The real-number model that gives the temperature error is not built yet,
+so this datasheet quotes no temperature accuracy. What has not been run is listed at the end.
 
 The block diagram is in the README, under "Block diagram".
 
@@ -58,7 +60,7 @@ clk32 rising edges between the two synchronised edges.
 | event | time | condition |
 |---|---|---|
 | Analog sensor starts (internal run rises) | 2 to 3 clk32 cycles after en rises (63 to 94 ns) | en is asynchronous to clk32 |
-| First rising osc edge, start of period 1 | 4.50 us (tt), 5.01 us (ss), 3.85 us (ff) after run | osc bench, start-up figure |
+| First rising osc edge, start of period 1 | 4.59 us (tt), 4.60 us (ss), 4.07 us (ff) after run | osc bench, start-up figure |
 | Counting starts | 4 periods after the first osc edge | |
 | done rises | 2 to 3 clk32 cycles after the (5 + N)th rising osc edge | run falls on the same clock edge |
 | count and done held | until en falls | en low clears both asynchronously |
@@ -69,19 +71,17 @@ t_conv = t_start + (4 + N) P + 0.2 us
 
 where t_start is the start-up time and P the settled period. The table gives it for the three corners
 of process, supply and temperature, from the periods and start-up times measured on the osc bench
-(schematic, `signoff sim signoff/arits.toml osc --corner tt`, `ss` and `ff`, at the corner's own
-temperature).
+in the CI run of commit 72832c8 (oscillator extracted, at the corner's own temperature).
 
 | N | tt, 27 C (us) | ss, -40 C, slowest (us) | ff, 125 C, fastest (us) |
 |---|---|---|---|
-| 4 | 65 | 114 | 32 |
-| 8 | 95 | 169 | 46 |
-| 64 | 517 | 931 | 239 |
+| 4 | 68 | 119 | 34 |
+| 8 | 100 | 176 | 48 |
+| 64 | 545 | 976 | 253 |
 
-One conversion of the whole sensor with its controller at tt and N = 8 (schematic,
-`signoff sim signoff/arits.toml conversion --corner tt`) put the last counted osc edge 94.89 us after
-`en` rose and read 1,926 counts. The osc bench's start-up and period at tt give 94.9 us and 1,926.8
-counts.
+One conversion of the whole sensor with its controller at tt and N = 8 (the conversion bench in the
+same run) read 2,033 counts, equal to the clk32 edges between the counted osc edges; the osc bench's
+period at tt gives 2,032.6.
 
 ### Errors
 
@@ -95,36 +95,41 @@ A conversion that fails ends with `count` = 16'hFFFF and `done` high. This code 
 | count would pass 16'hFFFE | |
 
 The period limits are judged in steps of eight clk32 cycles, so they hold to within eight cycles.
-The settled periods measured from -40 to 125 C at every corner lie between 3.46 and 13.61 us, and the
-largest count (N = 64 at ss, -40 C) is about 27,900, well inside all of these limits.
+The settled periods measured from -40 to 125 C lie between 3.66 and 14.29 us at the three corners
+(3.47 to 15.20 us over all 40 crossings, doc/crossings.md), and the largest count (N = 64 at ss,
+-40 C) is about 29,300, well inside all of these limits.
 
 ## Electrical characteristics
 
 Corners: tt is typical process at 1.80 V and 27 C; ss is slow process with high resistor and
 capacitor values at 1.62 V and -40 C; ff is fast process with low resistor and capacitor values at
 1.98 V and 125 C. Where a row holds another temperature or supply, the condition column says so.
-Every value is from the schematic, made by the bench named in the last column at the corner of its
-column; `signoff sim signoff/arits.toml BENCH --corner tt` (or `ss`, `ff`) repeats one. The table
-holds the figures of the whole `signoff run signoff/arits.toml` that `.ci/run` made on commit d952b57.
+Every value is made by the bench named in the last column at the corner of its column;
+`signoff sim signoff/arits.toml BENCH --corner tt` (or `ss`, `ff`) repeats one. "extracted" means the
+oscillator core simulated from its extracted layout with the rest of the analog sensor schematic;
+the loop bench holds the core alone, which is schematic. The table holds the figures of the whole
+`signoff run signoff/arits.toml` that `.ci/run` made on commit 72832c8.
 
 | parameter | condition | limit | tt | ss | ff | unit | run |
 |---|---|---|---|---|---|---|---|
-| Start-up, en to the first period within 1 % of the settled period | from run rising | max 20 (stretch 8) | 4.50 | 5.01 | 3.85 | us | schematic, osc |
-| First period against the settled period | | max 0.1 (project) | 0.0023 | 0.012 | 0.0058 | % | schematic, osc |
-| Dead time, both edges, share of the period | | max 3 | 0.63 | 0.44 | 1.02 | % | schematic, osc |
-| Supply current while running, analog sensor and controller | tt only | max 75 | 37.2 | | | uA | schematic, current |
-| Supply current of the analog sensor while running | | none | 29.0 | 20.8 | 39.5 | uA | schematic, osc |
-| Power-down current of the analog sensor | 125 C, supply of the corner | max 500 | 12.4 | 5.1 | 49.6 | nA | schematic, sleep |
-| Period shift, vdd 1.62 to 1.98 V | 27 C | max 0.6 | 0.022 | 0.017 | 0.022 | % | schematic, supply |
-| Core current shift, vdd 1.62 to 1.98 V | 27 C | max 0.15 (project) | 0.046 | 0.047 | 0.046 | % | schematic, supply |
-| Phase margin of the core's op-amp loop | | min 55 | 68.0 | 80.1 | 62.7 | deg | schematic, loop |
-| Count error of one conversion, N = 8 | | max 1 | 0 | 0 | 0 | LSB | schematic, conversion |
+| Start-up, en to the first period within 1 % of the settled period | from run rising | max 20 (stretch 8) | 4.59 | 4.60 | 4.07 | us | extracted, osc |
+| First period against the settled period | | max 0.1 (project) | 0.0110 | 0.0105 | 0.0097 | % | extracted, osc |
+| Dead time, both edges, share of the period | | max 3 | 0.60 | 0.50 | 0.70 | % | extracted, osc |
+| Supply current while running, analog sensor and controller | tt only | max 75 | 43.8 | | | uA | extracted, current |
+| Supply current of the analog sensor while running | | none | 35.6 | 25.8 | 45.6 | uA | extracted, osc |
+| Power-down current of the analog sensor | 125 C, supply of the corner | max 500 | 12.0 | 4.7 | 48.6 | nA | extracted, sleep |
+| Period shift, vdd 1.62 to 1.98 V | 27 C | max 0.6 | 0.012 | 0.008 | 0.012 | % | extracted, supply |
+| Core current shift, vdd 1.62 to 1.98 V | 27 C | max 0.15 (project) | 0.046 | 0.047 | 0.046 | % | extracted, supply |
+| Phase margin of the core's op-amp loop | | min 55 | 69.3 | 74.7 | 64.3 | deg | schematic, loop |
+| Count error of one conversion, N = 8 | | max 1 | 0 | 0 | 0 | LSB | extracted, conversion |
 | Temperature error after trim and fit, -40 to 125 C | | max ±4 (stretch ±2) | not yet run | | | C | model, not built |
 | Model period against the transistors | | max 0.5 | not yet run | | | % | model, not built |
 
 Limits are the specification's, except the two marked "project", which come from the design review.
 The start-up time is measured from the analog sensor's run input. Counted from `en` it is up to three
-clk32 cycles (94 ns) longer, which leaves 2.9 us of margin on the 8 us stretch target at ss.
+clk32 cycles (94 ns) longer, which leaves 3.3 us of margin on the 8 us stretch target at ss. Over
+all 40 crossings of process, supply, temperature and passives the start-up stays between 2.35 and
+6.90 us, the first period within 0.030 % and the phase margin above 63.5 deg (doc/crossings.md).
 The running current with the controller comes from the current bench, which simulates the analog
 sensor together with the controller's synthesised netlist as kit cells while counting at 32 MHz.
 The count error comes from the conversion bench, which runs the analog sensor on transistors with
@@ -136,11 +141,9 @@ the measured osc edges.
 ![Settled period against temperature](osc_period.png)
 
 Settled period (mean of periods 6 to 9) against temperature at each process corner at its own supply,
-from the schematic: `signoff sim signoff/arits.toml osc --corner tt --at temp=-40,0,27,60,90,125`,
-and the same with `--corner ss` and `--corner ff`. Plotted by scripts/plots.py. These sweeps ran on
-the netlists of commit c1cfacc, before the last change of the rdy timer, which moves neither the
-settled period nor the dead time: the sign-off run of d952b57 gives the same figures at the three
-corners.
+with the oscillator core extracted: `signoff sim signoff/arits.toml osc --corner tt --samples 0 --at
+temp=-40,0,27,60,90,125`, and the same with `--corner ss` and `--corner ff`, on the netlists of
+commit 72832c8. Plotted by scripts/plots.py.
 
 ![Dead time against temperature](osc_dead_time.png)
 
@@ -148,40 +151,69 @@ Dead time (both edges, as a share of the period) against temperature, from the s
 
 | temperature (C) | P tt (us) | P ss (us) | P ff (us) | dead time tt (%) | dead time ss (%) | dead time ff (%) |
 |---|---|---|---|---|---|---|
-| -40 | 11.008 | 13.612 | 8.596 | 0.45 | 0.43 | 0.49 |
-| 0 | 8.732 | 10.803 | 6.817 | 0.55 | 0.54 | 0.58 |
-| 27 | 7.527 | 9.315 | 5.874 | 0.63 | 0.62 | 0.65 |
-| 60 | 6.303 | 7.805 | 4.917 | 0.73 | 0.73 | 0.74 |
-| 90 | 5.369 | 6.652 | 4.186 | 0.85 | 0.88 | 0.84 |
-| 125 | 4.438 | 5.504 | 3.456 | 1.08 | 1.15 | 1.02 |
+| -40 | 11.621 | 14.285 | 9.139 | 0.52 | 0.50 | 0.58 |
+| 0 | 9.215 | 11.333 | 7.245 | 0.57 | 0.54 | 0.61 |
+| 27 | 7.940 | 9.768 | 6.240 | 0.60 | 0.58 | 0.64 |
+| 60 | 6.646 | 8.181 | 5.220 | 0.64 | 0.64 | 0.64 |
+| 90 | 5.659 | 6.971 | 4.441 | 0.70 | 0.75 | 0.64 |
+| 125 | 4.676 | 5.768 | 3.663 | 0.88 | 1.00 | 0.70 |
 
 The period's sensitivity, from a cubic fit of ln P against temperature over these points, is
--0.60 %/K at -40 C, -0.54 %/K at 27 C and -0.55 %/K at 125 C, the same at all three corners to
-within 0.01 %/K. At 27 C the period is 24 % longer at ss and 22 % shorter at ff than at tt, a spread
-that the gain trim takes out.
+-0.60 %/K at -40 C, -0.54 %/K at 27 C and -0.55 to -0.56 %/K at 125 C, the same at all three corners
+to within 0.01 %/K. At 27 C the period is 23 % longer at ss and 21 % shorter at ff than at tt, a
+spread that the gain trim takes out. The extracted periods read about 4 % longer than the schematic's
+(7.51 us at tt, 27 C), because Magic's extraction adds metal4-to-metal3 capacitance under each MIM
+unit that the capacitor's top plate shields in silicon; the trim takes that out too.
 
-The dead time is the comparator delay plus the latch and reset, summed over both edges. It stays
-between 47 and 50 ns at tt (35 to 42 ns at ff, 57 to 63 ns at ss) over the whole range, so its share
-of the period grows as the period falls with temperature. The largest share, 1.15 %, is at ss
-process and 1.62 V at 125 C, a combination outside the three corners above, and it stays under the
-3 % limit.
+The dead time is the comparator delay plus the latch and reset, summed over both edges, timed from
+where each ramp's straight line reaches V_EB. Its share of the period grows as the period falls with
+temperature. The largest share over the 40 crossings, 1.51 %, is at ss process, low R and C, 1.62 V
+and 125 C, and it stays under the 3 % limit.
 
 ## Resolution against N
 
 A reading is uncertain by ±1 count, and one count is 1/(N P f_clk32) of the reading. The table gives
-this for the typical periods measured at 27 C (7.527 us) and 125 C (4.438 us), with the temperature
+this for the typical periods measured at 27 C (7.940 us) and 125 C (4.676 us), with the temperature
 step it equals at the period's sensitivity there (-0.54 and -0.55 %/K). These are quantisation alone,
 not accuracy.
 
 | N | count at 27 C | 1 count at 27 C | count at 125 C | 1 count at 125 C |
 |---|---|---|---|---|
-| 4 | 963 | 0.104 %, 0.19 C | 568 | 0.176 %, 0.32 C |
-| 8 | 1,927 | 0.052 %, 0.10 C | 1,136 | 0.088 %, 0.16 C |
-| 64 | 15,414 | 0.0065 %, 0.012 C | 9,089 | 0.011 %, 0.020 C |
+| 4 | 1,016 | 0.098 %, 0.18 C | 598 | 0.167 %, 0.30 C |
+| 8 | 2,033 | 0.049 %, 0.09 C | 1,197 | 0.084 %, 0.15 C |
+| 64 | 16,261 | 0.0061 %, 0.011 C | 9,576 | 0.010 %, 0.019 C |
 
 N = 8 keeps quantisation under 0.2 C over the range at under 100 us a conversion at 27 C. Use N = 4
 where wake-up time matters most, and N = 64 only where the reading is averaged against noise, because
-it costs about 0.5 ms at 27 C and 0.93 ms at ss, -40 C.
+it costs about 0.55 ms at 27 C and 0.98 ms at ss, -40 C.
+
+## Drawn cells
+
+The oscillator core is drawn in Magic from the kit's own devices, one script a cell in layout/.
+Each cell passes DRC with zero errors in Magic and KLayout and matches its schematic in LVS, and each
+has a row of its own, read from the extracted layout in the CI run of commit 72832c8.
+
+| cell | size | row | tt | ss | ff |
+|---|---|---|---|---|---|
+| arits_comp | 32.8 x 47.4 um | delay from the ramp's crossing of V_EB, share of the period (max 0.6 %) | 0.214 % | 0.161 % | 0.291 % |
+| arits_ramp | 212.0 x 131.05 um | the two ramps' times to V_EB on equal currents (max 0.05 %) | 0.028 % | 0.025 % | 0.033 % |
+| arits_latch | 41.2 x 18.5 um | set to the release of the other ramp (max 5.1 ns) | 0.87 ns | 1.33 ns | 0.70 ns |
+
+![arits_comp](layout_arits_comp.png)
+
+The comparator: the input pair as D M1 M2 M2 M1 D, each side W 12 um in two fingers, and its PMOS
+mirror the same way, with a p-tap guard ring round the NMOS and an n-well ring round the PMOS.
+
+![arits_ramp](layout_arits_ramp.png)
+
+The ramps: four MIM units each for C_A and C_B in rows A A B B over B B A A, so both share one
+centroid, inside a ring of sixteen dummy units with both plates on vss; the two top-plate buses run
+in a channel between the rows with a vss shield between them, and each reset switch sits beside its
+own capacitor.
+
+![arits_latch](layout_arits_latch.png)
+
+The latch: sixteen gate columns over a routing channel, with the set_a and set_b halves mirrored.
 
 ## Power-down
 
@@ -189,9 +221,9 @@ With `en` low, the controller is held in reset, clk32 reaches only its two clock
 analog block is in power-down: the core's mirror gate is held at vdd, its emitters and both ramps at
 0 V, and the oscillator latch in its start state. The analog sensor also powers down on its own when
 `done` rises, because the controller lowers run on the same clock edge, so the analog sensor draws
-only leakage while you read `count`. The power-down current of the analog sensor at 125 C is 12.4 nA
-(tt, 1.80 V), 5.1 nA (ss, 1.62 V) and 49.6 nA (ff, 1.98 V), against the specification's 500 nA
-(schematic, sleep bench, a 20 us transient with run low, averaged over its second half).
+only leakage while you read `count`. The power-down current of the analog sensor at 125 C is 12.0 nA
+(tt, 1.80 V), 4.7 nA (ss, 1.62 V) and 48.6 nA (ff, 1.98 V), against the specification's 500 nA
+(sleep bench, a 20 us transient with run low, averaged over its second half, CI run of 72832c8).
 
 ## Not yet characterised
 
@@ -201,11 +233,12 @@ The following have not been run. No figure in this datasheet stands for them.
   mismatch (the specification's ±4 C and the ±2 C stretch). The real-number model of the oscillator
   and its per-corner parameters are not built yet, so neither the error nor the model's agreement
   with the transistors has been computed.
-- Mismatch. No mismatch figure of the whole sensor is quoted. A block-level run of the core's
-  op-amp, recorded in the design notes, gives an offset above its design target, and its effect on
-  the temperature error is not known yet.
-- Layout and extraction. No block is drawn. The specification asks for start-up and dead time with
-  the extracted core in place, and those rows are shown here on the schematic only.
+- Mismatch of the temperature reading. Start-up, first period and phase margin hold over fixed-seed
+  mismatch samples at tt (README, Results), but the op-amp's offset (sigma 0.744 mV, above its
+  0.5 mV design target) and the comparators' offsets (sigma 3.22 mV, extracted) have not yet been
+  carried into the temperature error.
+- Layout of the PTAT core, op-amp, start-up, bias and threshold. Only the oscillator core is drawn;
+  the rest is simulated from its schematic.
 - The controller's flow and timing sign-off. The self-checking bench around the model, the reset
   test for unknown outputs, and the stock OpenROAD flow (routing, DRC, antenna, setup and hold slack
   at the slow and fast corners) have not been run.
