@@ -21,7 +21,7 @@ comparator, ramps and latch simulated from their extracted layouts and the core 
 ## Threshold V_EB(T) of Q3 at I_th (R3)
 
 Q3 is one pnp_05v5_W3p40L3p40 on the core's copy I_th. `signoff sim signoff/arits.toml veb --corner
-C --at temp=-40,27,125` on the committed netlists (ss and ff keep their corner's supply and
+C --at temp=-40,27,125` on the netlists of commit 459890f (ss and ff keep their corner's supply and
 resistor and capacitor corner):
 
 | corner | -40 C | 27 C | 125 C |
