@@ -1,0 +1,178 @@
+"""ARITS reading: periods to temperature.
+
+Params files and edges files in, temperatures out:
+
+    periods          rising osc edge to rising edge
+    settled_period   mean of periods 6 to 9 after run (edge 1 is the first rising edge, at t_start;
+                     period k runs from edge k to edge k + 1)
+    trim             gain trim: r = P / P27, P27 the settled period at 27 C and 1.8 V
+    fit_cubic        the fixed third-order fit T = a0 + a1 r + a2 r^2 + a3 r^3, least squares
+    read_temp        T_read from r through the committed fit (reading/fit.txt)
+    worst_error      the worst |T_read - T|
+
+Every reader raises ReadingError on a missing file, a missing column, a garbled or non-finite
+number, or too few edges.
+"""
+import math
+
+import numpy as np
+
+# Columns of the params file that the model reads (SI units)
+MODEL_COLUMNS = ["case", "temp_c", "vdd_v", "veb_v", "ir_a_a", "ir_b_a", "c_a_f", "c_b_f",
+                 "fall_a_pv", "fall_b_pv", "ped_a_v", "ped_b_v", "vos_a_v", "vos_b_v",
+                 "td_a_s", "td_b_s", "t_start_s"]
+
+SETTLED = (6, 9)                            # periods 6 to 9 after run
+FIT_TEMPS = list(range(-40, 126, 5))        # -40 to 125 C in 5 C steps
+FIT_NAMES = ["a0", "a1", "a2", "a3"]
+
+
+class ReadingError(Exception):
+    """An input of the reading is missing or garbled, or too short to read."""
+
+
+def number(text, where):
+    """A finite float from text, or ReadingError naming where it was."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise ReadingError(f"{where}: not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise ReadingError(f"{where}: not finite: {text!r}")
+    return value
+
+
+def data_lines(path):
+    """(line number, fields) of every line that is neither blank nor a '#' comment."""
+    try:
+        with open(path) as f:
+            lines = f.readlines()
+    except OSError as e:
+        raise ReadingError(f"cannot read {path}: {e}") from e
+    return [(n, line.split()) for n, line in enumerate(lines, 1)
+            if line.strip() and not line.lstrip().startswith("#")]
+
+
+# Params file
+
+def read_params(path, columns=MODEL_COLUMNS):
+    """Rows of a params file, in file order: dicts of every column, case a string, the rest floats."""
+    lines = data_lines(path)
+    if not lines:
+        raise ReadingError(f"{path}: no header")
+    header = lines[0][1]
+    missing = [c for c in columns if c not in header]
+    if missing:
+        raise ReadingError(f"{path}: missing columns {' '.join(missing)}")
+    if len(set(header)) != len(header):
+        raise ReadingError(f"{path}: a column named twice")
+
+    rows = []
+    for n, fields in lines[1:]:
+        if len(fields) != len(header):
+            raise ReadingError(f"{path}:{n}: {len(fields)} fields under a header of {len(header)}")
+        row = {}
+        for name, text in zip(header, fields):
+            row[name] = text if name == "case" else number(text, f"{path}:{n}: {name}")
+        rows.append(row)
+    if not rows:
+        raise ReadingError(f"{path}: no rows")
+    cases = [row["case"] for row in rows]
+    if len(set(cases)) != len(cases):
+        raise ReadingError(f"{path}: a case named twice")
+    return rows
+
+
+def write_params(path, rows, columns=MODEL_COLUMNS, comments=()):
+    """Write rows as a params file, with '#' comment lines first."""
+    with open(path, "w") as f:
+        for line in comments:
+            f.write(f"# {line}\n")
+        f.write(" ".join(columns) + "\n")
+        for row in rows:
+            f.write(" ".join(row[c] if c == "case" else repr(float(row[c])) for c in columns) + "\n")
+
+
+# Edges and periods
+
+def read_edges(path):
+    """Edges file: {case: [rising edge times (s)]}, cases and edges in file order."""
+    edges = {}
+    for n, fields in data_lines(path):
+        if len(fields) != 2:
+            raise ReadingError(f"{path}:{n}: expected 'case time_s', got {' '.join(fields)!r}")
+        edges.setdefault(fields[0], []).append(number(fields[1], f"{path}:{n}"))
+    if not edges:
+        raise ReadingError(f"{path}: no edges")
+    return edges
+
+
+def periods(edges):
+    """Periods from rising edge to rising edge; period k (from 1) runs from edge k to edge k + 1."""
+    times = [float(t) for t in edges]
+    result = [b - a for a, b in zip(times, times[1:])]
+    if any(p <= 0.0 for p in result):
+        raise ReadingError("edges out of order")
+    return result
+
+
+def settled_period(edges):
+    """Mean of periods 6 to 9 after run (needs 10 edges)."""
+    first, last = SETTLED
+    p = periods(edges)
+    if len(p) < last:
+        raise ReadingError(f"{len(edges)} edges, {last + 1} needed for periods {first} to {last}")
+    return sum(p[first - 1:last]) / (last - first + 1)
+
+
+# Trim and fit
+
+def trim(settled, trim_case="trim"):
+    """Gain trim: {case: P / P27} from {case: settled period}, P27 that of trim_case."""
+    if trim_case not in settled:
+        raise ReadingError(f"no trim case {trim_case}")
+    p27 = settled[trim_case]
+    if not p27 > 0.0:
+        raise ReadingError(f"trim period {p27} is not positive")
+    return {case: p / p27 for case, p in settled.items()}
+
+
+def fit_cubic(ratios, temps):
+    """Least-squares T = a0 + a1 r + a2 r^2 + a3 r^3: (coefficients, worst |residual| in C)."""
+    r = np.asarray(ratios, dtype=float)
+    t = np.asarray(temps, dtype=float)
+    if r.shape != t.shape or r.size < 4 or not np.all(np.isfinite(r)) or not np.all(np.isfinite(t)):
+        raise ReadingError("fit needs at least 4 finite (r, T) pairs")
+    basis = np.vstack([r ** k for k in range(4)]).T
+    coeffs = np.linalg.lstsq(basis, t, rcond=None)[0]
+    residual = float(np.max(np.abs(basis @ coeffs - t)))
+    return [float(a) for a in coeffs], residual
+
+
+def read_fit(path):
+    """Coefficients [a0, a1, a2, a3] of a fit file: lines 'aK = value' under '#' comments."""
+    found = {}
+    for n, fields in data_lines(path):
+        if len(fields) != 3 or fields[1] != "=" or fields[0] not in FIT_NAMES or fields[0] in found:
+            raise ReadingError(f"{path}:{n}: expected 'aK = value', got {' '.join(fields)!r}")
+        found[fields[0]] = number(fields[2], f"{path}:{n}")
+    missing = [a for a in FIT_NAMES if a not in found]
+    if missing:
+        raise ReadingError(f"{path}: missing {' '.join(missing)}")
+    return [found[a] for a in FIT_NAMES]
+
+
+def read_temp(ratio, coeffs):
+    """T_read (C) of a trimmed period ratio r."""
+    a0, a1, a2, a3 = coeffs
+    return a0 + ratio * (a1 + ratio * (a2 + ratio * a3))
+
+
+def worst_error(temps, reads):
+    """(worst |T_read - T|, the T where it is) over paired lists."""
+    if len(temps) != len(reads) or not temps:
+        raise ReadingError("worst_error needs paired, non-empty lists")
+    if not all(math.isfinite(x) for x in list(temps) + list(reads)):
+        raise ReadingError("worst_error: a value is not finite")
+    errors = [(abs(read - temp), temp) for temp, read in zip(temps, reads)]
+    return max(errors, key=lambda e: e[0])
