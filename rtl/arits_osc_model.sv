@@ -91,21 +91,27 @@ module arits_osc_model (
   // Params file reading
   typedef string words_t[$];
 
+  function automatic bit blank(input byte ch);
+    return ch == " " || ch == "\t" || ch == "\n" || ch == 8'h0d;
+  endfunction
+
   function automatic words_t split(input string line);
     words_t words;
-    string  word;
-    byte    ch;
-    word = "";
+    int     start;
+    start = 0;
     for (int k = 0; k <= line.len(); k++) begin
-      ch = (k < line.len()) ? line[k] : " ";
-      if (ch == " " || ch == "\t" || ch == "\n" || ch == 8'h0d) begin
-        if (word.len() > 0) words.push_back(word);
-        word = "";
-      end else begin
-        word = {word, string'(ch)};
+      if (k == line.len() || blank(line[k])) begin
+        if (k > start) words.push_back(line.substr(start, k - 1));
+        start = k + 1;
       end
     end
     return words;
+  endfunction
+
+  // Whether a data line can be the named case's row (a quick test when case is the first column)
+  function automatic bit may_be(input string line, input string name, input int at_case);
+    if (name == "" || at_case != 0) return 1'b1;
+    return line.len() > name.len() && line.substr(0, name.len() - 1) == name && blank(line[name.len()]);
   endfunction
 
   words_t header, row, words;  // of the file being read (a queue local to a task crashes Icarus 13)
@@ -136,6 +142,7 @@ module arits_osc_model (
     at_case = -1;
     while (row.size() == 0 && $fgets(line, fd)) begin
       if (line.len() > 0 && line[0] == "#") continue;
+      if (header.size() > 0 && !may_be(line, name, at_case)) continue;
       words = split(line);
       if (words.size() == 0) continue;
       if (header.size() == 0) begin

@@ -1,0 +1,131 @@
+#!/usr/bin/env python3
+"""ARITS temperature error of one part (a corner or a mismatch sample), through the model.
+
+evaluate(params_path, fit_path, workdir) -> (error_c, split, table)
+
+The params file holds the sweep t-40 ... t125 at the corner's supply, t27 (27 C, corner supply)
+and trim (27 C, 1.8 V), with the extra columns vos_op_v and vr1_v. Each row goes through the
+model as it is and with one part removed, all in one Icarus run; each is trimmed at its own trim
+row and read through the fit:
+
+    error_c             worst |T_read - T| over the sweep
+    split_supply_c      |T_read(t27) - 27|: the supply's shift between the trim and the corner
+    split_opamp_c       worst |T_read - T_read without the op-amp's offset|: I scaled by
+                        (vr1 - vos_op) / vr1, V_EB moved by Vt ln of the same ratio
+    split_comparator_c  same, with vos = 0 and td = 0 on both ramps
+    split_pedestal_c    same, with ped = 0 on both ramps
+    split_process_c     worst |T_read - T| with all of the above removed (trimmed at t27):
+                        the curvature and passives left after the fit
+
+table: one dict a sweep row (case, temp_c, period_s, ratio, read_c, error_c).
+
+Command line: arits_error.py PARAMS FIT [WORKDIR] prints `error_c = X`, then `split_NAME_c = X`,
+then the table as comments; WORKDIR defaults to PARAMS's folder/model. Exits 1 on any failure.
+"""
+import math
+import os
+import sys
+
+from arits_model import run_model
+from arits_reading import (FIT_TEMPS, MODEL_COLUMNS, ReadingError, read_fit, read_params,
+                           read_temp, settled_period, trim, worst_error, write_params)
+
+K_OVER_Q = 8.617333262e-5  # V/K
+EXTRA_COLUMNS = ["vos_op_v", "vr1_v"]
+SWEEP = [f"t{t}" for t in FIT_TEMPS]
+PARTS = ["opamp", "comparator", "pedestal"]
+
+
+def without(row, part):
+    """The row with one part of the error removed."""
+    row = dict(row)
+    if part == "opamp":
+        ratio = (row["vr1_v"] - row["vos_op_v"]) / row["vr1_v"] if row["vr1_v"] > 0.0 else 0.0
+        if ratio <= 0.0:
+            raise ReadingError(f"case {row['case']}: vr1 {row['vr1_v']} with vos_op {row['vos_op_v']}")
+        row["ir_a_a"] *= ratio
+        row["ir_b_a"] *= ratio
+        row["veb_v"] += K_OVER_Q * (row["temp_c"] + 273.15) * math.log(ratio)
+    elif part == "comparator":
+        row.update(vos_a_v=0.0, vos_b_v=0.0, td_a_s=0.0, td_b_s=0.0)
+    elif part == "pedestal":
+        row.update(ped_a_v=0.0, ped_b_v=0.0)
+    return row
+
+
+def variants(rows):
+    """{prefix: rows}: the full rows, each part removed, and all removed ("process")."""
+    result = {"": rows}
+    for part in PARTS:
+        result[f"split_{part}_"] = [without(row, part) for row in rows]
+    process = rows
+    for part in PARTS:
+        process = [without(row, part) for row in process]
+    result["split_process_"] = process
+    return result
+
+
+def evaluate(params_path, fit_path, workdir):
+    coeffs = read_fit(fit_path)
+    rows = {row["case"]: row for row in read_params(params_path, MODEL_COLUMNS + EXTRA_COLUMNS)}
+    missing = [case for case in SWEEP + ["t27", "trim"] if case not in rows]
+    if missing:
+        raise ReadingError(f"{params_path}: missing cases {' '.join(missing)}")
+    used = [rows[case] for case in SWEEP + ["t27", "trim"]]
+
+    # One model run for every variant
+    os.makedirs(workdir, exist_ok=True)
+    model_rows = []
+    for prefix, part_rows in variants(used).items():
+        model_rows += [dict(row, case=prefix + row["case"]) for row in part_rows]
+    model_params = os.path.join(workdir, "model_params.txt")
+    write_params(model_params, model_rows, comments=[
+        "written by reading/arits_error.py: the full rows and each part removed",
+        f"from {os.path.abspath(params_path)}"])
+    edges = run_model(model_params, os.path.join(workdir, "model_edges.txt"), workdir)
+
+    def reads(prefix, trim_case="trim"):
+        settled = {case: settled_period(edges[prefix + case]) for case in SWEEP + ["t27", "trim"]}
+        ratios = trim(settled, trim_case)
+        return settled, ratios, {case: read_temp(ratios[case], coeffs) for case in settled}
+
+    temps = [rows[case]["temp_c"] for case in SWEEP]
+    settled, ratios, full = reads("")
+    error_c = worst_error(temps, [full[case] for case in SWEEP])[0]
+
+    split = {"split_supply_c": abs(full["t27"] - 27.0)}
+    for part in PARTS:
+        removed = reads(f"split_{part}_")[2]
+        split[f"split_{part}_c"] = max(abs(full[case] - removed[case]) for case in SWEEP)
+    process = reads("split_process_", trim_case="t27")[2]
+    split["split_process_c"] = worst_error(temps, [process[case] for case in SWEEP])[0]
+
+    table = [dict(case=case, temp_c=rows[case]["temp_c"], period_s=settled[case],
+                  ratio=ratios[case], read_c=full[case], error_c=full[case] - rows[case]["temp_c"])
+             for case in SWEEP]
+    return error_c, split, table
+
+
+def main(argv):
+    if len(argv) not in (3, 4):
+        print("usage: arits_error.py PARAMS FIT [WORKDIR]", file=sys.stderr)
+        return 2
+    params_path, fit_path = argv[1], argv[2]
+    workdir = argv[3] if len(argv) == 4 else os.path.join(os.path.dirname(os.path.abspath(params_path)), "model")
+    try:
+        error_c, split, table = evaluate(params_path, fit_path, workdir)
+    except ReadingError as e:
+        print(f"arits_error: {e}", file=sys.stderr)
+        return 1
+    print(f"error_c = {error_c:.4f}")
+    for name, value in split.items():
+        print(f"{name} = {value:.4f}")
+    print("# case temp_c period_s ratio read_c error_c")
+    for row in table:
+        print(f"# {row['case']} {row['temp_c']:g} {row['period_s']:.6e} {row['ratio']:.6f} "
+              f"{row['read_c']:.3f} {row['error_c']:+.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
