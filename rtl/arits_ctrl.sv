@@ -6,6 +6,8 @@
 //
 // en low is sleep and reset: it clears every flop asynchronously and holds run, done and count at 0;
 // its release is synchronised to clk. en must be low while vdd rises and for two clk cycles after.
+// The clear acts on the level of en in simulation too: with en low from time zero and no edge,
+// every flop is clear by the second clk edge.
 //
 // Errors end the conversion with count = 16'hFFFF and done = 1:
 //   - no first osc edge within 4,096 clk cycles (512 prescaler ticks) of the start;
@@ -45,7 +47,7 @@ module arits_ctrl (
 
   // ---------------------------------------------------------------- clock gates
   (* fsm_encoding = "none" *) logic [2:0] state;
-  logic rst_n;          // synchronised release of en
+  logic rst_n, rs1;     // synchronised release of en
   logic gate_f, gate_s; // clock-gate enables, latched while clk is low
   logic ck_f, ck_s;
 
@@ -53,16 +55,20 @@ module arits_ctrl (
   logic       tick;     // prescaler carry: presc wraps on the next ck_f edge
   logic       osc_edge; // a synchronised rising osc edge, seen on the next edge
 
-  assign gate_f = en & ~state[2];
+  // ck_f also runs while the reset synchroniser is not settled: asleep until it reads 0, awake
+  // until it reads 1. In silicon both last no longer than the clear and the release themselves,
+  // as the clear holds every flop; in simulation, flops still unknown or in a state the clear
+  // would not leave (en low from time zero with no edge, random power-up states) get clock edges,
+  // so the clear acts on the level of en and the release always completes.
+  assign gate_f = en ? (~state[2] | ~rst_n) : (rs1 | rst_n);
   assign gate_s = rst_n & ~state[2] & (tick | osc_edge | (state == S_ARM));
 
   sky130_fd_sc_hd__dlclkp_1 u_cg_f (.CLK(clk), .GATE(gate_f), .GCLK(ck_f));
   sky130_fd_sc_hd__dlclkp_1 u_cg_s (.CLK(clk), .GATE(gate_s), .GCLK(ck_s));
 
   // ---------------------------------------------------------------- ck_f: every clk edge
-  // sleep = ~en as an active-high clear: a level that is already low when simulation starts (as
-  // through d_cosim) still gives the clear an edge (x to 1) to act on at time zero
-  logic sleep, rs1;
+  // sleep = ~en as an active-high clear, asynchronous, and also seen at every ck_f edge
+  logic sleep;
   assign sleep = ~en;
   always_ff @(posedge ck_f or posedge sleep)
     if (sleep) {rst_n, rs1} <= 2'b00;
