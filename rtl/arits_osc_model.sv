@@ -60,6 +60,7 @@ module arits_osc_model (
   real  t_edge;
   assign osc = osc_q & ~stuck;
 
+  // A ramp released now: its time to the trip point, then td to the other ramp's release
   task automatic ramp(input real c, input real ir, input real fall, input real ped, input real vos,
                       input real td);
     real t_ramp;
