@@ -229,6 +229,12 @@ module logic_tb #(
     check(n_ck == n0, "gated clocks stopped after done");
   endtask
 
+  // until osc edge k of the conversion, within BOUND clk cycles
+  task automatic wait_edges(input int k);
+    for (int i = 0; i < BOUND && u_ref.edges() < k; i++) @(posedge clk);
+    check(u_ref.edges() >= k, $sformatf("osc edge %0d within %0d clk cycles", k, BOUND));
+  endtask
+
   task automatic conversion(input logic [2:0] code);
     start(code);
     wait_done(BOUND);
@@ -315,6 +321,12 @@ module logic_tb #(
   // ---------------------------------------------------------------- cases
   int n, lo4, lo5;
 
+  // the whole run takes about 7 ms of simulated time
+  initial begin
+    #(100_000_000.0);
+    $fatal(1, "logic_tb: still running after 100 ms of simulated time");
+  end
+
   initial begin
     #0;
     condition("t27");
@@ -378,7 +390,7 @@ module logic_tb #(
 
       begin_case("en_abort_in_discard");
       start(3'd1);
-      while (u_ref.edges() < 3) @(posedge osc);
+      wait_edges(3);
       repeat (10) @(posedge clk);
       check(run === 1'b1 && done === 1'b0, "converting before the abort");
       sleep();
@@ -387,7 +399,7 @@ module logic_tb #(
 
       begin_case("en_abort_in_count");
       start(3'd1);
-      while (u_ref.edges() < 9) @(posedge osc);
+      wait_edges(9);
       repeat (10) @(posedge clk);
       check(run === 1'b1 && done === 1'b0, "converting before the abort");
       sleep();
@@ -417,7 +429,7 @@ module logic_tb #(
       start(3'd1);
       repeat (20) @(posedge clk);
       navg = 3'd4;
-      while (u_ref.edges() < 7) @(posedge osc);
+      wait_edges(7);
       navg = 3'd0;
       wait_done(BOUND);
       check_count(8);
@@ -471,7 +483,7 @@ module logic_tb #(
 
       begin_case("osc_stuck_in_count");
       start(3'd1);
-      while (u_ref.edges() < 7) @(posedge osc);
+      wait_edges(7);
       u_osc.stuck = 1'b1;
       wait_done(1024 + 40);
       check(count === 16'hFFFF, "count reads FFFF");
