@@ -354,6 +354,16 @@ has the tables before and after the fixes below. Figures here are from the core'
   flop was cleared, the state stayed unknown and the clocks stopped (the Icarus bench missed it:
   its en fell at 1 ns). Fix: the reset synchroniser clears on `posedge sleep`, sleep = ~en, which
   has an x-to-1 edge at time zero; same flops after synthesis.
+- **Clear needed an edge of en (review R15).** Cause: with en low from time zero by a declaration
+  (no event at all), posedge sleep never fired, rst_n stayed unknown, an unknown ck_s edge parked
+  the state in idle, and the first conversion never raised done; with random power-up states,
+  rst_n already 0 gave no negedge either, so a parked state (100, 101) outlived en low. In
+  silicon the level-sensitive clear holds the flops; only simulation differed. Fix: ck_f's gate
+  also opens while the reset synchroniser is unsettled, `en ? (~state[2] | ~rst_n) : (rs1 |
+  rst_n)`: unknown flops get clock edges, at which the clear acts on the level of en. In silicon
+  both terms last no longer than the clear itself, so sleep stays clock-free. The logic bench's
+  case en low from time zero and its random-state cases failed before the fix (1 and 2 reset
+  cases) and pass after; same 43 flops after synthesis.
 
 ## Benches
 
