@@ -1,0 +1,416 @@
+#!/usr/bin/env python3
+"""ARITS temperature model: parameters from the transistors, the error through the model.
+
+Command bench "tempmodel". For its corner and sample it simulates one netlist of the whole analog
+sensor ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, spice/arits_core.spice), so every block shares one
+mismatch draw, writes the model's parameters to $SIGNOFF_DIR/params.txt, runs them through the
+real-number model with the committed fit (reading/arits_error.py) and prints
+
+    error_c        worst |T_read - T| from -40 to 125 C after the 27 C, 1.8 V gain trim (C)
+    split_*_c      the error's parts (supply, op-amp, comparator, pedestal, process)
+
+and writes $SIGNOFF_DIR/errors.csv (temp_c, t_read_c, error_c) for the datasheet.
+
+The sensor is arits_analog as spice/arits_analog.spice wires it, at the top level, with two
+changes: the latch's rdy input comes from the bench through 1 kOhm (low: both ramps held in reset,
+so the sensor has a DC operating point), and 0 V ammeters carry ia and ib into the ramps.
+
+Runs, in one ngspice session after a first operating point that gives the nodesets:
+  DC  temperature sweep -40 to 125 C in 5 C steps at the corner's supply, and 27 C at the corner's
+      supply and at 1.8 V: veb, the ramp currents (ramps in reset, the current they start with),
+      the op-amp's offset v(va) - v(vb) and the voltage across R1
+  TRAN at -40, 27 and 125 C at the corner's supply and at 27 C, 1.8 V: rdy rises, ramp A runs,
+      trips and releases ramp B, which runs, trips and releases ramp A (benches/extract.py)
+The timing values are interpolated over temperature through the three runs: the delays as a
+quadratic in 1/T, the rest as a quadratic in T.
+
+Exits non-zero when a simulation fails or a figure cannot be read.
+"""
+import os
+import re
+import subprocess
+import sys
+import time
+
+import extract
+from extract import MeasureError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+ANALOG_SPICE = os.path.join(ROOT, "spice/arits_analog.spice")
+CORE_SPICE = os.path.join(ROOT, "spice/arits_core.spice")
+FIT = os.path.join(ROOT, "reading/fit.txt")
+
+TEMPS = list(range(-40, 126, 5))        # the DC sweep (C)
+TIMING_TEMPS = (-40, 27, 125)           # the transient runs at the corner's supply (C)
+TRIM = (27.0, 1.8)                      # the gain trim: 27 C, 1.8 V
+T_RELEASE = 50e-9                       # the bench's rdy edge
+C_EST = 6.0e-12                         # ramp capacitance for the run length only (about 5.6 pF)
+RUN_MARGIN = 1.3                        # run length: 1.3 estimated periods after rdy ...
+RUN_TAIL = 300e-9                       # ... plus this
+NODESET_TEMP = 0.0                      # the first operating point, whose nodes set the others (C)
+TMAX = 25e-9                            # transient: largest step
+RELTOL = 1e-5                           # DC
+TRAN_RELTOL = 1e-5                      # transient
+
+# ngspice's errors, a failed measure or convergence aid (a transient operating point may leave
+# the core or a latch in another state), a stalled transient
+NGSPICE_TROUBLE = re.compile(r"^\s*(error|fatal)\b|\berror:|failed|timestep too small", re.I)
+
+DC_VECTORS = ["v(vdd)", "v(veb)", "i(vira)", "i(virb)", "v(xcore.va)", "v(xcore.vb)",
+              "v(xcore.xptat.qe)", "v(ramp_a)", "v(ramp_b)", "v(rst_a)", "v(rst_b)"]
+TRAN_VECTORS = ["v(vdd)", "v(rdy_bench)", "v(ramp_a)", "v(ramp_b)", "v(set_a)", "v(set_b)",
+                "v(rst_a)", "v(rst_b)", "v(veb)", "i(vira)", "i(virb)"]
+
+
+# ---------------------------------------------------------------- the sensor's netlist
+
+def subckt_ports(text, name):
+    for line in text.splitlines():
+        w = line.split()
+        if len(w) > 1 and w[0].lower() == ".subckt" and w[1] == name:
+            return w[2:]
+    raise MeasureError(f"no .subckt {name} in the cells")
+
+
+def sensor_lines(netlist_text):
+    """arits_analog's body at the top level: the latch's rdy input on rdy_bench, the ramps' ia
+    and ib through 0 V ammeters vira and virb. Ports found by name in the cells' .subckt lines."""
+    latch_rdy = subckt_ports(netlist_text, "arits_latch").index("rdy")
+    ramp_ports = subckt_ports(netlist_text, "arits_ramp")
+    ramp_ia, ramp_ib = ramp_ports.index("ia"), ramp_ports.index("ib")
+    body, inside, seen = [], False, set()
+    with open(ANALOG_SPICE) as f:
+        for raw in f:
+            w = raw.split()
+            if not w or w[0].startswith("*"):
+                continue
+            if w[0].lower() == ".subckt" and w[1] == "arits_analog":
+                if w[2:] != ["vdd", "vss", "run", "osc"]:
+                    raise MeasureError(f"arits_analog's ports changed: {w[2:]}")
+                inside = True
+                continue
+            if w[0].lower() == ".ends":
+                inside = False
+                continue
+            if not inside:
+                continue
+            if w[-1] == "arits_latch":
+                w[1 + latch_rdy] = "rdy_bench"
+                seen.add("latch")
+            elif w[-1] == "arits_ramp":
+                if (w[1 + ramp_ia], w[1 + ramp_ib]) != ("ia", "ib"):
+                    raise MeasureError("the ramps are not fed from ia and ib")
+                w[1 + ramp_ia], w[1 + ramp_ib] = "ia_ramp", "ib_ramp"
+                seen.add("ramp")
+            body.append(" ".join(w))
+    if seen != {"latch", "ramp"}:
+        raise MeasureError(f"{ANALOG_SPICE}: no latch or ramp instance found")
+    return body
+
+
+def deck_head(header, netlist, title, nodesets=None):
+    with open(netlist) as f:
+        netlist_text = f.read()
+    lines = [title,
+             f".include {header}",
+             f".include {netlist}",
+             f".include {CORE_SPICE}"]
+    if nodesets:
+        lines.append(f".include {nodesets}")
+    lines += ["* the analog sensor as spice/arits_analog.spice wires it",
+              *sensor_lines(netlist_text),
+              "vira ia ia_ramp 0",
+              "virb ib ib_ramp 0",
+              "* supply, run high, rdy from the bench through 1 kOhm with a 1 ns edge",
+              "vdd vdd 0 {vdd}",
+              "vss vss 0 0",
+              "brun runs 0 v=v(vdd)",
+              "rrun runs run 1k",
+              f"vrel rel 0 pwl(0 0 {T_RELEASE} 0 {T_RELEASE + 1e-9} 1)",
+              "brdy rdys 0 v=v(vdd)*v(rel)",
+              "rrdy rdys rdy_bench 1k",
+              "* load of the controller's osc input and its wire",
+              "cosc osc 0 10f",
+              f".options reltol={RELTOL} gminsteps=0"]
+    return lines
+
+
+def nodeset_deck(header, netlist, temp, vdd):
+    """First operating point, at the corner's temperature and supply: all its node voltages."""
+    lines = deck_head(header, netlist, "ARITS tempmodel: nodesets")
+    lines += [".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"alter vdd {vdd}",
+              f"dc temp {temp} {temp} 1",
+              "wrdata op.txt all",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def write_nodesets(op_path, out_path):
+    """.nodeset lines for every node of a one-point DC run written with wrdata ... all."""
+    try:
+        with open(op_path) as f:
+            lines = [ln.split() for ln in f if ln.strip()]
+    except OSError as e:
+        raise MeasureError(f"cannot read {op_path}: {e}") from e
+    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
+        raise MeasureError(f"{op_path}: not one point under its names")
+    nodes = {}
+    for name, value in zip(lines[0][1:], lines[1][1:]):
+        if "#" in name or name == lines[0][0]:
+            continue
+        try:
+            nodes[name] = float(value)
+        except ValueError as e:
+            raise MeasureError(f"{op_path}: {e}") from e
+    if len(nodes) < 50 or "veb" not in nodes:
+        raise MeasureError(f"{op_path}: only {len(nodes)} nodes")
+    with open(out_path, "w") as f:
+        f.write("* nodesets from the first operating point (tempmodel bench)\n")
+        for n, v in nodes.items():
+            f.write(f".nodeset v({n})={v:.9e}\n")
+
+
+def tag(temp):
+    return f"m{-int(temp)}" if temp < 0 else f"{int(temp)}"
+
+
+def dc_lines(name, temp, vdd):
+    """One DC point at temp and vdd (a one-point temperature sweep)."""
+    return [f"alter vdd {vdd}",
+            f"dc temp {temp} {temp} 1",
+            f"wrdata dc_{name}.txt {' '.join(DC_VECTORS)}"]
+
+
+def tran_lines(name, temp, vdd):
+    """A timing run at temp and vdd; its length from the operating point's veb and ramp current."""
+    tstop = f"{T_RELEASE} + {RUN_MARGIN}*2*{C_EST}*v(veb)/i(vira) + {RUN_TAIL}"
+    return [f"* timing at {temp} C, {vdd} V",
+            f"option temp={temp}",
+            f"alter vdd {vdd}",
+            "op",
+            f"let tstop = {tstop}",
+            f"tran 5n $&tstop 0 {TMAX}",
+            f"wrdata tran_{name}.txt {' '.join(TRAN_VECTORS)}"]
+
+
+def main_deck(header, netlist, nodesets, vdd, timing, sweep=True):
+    """The DC sweep at vdd (if sweep), the DC points of the timing runs, then the timing runs;
+    timing: list of (name, temp, vdd). Every DC point comes before the first transient: a DC point
+    after a transient can start from its last state and find another solution of the core."""
+    lines = deck_head(header, netlist, "ARITS tempmodel: DC sweep and timing runs", nodesets)
+    save = sorted(set(DC_VECTORS + TRAN_VECTORS))
+    lines += [".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"save {' '.join(save)}"]
+    if sweep:
+        lines += [f"alter vdd {vdd}",
+                  f"dc temp {TEMPS[0]} {TEMPS[-1]} {TEMPS[1] - TEMPS[0]}",
+                  f"wrdata dc_sweep.txt {' '.join(DC_VECTORS)}"]
+    for name, temp, v in timing:
+        lines += dc_lines(name, temp, v)
+    lines.append(f"option reltol={TRAN_RELTOL}")
+    for name, temp, v in timing:
+        lines += tran_lines(name, temp, v)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit(folder):
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+
+
+def run_ngspice(folder, deck_name, text, log_name):
+    path = os.path.join(folder, deck_name)
+    with open(path, "w") as f:
+        f.write(text)
+    with open(os.path.join(folder, log_name), "w") as log:
+        r = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=log,
+                           stderr=subprocess.STDOUT)
+    if r.returncode != 0:
+        raise MeasureError(f"ngspice failed on {deck_name} (exit {r.returncode}), see {log_name}")
+    with open(os.path.join(folder, log_name)) as f:
+        for line in f:
+            if NGSPICE_TROUBLE.search(line):
+                raise MeasureError(f"{log_name}: {line.strip()}")
+
+
+# ---------------------------------------------------------------- reading the runs
+
+def dc_point(cols, i, vdd):
+    """One DC point: veb, the ramp currents, the op-amp's offset and the voltage across R1.
+    The ramps must be held in reset, the core running."""
+    g = {n: cols[n][i] for n in DC_VECTORS if n in cols}
+    missing = [n for n in DC_VECTORS if n not in cols]
+    if missing:
+        raise MeasureError(f"DC run: no {', '.join(missing)}")
+    if abs(g["v(vdd)"] - vdd) > 1e-6:
+        raise MeasureError(f"DC run at {g['v(vdd)']} V, not {vdd} V")
+    for r in ("v(rst_a)", "v(rst_b)"):
+        if g[r] < 0.9 * vdd:
+            raise MeasureError(f"DC run: {r} at {g[r]:.3g} V, the ramps are not held")
+    for r in ("v(ramp_a)", "v(ramp_b)"):
+        if abs(g[r]) > 0.05:
+            raise MeasureError(f"DC run: {r} at {g[r]:.3g} V, the ramps are not in reset")
+    vr1 = g["v(xcore.vb)"] - g["v(xcore.xptat.qe)"]
+    out = {"veb_v": g["v(veb)"], "ir_a_a": g["i(vira)"], "ir_b_a": g["i(virb)"],
+           "vos_op_v": g["v(xcore.va)"] - g["v(xcore.vb)"], "vr1_v": vr1}
+    if not (0.1e-6 < out["ir_a_a"] < 20e-6 and 0.1e-6 < out["ir_b_a"] < 20e-6):
+        raise MeasureError(f"DC run: ramp currents {out['ir_a_a']}, {out['ir_b_a']} A: the core is off")
+    if not 0.2 < out["veb_v"] < 1.2:
+        raise MeasureError(f"DC run: veb {out['veb_v']} V")
+    if not 0.02 < vr1 < 0.12:
+        raise MeasureError(f"DC run: {vr1} V across R1")
+    return out
+
+
+def read_dc(path, vdd, temps):
+    cols = extract.read_wrdata(path)
+    scale = extract.column(cols, "temp-sweep", path)
+    if len(scale) != len(temps) or any(abs(a - b) > 1e-6 for a, b in zip(scale, temps)):
+        raise MeasureError(f"{path}: temperatures {scale}, not {temps}")
+    return [dc_point(cols, i, vdd) for i in range(len(temps))]
+
+
+def read_timing(folder, name, vdd, dc):
+    cols = extract.read_wrdata(os.path.join(folder, f"tran_{name}.txt"))
+    t = extract.column(cols, "time")
+    if abs(cols["v(vdd)"][0] - vdd) > 1e-6:
+        raise MeasureError(f"tran_{name}: at {cols['v(vdd)'][0]} V, not {vdd} V")
+    # the transient starts from the same DC point
+    for vec, key in (("v(veb)", "veb_v"), ("i(vira)", "ir_a_a"), ("i(virb)", "ir_b_a")):
+        if abs(cols[vec][0] - dc[key]) > 1e-4 * abs(dc[key]):
+            raise MeasureError(f"tran_{name}: {vec} starts at {cols[vec][0]}, its DC point is {dc[key]}")
+    a, b = extract.oscillator_timing(cols, vdd, dc["veb_v"], dc["ir_a_a"], dc["ir_b_a"], T_RELEASE)
+    t_rdy = extract.crossing(t, cols["v(rdy_bench)"], vdd / 2, 0.0, rising=True)
+    return {"c_a_f": a["c"], "c_b_f": b["c"], "fall_a_pv": a["fall"], "fall_b_pv": b["fall"],
+            "ped_a_v": a["ped"], "ped_b_v": b["ped"], "vos_a_v": a["vos"], "vos_b_v": b["vos"],
+            "td_a_s": a["td"], "td_b_s": b["td"], "t_start_s": a["t_release"] - t_rdy}
+
+
+TIMING_KEYS = ("c_a_f", "c_b_f", "fall_a_pv", "fall_b_pv", "ped_a_v", "ped_b_v", "vos_a_v",
+               "vos_b_v", "td_a_s", "td_b_s", "t_start_s")
+INV_T_KEYS = ("td_a_s", "td_b_s", "t_start_s")     # delays: quadratic in 1/T
+
+
+def interpolated_timing(runs, temp):
+    """runs: {temp_c: timing dict} at three temperatures."""
+    pts = sorted(runs.items())
+    return {k: extract.interpolate3([(tc, r[k]) for tc, r in pts], temp,
+                                    "inv_t" if k in INV_T_KEYS else "t")
+            for k in TIMING_KEYS}
+
+
+def row(case, temp, vdd, dc, timing):
+    r = {"case": case, "temp_c": float(temp), "vdd_v": vdd}
+    r.update(dc)
+    r.update(timing)
+    return r
+
+
+# ---------------------------------------------------------------- the bench
+
+def run_conditions(folder, header, netlist, vdd, timing, sweep):
+    """The nodesets' run, then one session of the DC sweep at vdd (if sweep) and the timing
+    runs (name, temp, vdd). Returns (sweep points or None, {name: DC point}, {name: timing})."""
+    spiceinit(folder)
+    run_ngspice(folder, "nodesets.sp", nodeset_deck(header, netlist, NODESET_TEMP, vdd),
+                "nodesets.log")
+    write_nodesets(os.path.join(folder, "op.txt"), os.path.join(folder, "nodesets.spice"))
+    run_ngspice(folder, "tempmodel.sp",
+                main_deck(header, netlist, "nodesets.spice", vdd, timing, sweep), "tempmodel.log")
+    points = read_dc(os.path.join(folder, "dc_sweep.txt"), vdd, TEMPS) if sweep else None
+    dc_at, runs = {}, {}
+    for name, tc, v in timing:
+        dc_at[name] = read_dc(os.path.join(folder, f"dc_{name}.txt"), v, [tc])[0]
+        runs[name] = read_timing(folder, name, v, dc_at[name])
+    return points, dc_at, runs
+
+
+def extract_params(folder, header, netlist, vdd):
+    """All runs of one sample at the corner's supply vdd; returns the params file's rows."""
+    timing = [(tag(tc), tc, vdd) for tc in TIMING_TEMPS]
+    # at a corner whose supply is the trim's own, the 27 C run is the trim's run
+    trim_name = "27" if vdd == TRIM[1] else "trim"
+    if trim_name == "trim":
+        timing.append(("trim", TRIM[0], TRIM[1]))
+    sweep, dc_at, runs = run_conditions(folder, header, netlist, vdd, timing, sweep=True)
+    by_temp = {tc: runs[tag(tc)] for tc in TIMING_TEMPS}
+    rows = [row(f"t{tc}", tc, vdd, sweep[i], interpolated_timing(by_temp, tc))
+            for i, tc in enumerate(TEMPS)]
+    rows.append(row("t27", 27, vdd, dc_at["27"], runs["27"]))
+    rows.append(row("trim", TRIM[0], TRIM[1], dc_at[trim_name], runs[trim_name]))
+    return rows
+
+
+def comments(corner, seed, netlist):
+    return [f"ARITS model parameters, corner {corner}, sample {seed or 'none (no mismatch)'}",
+            f"netlist {netlist}",
+            "written by benches/tempmodel.py from ngspice runs of the whole analog sensor",
+            "rows t-40 .. t125 and t27 at the corner's supply, trim at 27 C and 1.8 V; veb, ir, "
+            "vos_op, vr1 from DC points, the rest from transients at -40, 27, 125 C interpolated",
+            "t_start_s: from the bench's rdy edge to ramp A's release (the sensor's own start-up "
+            "is the osc bench's)"]
+
+
+def write_errors(path, table):
+    """The per-temperature error for the datasheet's plot."""
+    with open(path, "w") as f:
+        f.write("temp_c,t_read_c,error_c\n")
+        for r in table:
+            f.write(f"{r['temp_c']:g},{r['read_c']:.4f},{r['error_c']:.4f}\n")
+
+
+def evaluate(folder, params):
+    """The error and its split through the model (reading/arits_error.py)."""
+    sys.path.insert(0, os.path.join(ROOT, "reading"))
+    from arits_error import evaluate as model_error
+    from arits_reading import ReadingError
+    try:
+        return model_error(params, FIT, os.path.join(folder, "model"))
+    except ReadingError as e:
+        raise MeasureError(f"model: {e}") from e
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = os.environ["SIGNOFF_DIR"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        corner = os.environ["SIGNOFF_CORNER"]
+        seed = os.environ.get("SIGNOFF_SEED", "")
+    except (KeyError, ValueError) as e:
+        print(f"tempmodel: signoff environment missing: {e}", file=sys.stderr)
+        return 2
+    os.makedirs(folder, exist_ok=True)
+    cpu0 = sum(os.times()[:4])
+    try:
+        rows = extract_params(folder, header, netlist, vdd)
+        params = os.path.join(folder, "params.txt")
+        with open(params, "w") as f:
+            f.write(extract.params_text(comments(corner, seed, netlist), rows))
+        cpu = sum(os.times()[:4]) - cpu0
+        print(f"extract_cpu_s = {cpu:.1f}", flush=True)
+
+        error_c, split, table = evaluate(folder, params)
+        write_errors(os.path.join(folder, "errors.csv"), table)
+        print(f"error_c = {error_c:.4f}")
+        for name, value in split.items():
+            print(f"{name} = {value:.4f}")
+        print(f"cpu_s = {sum(os.times()[:4]) - cpu0:.1f}")
+    except MeasureError as e:
+        print(f"tempmodel: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
