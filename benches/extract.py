@@ -20,7 +20,8 @@ measured temperatures, and
 import math
 
 FIT_LEVELS = (0.1, 0.5)     # the two lower points of the ramp fit, as fractions of veb
-K_LIMIT = 50.0              # |k * tau_trip| beyond this is no ramp (current gone or exploding)
+K_LIMIT = math.log(2.0)     # |k * tau_trip| up to this: the current at the trip within half and
+                            # twice its start; beyond, no ramp of the model's form
 T_ZERO_C = 273.15
 
 
@@ -31,14 +32,13 @@ class MeasureError(Exception):
 # ---------------------------------------------------------------- files
 
 def read_wrdata(path):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
-
-    Returns {name: [values]}, the scale (first column) under its own name. Raises MeasureError on
-    a missing, empty or garbled file.
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames ('#' lines are
+    comments). Returns {name: [values]}, the scale (first column) under its own name. Raises
+    MeasureError on a missing, empty or garbled file.
     """
     try:
         with open(path) as f:
-            lines = [ln.split() for ln in f if ln.strip()]
+            lines = [ln.split() for ln in f if ln.strip() and not ln.startswith("#")]
     except OSError as e:
         raise MeasureError(f"cannot read {path}: {e}") from e
     if len(lines) < 2:
@@ -137,10 +137,11 @@ def fit_ramp(points):
     def ratio(k):
         return (_h(k, t3) - _h(k, t1)) / (_h(k, t2) - _h(k, t1))
 
-    # ratio falls as k rises; bracket within |k t3| <= K_LIMIT
+    # ratio falls as k rises; the bracket is |k t3| <= K_LIMIT
     lo, hi = -K_LIMIT / t3, K_LIMIT / t3
     if not ratio(hi) <= target <= ratio(lo):
-        raise MeasureError(f"ramp points fit no ramp of this form (current gone or exploding): {points}")
+        raise MeasureError(f"ramp points fit no ramp whose current stays within half and twice "
+                          f"its start: {points}")
     for _ in range(200):
         mid = 0.5 * (lo + hi)
         if ratio(mid) > target:
