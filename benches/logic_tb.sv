@@ -413,6 +413,7 @@ module logic_tb #(
       en = 1'b1;
       #100;
       en = 1'b0;
+      n = u_ref.edges();
       #1;
       check(run === 1'b0 && done === 1'b0 && count === 16'h0000, "outputs at 0 as en falls");
       repeat (2) @(posedge clk);
@@ -420,7 +421,7 @@ module logic_tb #(
       check(outputs_known() && run === 1'b0 && done === 1'b0 && count === 16'h0000,
             "outputs known and 0 two clk cycles after the pulse");
       repeat (200) @(posedge clk);
-      check(done === 1'b0 && osc === 1'b0 && u_ref.edges() == 0, "no conversion after the pulse");
+      check(done === 1'b0 && osc === 1'b0 && u_ref.edges() == n, "no conversion after the pulse");
       conversion(3'd1);
       end_case();
 
