@@ -15,12 +15,18 @@ The sensor is arits_analog as spice/arits_analog.spice wires it, at the top leve
 changes: the latch's rdy input comes from the bench through 1 kOhm (low: both ramps held in reset,
 so the sensor has a DC operating point), and 0 V ammeters carry ia and ib into the ramps.
 
-Runs, in one ngspice session after a first operating point that gives the nodesets:
-  DC  temperature sweep -40 to 125 C in 5 C steps at the corner's supply, and 27 C at the corner's
-      supply and at 1.8 V: veb, the ramp currents (ramps in reset, the current they start with),
-      the op-amp's offset v(va) - v(vb) and the voltage across R1
-  TRAN at -40, 27 and 125 C at the corner's supply and at 27 C, 1.8 V: rdy rises, ramp A runs,
-      trips and releases ramp B, which runs, trips and releases ramp A (benches/extract.py)
+Runs, all on the same header and so on the same mismatch draw:
+  nodesets  a first operating point at 0 C, whose node voltages guide the others
+  DC        one session: the temperature sweep -40 to 125 C in 5 C steps at the corner's supply,
+            and the DC point of each timing condition, the circuit reloaded before each: veb, the
+            ramp currents (ramps in reset, the current they start with), the op-amp's offset
+            v(va) - v(vb) and the voltage across R1
+  TRAN      one session a condition (-40, 27 and 125 C at the corner's supply; 27 C, 1.8 V), every
+            node held at its DC point while the operating point is found: rdy rises, ramp A runs,
+            trips and releases ramp B, which runs, trips and releases ramp A (benches/extract.py)
+One session would do, but ngspice's operating point of this sensor depends on what ran before it:
+after another analysis it can land on the core's zero-current state (its start-up is held off
+once rdy is high) or, through a transient operating point, on a timer node still charging.
 The timing values are interpolated over temperature through the three runs: the delays as a
 quadratic in 1/T, the rest as a quadratic in T.
 
@@ -30,7 +36,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 
 import extract
 from extract import MeasureError
@@ -47,10 +52,11 @@ T_RELEASE = 50e-9                       # the bench's rdy edge
 C_EST = 6.0e-12                         # ramp capacitance for the run length only (about 5.6 pF)
 RUN_MARGIN = 1.3                        # run length: 1.3 estimated periods after rdy ...
 RUN_TAIL = 300e-9                       # ... plus this
+RUN_CAP = 60e-6                         # and never longer
 NODESET_TEMP = 0.0                      # the first operating point, whose nodes set the others (C)
 TMAX = 25e-9                            # transient: largest step
-RELTOL = 1e-5                           # DC
-TRAN_RELTOL = 1e-5                      # transient
+RELTOL = 1e-5                           # DC and transient (the osc bench's: at 1e-4 the
+                                        # comparator's output can miss its trip)
 
 # ngspice's errors, a failed measure or convergence aid (a transient operating point may leave
 # the core or a latch in another state), a stalled transient
@@ -131,6 +137,8 @@ def deck_head(header, netlist, title, nodesets=None):
               "rrdy rdys rdy_bench 1k",
               "* load of the controller's osc input and its wire",
               "cosc osc 0 10f",
+              "* a DC point that Newton cannot reach from the nodesets is found by source stepping",
+              "* (gmin stepping took about 1 s a point here)",
               f".options reltol={RELTOL} gminsteps=0"]
     return lines
 
@@ -150,15 +158,16 @@ def nodeset_deck(header, netlist, temp, vdd):
     return "\n".join(lines) + "\n"
 
 
-def write_nodesets(op_path, out_path):
-    """.nodeset lines for every node of a one-point DC run written with wrdata ... all."""
+def read_nodes(path):
+    """{node: voltage} of a one-point DC run written with wrdata ... all (branch currents and
+    device vectors, whose names hold '#', left out)."""
     try:
-        with open(op_path) as f:
+        with open(path) as f:
             lines = [ln.split() for ln in f if ln.strip()]
     except OSError as e:
-        raise MeasureError(f"cannot read {op_path}: {e}") from e
+        raise MeasureError(f"cannot read {path}: {e}") from e
     if len(lines) != 2 or len(lines[0]) != len(lines[1]):
-        raise MeasureError(f"{op_path}: not one point under its names")
+        raise MeasureError(f"{path}: not one point under its names")
     nodes = {}
     for name, value in zip(lines[0][1:], lines[1][1:]):
         if "#" in name or name == lines[0][0]:
@@ -166,60 +175,70 @@ def write_nodesets(op_path, out_path):
         try:
             nodes[name] = float(value)
         except ValueError as e:
-            raise MeasureError(f"{op_path}: {e}") from e
+            raise MeasureError(f"{path}: {e}") from e
     if len(nodes) < 50 or "veb" not in nodes:
-        raise MeasureError(f"{op_path}: only {len(nodes)} nodes")
-    with open(out_path, "w") as f:
-        f.write("* nodesets from the first operating point (tempmodel bench)\n")
+        raise MeasureError(f"{path}: only {len(nodes)} nodes")
+    return nodes
+
+
+def write_node_cards(nodes, path, card, comment):
+    with open(path, "w") as f:
+        f.write(f"* {comment}\n")
         for n, v in nodes.items():
-            f.write(f".nodeset v({n})={v:.9e}\n")
+            f.write(f"{card} v({n})={v:.9e}\n")
 
 
 def tag(temp):
     return f"m{-int(temp)}" if temp < 0 else f"{int(temp)}"
 
 
-def dc_lines(name, temp, vdd):
-    """One DC point at temp and vdd (a one-point temperature sweep)."""
-    return [f"alter vdd {vdd}",
-            f"dc temp {temp} {temp} 1",
-            f"wrdata dc_{name}.txt {' '.join(DC_VECTORS)}"]
-
-
-def tran_lines(name, temp, vdd):
-    """A timing run at temp and vdd; its length from the operating point's veb and ramp current."""
-    tstop = f"{T_RELEASE} + {RUN_MARGIN}*2*{C_EST}*v(veb)/i(vira) + {RUN_TAIL}"
-    return [f"* timing at {temp} C, {vdd} V",
-            f"option temp={temp}",
-            f"alter vdd {vdd}",
-            "op",
-            f"let tstop = {tstop}",
-            f"tran 5n $&tstop 0 {TMAX}",
-            f"wrdata tran_{name}.txt {' '.join(TRAN_VECTORS)}"]
-
-
-def main_deck(header, netlist, nodesets, vdd, timing, sweep=True):
-    """The DC sweep at vdd (if sweep), the DC points of the timing runs, then the timing runs;
-    timing: list of (name, temp, vdd). Every DC point comes before the first transient: a DC point
-    after a transient can start from its last state and find another solution of the core."""
-    lines = deck_head(header, netlist, "ARITS tempmodel: DC sweep and timing runs", nodesets)
-    save = sorted(set(DC_VECTORS + TRAN_VECTORS))
+def dc_deck(header, netlist, nodesets, vdd, timing, sweep=True):
+    """The DC sweep at vdd (if sweep), then the DC point of each timing condition (name, temp,
+    vdd) with all its node voltages. An operating point that starts from another analysis's
+    solution can land on the core's zero-current state (its start-up is held off once rdy is
+    high), so the circuit is reloaded before each point (reset; the run's mismatch stays)."""
+    lines = deck_head(header, netlist, "ARITS tempmodel: DC sweep and DC points", nodesets)
     lines += [".control",
               "set num_threads=1",
               "set wr_singlescale",
-              "set wr_vecnames",
-              f"save {' '.join(save)}"]
+              "set wr_vecnames"]
     if sweep:
         lines += [f"alter vdd {vdd}",
                   f"dc temp {TEMPS[0]} {TEMPS[-1]} {TEMPS[1] - TEMPS[0]}",
                   f"wrdata dc_sweep.txt {' '.join(DC_VECTORS)}"]
     for name, temp, v in timing:
-        lines += dc_lines(name, temp, v)
-    lines.append(f"option reltol={TRAN_RELTOL}")
-    for name, temp, v in timing:
-        lines += tran_lines(name, temp, v)
+        lines += [f"* {name}: {temp} C, {v} V",
+                  "reset",
+                  f"option temp={temp}",
+                  f"alter vdd {v}",
+                  f"dc temp {temp} {temp} 1",
+                  f"wrdata dc_{name}.txt {' '.join(DC_VECTORS)}",
+                  f"wrdata dc_{name}_all.txt all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def tran_deck(header, netlist, ics, name, temp, vdd, tstop):
+    """A timing run from its DC point: every node held at it (.ic) while the transient's operating
+    point is found, so that it cannot start from another solution of the core."""
+    lines = deck_head(header, netlist, f"ARITS tempmodel: timing run {name}", ics)
+    lines += [".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"save {' '.join(TRAN_VECTORS)}",
+              f"option temp={temp}",
+              f"alter vdd {vdd}",
+              f"tran 5n {tstop:.6g} 0 {TMAX}",
+              f"wrdata tran_{name}.txt {' '.join(TRAN_VECTORS)}",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_length(dc):
+    """Transient length: rdy's edge, RUN_MARGIN estimated periods and a tail, at most RUN_CAP."""
+    return min(T_RELEASE + RUN_MARGIN * 2 * C_EST * dc["veb_v"] / dc["ir_a_a"] + RUN_TAIL,
+               RUN_CAP)
 
 
 def spiceinit(folder):
@@ -284,10 +303,12 @@ def read_timing(folder, name, vdd, dc):
     t = extract.column(cols, "time")
     if abs(cols["v(vdd)"][0] - vdd) > 1e-6:
         raise MeasureError(f"tran_{name}: at {cols['v(vdd)'][0]} V, not {vdd} V")
-    # the transient starts from the same DC point
+    # the transient stands at its DC point until rdy rises (its nodes are held at t = 0 only)
+    t_check = 0.9 * T_RELEASE
     for vec, key in (("v(veb)", "veb_v"), ("i(vira)", "ir_a_a"), ("i(virb)", "ir_b_a")):
-        if abs(cols[vec][0] - dc[key]) > 1e-4 * abs(dc[key]):
-            raise MeasureError(f"tran_{name}: {vec} starts at {cols[vec][0]}, its DC point is {dc[key]}")
+        got = extract.value_at(t, cols[vec], t_check)
+        if abs(got - dc[key]) > 1e-4 * abs(dc[key]):
+            raise MeasureError(f"tran_{name}: {vec} is {got} before rdy, its DC point {dc[key]}")
     a, b = extract.oscillator_timing(cols, vdd, dc["veb_v"], dc["ir_a_a"], dc["ir_b_a"], T_RELEASE)
     t_rdy = extract.crossing(t, cols["v(rdy_bench)"], vdd / 2, 0.0, rising=True)
     return {"c_a_f": a["c"], "c_b_f": b["c"], "fall_a_pv": a["fall"], "fall_b_pv": b["fall"],
@@ -318,18 +339,27 @@ def row(case, temp, vdd, dc, timing):
 # ---------------------------------------------------------------- the bench
 
 def run_conditions(folder, header, netlist, vdd, timing, sweep):
-    """The nodesets' run, then one session of the DC sweep at vdd (if sweep) and the timing
-    runs (name, temp, vdd). Returns (sweep points or None, {name: DC point}, {name: timing})."""
+    """The runs of one sample: a first operating point for the nodesets; one session of the DC
+    sweep at vdd (if sweep) and the DC points of the timing conditions (name, temp, vdd); one
+    session a timing run, from its DC point. All on the same header, so the same mismatch draw.
+    Returns (sweep points or None, {name: DC point}, {name: timing})."""
     spiceinit(folder)
     run_ngspice(folder, "nodesets.sp", nodeset_deck(header, netlist, NODESET_TEMP, vdd),
                 "nodesets.log")
-    write_nodesets(os.path.join(folder, "op.txt"), os.path.join(folder, "nodesets.spice"))
-    run_ngspice(folder, "tempmodel.sp",
-                main_deck(header, netlist, "nodesets.spice", vdd, timing, sweep), "tempmodel.log")
+    nodesets = os.path.join(folder, "nodesets.spice")
+    write_node_cards(read_nodes(os.path.join(folder, "op.txt")), nodesets, ".nodeset",
+                     f"nodesets from the operating point at {NODESET_TEMP} C (tempmodel bench)")
+    run_ngspice(folder, "dc.sp", dc_deck(header, netlist, nodesets, vdd, timing, sweep), "dc.log")
     points = read_dc(os.path.join(folder, "dc_sweep.txt"), vdd, TEMPS) if sweep else None
     dc_at, runs = {}, {}
     for name, tc, v in timing:
         dc_at[name] = read_dc(os.path.join(folder, f"dc_{name}.txt"), v, [tc])[0]
+        ics = os.path.join(folder, f"ic_{name}.spice")
+        write_node_cards(read_nodes(os.path.join(folder, f"dc_{name}_all.txt")), ics, ".ic",
+                         f"the DC point at {tc} C, {v} V (tempmodel bench)")
+        run_ngspice(folder, f"tran_{name}.sp",
+                    tran_deck(header, netlist, ics, name, tc, v, run_length(dc_at[name])),
+                    f"tran_{name}.log")
         runs[name] = read_timing(folder, name, v, dc_at[name])
     return points, dc_at, runs
 
