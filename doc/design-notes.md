@@ -450,3 +450,30 @@ has the tables before and after the fixes below. Figures here are from the core'
   ngspice reads -230 dB there, with the phase of the point below, and also turns +179.7. Limit:
   across a lossless notch the sign of that turn is set by rounding; a real (lossy) notch has
   none of this.
+
+## Temperature model
+
+- **temp_error_mismatch missed: 4.59 and 4.11 C at 2 of 20 fixed-seed samples at tt (limit 4 C).**
+  tempmodel bench, extracted comparator, ramps and latch; 8 of the 20 are over the 2 C stretch.
+  The part left with the op-amp's offset, the comparators and the pedestals taken out reads 5.03
+  and 5.96 C. Cause: the PMOS mirror units on vg (pfet_01v8_lvt, W 1 L 2, about 1 uA, V_SG about
+  0.72 V at tt) run in weak inversion, where a V_T mismatch sets a current ratio of
+  exp(dV_T / (n kT/q)). For a ramp's copy that ratio goes as 1/T: sample 7 has ir_a 15.2 % low at
+  -40 C, 11.7 % at 27 C and 8.9 % at 125 C, the same dV_T/n of 3.3 mV at each. For the core's own
+  pair it adds a constant dV_T/n to delta-V_EB, as an op-amp offset would: sample 7 has V_R1
+  2.1 mV low at every temperature, of which the op-amp gives 0.4 mV. The gain trim at 27 C takes
+  out neither. With the copies' ratio held at its 27 C value the model reads 2.33 and 2.47 C
+  instead of 4.59 and 4.11. The model itself agrees with the circuit on sample 7 (agreement bench
+  at -40 and 125 C: 0.0135 and 0.0127 %), so the error is the circuit's. Fix (not made yet): mirror
+  units in strong inversion (a longer, narrower unit, overdrive of 0.2 V or more, where the ratio
+  error is 2 dV_T / V_ov and hardly moves with temperature) and of larger area, or a matched poly
+  resistor under each unit's source so that resistor ratios set the copies.
+- **A mismatch sample hung the tempmodel bench (sample 5 at tt).** The DC point at -40 C, run after
+  the sweep had ended at 125 C, landed on the core's zero-current state: once rdy is high the
+  start-up is held off, so that state is a solution, and Newton reached it from the last one. The
+  transient then ran for a period estimated from a current of 2.6 pA. Another transient's operating
+  point went through ngspice's transient operating point and started with the timer node t still
+  charging, its ramp current 0.5 % off. Fix: each DC point follows a reset (the sample's mismatch
+  stays), each timing run is a session of its own with every node held at its DC point (.ic), the
+  bench checks that the run stands at its DC point just before rdy rises, and no run is longer than
+  60 us.
