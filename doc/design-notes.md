@@ -464,10 +464,11 @@ has the tables before and after the fixes below. Figures here are from the core'
   2.1 mV low at every temperature, of which the op-amp gives 0.4 mV. The gain trim at 27 C takes
   out neither. With the copies' ratio held at its 27 C value the model reads 2.33 and 2.47 C
   instead of 4.59 and 4.11. The model itself agrees with the circuit on sample 7 (agreement bench
-  at -40 and 125 C: 0.0135 and 0.0127 %), so the error is the circuit's. Fix (not made yet): mirror
-  units in strong inversion (a longer, narrower unit, overdrive of 0.2 V or more, where the ratio
-  error is 2 dV_T / V_ov and hardly moves with temperature) and of larger area, or a matched poly
-  resistor under each unit's source so that resistor ratios set the copies.
+  at -40 and 125 C: 0.0135 and 0.0127 %), so the error is the circuit's. Fix (not made yet): a
+  smaller ratio error from the same mismatch, with mirror units in strong inversion (a longer,
+  narrower unit: at 0.2 V of overdrive the error 2 dV_T / V_ov is about a third of
+  dV_T / (n kT/q) at 27 C) and of larger area (sigma(V_T) goes as 1 / sqrt(WL)), or a matched poly
+  resistor under each unit's source, so that resistor ratios set the copies.
 - **A mismatch sample hung the tempmodel bench (sample 5 at tt).** The DC point at -40 C, run after
   the sweep had ended at 125 C, landed on the core's zero-current state: once rdy is high the
   start-up is held off, so that state is a solution, and Newton reached it from the last one. The
