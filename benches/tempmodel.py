@@ -55,7 +55,7 @@ RUN_TAIL = 300e-9                       # ... plus this
 RUN_CAP = 60e-6                         # and never longer
 NODESET_TEMP = 0.0                      # the first operating point, whose nodes set the others (C)
 TMAX = 25e-9                            # transient: largest step (at 10 ns no parameter moves
-                                        # by more than 0.3 % of itself, the period by 1e-5)
+                                        # by more than 0.3 % of itself, the period by about 2e-5)
 RELTOL = 1e-5                           # DC and transient (the osc bench's: at 1e-4 the
                                         # comparator's output can miss its trip)
 
