@@ -48,12 +48,11 @@ $(VENV)/bin/pytest:
 unit: $(VENV)/bin/pytest ctrl-tb
 	$(VENV)/bin/python -m pytest -q tests
 
-# Controller's self-checking bench in Icarus; it stops with an error on any failed check
-ctrl-tb: $(RTL) $(RTL_MODELS) tests/ctrl_tb.sv
-	@mkdir -p build/rtl
-	iverilog -g2012 -Wall -s ctrl_tb -o build/rtl/ctrl_tb.vvp tests/ctrl_tb.sv $(RTL) $(RTL_MODELS)
-	vvp -n build/rtl/ctrl_tb.vvp | tee build/rtl/ctrl_tb.log
-	@grep -q "^failures = 0$$" build/rtl/ctrl_tb.log && grep -q "^unknown_outputs = 0$$" build/rtl/ctrl_tb.log
+# Controller's logic bench in Icarus around the oscillator model (benches/logic.py); both figures
+# must read 0
+ctrl-tb: $(RTL) $(RTL_MODELS) rtl/arits_osc_model.sv benches/logic_tb.sv benches/logic.py
+	$(PYTHON) benches/logic.py --out build/logic
+	@grep -q "^failures = 0$$" build/logic/figures.txt && grep -q "^unknown_outputs = 0$$" build/logic/figures.txt
 
 signoff: all
 	@for config in $(SIGNOFF_CONFIGS); do \
@@ -90,3 +89,14 @@ conversion: netlists layout rtl
 # 40 CPU-min): table in build/crossings/table.md
 crossings: all
 	$(PYTHON) scripts/crossings.py --out build/crossings
+
+# The fixed temperature fit from the typical model (tempmodel bench at tt): rewrites reading/fit.txt
+# and tests/cases/model/tt.params, both committed
+.PHONY: fit
+fit: netlists layout
+	$(PYTHON) scripts/make_fit.py
+
+# Controller through the stock OpenROAD flow (about 2.5 CPU-min): slack and violations in build/flow
+.PHONY: ctrl-flow
+ctrl-flow:
+	$(PYTHON) benches/flow.py --out build/flow

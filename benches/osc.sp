@@ -34,6 +34,10 @@ cosc osc 0 10f
 set num_threads=1
 save v(run) v(vdd) i(vdd) v(osc) v(xdut.ramp_a) v(xdut.ramp_b) v(xdut.veb) v(xdut.rst_a) v(xdut.rst_b)
 tran 5n 200u 0 10n
+* start-up waveform for the datasheet's plot (scripts/plots.py)
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt v(run) v(osc) v(xdut.ramp_a) v(xdut.ramp_b) v(xdut.veb)
 .endc
 * the measurements (benches/measure/), run in this order after the transient
 .include measure/periods.ctl
