@@ -46,7 +46,7 @@ N 20 -230 110 -230 {lab=vdd}
 C {lab_pin.sym} 110 -230 0 1 {name=lbvc lab=vdd}
 N -20 -230 -20 -160 {lab=vc}
 T {cascode bias 0.5 uA} 30 -150 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=MMth1 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=MMth1 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 220 -480 220 -430 {lab=vdd}
 N 220 -400 220 -430 {lab=vdd}
 N 180 -400 180 -330 {lab=vg}
@@ -55,8 +55,10 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -230 0 0 {name=MCth1 L=1 W=1 nf=1 mult=1 
 N 220 -230 310 -230 {lab=vdd}
 C {lab_pin.sym} 310 -230 0 1 {name=lbth1 lab=vdd}
 N 180 -230 180 -160 {lab=vc}
-T {ith unit 1 of 2, 1 uA} 230 -150 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -400 0 0 {name=MMth2 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {ith unit 1 of 2, 1 uA;
+W 2 L 4 as the core units
+(ith, ia, ib set the period)} 230 -150 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -400 0 0 {name=MMth2 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 420 -480 420 -430 {lab=vdd}
 N 420 -400 420 -430 {lab=vdd}
 N 380 -400 380 -330 {lab=vg}
@@ -68,7 +70,7 @@ N 380 -230 380 -160 {lab=vc}
 T {ith unit 2 of 2: two core
 units, so ith stays the
 core current at any vdd} 430 -150 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -400 0 0 {name=MMa L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -400 0 0 {name=MMa L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 620 -480 620 -430 {lab=vdd}
 N 620 -400 620 -430 {lab=vdd}
 N 580 -400 580 -330 {lab=vg}
@@ -80,7 +82,7 @@ N 580 -230 580 -160 {lab=vc}
 T {ia 1 uA, one core unit:
 another width drifts in
 ratio as V_DS follows vdd} 630 -150 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -400 0 0 {name=MMb L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -400 0 0 {name=MMb L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 820 -480 820 -430 {lab=vdd}
 N 820 -400 820 -430 {lab=vdd}
 N 780 -400 780 -330 {lab=vg}

@@ -133,14 +133,16 @@ T {out (vg) to vdd
 in power-down} 1030 -260 0 0 0.2 0.2 {}
 N 470 -190 470 -120 {lab=n1}
 N 470 -120 530 -120 {lab=n1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -120 3 0 {name=CC model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -120 3 0 {name=CC model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
 N 590 -120 670 -120 {lab=nz}
 C {lab_wire.sym} 640 -120 0 0 {name=l16 lab=nz}
 C {sky130_fd_pr/res_high_po.sym} 700 -120 1 0 {name=RZ W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
 N 730 -120 820 -120 {lab=out}
 C {lab_pin.sym} 700 -140 0 1 {name=l12 lab=vss}
-T {CC: Miller, about 0.5 pF:
-crossover near 1 MHz} 840 -158 0 0 0.2 0.2 {}
+T {CC: Miller, about 0.9 pF:
+crossover near 0.8 MHz with
+the core's W 2 L 4 mirror
+gates on out (vg)} 840 -158 0 0 0.2 0.2 {}
 T {RZ: Miller zero, about 120 kOhm:
 PM 64 to 77 deg over the 40
 crossings (loop bench)} 840 -110 0 0 0.2 0.2 {}
