@@ -120,6 +120,61 @@ unit (doc/design-notes.md, Ramps and latch drawn).
 | fs_hot_high_1v62 | 6.84 | 0.0100 | 0.53 | 5.918 | 69.8 |
 | fs_hot_high_1v98 | 6.90 | 0.0084 | 0.44 | 5.915 | 70.2 |
 
+## After the mirror resize
+
+Commit 34ae6fb: the mirror units that set the period (the core's four, and the copies ith, ia and
+ib) went from W 1 L 2 to W 2 L 4, and the op-amp's Miller capacitor from 0.5 to 0.9 pF, to hold the
+temperature error over mismatch (doc/design-notes.md, Temperature model). Same netlists otherwise,
+`make crossings` (scripts/crossings.py, 8 jobs) on the working tree of that commit. Every figure is
+present and every row is met. Start-up 2.13 to 6.61 us (fs, 125 C, high, 1.62 V), first period
+0.0014 to 0.0536 % (sf, -40 C, low, 1.62 V), dead time 0.33 to 1.52 % (ss, 125 C, low, 1.62 V),
+phase margin 60.4 (fs, 125 C, low, 1.62 V) to 71.0 deg. The larger gate load on vg costs phase
+margin at hot with low R, where the core's current is highest; the 0.9 pF Miller capacitor keeps it
+above the 60 deg target.
+
+| corner | start-up (us) | first period (%) | dead time (%) | period (us) | phase margin (deg) |
+|---|---|---|---|---|---|
+| tt_cold_low_1v62 | 3.00 | 0.0032 | 0.60 | 8.855 | 65.4 |
+| tt_cold_low_1v98 | 3.20 | 0.0091 | 0.55 | 8.854 | 66.4 |
+| tt_cold_high_1v62 | 5.20 | 0.0121 | 0.43 | 14.728 | 67.8 |
+| tt_cold_high_1v98 | 5.38 | 0.0122 | 0.40 | 14.723 | 68.9 |
+| tt_hot_low_1v62 | 3.75 | 0.0099 | 1.16 | 3.564 | 63.7 |
+| tt_hot_low_1v98 | 3.75 | 0.0108 | 1.07 | 3.563 | 64.3 |
+| tt_hot_high_1v62 | 6.15 | 0.0092 | 0.72 | 5.928 | 68.7 |
+| tt_hot_high_1v98 | 6.10 | 0.0093 | 0.66 | 5.926 | 69.4 |
+| ss_cold_low_1v62 | 2.22 | 0.0311 | 0.66 | 8.585 | 64.1 |
+| ss_cold_low_1v98 | 2.62 | 0.0014 | 0.60 | 8.590 | 64.9 |
+| ss_cold_high_1v62 | 4.03 | 0.0182 | 0.48 | 14.283 | 66.3 |
+| ss_cold_high_1v98 | 4.33 | 0.0115 | 0.44 | 14.284 | 67.4 |
+| ss_hot_low_1v62 | 3.51 | 0.0059 | 1.52 | 3.468 | 61.9 |
+| ss_hot_low_1v98 | 3.60 | 0.0103 | 1.41 | 3.467 | 62.3 |
+| ss_hot_high_1v62 | 5.81 | 0.0093 | 0.99 | 5.767 | 66.9 |
+| ss_hot_high_1v98 | 5.81 | 0.0094 | 0.93 | 5.765 | 67.6 |
+| ff_cold_low_1v62 | 3.61 | 0.0113 | 0.54 | 9.138 | 66.2 |
+| ff_cold_low_1v98 | 3.75 | 0.0126 | 0.51 | 9.135 | 67.2 |
+| ff_cold_high_1v62 | 6.16 | 0.0111 | 0.39 | 15.197 | 68.7 |
+| ff_cold_high_1v98 | 5.96 | 0.0107 | 0.37 | 15.191 | 69.7 |
+| ff_hot_low_1v62 | 3.94 | 0.0104 | 0.79 | 3.664 | 64.8 |
+| ff_hot_low_1v98 | 3.90 | 0.0109 | 0.71 | 3.663 | 65.3 |
+| ff_hot_high_1v62 | 6.46 | 0.0091 | 0.38 | 6.094 | 69.3 |
+| ff_hot_high_1v98 | 6.44 | 0.0092 | 0.33 | 6.092 | 69.9 |
+| sf_cold_low_1v62 | 2.13 | 0.0536 | 0.63 | 8.837 | 65.6 |
+| sf_cold_low_1v98 | 2.56 | 0.0029 | 0.57 | 8.838 | 66.7 |
+| sf_cold_high_1v62 | 3.86 | 0.0037 | 0.46 | 14.702 | 68.3 |
+| sf_cold_high_1v98 | 4.34 | 0.0096 | 0.43 | 14.699 | 69.6 |
+| sf_hot_low_1v62 | 3.37 | 0.0063 | 1.14 | 3.554 | 64.7 |
+| sf_hot_low_1v98 | 3.41 | 0.0092 | 1.08 | 3.554 | 65.3 |
+| sf_hot_high_1v62 | 5.51 | 0.0097 | 0.75 | 5.913 | 70.3 |
+| sf_hot_high_1v98 | 5.50 | 0.0098 | 0.71 | 5.913 | 71.0 |
+| fs_cold_low_1v62 | 3.65 | 0.0122 | 0.55 | 8.860 | 63.4 |
+| fs_cold_low_1v98 | 3.72 | 0.0137 | 0.51 | 8.858 | 64.4 |
+| fs_cold_high_1v62 | 6.17 | 0.0107 | 0.40 | 14.733 | 65.3 |
+| fs_cold_high_1v98 | 6.23 | 0.0108 | 0.38 | 14.727 | 66.2 |
+| fs_hot_low_1v62 | 4.01 | 0.0115 | 1.17 | 3.564 | 60.4 |
+| fs_hot_low_1v98 | 4.00 | 0.0118 | 1.06 | 3.562 | 60.8 |
+| fs_hot_high_1v62 | 6.61 | 0.0082 | 0.60 | 5.922 | 63.9 |
+| fs_hot_high_1v98 | 6.57 | 0.0084 | 0.51 | 5.918 | 64.4 |
+
 The five corners of signoff/arits_crossings.toml are the crossings that failed before the mend,
 kept as rows so that they stay mended: tt and ff at -40 C, 1.98 V, high R and C (the limit cycle,
 and the least phase margin before); fs at 125 C, 1.62 V, low and high (the stopped oscillator and
