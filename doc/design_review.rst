@@ -4,8 +4,8 @@ Design review of the plan
 The plan was reviewed twice before design work, by reading the specification and the plan and
 working concrete cases through them by hand. No simulation was part of either review. Each finding
 below names its failing case, how severe it is, the fix taken into the plan, and the bench, row or
-test that shows it. Where the part that shows a finding is not built yet, the finding stands on the
-pending list (signoff/pending) under the key given.
+test that shows it. Every part that shows a finding is now built, and the pending list
+(signoff/pending) is empty.
 
 First review
 ------------
@@ -60,12 +60,15 @@ First review
      - A core at a quarter of its current clears the 128 us time-out and reads as a valid count.
      - High
      - After the first edge, a period under 64 or over 1,024 clock cycles ends with 16'hFFFF.
-     - the controller's logic bench (pending)
+     - logic.failures: the model at I x 0.25 at -40 C, at I x 4 at 125 C, and a stuck osc (before
+       and during the count) each read FFFF. Near 27 C both lie at the window's edges (about 1,016
+       and 64 cycles) and are not caught (doc/design-notes.md, Controller)
    * - R8
      - Power-up with en high leaves the controller in an arbitrary state.
      - Medium
      - en must be low while vdd rises and two cycles after; every unused state decodes to idle.
-     - the controller's logic bench from random initial states (pending)
+     - logic.unknown_outputs: six random flop states and the states 100, 101 and 111, each with en
+       low for two clk32 cycles, then a correct conversion
    * - R9
      - The bench costs add to about 3,750 CPU-s, 38 to 46 minutes on two cores.
      - Medium
@@ -92,7 +95,9 @@ Second review
      - Medium
      - The temperature model runs the ramp and dead-time benches at -40, 27 and 125 C for every
        corner and mismatch sample, keeps each sample's draws, and interpolates.
-     - the tempmodel bench (not built yet; pending as tempmodel_temperature_runs). The case held
+     - the tempmodel bench: timing runs at -40, 27 and 125 C for every corner and sample, the delay
+       interpolated as a quadratic in 1/T (extra runs at -20, 5, 50, 75 and 100 C at ss and ff put
+       the interpolation's period error at 0.042 % at most). The case held
        on the schematic: the osc bench at tt over -40 to 125 C (signoff sim, --at temp) gives a
        comparator-plus-latch delay that stays at 47 to 50 ns for both edges while the period falls
        from 11.0 to 4.4 us, so the dead time grows from 0.45 % to 1.08 % of the period. Carried as
@@ -104,9 +109,8 @@ Second review
      - Medium
      - V_EB spread enters the error split, and tempmodel.error_c is held to 4 C in project rows at
        ss with low R and at ff with high R.
-     - the tempmodel bench (not built yet; pending as tempmodel_veb_spread). Not simulated: the
-       locked corners pair ss with high R and ff with low R, so the opposite pairing needs corners
-       of the project's own, which come with the model.
+     - tempmodel.error_c in signoff/arits_crossings.toml at ss_cold_low and ff_cold_high: 0.66 and
+       0.51 C (CI run of commit ebfdac6), against 0.56 and 0.44 C at the locked ss and ff.
 
 Review of the first whole circuit
 ---------------------------------
@@ -172,8 +176,9 @@ schematic with the comparator, ramps and latch extracted.
    * - R15
      - In Icarus, en low from time zero with no edge leaves the controller's outputs unknown.
      - Medium
-     - Not fixed yet: the reset test comes with the controller's logic bench.
-     - logic.unknown_outputs (pending as arits:spec:logic_reset)
+     - ck_f's clock gate also opens while the reset synchroniser is unsettled, so the clear acts
+       on the level of en in simulation too.
+     - logic.unknown_outputs, with en low from time zero by a declaration among its cases
    * - R16
      - The leaf schematics were typed out by two generators as grids of labelled devices.
      - Medium

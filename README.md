@@ -24,48 +24,62 @@ raising load current, so its wake-up time and sleep current are specified beside
 
 ## Results
 
-The figures below are the whole `.ci/run` on a clean clone of commit 72832c8 with an empty HOME
+The figures below are the whole `.ci/run` on a clean clone of commit ebfdac6 with an empty HOME
 (signoff 1.6c): `signoff run` on each configuration in `signoff/`. The comparator, the ramps and the
 latch are simulated from their extracted layouts (Magic, capacitance only) wherever they are
-instantiated; the core (op-amp, PTAT pair, start-up, bias and threshold) and the controller's
-netlist are schematic. Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V,
-125 C, low R and C); the sleep row runs each process at 125 C and the supply rows at 27 C. The run
-took 5 min 58 s on 8 cores, 26 CPU-minutes in all.
+instantiated; the core (op-amp, PTAT pair, start-up, bias and threshold) is schematic. The
+temperature error and the model's agreement come from the real-number model, whose parameters the
+tempmodel and agreement benches take from those netlists at the same corner and sample. Corners: tt
+(1.8 V, 27 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V, 125 C, low R and C); the sleep row runs
+each process at 125 C and the supply rows at 27 C. The run took 8 min 25 s on 8 cores, 2,755 CPU-s
+in all.
 
-| row | limit | tt | ss | ff | netlist | status |
+| row | limit | tt | ss | ff | from | status |
 |---|---|---|---|---|---|---|
-| osc.startup_us, en to the first settled period | <= 20 us (stretch 8) | 4.59 | 4.60 | 4.07 | core schematic, oscillator extracted | met, stretch met |
-| osc.dead_time_pct | <= 3 % | 0.60 | 0.50 | 0.70 | core schematic, oscillator extracted | met |
-| osc.first_period_error_pct (project row) | <= 0.1 % | 0.0110 | 0.0105 | 0.0097 | core schematic, oscillator extracted | met |
-| current.idd_run_ua, analog plus controller at 32 MHz | <= 75 uA | 43.8 | | | as above; controller as kit cells | met |
-| sleep.idd_off_na at 125 C | <= 500 nA | 12.0 | 4.7 | 48.6 | as above | met |
-| supply.period_shift_pct, 1.62 to 1.98 V at 27 C | <= 0.6 % | 0.012 | 0.008 | 0.012 | as above | met |
-| supply.iptat_shift_pct (project row) | <= 0.15 % | 0.046 | 0.047 | 0.046 | as above | met |
-| loop.phase_margin_deg | >= 55 deg | 69.3 | 74.7 | 64.3 | schematic (core only) | met |
+| osc.startup_us, en to the first settled period | <= 20 us (stretch 8) | 4.53 | 4.03 | 3.90 | core schematic, oscillator extracted | met, stretch met |
+| osc.dead_time_pct | <= 3 % | 0.55 | 0.48 | 0.71 | as above | met |
+| osc.first_period_error_pct (project row) | <= 0.1 % | 0.0118 | 0.0182 | 0.0109 | as above | met |
+| current.idd_run_ua, analog plus controller at 32 MHz | <= 75 uA | 47.6 | | | as above; controller as kit cells | met |
+| sleep.idd_off_na at 125 C | <= 500 nA | 11.0 | 4.6 | 42.1 | as above | met |
+| supply.period_shift_pct, 1.62 to 1.98 V at 27 C | <= 0.6 % | 0.016 | 0.010 | 0.018 | as above | met |
+| supply.iptat_shift_pct (project row) | <= 0.15 % | 0.046 | 0.047 | 0.045 | as above | met |
+| loop.phase_margin_deg | >= 55 deg | 67.7 | 66.3 | 65.3 | schematic (core only) | met |
 | conversion.count_error_lsb (conversion_tt and conversion) | <= 1 LSB | 0 | 0 | 0 | as osc; controller RTL | met |
-| osc.startup_us, 10 mismatch samples at tt (project row) | <= 20 us | 3.95 to 5.15 | | | as osc | met |
-| osc.first_period_error_pct, 10 samples at tt (project row) | <= 0.1 % | 0.0099 to 0.0116 | | | as osc | met |
-| loop.phase_margin_deg, 20 samples at tt (project row) | >= 55 deg | 67.1 to 70.7 | | | schematic | met |
-| tempmodel.error_c, process and supply (stretch 2 C) | <= 4 C | | | | | pending: comes with the model |
-| tempmodel.error_c, 20 mismatch samples (stretch 2 C) | <= 4 C | | | | | pending: comes with the model |
-| agreement.period_error_pct | <= 0.5 % | | | | | pending: comes with the model |
-| logic.failures, logic.unknown_outputs | 0 | | | | | pending: comes with the controller's bench and flow |
-| flow.setup_slack_ns, flow.hold_slack_ns, flow.violations | >= 0, >= 0, 0 | | | | | pending: comes with the controller's bench and flow |
+| tempmodel.error_c, after the 27 C trim and the fixed fit | <= 4 C (stretch 2) | 0.14 | 0.56 | 0.44 | model, parameters from the osc netlists | met, stretch met |
+| tempmodel.error_c, 20 mismatch samples at tt | <= 4 C (stretch 2) | 0.41 to 2.78 | | | as above | met; stretch missed in 3 samples |
+| agreement.period_error_pct, model against the osc deck | <= 0.5 % | 0.012 | 0.011 | 0.014 | model and core schematic, oscillator extracted | met |
+| osc.startup_us, 10 mismatch samples at tt (project row) | <= 20 us | 3.92 to 5.05 | | | as osc | met |
+| osc.first_period_error_pct, 10 samples at tt (project row) | <= 0.1 % | 0.0102 to 0.0123 | | | as osc | met |
+| loop.phase_margin_deg, 20 samples at tt (project row) | >= 55 deg | 63.0 to 70.2 | | | schematic | met |
+| logic.failures, logic.unknown_outputs | 0, 0 | 0, 0 | | | controller RTL and the model in Icarus | met |
+| flow.setup_slack_ns, flow.hold_slack_ns (slow and fast, 5 % derate) | >= 0, >= 0 | 20.65, 0.134 | | | routed controller, OpenROAD flow | met |
+| flow.violations (routing DRC and antenna) | 0 | 0 | | | as above | met |
 
-The crossings configuration (signoff/arits_crossings.toml, same netlists) holds the osc and loop rows
-at the five crossings where the first circuit failed. It ends SIGNOFF PASS:
+The error split at the three corners, each part the worst change in the reading over -40 to 125 C
+when that part is taken out of the model (tempmodel bench, same run):
 
-| corner | process, vdd, temp, R and C | start-up (us) | first period (%) | dead time (%) | phase margin (deg) |
-|---|---|---|---|---|---|
-| tt_cold_high | tt, 1.98 V, -40 C, high | 5.22 | 0.0109 | 0.45 | 74.8 |
-| ff_cold_high | ff, 1.98 V, -40 C, high | 6.25 | 0.0108 | 0.43 | 74.1 |
-| fs_hot_low | fs, 1.62 V, 125 C, low | 4.16 | 0.0123 | 1.11 | 64.1 |
-| fs_hot_high | fs, 1.62 V, 125 C, high | 6.84 | 0.0100 | 0.54 | 69.8 |
-| ss_cold_low | ss, 1.62 V, -40 C, low | 2.65 | 0.0205 | 0.68 | 69.1 |
+| corner | error | supply | op-amp offset | comparator offset and delay | pedestal | left: curvature and passives |
+|---|---|---|---|---|---|---|
+| tt | 0.14 | 0.07 | 0.16 | 0.64 | 0.11 | 0.57 |
+| ss | 0.56 | 0.07 | 0.17 | 0.88 | 0.15 | 0.36 |
+| ff | 0.44 | 0.05 | 0.19 | 0.36 | 0.07 | 0.85 |
 
-Before the mend these read a limit cycle (phase margin 38.4 deg at ff_cold_high), a stopped
-oscillator (fs_hot_low), and first periods 6.9 % (fs_hot_high) and 0.276 % (ss_cold_low) off.
-All 40 crossings, before and after, are in doc/crossings.md.
+The parts overlap and partly cancel, so they do not add up to the error. Over the 20 samples at tt
+the op-amp part reaches 1.74 C and the comparator part 1.03 C.
+
+The crossings configuration (signoff/arits_crossings.toml, same netlists) holds the osc, loop and
+tempmodel rows at the five crossings where the first circuit failed or where the passives oppose
+the devices. It ends SIGNOFF PASS:
+
+| corner | process, vdd, temp, R and C | start-up (us) | first period (%) | dead time (%) | phase margin (deg) | temperature error (C) |
+|---|---|---|---|---|---|---|
+| tt_cold_high | tt, 1.98 V, -40 C, high | 5.38 | 0.0122 | 0.40 | 68.9 | |
+| ff_cold_high | ff, 1.98 V, -40 C, high | 5.96 | 0.0107 | 0.37 | 69.7 | 0.51 |
+| fs_hot_low | fs, 1.62 V, 125 C, low | 4.01 | 0.0115 | 1.17 | 60.4 | |
+| fs_hot_high | fs, 1.62 V, 125 C, high | 6.61 | 0.0082 | 0.60 | 63.9 | |
+| ss_cold_low | ss, 1.62 V, -40 C, low | 2.22 | 0.0311 | 0.66 | 64.1 | 0.66 |
+
+All 40 crossings of the osc and loop benches, before and after each mend, are in doc/crossings.md.
 
 The drawn cells, each in its own configuration of kind analog (zero DRC errors in Magic and KLayout,
 LVS match, capacitance extraction), all SIGNOFF PASS, from the extracted layout:
@@ -77,28 +91,32 @@ LVS match, capacitance extraction), all SIGNOFF PASS, from the extracted layout:
 | latch.release_ns, set to the release of the other ramp | <= 5.1 ns | 0.87 | 1.33 | 0.70 |
 
 The planted faults are caught: the op-amp's Miller capacitor on the wrong drain fails the phase
-margin row (-126.8 deg at tt in a separate `signoff sim` of the patched copy), and one finger of the comparator's threshold input wired to the
-ramp input fails LVS.
+margin row (-138.1 deg at tt in a separate `signoff sim` of the patched copy); the threshold pnp
+drawn eight in parallel fails the temperature error row (10.5 to 11.7 C); counting from the fourth
+osc edge fails the logic bench (20 failures); and one finger of the comparator's threshold input
+wired to the ramp input fails LVS.
 
-Other figures of the same run: settled period 7.94 us (tt), 14.29 us (ss), 3.66 us (ff); one
-conversion at N = 8 reads 2033, 3657 and 937 counts; the analog sensor draws 35.6 uA at tt and the
-synthesised controller 8.2 uA while counting. Extracted periods read about 4 % longer than the
-schematic's, because Magic's extraction adds metal4-to-metal3 capacitance under each MIM unit that
-the capacitor's top plate shields in silicon (doc/design-notes.md). The osc bench times start-up
-from the analog sensor's run input; the controller raises run on the third clk32 edge after en,
-which adds at most 94 ns.
+Other figures of the same run: settled period 7.94 us (tt), 14.28 us (ss), 3.66 us (ff), and the
+model's 7.94, 14.28 and 3.66 us; one conversion at N = 8 reads 2032, 3656 and 937 counts; the analog
+sensor draws 39.4 uA at tt and the synthesised controller 8.2 uA while counting. Extracted periods
+read about 4 % longer than the schematic's, because Magic's extraction adds metal4-to-metal3
+capacitance under each MIM unit that the capacitor's top plate shields in silicon
+(doc/design-notes.md); the trim takes it out. The osc bench times start-up from the analog
+sensor's run input; the controller raises run on the third clk32 edge after en, which adds at most
+94 ns.
 
 Not met among the design targets, with no row: the op-amp's sigma(Vos) is 0.744 mV over 20 samples
-at tt against 0.5 mV (doc/design-notes.md tells what was tried). What stands open, and why, is in
-`signoff/pending`, which CI prints: the temperature model, the model's agreement with the
-transistors, the controller's logic bench and flow, and two planted faults that come with them.
-The review findings and their status are in doc/design_review.rst and doc/review.md.
+at tt against 0.5 mV, and the temperature error over mismatch misses the 2 C stretch in 3 of 20
+samples (doc/design-notes.md tells what was tried). The pending list, `signoff/pending`, which CI
+prints, is empty. The review findings and their status are in doc/design_review.rst and
+doc/review.md.
 
 ## Quick start
 
 The flow's tools must be on the path: ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog,
-Yosys with read_slang, and the sign-off command `signoff`, with the SKY130 kit in `$PDK_ROOT` (default /opt/pdk). Two commands
-do all the set-up on a fresh machine:
+Yosys with read_slang, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, Python 3 with numpy,
+and the sign-off command `signoff`, with the SKY130 kit in `$PDK_ROOT` (default /opt/pdk). Two
+commands do all the set-up on a fresh machine:
 
 ```
 make conversion     # builds the netlists, the drawn cells and the controller, runs one conversion at typical, prints count and done
@@ -146,6 +164,7 @@ devices and wires them. `make layout` builds them into build/layout/.
 | arits_core (SPICE) | vdd vss pd veb ith ia ib icmpa icmpb rdy | ptat, opamp, startup and bias |
 | arits_analog (SPICE) | vdd vss run osc | the whole analog sensor |
 | arits_ctrl (SV) | clk en navg[2:0] osc run count[15:0] done | the conversion controller |
+| arits_osc_model (SV) | run osc | real-number model of the oscillator: each ramp charges C with I_R(T) from its pedestal to V_EB(T) plus its comparator's offset, then the comparator and latch delay; parameters only from a params file that the benches write |
 
 Ports added to the plan's table: `vc` on arits_ptat and arits_bias (the cascode gate of every PMOS
 on vg, made in arits_bias), `kb`, `kg` and `rdy` on arits_startup (the kick into the op-amp bias,
@@ -166,25 +185,30 @@ The drawn cells:
 `make test` builds the netlists, the drawn cells, the controller for Icarus and its synthesis to kit
 cells, then runs:
 
-- the controller's self-checking Icarus bench (`tests/ctrl_tb.sv`): every navg code against a
-  reference count, a 16 us period, no osc edge, periods of 1.5 and 40 us, en falling mid-conversion;
-- the tests of the project's own measurements (`tests/test_measures.py`, `tests/test_current.py`):
-  each figure that a bench computes, run on small decks in `tests/cases/` with known answers, both
+- the controller's logic bench (`benches/logic.py` around `benches/logic_tb.sv`, the controller and
+  the oscillator model with the typical parameters): every navg code against the count that the
+  model's edges imply, the discarded periods, done and power-down, en aborts, a 100 ns en pulse,
+  navg changed mid-conversion, clk32 at 40 and 60 % duty and at +-2 %, the wrong-speed and stuck
+  oscillator, and the reset cases (en low from time zero, en from unknown, random flop states);
+- the tests of the project's own measurements and reading (`tests/test_*.py`): each figure that a
+  bench or the reading computes, run on small inputs in `tests/cases/` with known answers, both
   orders where a first or a worst is picked, and missing or garbled inputs that must fail. Cases
-  that the measurement still gets wrong stay in as strict xfails with their reason;
+  that a measurement still gets wrong stay in as strict xfails with their reason;
 - `signoff run` on each configuration in `signoff/`, with their planted faults, and prints
   `signoff/pending`:
 
 | configuration | kind | what it holds |
 |---|---|---|
-| signoff/arits.toml | models | every locked row at tt, ss and ff, the project's rows, and the mismatch rows at tt; the drawn cells simulated extracted |
-| signoff/arits_crossings.toml | models | the osc and loop rows at five crossings of process, supply, temperature and passives |
+| signoff/arits.toml | models | every locked row at tt, ss and ff (the temperature error over 20 mismatch samples at tt), the project's rows, the mismatch rows at tt, the logic bench and the flow; the drawn cells simulated extracted |
+| signoff/arits_crossings.toml | models | the osc, loop and tempmodel rows at five crossings of process, supply, temperature and passives |
 | signoff/arits_comp.toml | analog | DRC, LVS and extraction of the comparator, its delay row, and the planted layout fault |
 | signoff/arits_ramp.toml | analog | DRC, LVS and extraction of the ramps, the match of their two ramp times |
 | signoff/arits_latch.toml | analog | DRC, LVS and extraction of the latch, its set-to-release row |
 
 `make crossings` runs the osc and loop benches at all 40 crossings of the specification's ranges
-(about 40 CPU-minutes, not part of CI); doc/crossings.md has its tables.
+(about 40 CPU-minutes, not part of CI); doc/crossings.md has its tables. `make fit` makes the fixed
+temperature fit (reading/fit.txt) and the logic bench's parameters (tests/cases/model/tt.params)
+again from the tempmodel and agreement benches at tt; both files are committed.
 
 ## Repository
 
@@ -193,9 +217,11 @@ cells, then runs:
 | cells/ | xschem leaf cells |
 | layout/ | Magic scripts of the drawn cells |
 | spice/ | hand-written levels above the leaf cells: arits_core, arits_analog |
-| rtl/ | the controller, and an Icarus model of the kit's clock-gate cell |
-| benches/ | ngspice decks, the current bench's script, and the shared measurements in benches/measure/ |
-| scripts/ | the crossing sweep, the layout picture script, the plot script, the Yosys script and the netlist converter |
+| rtl/ | the controller, the real-number oscillator model, and an Icarus model of the kit's clock-gate cell |
+| reading/ | the Python reading: period extraction, gain trim, the fixed fit and the temperature error through the model |
+| benches/ | ngspice decks, the command benches (current, tempmodel, agreement, logic, flow) with their measurements, and the shared measurements in benches/measure/ |
+| flow/ | the controller's OpenROAD flow configuration, constraints and timing report |
+| scripts/ | the crossing sweep, the fit generator, the layout picture script, the plot scripts, the Yosys script and the netlist converter |
 | signoff/ | the sign-off configurations, the copy of the locked limits, the pending list |
 | tests/ | tests, their cases, and the planted faults |
 | doc/ | the datasheet, the plan's review with the review findings, the crossings, the design notes |

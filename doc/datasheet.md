@@ -7,12 +7,15 @@ current from a delta-V_EB core until it reaches the V_EB of a substrate pnp, so 
 C_R R1 V_EB(T) / T and falls by 0.54 to 0.60 % per kelvin. You turn the count into a temperature with
 a gain trim at 27 C and a fixed third-order fit.
 
-Every figure in this datasheet comes from ngspice with the kit's continuous models. The oscillator
-core (the two comparators, the ramp capacitors with their switches, and the latch) is drawn, and its
-extracted netlist (Magic, capacitance only) is what every bench simulates; the PTAT core, op-amp,
-start-up, bias and threshold are schematic, with junction areas on every MOS and estimated wire
-loads between the blocks. The real-number model that gives the temperature error is not built yet,
-so this datasheet quotes no temperature accuracy. What has not been run is listed at the end.
+Every electrical figure in this datasheet comes from ngspice with the kit's continuous models. The
+oscillator core (the two comparators, the ramp capacitors with their switches, and the latch) is
+drawn, and its extracted netlist (Magic, capacitance only) is what every bench simulates; the PTAT
+core, op-amp, start-up, bias and threshold are schematic, with junction areas on every MOS and
+estimated wire loads between the blocks. The temperature error comes from a real-number model of the
+oscillator (rtl/arits_osc_model.sv) whose parameters are measured on those same netlists at the
+same corner and mismatch sample, and whose period agrees with the transistors' within 0.014 %. Each
+figure names its run, and whether it comes from the model, the schematic or the extracted layout.
+What has not been run is listed at the end.
 
 The block diagram is in the README, under "Block diagram".
 
@@ -55,12 +58,26 @@ settled, so the four discarded periods are margin. Counting runs from the fifth 
 the (5 + N)th. The controller sees `osc` through a two-flop synchroniser, so `count` is the number of
 clk32 rising edges between the two synchronised edges.
 
+### Reading the temperature
+
+The count is N P f_clk32, so with the same N the ratio of two counts is the ratio of the periods.
+Trim each part once: take a count C_27 at 27 C and 1.8 V, and store it. A later count C at the same
+N gives r = C / C_27, and the temperature is
+
+T = a0 + a1 r + a2 r^2 + a3 r^3
+
+with the fixed coefficients of reading/fit.txt (a0 = 374.862, a1 = -565.788, a2 = 271.813,
+a3 = -53.958, in C). They come from a least-squares fit of the typical model over -40 to 125 C in
+5 C steps (`make fit`, which runs the tempmodel bench at tt on the present netlists; worst residual
+0.145 C). If you trim at another N, scale C_27 by the ratio of the N values. `reading/arits_reading.py`
+holds the same steps in Python (settled period, trim, fit, read).
+
 ### Timing of en and done
 
 | event | time | condition |
 |---|---|---|
 | Analog sensor starts (internal run rises) | 2 to 3 clk32 cycles after en rises (63 to 94 ns) | en is asynchronous to clk32 |
-| First rising osc edge, start of period 1 | 4.59 us (tt), 4.60 us (ss), 4.07 us (ff) after run | osc bench, start-up figure |
+| First rising osc edge, start of period 1 | 4.53 us (tt), 4.03 us (ss), 3.90 us (ff) after run | osc bench, start-up figure |
 | Counting starts | 4 periods after the first osc edge | |
 | done rises | 2 to 3 clk32 cycles after the (5 + N)th rising osc edge | run falls on the same clock edge |
 | count and done held | until en falls | en low clears both asynchronously |
@@ -71,17 +88,18 @@ t_conv = t_start + (4 + N) P + 0.2 us
 
 where t_start is the start-up time and P the settled period. The table gives it for the three corners
 of process, supply and temperature, from the periods and start-up times measured on the osc bench
-in the CI run of commit 72832c8 (oscillator extracted, at the corner's own temperature).
+in the CI run of commit ebfdac6 (oscillator extracted, at the corner's own temperature).
 
 | N | tt, 27 C (us) | ss, -40 C, slowest (us) | ff, 125 C, fastest (us) |
 |---|---|---|---|
-| 4 | 68 | 119 | 34 |
+| 4 | 68 | 119 | 33 |
 | 8 | 100 | 176 | 48 |
 | 64 | 545 | 976 | 253 |
 
 One conversion of the whole sensor with its controller at tt and N = 8 (the conversion bench in the
-same run) read 2,033 counts, equal to the clk32 edges between the counted osc edges; the osc bench's
-period at tt gives 2,032.6.
+same run) read 2,032 counts, equal to the clk32 edges between the counted osc edges; the osc bench's
+period at tt gives 2,032.0, and the logic bench's conversion through the model at the typical
+parameters reads 2,032 as well.
 
 ### Errors
 
@@ -95,9 +113,12 @@ A conversion that fails ends with `count` = 16'hFFFF and `done` high. This code 
 | count would pass 16'hFFFE | |
 
 The period limits are judged in steps of eight clk32 cycles, so they hold to within eight cycles.
-The settled periods measured from -40 to 125 C lie between 3.66 and 14.29 us at the three corners
-(3.47 to 15.20 us over all 40 crossings, doc/crossings.md), and the largest count (N = 64 at ss,
--40 C) is about 29,300, well inside all of these limits.
+The settled periods measured at the three corners lie between 3.66 and 14.28 us (3.47 to 15.20 us
+over all 40 crossings, doc/crossings.md), and the largest count (N = 64 at ss, -40 C) is about
+29,300, well inside all of these limits. A core at a quarter or four times its current is caught
+away from 27 C; near 27 C its period lies at the window's edges (about 1,016 and 64 cycles) and can
+pass as a count. Such a reading lies far outside -40 to 125 C after the fit, so reject readings
+outside the range in firmware.
 
 ## Electrical characteristics
 
@@ -107,34 +128,69 @@ capacitor values at 1.62 V and -40 C; ff is fast process with low resistor and c
 Every value is made by the bench named in the last column at the corner of its column;
 `signoff sim signoff/arits.toml BENCH --corner tt` (or `ss`, `ff`) repeats one. "extracted" means the
 oscillator core simulated from its extracted layout with the rest of the analog sensor schematic;
-the loop bench holds the core alone, which is schematic. The table holds the figures of the whole
-`signoff run signoff/arits.toml` that `.ci/run` made on commit 72832c8.
+the loop bench holds the core alone, which is schematic; "model" means the real-number model with
+parameters measured on the extracted-core netlists at that corner. The table holds the figures of
+the whole `signoff run signoff/arits.toml` that `.ci/run` made on commit ebfdac6.
 
 | parameter | condition | limit | tt | ss | ff | unit | run |
 |---|---|---|---|---|---|---|---|
-| Start-up, en to the first period within 1 % of the settled period | from run rising | max 20 (stretch 8) | 4.59 | 4.60 | 4.07 | us | extracted, osc |
-| First period against the settled period | | max 0.1 (project) | 0.0110 | 0.0105 | 0.0097 | % | extracted, osc |
-| Dead time, both edges, share of the period | | max 3 | 0.60 | 0.50 | 0.70 | % | extracted, osc |
-| Supply current while running, analog sensor and controller | tt only | max 75 | 43.8 | | | uA | extracted, current |
-| Supply current of the analog sensor while running | | none | 35.6 | 25.8 | 45.6 | uA | extracted, osc |
-| Power-down current of the analog sensor | 125 C, supply of the corner | max 500 | 12.0 | 4.7 | 48.6 | nA | extracted, sleep |
-| Period shift, vdd 1.62 to 1.98 V | 27 C | max 0.6 | 0.012 | 0.008 | 0.012 | % | extracted, supply |
-| Core current shift, vdd 1.62 to 1.98 V | 27 C | max 0.15 (project) | 0.046 | 0.047 | 0.046 | % | extracted, supply |
-| Phase margin of the core's op-amp loop | | min 55 | 69.3 | 74.7 | 64.3 | deg | schematic, loop |
+| Temperature error after the 27 C trim and the fixed fit | -40 to 125 C, supply of the corner | max 4 (stretch 2) | 0.14 | 0.56 | 0.44 | C | model, tempmodel |
+| Temperature error over 20 mismatch samples | tt, -40 to 125 C | max 4 (stretch 2) | 0.41 to 2.78 | | | C | model, tempmodel |
+| Model period against the transistors | corner's own temperature | max 0.5 | 0.012 | 0.011 | 0.014 | % | model and extracted, agreement |
+| Start-up, en to the first period within 1 % of the settled period | from run rising | max 20 (stretch 8) | 4.53 | 4.03 | 3.90 | us | extracted, osc |
+| First period against the settled period | | max 0.1 (project) | 0.0118 | 0.0182 | 0.0109 | % | extracted, osc |
+| Dead time, both edges, share of the period | | max 3 | 0.55 | 0.48 | 0.71 | % | extracted, osc |
+| Supply current while running, analog sensor and controller | tt only | max 75 | 47.6 | | | uA | extracted, current |
+| Supply current of the analog sensor while running | | none | 39.5 | 27.4 | 49.9 | uA | extracted, osc |
+| Power-down current of the analog sensor | 125 C, supply of the corner | max 500 | 11.0 | 4.6 | 42.1 | nA | extracted, sleep |
+| Period shift, vdd 1.62 to 1.98 V | 27 C | max 0.6 | 0.016 | 0.010 | 0.018 | % | extracted, supply |
+| Core current shift, vdd 1.62 to 1.98 V | 27 C | max 0.15 (project) | 0.046 | 0.047 | 0.045 | % | extracted, supply |
+| Phase margin of the core's op-amp loop | | min 55 | 67.7 | 66.3 | 65.3 | deg | schematic, loop |
 | Count error of one conversion, N = 8 | | max 1 | 0 | 0 | 0 | LSB | extracted, conversion |
-| Temperature error after trim and fit, -40 to 125 C | | max ±4 (stretch ±2) | not yet run | | | C | model, not built |
-| Model period against the transistors | | max 0.5 | not yet run | | | % | model, not built |
+| Controller setup and hold slack after the stock flow | slow and fast Liberty, 5 % derate | min 0 | 20.65, 0.134 | | | ns | routed netlist, flow |
 
 Limits are the specification's, except the two marked "project", which come from the design review.
 The start-up time is measured from the analog sensor's run input. Counted from `en` it is up to three
-clk32 cycles (94 ns) longer, which leaves 3.3 us of margin on the 8 us stretch target at ss. Over
-all 40 crossings of process, supply, temperature and passives the start-up stays between 2.35 and
-6.90 us, the first period within 0.030 % and the phase margin above 63.5 deg (doc/crossings.md).
+clk32 cycles (94 ns) longer, which leaves 3.4 us of margin on the 8 us stretch target at tt, the slowest of the three. Over
+all 40 crossings of process, supply, temperature and passives the start-up stays between 2.13 and
+6.61 us, the first period within 0.054 % and the phase margin above 60.4 deg (doc/crossings.md).
 The running current with the controller comes from the current bench, which simulates the analog
 sensor together with the controller's synthesised netlist as kit cells while counting at 32 MHz.
 The count error comes from the conversion bench, which runs the analog sensor on transistors with
 the controller's RTL in Icarus (through d_cosim) and compares the count with the clk32 edges between
-the measured osc edges.
+the measured osc edges. The routed controller has no routing DRC or antenna violation (flow bench).
+
+## Temperature error
+
+![Temperature error against temperature](temp_error.png)
+
+The reading's error after the 27 C gain trim and the fixed fit, T_read - T, from -40 to 125 C in
+5 C steps at each corner's own supply, and for the 20 fixed-seed mismatch samples at tt (grey).
+From `signoff sim signoff/arits.toml tempmodel --corner tt,ss,ff --samples 20` on commit d9f7e67,
+the same netlists and figures as the CI run of commit ebfdac6 (which runs the samples at tt only),
+plotted by scripts/model_plots.py.
+
+For each corner and sample, the tempmodel bench measures the ramp currents and V_EB in a DC sweep
+over temperature, and the ramps' capacitance, current fall, pedestal, the comparators' offset and
+delay at -40, 27 and 125 C, all on one netlist of the whole analog sensor, so every block shares
+one mismatch draw. It interpolates the timing over temperature, runs the model at every 5 C and at
+27 C, 1.8 V for the trim, and reads each period through the fit.
+
+| corner | error | supply | op-amp offset | comparator offset and delay | pedestal | left: curvature and passives |
+|---|---|---|---|---|---|---|
+| tt | 0.14 | 0.07 | 0.16 | 0.64 | 0.11 | 0.57 |
+| ss | 0.56 | 0.07 | 0.17 | 0.88 | 0.15 | 0.36 |
+| ff | 0.44 | 0.05 | 0.19 | 0.36 | 0.07 | 0.85 |
+| ss with low R and C, 1.62 V | 0.66 | | | | | |
+| ff with high R and C, 1.98 V | 0.51 | | | | | |
+
+Each part is the worst change of the reading over the range when that part alone is taken out of
+the model (C, same run). The parts overlap and partly cancel, so they do not add up to the error.
+The two crossings, from signoff/arits_crossings.toml in the same CI run, pair the resistors against
+the devices the other way round from the locked corners. Over the 20 samples the error grows to
+2.78 C, mostly from mismatch of the PMOS mirror copies that set the ramp currents and of the core's
+own mirror pair (a ratio error with a 1/T part, which the trim at 27 C leaves in); the op-amp's
+offset part reaches 1.74 C. Three of the 20 samples miss the 2 C stretch.
 
 ## Period and dead time against temperature
 
@@ -143,7 +199,7 @@ the measured osc edges.
 Settled period (mean of periods 6 to 9) against temperature at each process corner at its own supply,
 with the oscillator core extracted: `signoff sim signoff/arits.toml osc --corner tt --samples 0 --at
 temp=-40,0,27,60,90,125`, and the same with `--corner ss` and `--corner ff`, on the netlists of
-commit 72832c8. Plotted by scripts/plots.py.
+commit d9f7e67 (those of the CI run of ebfdac6). Plotted by scripts/plots.py.
 
 ![Dead time against temperature](osc_dead_time.png)
 
@@ -151,12 +207,12 @@ Dead time (both edges, as a share of the period) against temperature, from the s
 
 | temperature (C) | P tt (us) | P ss (us) | P ff (us) | dead time tt (%) | dead time ss (%) | dead time ff (%) |
 |---|---|---|---|---|---|---|
-| -40 | 11.621 | 14.285 | 9.139 | 0.52 | 0.50 | 0.58 |
-| 0 | 9.215 | 11.333 | 7.245 | 0.57 | 0.54 | 0.61 |
-| 27 | 7.940 | 9.768 | 6.240 | 0.60 | 0.58 | 0.64 |
-| 60 | 6.646 | 8.181 | 5.220 | 0.64 | 0.64 | 0.64 |
-| 90 | 5.659 | 6.971 | 4.441 | 0.70 | 0.75 | 0.64 |
-| 125 | 4.676 | 5.768 | 3.663 | 0.88 | 1.00 | 0.70 |
+| -40 | 11.618 | 14.283 | 9.135 | 0.49 | 0.48 | 0.52 |
+| 0 | 9.212 | 11.331 | 7.242 | 0.52 | 0.51 | 0.55 |
+| 27 | 7.938 | 9.766 | 6.238 | 0.55 | 0.55 | 0.55 |
+| 60 | 6.644 | 8.180 | 5.218 | 0.59 | 0.61 | 0.58 |
+| 90 | 5.657 | 6.970 | 4.439 | 0.66 | 0.73 | 0.59 |
+| 125 | 4.675 | 5.767 | 3.663 | 0.86 | 0.99 | 0.71 |
 
 The period's sensitivity, from a cubic fit of ln P against temperature over these points, is
 -0.60 %/K at -40 C, -0.54 %/K at 27 C and -0.55 to -0.56 %/K at 125 C, the same at all three corners
@@ -167,21 +223,32 @@ unit that the capacitor's top plate shields in silicon; the trim takes that out 
 
 The dead time is the comparator delay plus the latch and reset, summed over both edges, timed from
 where each ramp's straight line reaches V_EB. Its share of the period grows as the period falls with
-temperature. The largest share over the 40 crossings, 1.51 %, is at ss process, low R and C, 1.62 V
+temperature. The largest share over the 40 crossings, 1.52 %, is at ss process, low R and C, 1.62 V
 and 125 C, and it stays under the 3 % limit.
+
+## Start-up
+
+![Start-up at tt](startup.png)
+
+The analog sensor waking at tt, 27 C, 1.8 V with the oscillator core extracted: run rises at 2 us
+through 1 kOhm with a 1 ns edge, V_EB settles within about 1 us, and rdy releases ramp A about
+4.5 us after run, the first rising osc edge. Both ramps rise from their reset to V_EB and hand over
+at once, so the first period is already within 0.012 % of the settled one. From the waveform that
+the osc bench writes (`signoff sim signoff/arits.toml osc --corner tt --samples 0` on commit
+d9f7e67, the netlists of the CI run), plotted by scripts/model_plots.py.
 
 ## Resolution against N
 
 A reading is uncertain by ±1 count, and one count is 1/(N P f_clk32) of the reading. The table gives
-this for the typical periods measured at 27 C (7.940 us) and 125 C (4.676 us), with the temperature
+this for the typical periods measured at 27 C (7.938 us) and 125 C (4.675 us), with the temperature
 step it equals at the period's sensitivity there (-0.54 and -0.55 %/K). These are quantisation alone,
 not accuracy.
 
 | N | count at 27 C | 1 count at 27 C | count at 125 C | 1 count at 125 C |
 |---|---|---|---|---|
 | 4 | 1,016 | 0.098 %, 0.18 C | 598 | 0.167 %, 0.30 C |
-| 8 | 2,033 | 0.049 %, 0.09 C | 1,197 | 0.084 %, 0.15 C |
-| 64 | 16,261 | 0.0061 %, 0.011 C | 9,576 | 0.010 %, 0.019 C |
+| 8 | 2,032 | 0.049 %, 0.09 C | 1,197 | 0.084 %, 0.15 C |
+| 64 | 16,256 | 0.0062 %, 0.011 C | 9,575 | 0.010 %, 0.019 C |
 
 N = 8 keeps quantisation under 0.2 C over the range at under 100 us a conversion at 27 C. Use N = 4
 where wake-up time matters most, and N = 64 only where the reading is averaged against noise, because
@@ -191,7 +258,7 @@ it costs about 0.55 ms at 27 C and 0.98 ms at ss, -40 C.
 
 The oscillator core is drawn in Magic from the kit's own devices, one script a cell in layout/.
 Each cell passes DRC with zero errors in Magic and KLayout and matches its schematic in LVS, and each
-has a row of its own, read from the extracted layout in the CI run of commit 72832c8.
+has a row of its own, read from the extracted layout in the CI run of commit ebfdac6.
 
 | cell | size | row | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -221,30 +288,27 @@ With `en` low, the controller is held in reset, clk32 reaches only its two clock
 analog block is in power-down: the core's mirror gate is held at vdd, its emitters and both ramps at
 0 V, and the oscillator latch in its start state. The analog sensor also powers down on its own when
 `done` rises, because the controller lowers run on the same clock edge, so the analog sensor draws
-only leakage while you read `count`. The power-down current of the analog sensor at 125 C is 12.0 nA
-(tt, 1.80 V), 4.7 nA (ss, 1.62 V) and 48.6 nA (ff, 1.98 V), against the specification's 500 nA
-(sleep bench, a 20 us transient with run low, averaged over its second half, CI run of 72832c8).
+only leakage while you read `count`. The power-down current of the analog sensor at 125 C is 11.0 nA
+(tt, 1.80 V), 4.6 nA (ss, 1.62 V) and 42.1 nA (ff, 1.98 V), against the specification's 500 nA
+(sleep bench, a 20 us transient with run low, averaged over its second half, CI run of ebfdac6).
 
 ## Not yet characterised
 
 The following have not been run. No figure in this datasheet stands for them.
 
-- Temperature error after the 27 C gain trim and the third-order fit, over process, supply and
-  mismatch (the specification's ±4 C and the ±2 C stretch). The real-number model of the oscillator
-  and its per-corner parameters are not built yet, so neither the error nor the model's agreement
-  with the transistors has been computed.
-- Mismatch of the temperature reading. Start-up, first period and phase margin hold over fixed-seed
-  mismatch samples at tt (README, Results), but the op-amp's offset (sigma 0.744 mV, above its
-  0.5 mV design target) and the comparators' offsets (sigma 3.22 mV, extracted) have not yet been
-  carried into the temperature error.
+- Temperature error on transistors. The error comes from the real-number model, with parameters
+  measured on the transistors at -40, 27 and 125 C (timing) and every 5 C (DC); the model's period
+  agrees with the osc deck within 0.014 % at the three corners, but a full sweep of the whole
+  sensor over temperature on transistors was not run.
+- Temperature error over mismatch at corners other than tt in CI. A separate run of the same 20
+  samples at ss and ff read at most 2.79 and 2.75 C (commit d9f7e67).
 - Layout of the PTAT core, op-amp, start-up, bias and threshold. Only the oscillator core is drawn;
-  the rest is simulated from its schematic.
-- The controller's flow and timing sign-off. The self-checking bench around the model, the reset
-  test for unknown outputs, and the stock OpenROAD flow (routing, DRC, antenna, setup and hold slack
-  at the slow and fast corners) have not been run.
+  the rest is simulated from its schematic. The op-amp's and mirrors' mismatch in a drawn core is
+  therefore not known.
 - Conversions at N other than 8 on transistors. Resolution and conversion time for N = 4 and 64 are
-  computed from the osc bench's periods.
+  computed from the osc bench's periods; the logic bench runs every navg code through the model.
 - Power-down current of the controller, and the time the analog sensor needs after a conversion to
   return to the power-down state that the start-up figures start from (the osc bench starts from every
   node at a rail after 2 us with run low).
+- Gate-level simulation of the routed controller; the flow bench times it with OpenSTA only.
 - Noise and period jitter.

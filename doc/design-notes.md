@@ -365,6 +365,17 @@ has the tables before and after the fixes below. Figures here are from the core'
   case en low from time zero and its random-state cases failed before the fix (1 and 2 reset
   cases) and pass after; same 43 flops after synthesis.
 
+- **Wrong-speed oscillator near 27 C reads as a count (review R7, residual).** The period window
+  (64 to 1,024 clk32 cycles) catches a core at a quarter or four times its current only away from
+  27 C. With the typical model's parameters (tests/cases/model/tt.params) the settled period is about
+  254 cycles at 27 C, so a quarter of the current gives about 1,016 cycles and four times about 64,
+  both at the window's edges. Not changed here, because the window is the plan's controller
+  behaviour. A window of about 80 to 768 cycles would still hold every settled period of the 40
+  crossings (3.47 to 15.20 us, 111 to 486 cycles) and would catch both cases at 27 C; it is left for
+  the next review of the plan. Such a reading lies far outside -40 to 125 C after the fit, so
+  firmware can reject it. The logic bench holds the R7 cases at -40 C (a quarter) and 125 C (four
+  times), where the window catches them.
+
 ## Benches
 
 - **The loop bench read an unstable loop as a phase margin of 309 deg.** Planting the Miller
@@ -454,7 +465,8 @@ has the tables before and after the fixes below. Figures here are from the core'
 ## Temperature model
 
 - **temp_error_mismatch missed: 4.59 and 4.11 C at 2 of 20 fixed-seed samples at tt (limit 4 C).**
-  tempmodel bench, extracted comparator, ramps and latch; 8 of the 20 are over the 2 C stretch.
+  tempmodel bench on commit 71ea032, extracted comparator, ramps and latch; 8 of the 20 were over
+  the 2 C stretch.
   The part left with the op-amp's offset, the comparators and the pedestals taken out reads 5.03
   and 5.96 C. Cause: the PMOS mirror units on vg (pfet_01v8_lvt, W 1 L 2, about 1 uA, V_SG about
   0.72 V at tt) run in weak inversion, where a V_T mismatch sets a current ratio of
@@ -464,11 +476,21 @@ has the tables before and after the fixes below. Figures here are from the core'
   2.1 mV low at every temperature, of which the op-amp gives 0.4 mV. The gain trim at 27 C takes
   out neither. With the copies' ratio held at its 27 C value the model reads 2.33 and 2.47 C
   instead of 4.59 and 4.11. The model itself agrees with the circuit on sample 7 (agreement bench
-  at -40 and 125 C: 0.0135 and 0.0127 %), so the error is the circuit's. Fix (not made yet): a
-  smaller ratio error from the same mismatch, with mirror units in strong inversion (a longer,
-  narrower unit: at 0.2 V of overdrive the error 2 dV_T / V_ov is about a third of
-  dV_T / (n kT/q) at 27 C) and of larger area (sigma(V_T) goes as 1 / sqrt(WL)), or a matched poly
-  resistor under each unit's source, so that resistor ratios set the copies.
+  at -40 and 125 C: 0.0135 and 0.0127 %), so the error is the circuit's. Ways to a smaller ratio
+  error from the same mismatch: mirror units in strong inversion (a longer, narrower unit: at 0.2 V
+  of overdrive the error 2 dV_T / V_ov is about a third of dV_T / (n kT/q) at 27 C, but it costs
+  V_SG, which the cascode has not got at 1.62 V), units of larger area (sigma(V_T) goes as
+  1 / sqrt(WL)), or a matched poly resistor under each unit's source (about 0.2 V of headroom).
+  Fix (attempt 1, commit 34ae6fb): the eight units that set the period (the core's four, ith's two,
+  ia and ib) from W 1 L 2 to W 2 L 4. Four times the area halves sigma(V_T) and keeps W/L, so V_SG,
+  the cascode's headroom and every current stay as they were. The tempmodel bench over the same 20
+  samples then read 0.41 to 2.78 C (worst sample 13; 3 samples over the 2 C stretch), with the fit
+  made again on the new netlists (`make fit`, residual 0.145 C), in `signoff sim signoff/arits.toml
+  tempmodel --corner tt,ss,ff --samples 20`: the same draws at ss and ff read at most 2.79 and
+  2.75 C. The gate load on vg grew by about 0.4 pF, which took the core loop's phase margin at ff
+  from 64.3 to 56.2 deg and at fs, 125 C, low R and C, 1.62 V to 56.7 deg (loop bench). The op-amp's
+  Miller capacitor went from 0.5 to 0.9 pF: 65.3 deg at ff and 60.4 to 71.0 deg over the 40
+  crossings (doc/crossings.md, After the mirror resize), every other figure of the crossings met.
 - **A mismatch sample hung the tempmodel bench (sample 5 at tt).** The DC point at -40 C, run after
   the sweep had ended at 125 C, landed on the core's zero-current state: once rdy is high the
   start-up is held off, so that state is a solution, and Newton reached it from the last one. The

@@ -3,20 +3,21 @@
 Each finding of the plan's review (R1 to R9) with the bench, figure or test that shows it, the
 figure where there is one, and its status. The findings of the review of the first whole circuit
 (R10 to R16) are in doc/design_review.rst. Unless a line names another run, the figures come from
-the whole `.ci/run` on a clean clone of commit 72832c8 with an empty HOME (signoff 1.6c), with the
+the whole `.ci/run` on a clean clone of commit ebfdac6 with an empty HOME (signoff 1.6c), with the
 comparator, ramps and latch simulated from their extracted layouts and the core from its schematic.
+Temperature errors come from the real-number model with parameters from those netlists.
 
 | finding | shown by | figure | status |
 |---|---|---|---|
-| R1, controller clock power | current.idd_run_ua at tt: the analog sensor over settled periods plus the synthesised controller (230 kit cells, 43 flops, 2 clock gates) on transistors, counting at 32 MHz | 43.8 uA (analog 35.6 uA, controller 8.2 uA) against 75 uA | met |
-| R2, supply rejection | supply.period_shift_pct and supply.iptat_shift_pct at 27 C, tt / ss / ff | period 0.012 / 0.008 / 0.012 %; core current 0.046 / 0.047 / 0.046 % (row 0.15 %) | met |
+| R1, controller clock power | current.idd_run_ua at tt: the analog sensor over settled periods plus the synthesised controller (238 kit cells, 43 flops, 2 clock gates) on transistors, counting at 32 MHz | 47.6 uA (analog 39.4 uA, controller 8.2 uA) against 75 uA | met |
+| R2, supply rejection | supply.period_shift_pct and supply.iptat_shift_pct at 27 C, tt / ss / ff | period 0.016 / 0.010 / 0.018 %; core current 0.046 / 0.047 / 0.045 % (row 0.15 %) | met |
 | R3, V_EB and input ranges | veb bench (table below); comp and opamp benches at ss (1.62 V, -40 C) | comparator delay 0.161 % of the period (22.0 ns, extracted, signoff/arits_comp.toml) at V_EB 0.815 V; op-amp at 0.90 V common mode: 79.1 dB, input pair 0.25 V above saturation, tail 0.31 V (run of commit 459890f) | met |
 | R4, start-up closes | osc bench from power-down at every corner (core, op-amp and ramps start from the rails); loop bench prints the running core (54.4 mV across R1 at tt) | osc starts at tt, ss and ff | met |
-| R5, start-up budget | osc.startup_us and osc.first_period_error_pct, tt / ss / ff | 4.59 / 4.60 / 4.07 us (row 20 us, stretch 8 us); 0.0110 / 0.0105 / 0.0097 % (row 0.1 %); at all 40 crossings 2.35 to 6.90 us and at most 0.030 % (doc/crossings.md) | met |
-| R6, settling before counting at hot | osc.first_period_error_pct at ff; a conversion at navg = 0 at ff (a copy of the conversion deck with navg = 0, counting from the 5th to the 9th osc edge, `signoff sim` at ff on the netlists of commit d952b57) | 0.0097 %; count 442 against 442 clock edges (commit d952b57) | met; the navg = 0 run is not part of CI and was not repeated on the present netlists |
-| R7, wrong-speed oscillator | the controller's period window (64 to 1,024 cycles, judged in steps of 8 cycles); the controller's own Icarus bench (tests/ctrl_tb.sv, in `make unit`) reads FFFF for 1.5 us and 40 us periods and for no osc edge | 0 failures | open: the logic rows with the oscillator model come with the controller's bench |
-| R8, power-up with en high | unused states 101 and 111 decode to idle with run and done low, and stop both clocks | none | open: the random-start case comes with the controller's bench |
-| R9, CI time | the whole `make test` in `.ci/run` (build, tests, sign-off with the planted fault) | 1,567 CPU-s, 5 min 58 s on 8 cores, for the five configurations with their faults | met (limit 2,400 CPU-s) |
+| R5, start-up budget | osc.startup_us and osc.first_period_error_pct, tt / ss / ff | 4.53 / 4.03 / 3.90 us (row 20 us, stretch 8 us); 0.0118 / 0.0182 / 0.0109 % (row 0.1 %); at all 40 crossings 2.13 to 6.61 us and at most 0.054 % (doc/crossings.md, After the mirror resize) | met |
+| R6, settling before counting at hot | osc.first_period_error_pct at ff; a conversion at navg = 0 at ff (a copy of the conversion deck with navg = 0, counting from the 5th to the 9th osc edge, `signoff sim` at ff on the netlists of commit d952b57) | 0.0109 %; count 442 against 442 clock edges (commit d952b57) | met; the navg = 0 run is not part of CI and was not repeated on the present netlists |
+| R7, wrong-speed oscillator | logic bench (benches/logic.py around rtl/arits_osc_model.sv with the tt parameters): the model at I x 0.25 at -40 C and I x 4 at 125 C, a stuck osc, and osc stuck during the count, each expecting FFFF | logic.failures 0 | met; near 27 C a core at a quarter or four times its current lies at the window's edges and is not caught (doc/design-notes.md) |
+| R8, power-up with en high | logic bench, reset cases: six random flop states (fixed seeds) and the states 100, 101 and 111, each with en low for two clk32 cycles, then a conversion | logic.unknown_outputs 0; every conversion after them counted right | met |
+| R9, CI time | the whole `make test` in `.ci/run` (build, tests, sign-off with the planted faults, the flow) | 2,755 CPU-s (user and system), 8 min 25 s on 8 cores, for everything: builds, tests, ngspice, Icarus, Magic, KLayout and the OpenROAD flow | 8 min 25 s is inside the 30-minute aim. The simulation share was not separated from the rest: if all 2,755 CPU-s counted, the run would be 355 CPU-s over the plan's 2,400 CPU-s of simulation. No run on a 2-core machine was made |
 
 ## Threshold V_EB(T) of Q3 at I_th (R3)
 
@@ -45,23 +46,20 @@ The kit's pnp model moves little with process, so V_EB spreads by about 4 mV acr
   74.7 deg at ss (loop bench, CI run of 72832c8). These op-amp figures are of commit 459890f; the
   op-amp bench on commit 98ddbf6 gave 79.1 dB and the same margins to saturation at ss.
 
-## Not met among the design targets (no row binds them yet)
+## Not met among the design targets (no row binds them)
 
 - The op-amp's sigma(Vos) is 0.744 mV over 20 fixed-seed samples at tt (opamp bench, commit
-  c61ff0c) against the plan's 0.5 mV. The error split gives 1 mV of offset about 0.8 C at the ends of the range, so this
-  weighs on the mismatch row of the temperature error, which comes with the model. Larger input
+  c61ff0c) against the plan's 0.5 mV. Its part of the temperature error (split_opamp_c of the
+  tempmodel bench) is at most 1.74 C over the 20 samples at tt, inside the 4 C row. Larger input
   pairs cost phase margin (doc/design-notes.md).
 - At ff, 125 C with a 0.45 V input the op-amp's tail is 25 mV short of saturation (gain still 69 dB).
 
-## Rules for the temperature model, which is not built yet
+## Temperature model (T1, T2)
 
-The second review of the plan added two rules that the tempmodel bench must keep when it is built.
-Both stand in signoff/pending until then.
-
-- The ramp and dead-time parameters are taken from runs at -40, 27 and 125 C for every corner and
-  every mismatch sample, keeping each sample's draws, and interpolated. The osc bench at tt shows why:
-  the comparator-plus-latch delay stays at 47 to 50 ns from -40 to 125 C while the period falls from
-  11.0 to 4.4 us, so the dead time grows from 0.45 % to 1.08 % of the period.
-- The error split carries the spread of V_EB that R1 and the pnp's saturation current cause, and
-  tempmodel.error_c is held to 4 C in project rows at ss with low R and at ff with high R, corners
-  of the project's own beside the locked ones.
+- T1: the tempmodel bench times the ramps, comparators and latch at -40, 27 and 125 C for every
+  corner and every mismatch sample, each sample's draw kept, and interpolates the delay as a
+  quadratic in 1/T. Extra timing runs at -20, 5, 50, 75 and 100 C at ss and ff put the
+  interpolation's period error at 0.042 % at most, under 0.1 C.
+- T2: tempmodel.error_c is held to 4 C at ss with low R and C and at ff with high R and C
+  (signoff/arits_crossings.toml): 0.66 and 0.51 C, against 0.56 and 0.44 C at the locked ss and ff.
+  The error split prints the supply, op-amp offset, comparator and pedestal parts beside the total.
