@@ -491,6 +491,15 @@ has the tables before and after the fixes below. Figures here are from the core'
   from 64.3 to 56.2 deg and at fs, 125 C, low R and C, 1.62 V to 56.7 deg (loop bench). The op-amp's
   Miller capacitor went from 0.5 to 0.9 pF: 65.3 deg at ff and 60.4 to 71.0 deg over the 40
   crossings (doc/crossings.md, After the mirror resize), every other figure of the crossings met.
+- **The 2 C stretch over mismatch is still missed in 3 of 20 samples (worst 2.78 C, sample 13).**
+  In that sample the op-amp's offset part is 1.74 C and the part left with the offsets, comparators
+  and pedestals taken out is 4.61 C, of opposite sign, so the mirror copies still dominate. Tried
+  (not adopted): the same eight units at W 3 L 6 (nine times the first area) with a 1.25 pF Miller
+  capacitor read 0.40 to 2.44 C over the 20 samples (2 over 2 C, fit not made again), but the core
+  loop's phase margin fell to 56.5 deg at ff and 50.4 deg at fs, 125 C, low R and C, 1.62 V (loop
+  bench, `signoff sim` on a scratch copy), under the 55 deg row. Left as it is: the stretch gates
+  nothing, and the next steps are a drawn core (the op-amp pair's and mirrors' real matching) and a
+  second compensation that does not load vg.
 - **A mismatch sample hung the tempmodel bench (sample 5 at tt).** The DC point at -40 C, run after
   the sweep had ended at 125 C, landed on the core's zero-current state: once rdy is high the
   start-up is held off, so that state is a solution, and Newton reached it from the last one. The
