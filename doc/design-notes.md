@@ -497,7 +497,12 @@ has the tables before and after the fixes below. Figures here are from the core'
   (not adopted): the same eight units at W 3 L 6 (nine times the first area) with a 1.25 pF Miller
   capacitor read 0.40 to 2.44 C over the 20 samples (2 over 2 C, fit not made again), but the core
   loop's phase margin fell to 56.5 deg at ff and 50.4 deg at fs, 125 C, low R and C, 1.62 V (loop
-  bench, `signoff sim` on a scratch copy), under the 55 deg row. Left as it is: the stretch gates
+  bench, `signoff sim` on a scratch copy), under the 55 deg row. Also tried (not adopted): the
+  same area as W 1 L 8, a quarter of the W/L, to move the units toward strong inversion. The core
+  then needs V_SG of 1.21 V at ss, -40 C, low R and C, 1.62 V (vg 0.41 V, loop bench), which leaves
+  the mirror no V_DS under its cascode, and every other copy on vg (op-amp, comparators, timer)
+  carries several times its current unless it is drawn in the same unit (the core took 47 uA
+  instead of 19.5 uA at tt). Left as it is: the stretch gates
   nothing, and the next steps are a drawn core (the op-amp pair's and mirrors' real matching) and a
   second compensation that does not load vg.
 - **A mismatch sample hung the tempmodel bench (sample 5 at tt).** The DC point at -40 C, run after
