@@ -85,10 +85,10 @@ build/synth/arits_ctrl.spice: build/synth/arits_ctrl.v scripts/synth2spice.py
 conversion: netlists layout rtl
 	signoff sim signoff/arits.toml conversion --corner tt
 
-# The osc and loop benches at all 40 crossings of the specification's ranges (outside CI, about
-# 40 CPU-min): table in build/crossings/table.md
+# The osc and loop benches at all 40 crossings of the specification's ranges, and the tempmodel
+# bench at the 20 cold ones (outside CI, about 50 CPU-min): build/crossings/table.md, tempmodel.md
 crossings: all
-	$(PYTHON) scripts/crossings.py --out build/crossings
+	$(PYTHON) scripts/crossings.py --tempmodel --out build/crossings
 
 # The fixed temperature fit from the typical model (tempmodel bench at tt): rewrites reading/fit.txt
 # and tests/cases/model/tt.params, both committed

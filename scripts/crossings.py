@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Every crossing of the specification's ranges: the osc and loop benches at 40 corners."""
+"""Every crossing of the specification's ranges: the osc and loop benches at 40 corners.
+
+With --tempmodel, the tempmodel bench also runs at the 20 cold corners (every process, passives and
+supply; it sweeps the temperature itself), into tempmodel.md.
+"""
 import argparse
 import concurrent.futures
 import csv
@@ -82,6 +86,18 @@ figure = "loop.phase_margin_deg"
 min = 55
 '''
 
+TEMPMODEL = '''
+[[bench]]
+name = "tempmodel"
+command = "python3 benches/tempmodel.py"
+cell = ["arits_ptat", "arits_opamp", "arits_startup", "arits_bias", "arits_vbe", "arits_ramp", "arits_comp", "arits_latch"]
+
+[[spec]]
+name = "temp_error"
+figure = "tempmodel.error_c"
+max = 4
+'''
+
 
 def corner_name(process, temp, passive, vdd):
     return '%s_%s_%s_%s' % (process, 'cold' if temp < 0 else 'hot', passive, str(vdd).replace('.', 'v'))
@@ -125,11 +141,21 @@ def table(values):
     return '\n'.join(rows) + '\n'
 
 
-def run_corner(config, out, name):
+def tempmodel_table(values):
+    rows = ['| process, passives, supply | temperature error (C) |', '|---|---|']
+    for name, process, temp, passive, vdd in corners():
+        if temp < 0:
+            value = values.get((name, 'temp_error'))
+            rows.append('| %s, %s, %s V | %s |' % (process, passive, vdd,
+                                                   '%.2f' % float(value) if value else 'no value'))
+    return '\n'.join(rows) + '\n'
+
+
+def run_corner(config, out, name, benches):
     """One crossing in its own folder, so a corner that fails leaves the others' values."""
     folder = os.path.join(out, name)
     with open(folder + '.log', 'w') as log:
-        subprocess.call(['signoff', 'sim', config] + BENCHES + ['--corner', name, '-j', '1', '--out', folder],
+        subprocess.call(['signoff', 'sim', config] + benches + ['--corner', name, '-j', '1', '--out', folder],
                         stdout=log, stderr=subprocess.STDOUT)
     values_csv = os.path.join(folder, 'spec', 'values.csv')
     if not os.path.exists(values_csv):
@@ -143,17 +169,28 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument('--out', default='build/crossings')
     parser.add_argument('-j', '--jobs', type=int, default=os.cpu_count() or 2)
+    parser.add_argument('--tempmodel', action='store_true', help='also the tempmodel bench at the 20 cold corners')
     args = parser.parse_args()
     run = os.path.join(args.out, 'run')
     os.makedirs(run, exist_ok=True)
     config = os.path.join(args.out, 'crossings40.toml')
-    write_config(config, '')
+    write_config(config, TEMPMODEL if args.tempmodel else '')
     print('crossings: osc and loop at 40 corners into %s, %d at a time' % (run, args.jobs), flush=True)
     values = {}
     names = [name for name, *_ in corners()]
+    cold = {name for name, process, temp, *_ in corners() if temp < 0}
+
+    def benches(name):
+        return BENCHES + (['tempmodel'] if args.tempmodel and name in cold else [])
+
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-        for found in pool.map(lambda name: run_corner(config, run, name), names):
+        for found in pool.map(lambda name: run_corner(config, run, name, benches(name)), names):
             values.update(found)
+    if args.tempmodel:
+        text = tempmodel_table(values)
+        with open(os.path.join(args.out, 'tempmodel.md'), 'w') as out:
+            out.write(text)
+        print(text)
     text = table(values)
     with open(os.path.join(args.out, 'table.md'), 'w') as out:
         out.write(text)

@@ -3,8 +3,9 @@
 The specification's ranges allow more pairings than the three locked corners (slow, cold and
 low supply; typical; fast, hot and high supply). `make crossings` runs the osc and loop benches at
 all 40 of them: process tt, ss, ff, sf and fs; -40 and 125 C; resistors and capacitors both low or
-both high; 1.62 and 1.98 V. It writes build/crossings/table.md. The sweep takes about 40 CPU-minutes,
-so it is not part of CI; the crossings that failed, or that stand closest to a limit after the mend,
+both high; 1.62 and 1.98 V. It writes build/crossings/table.md, and the tempmodel bench's errors at
+the 20 pairings of process, passives and supply to build/crossings/tempmodel.md. The sweep takes
+about 50 CPU-minutes, so it is not part of CI; the crossings that failed, or that stand closest to a limit after the mend,
 are rows of signoff/arits_crossings.toml, which CI runs.
 
 Columns: start-up from run rising to the first settled period (row 20 us, target 8 us), the first
@@ -174,6 +175,40 @@ above the 60 deg target.
 | fs_hot_low_1v98 | 4.00 | 0.0118 | 1.06 | 3.562 | 60.8 |
 | fs_hot_high_1v62 | 6.61 | 0.0082 | 0.60 | 5.922 | 63.9 |
 | fs_hot_high_1v98 | 6.57 | 0.0084 | 0.51 | 5.918 | 64.4 |
+
+## Temperature error at every crossing
+
+`make crossings` (scripts/crossings.py --tempmodel) also runs the tempmodel bench at the 20
+pairings of process, passives and supply. The bench sweeps the temperature itself, so each pairing
+runs once, under its -40 C corner. The figure is the error after the 27 C trim (at 1.8 V) and the
+fixed fit, from the real-number model with parameters measured on the netlists of commit 0853a9d
+(the circuit of 34ae6fb), in the same run as the table above, whose osc and loop figures equal
+those of the run before. Every pairing is within 0.66 C. The two pairings that design review T2
+names, ss with low R and C at 1.62 V and ff with high R and C at 1.98 V, give the largest error at
+their process, and both are rows of signoff/arits_crossings.toml.
+
+| process, passives, supply | temperature error (C) |
+|---|---|
+| tt, low, 1.62 V | 0.19 |
+| tt, low, 1.98 V | 0.15 |
+| tt, high, 1.62 V | 0.13 |
+| tt, high, 1.98 V | 0.15 |
+| ss, low, 1.62 V | 0.66 |
+| ss, low, 1.98 V | 0.60 |
+| ss, high, 1.62 V | 0.56 |
+| ss, high, 1.98 V | 0.51 |
+| ff, low, 1.62 V | 0.38 |
+| ff, low, 1.98 V | 0.44 |
+| ff, high, 1.62 V | 0.44 |
+| ff, high, 1.98 V | 0.51 |
+| sf, low, 1.62 V | 0.21 |
+| sf, low, 1.98 V | 0.23 |
+| sf, high, 1.62 V | 0.19 |
+| sf, high, 1.98 V | 0.15 |
+| fs, low, 1.62 V | 0.20 |
+| fs, low, 1.98 V | 0.15 |
+| fs, high, 1.62 V | 0.14 |
+| fs, high, 1.98 V | 0.24 |
 
 The five corners of signoff/arits_crossings.toml are the crossings that failed before the mend,
 kept as rows so that they stay mended: tt and ff at -40 C, 1.98 V, high R and C (the limit cycle,
