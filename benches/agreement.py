@@ -26,6 +26,7 @@ import sys
 import extract
 import tempmodel
 from extract import MeasureError
+from ngspice_io import run_ngspice
 
 ROOT = tempmodel.ROOT
 OSC_DECK = os.path.join(ROOT, "benches/osc.sp")
@@ -94,7 +95,7 @@ def circuit_period(folder, header, netlist, tstop):
     osc_dir = os.path.join(folder, "osc")
     os.makedirs(osc_dir, exist_ok=True)
     tempmodel.spiceinit(osc_dir)
-    tempmodel.run_ngspice(osc_dir, "osc.sp", osc_deck(header, netlist, tstop), "osc.log")
+    run_ngspice(osc_dir, "osc.sp", osc_deck(header, netlist, tstop), "osc.log")
     log = os.path.join(osc_dir, "osc.log")
     period = printed(log, "settled_period_us") * 1e-6
     t_start = printed(log, "e1") - printed(log, "trun")

@@ -21,10 +21,10 @@ is still "counting" and {upper, presc} advanced by exactly the number of clk edg
 
 Exits non-zero when a simulation fails or a figure cannot be read.
 """
-import math
 import os
-import subprocess
 import sys
+
+from ngspice_io import MeasureError, column, read_wrdata, run_ngspice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
@@ -38,45 +38,7 @@ ANALOG_EDGES = (6, 10)      # periods 6 to 9: from the 6th to the 10th rising os
 ANALOG_TSTOP = 85e-6        # ten periods at tt (P about 7.5 us) after a start-up of about 4 us
 
 
-class MeasureError(Exception):
-    """A figure could not be read from a simulation's output."""
-
-
 # ---------------------------------------------------------------- measurement (product code)
-
-def read_wrdata(path):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
-
-    Returns {name: [values]} with the first column under "time". Raises MeasureError on a
-    missing, empty or garbled file.
-    """
-    try:
-        with open(path) as f:
-            lines = [ln.split() for ln in f if ln.strip()]
-    except OSError as e:
-        raise MeasureError(f"cannot read {path}: {e}") from e
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: no data")
-    names = lines[0]
-    if names[0] != "time":
-        raise MeasureError(f"{path}: no vector names in the first line")
-    cols = {n: [] for n in names}
-    for row in lines[1:]:
-        if len(row) != len(names):
-            raise MeasureError(f"{path}: a row of {len(row)} columns under {len(names)} names")
-        try:
-            vals = [float(x) for x in row]
-        except ValueError as e:
-            raise MeasureError(f"{path}: {e}") from e
-        if not all(math.isfinite(v) for v in vals):
-            raise MeasureError(f"{path}: a value that is not a number")
-        for n, v in zip(names, vals):
-            cols[n].append(v)
-    t = cols["time"]
-    if any(b < a for a, b in zip(t, t[1:])):
-        raise MeasureError(f"{path}: time runs backwards")
-    return cols
-
 
 def average(t, y, t0, t1):
     """Time average of the piecewise-linear signal y(t) from t0 to t1 (trapezoids)."""
@@ -224,25 +186,11 @@ wrdata {out} i(vdd) {probes}
 """
 
 
-def run_ngspice(folder, deck_name, text, log_name):
-    path = os.path.join(folder, deck_name)
-    with open(path, "w") as f:
-        f.write(text)
-    with open(os.path.join(folder, log_name), "w") as log:
-        r = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=log,
-                           stderr=subprocess.STDOUT)
-    if r.returncode != 0:
-        raise MeasureError(f"ngspice failed on {deck_name} (exit {r.returncode}), see {log_name}")
-    with open(os.path.join(folder, log_name)) as f:
-        for line in f:
-            if "rror" in line and "error(s)" not in line.lower():
-                raise MeasureError(f"{log_name}: {line.strip()}")
-
 
 # ---------------------------------------------------------------- figures
 
 def analog_current_ua(cols, vdd):
-    t = cols["time"]
+    t = column(cols, "time")
     edges = rising_edges(t, cols["v(osc)"], vdd / 2)
     first, last = ANALOG_EDGES
     if len(edges) < last:
@@ -267,7 +215,7 @@ def ctrl_window():
 
 
 def ctrl_current_ua(cols, vdd):
-    t = cols["time"]
+    t = column(cols, "time")
     t0, t1 = ctrl_window()
     # the netlist must have counted every clk edge and stayed in the counting state
     edges = CTRL_WINDOW_CYCLES

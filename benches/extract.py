@@ -19,57 +19,12 @@ measured temperatures, and
 """
 import math
 
+from ngspice_io import MeasureError, column, read_wrdata  # noqa: F401 (used by the benches)
+
 FIT_LEVELS = (0.1, 0.5)     # the two lower points of the ramp fit, as fractions of veb
 K_LIMIT = math.log(2.0)     # |k * tau_trip| up to this: the current at the trip within half and
                             # twice its start; beyond, no ramp of the model's form
 T_ZERO_C = 273.15
-
-
-class MeasureError(Exception):
-    """A figure could not be read from a simulation's output."""
-
-
-# ---------------------------------------------------------------- files
-
-def read_wrdata(path):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames ('#' lines are
-    comments). Returns {name: [values]}, the scale (first column) under its own name. Raises
-    MeasureError on a missing, empty or garbled file.
-    """
-    try:
-        with open(path) as f:
-            lines = [ln.split() for ln in f if ln.strip() and not ln.startswith("#")]
-    except OSError as e:
-        raise MeasureError(f"cannot read {path}: {e}") from e
-    if len(lines) < 2:
-        raise MeasureError(f"{path}: no data")
-    names = lines[0]
-    try:
-        float(names[0])
-        raise MeasureError(f"{path}: no vector names in the first line")
-    except ValueError:
-        pass
-    if len(set(names)) != len(names):
-        raise MeasureError(f"{path}: a vector name twice")
-    cols = {n: [] for n in names}
-    for row in lines[1:]:
-        if len(row) != len(names):
-            raise MeasureError(f"{path}: a row of {len(row)} columns under {len(names)} names")
-        try:
-            vals = [float(x) for x in row]
-        except ValueError as e:
-            raise MeasureError(f"{path}: {e}") from e
-        if not all(math.isfinite(v) for v in vals):
-            raise MeasureError(f"{path}: a value that is not a number")
-        for n, v in zip(names, vals):
-            cols[n].append(v)
-    return cols
-
-
-def column(cols, name, path="data"):
-    if name not in cols:
-        raise MeasureError(f"{path}: no vector {name}")
-    return cols[name]
 
 
 # ---------------------------------------------------------------- waveforms

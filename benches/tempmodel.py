@@ -33,12 +33,10 @@ quadratic in 1/T, the rest as a quadratic in T.
 Exits non-zero when a simulation fails or a figure cannot be read.
 """
 import os
-import re
-import subprocess
 import sys
 
 import extract
-from extract import MeasureError
+from ngspice_io import MeasureError, run_ngspice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 ANALOG_SPICE = os.path.join(ROOT, "spice/arits_analog.spice")
@@ -61,8 +59,6 @@ RELTOL = 1e-5                           # DC and transient (the osc bench's: at 
 
 # ngspice's errors, a failed measure or convergence aid (a transient operating point may leave
 # the core or a latch in another state), a stalled transient
-NGSPICE_TROUBLE = re.compile(r"^\s*(error|fatal)\b|\berror:|failed|timestep too small", re.I)
-
 DC_VECTORS = ["v(vdd)", "v(veb)", "i(vira)", "i(virb)", "v(xcore.va)", "v(xcore.vb)",
               "v(xcore.xptat.qe)", "v(ramp_a)", "v(ramp_b)", "v(rst_a)", "v(rst_b)"]
 TRAN_VECTORS = ["v(vdd)", "v(rdy_bench)", "v(ramp_a)", "v(ramp_b)", "v(set_a)", "v(set_b)",
@@ -246,20 +242,6 @@ def spiceinit(folder):
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
         f.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
 
-
-def run_ngspice(folder, deck_name, text, log_name):
-    path = os.path.join(folder, deck_name)
-    with open(path, "w") as f:
-        f.write(text)
-    with open(os.path.join(folder, log_name), "w") as log:
-        r = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=log,
-                           stderr=subprocess.STDOUT)
-    if r.returncode != 0:
-        raise MeasureError(f"ngspice failed on {deck_name} (exit {r.returncode}), see {log_name}")
-    with open(os.path.join(folder, log_name)) as f:
-        for line in f:
-            if NGSPICE_TROUBLE.search(line):
-                raise MeasureError(f"{log_name}: {line.strip()}")
 
 
 # ---------------------------------------------------------------- reading the runs

@@ -100,3 +100,9 @@ def test_too_few_osc_edges_raises():
     path = write_case("few_edges.txt", "time i(vdd) v(osc)\n0 -1e-6 0\n1e-6 -1e-6 1.8\n2e-6 -1e-6 0\n")
     with pytest.raises(current.MeasureError):
         current.analog_current_ua(current.read_wrdata(path), 1.8)
+
+
+def test_time_running_backwards_raises():
+    path = write_case("backwards.txt", "time i(vdd)\n0 -1e-6\n2e-9 -1e-6\n1e-9 -1e-6\n")
+    with pytest.raises(current.MeasureError):
+        current.read_wrdata(path)
