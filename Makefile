@@ -45,11 +45,11 @@ $(VENV)/bin/pytest:
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install -q pytest numpy
 
-unit: $(VENV)/bin/pytest ctrl-tb
+unit: $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q tests
 
-# Controller's logic bench in Icarus around the oscillator model (benches/logic.py); both figures
-# must read 0
+# Controller's logic bench in Icarus around the oscillator model (benches/logic.py), alone; signoff
+# runs it as the logic bench. Both figures must read 0
 ctrl-tb: $(RTL) $(RTL_MODELS) rtl/arits_osc_model.sv benches/logic_tb.sv benches/logic.py
 	$(PYTHON) benches/logic.py --out build/logic
 	@grep -q "^failures = 0$$" build/logic/figures.txt && grep -q "^unknown_outputs = 0$$" build/logic/figures.txt

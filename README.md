@@ -185,17 +185,19 @@ The drawn cells:
 `make test` builds the netlists, the drawn cells, the controller for Icarus and its synthesis to kit
 cells, then runs:
 
-- the controller's logic bench (`benches/logic.py` around `benches/logic_tb.sv`, the controller and
-  the oscillator model with the typical parameters): every navg code against the count that the
-  model's edges imply, the discarded periods, done and power-down, en aborts, a 100 ns en pulse,
-  navg changed mid-conversion, clk32 at 40 and 60 % duty and at +-2 %, the wrong-speed and stuck
-  oscillator, and the reset cases (en low from time zero, en from unknown, random flop states);
 - the tests of the project's own measurements and reading (`tests/test_*.py`): each figure that a
   bench or the reading computes, run on small inputs in `tests/cases/` with known answers, both
   orders where a first or a worst is picked, and missing or garbled inputs that must fail. Cases
   that a measurement still gets wrong stay in as strict xfails with their reason;
 - `signoff run` on each configuration in `signoff/`, with their planted faults, and prints
-  `signoff/pending`:
+  `signoff/pending`.
+
+Among the benches that signoff runs is the controller's logic bench (`benches/logic.py` around
+`benches/logic_tb.sv`, the controller and the oscillator model with the typical parameters): every
+navg code against the count that the model's edges imply, the discarded periods, done and
+power-down, en aborts, a 100 ns en pulse, navg changed mid-conversion, clk32 at 40 and 60 % duty and
+at +-2 %, the wrong-speed and stuck oscillator, and the reset cases (en low from time zero, en from
+unknown, random flop states). `make ctrl-tb` runs it alone.
 
 | configuration | kind | what it holds |
 |---|---|---|
