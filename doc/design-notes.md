@@ -378,6 +378,11 @@ has the tables before and after the fixes below. Figures here are from the core'
 
 ## Benches
 
+- **A planted fault stopped applying after a circuit change (CI run of ebfdac6, exit 2).** The
+  Miller-capacitor fault patch carried the capacitor's old size (W 16 L 16) as context, so after
+  the capacitor went to 0.9 pF the patch failed and the faults check errored. Fix: the patch made
+  again against the new sheet (commit 7c6ce5a), which still fails the phase-margin row (-138.1 deg
+  at tt). Check the faults' patches whenever a sheet they touch changes.
 - **The loop bench read an unstable loop as a phase margin of 309 deg.** Planting the Miller
   capacitor on the op-amp's diode node gave a crossover phase of +129 deg, and 180 + phase passed the
   row. Cause: the phase margin was not wrapped. First fix: the margin was wrapped into (-180, 180],
