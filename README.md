@@ -24,15 +24,15 @@ raising load current, so its wake-up time and sleep current are specified beside
 
 ## Results
 
-The figures below are the whole `.ci/run` on a clean clone of commit ebfdac6 with an empty HOME
-(signoff 1.6c): `signoff run` on each configuration in `signoff/`. The comparator, the ramps and the
+The figures below are the whole `.ci/run` on a clean clone of commit 32fb493 with an empty HOME
+(signoff 1.6c), the same to the last digit as the runs of ebfdac6 and 41881e8: `signoff run` on each configuration in `signoff/`. The comparator, the ramps and the
 latch are simulated from their extracted layouts (Magic, capacitance only) wherever they are
 instantiated; the core (op-amp, PTAT pair, start-up, bias and threshold) is schematic. The
 temperature error and the model's agreement come from the real-number model, whose parameters the
 tempmodel and agreement benches take from those netlists at the same corner and sample. Corners: tt
 (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V, 125 C, low R and C); the sleep row runs
-each process at 125 C and the supply rows at 27 C. The run took 8 min 25 s on 8 cores, 2,755 CPU-s
-in all.
+each process at 125 C and the supply rows at 27 C. The run took 8 min 43 s on 8 cores, 2,936 CPU-s
+in all (builds, tests, simulations, layout checks and the OpenROAD flow).
 
 | row | limit | tt | ss | ff | from | status |
 |---|---|---|---|---|---|---|
