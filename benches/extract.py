@@ -203,9 +203,9 @@ def interpolate3(points, temp_c, scale="t"):
 
 # ---------------------------------------------------------------- params file
 
-COLUMNS = ("case", "temp_c", "vdd_v", "veb_v", "ir_a_a", "ir_b_a", "c_a_f", "c_b_f",
-           "fall_a_pv", "fall_b_pv", "ped_a_v", "ped_b_v", "vos_a_v", "vos_b_v",
-           "td_a_s", "td_b_s", "t_start_s", "vos_op_v", "vr1_v")
+COLUMNS = ("case", "temp_c", "vdd_v", "veb_v", "ir_a_a", "ir_b_a", "veb1_v", "ir_a1_a", "ir_b1_a",
+           "c_a_f", "c_b_f", "fall_a_pv", "fall_b_pv", "ped_a_v", "ped_b_v", "vos_a_v", "vos_b_v",
+           "td_a_s", "td_b_s", "t_start_s", "vos_op_v", "vr1_v", "vos_op1_v", "vr1_1_v")
 
 
 def params_text(comments, rows):

@@ -56,6 +56,9 @@ TMAX = 25e-9                            # transient: largest step (at 10 ns no p
                                         # by more than 0.3 % of itself, the period by about 2e-5)
 RELTOL = 1e-5                           # DC and transient (the osc bench's: at 1e-4 the
                                         # comparator's output can miss its trip)
+PHASES = ((0, ""), (1, "_1"))           # chop phases: the DC files' suffixes
+PHASE1_KEYS = {"veb_v": "veb1_v", "ir_a_a": "ir_a1_a", "ir_b_a": "ir_b1_a",
+               "vos_op_v": "vos_op1_v", "vr1_v": "vr1_1_v"}
 
 # ngspice's errors, a failed measure or convergence aid (a transient operating point may leave
 # the core or a latch in another state), a stalled transient
@@ -124,8 +127,11 @@ def deck_head(header, netlist, title, nodesets=None):
               *sensor_lines(netlist_text),
               "vira ia ia_ramp 0",
               "virb ib ib_ramp 0",
-              "* supply, run high, rdy from the bench through 1 kOhm with a 1 ns edge",
+              "* supply, run high, rdy from the bench through 1 kOhm with a 1 ns edge; chop held",
+              "* still (0 V, or vdd for phase 1 in the DC runs) through 1 kOhm",
               "vdd vdd 0 {vdd}",
+              "vchop chops 0 0",
+              "rchop chops chop 1k",
               "vss vss 0 0",
               "brun runs 0 v=v(vdd)",
               "rrun runs run 1k",
@@ -199,18 +205,24 @@ def dc_deck(header, netlist, nodesets, vdd, timing, sweep=True):
               "set num_threads=1",
               "set wr_singlescale",
               "set wr_vecnames"]
-    if sweep:
-        lines += [f"alter vdd {vdd}",
-                  f"dc temp {TEMPS[0]} {TEMPS[-1]} {TEMPS[1] - TEMPS[0]}",
-                  f"wrdata dc_sweep.txt {' '.join(DC_VECTORS)}"]
-    for name, temp, v in timing:
-        lines += [f"* {name}: {temp} C, {v} V",
-                  "reset",
-                  f"option temp={temp}",
-                  f"alter vdd {v}",
-                  f"dc temp {temp} {temp} 1",
-                  f"wrdata dc_{name}.txt {' '.join(DC_VECTORS)}",
-                  f"wrdata dc_{name}_all.txt all"]
+    for phase, suffix in PHASES:
+        if sweep:
+            lines += [f"* the sweep in chop phase {phase}",
+                      "reset",
+                      f"alter vdd {vdd}",
+                      f"alter vchop {phase * vdd}",
+                      f"dc temp {TEMPS[0]} {TEMPS[-1]} {TEMPS[1] - TEMPS[0]}",
+                      f"wrdata dc_sweep{suffix}.txt {' '.join(DC_VECTORS)}"]
+        for name, temp, v in timing:
+            lines += [f"* {name}: {temp} C, {v} V, chop phase {phase}",
+                      "reset",
+                      f"option temp={temp}",
+                      f"alter vdd {v}",
+                      f"alter vchop {phase * v}",
+                      f"dc temp {temp} {temp} 1",
+                      f"wrdata dc_{name}{suffix}.txt {' '.join(DC_VECTORS)}"]
+            if phase == 0:
+                lines.append(f"wrdata dc_{name}_all.txt all")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -270,6 +282,14 @@ def dc_point(cols, i, vdd):
         raise MeasureError(f"DC run: veb {out['veb_v']} V")
     if not 0.02 < vr1 < 0.12:
         raise MeasureError(f"DC run: {vr1} V across R1")
+    return out
+
+
+def with_phase1(dc0, dc1):
+    """A DC point of chop phase 0 with phase 1's values beside it (veb1_v, ir_a1_a, ...)."""
+    out = dict(dc0)
+    for key, key1 in PHASE1_KEYS.items():
+        out[key1] = dc1[key]
     return out
 
 
@@ -333,10 +353,16 @@ def run_conditions(folder, header, netlist, vdd, timing, sweep):
     write_node_cards(read_nodes(os.path.join(folder, "op.txt")), nodesets, ".nodeset",
                      f"nodesets from the operating point at {NODESET_TEMP} C (tempmodel bench)")
     run_ngspice(folder, "dc.sp", dc_deck(header, netlist, nodesets, vdd, timing, sweep), "dc.log")
-    points = read_dc(os.path.join(folder, "dc_sweep.txt"), vdd, TEMPS) if sweep else None
+    points = None
+    if sweep:
+        points = [with_phase1(p0, p1) for p0, p1 in
+                  zip(*(read_dc(os.path.join(folder, f"dc_sweep{suffix}.txt"), vdd, TEMPS)
+                        for _, suffix in PHASES))]
     dc_at, runs = {}, {}
     for name, tc, v in timing:
-        dc_at[name] = read_dc(os.path.join(folder, f"dc_{name}.txt"), v, [tc])[0]
+        dc_at[name] = with_phase1(
+            *(read_dc(os.path.join(folder, f"dc_{name}{suffix}.txt"), v, [tc])[0]
+              for _, suffix in PHASES))
         ics = os.path.join(folder, f"ic_{name}.spice")
         write_node_cards(read_nodes(os.path.join(folder, f"dc_{name}_all.txt")), ics, ".ic",
                          f"the DC point at {tc} C, {v} V (tempmodel bench)")
@@ -368,7 +394,8 @@ def comments(corner, seed, netlist):
             f"netlist {netlist}",
             "written by benches/tempmodel.py from ngspice runs of the whole analog sensor",
             "rows t-40 .. t125 and t27 at the corner's supply, trim at 27 C and 1.8 V; veb, ir, "
-            "vos_op, vr1 from DC points, the rest from transients at -40, 27, 125 C interpolated",
+            "vos_op, vr1 from DC points in each chop phase (phase 1: veb1, ir_a1, ir_b1, vos_op1, "
+            "vr1_1), the rest from transients at -40, 27, 125 C with chop at 0, interpolated",
             "t_start_s: from the bench's rdy edge to ramp A's release (the sensor's own start-up "
             "is the osc bench's)"]
 
@@ -412,6 +439,9 @@ def main():
             f.write(extract.params_text(comments(corner, seed, netlist), rows))
         cpu = sum(os.times()[:4]) - cpu0
         print(f"extract_cpu_s = {cpu:.1f}", flush=True)
+        at27 = next(r for r in rows if r["case"] == "t27")
+        print(f"opamp_vos0_mv = {at27['vos_op_v'] * 1e3:.4f}")
+        print(f"opamp_vos1_mv = {at27['vos_op1_v'] * 1e3:.4f}")
 
         error_c, split, table = evaluate(folder, params)
         write_errors(os.path.join(folder, "errors.csv"), table)

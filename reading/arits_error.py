@@ -4,14 +4,16 @@
 evaluate(params_path, fit_path, workdir) -> (error_c, split, table)
 
 The params file holds the sweep t-40 ... t125 at the corner's supply, t27 (27 C, corner supply)
-and trim (27 C, 1.8 V), with the extra columns vos_op_v and vr1_v. Each row goes through the
+and trim (27 C, 1.8 V), with the extra columns vos_op_v and vr1_v (chop phase 0) and vos_op1_v and
+vr1_1_v (phase 1). Each row goes through the
 model as it is and with one part removed, all in one Icarus run; each is trimmed at its own trim
 row and read through the fit:
 
     error_c             worst |T_read - T| over the sweep
     split_supply_c      |T_read(t27) - 27|: the supply's shift between the trim and the corner
-    split_opamp_c       worst |T_read - T_read without the op-amp's offset|: I scaled by
-                        (vr1 - vos_op) / vr1, V_EB moved by Vt ln of the same ratio
+    split_opamp_c       worst |T_read - T_read without the op-amp's offset|: in each chop
+                        phase, I scaled by (vr1 - vos_op) / vr1, V_EB moved by Vt ln of the
+                        same ratio
     split_comparator_c  same, with vos = 0 and td = 0 on both ramps
     split_pedestal_c    same, with ped = 0 on both ramps
     split_process_c     worst |T_read - T| with all of the above removed (trimmed at t27):
@@ -31,7 +33,10 @@ from arits_reading import (FIT_TEMPS, MODEL_COLUMNS, ReadingError, read_fit, rea
                            read_temp, settled_period, trim, worst_error, write_params)
 
 K_OVER_Q = 8.617333262e-5  # V/K
-EXTRA_COLUMNS = ["vos_op_v", "vr1_v"]
+EXTRA_COLUMNS = ["vos_op_v", "vr1_v", "vos_op1_v", "vr1_1_v"]
+# chop phases: (offset, voltage across R1, the currents and veb that they move)
+PHASES = [("vos_op_v", "vr1_v", "ir_a_a", "ir_b_a", "veb_v"),
+          ("vos_op1_v", "vr1_1_v", "ir_a1_a", "ir_b1_a", "veb1_v")]
 SWEEP = [f"t{t}" for t in FIT_TEMPS]
 PARTS = ["opamp", "comparator", "pedestal"]
 
@@ -40,12 +45,13 @@ def without(row, part):
     """The row with one part of the error removed."""
     row = dict(row)
     if part == "opamp":
-        ratio = (row["vr1_v"] - row["vos_op_v"]) / row["vr1_v"] if row["vr1_v"] > 0.0 else 0.0
-        if ratio <= 0.0:
-            raise ReadingError(f"case {row['case']}: vr1 {row['vr1_v']} with vos_op {row['vos_op_v']}")
-        row["ir_a_a"] *= ratio
-        row["ir_b_a"] *= ratio
-        row["veb_v"] += K_OVER_Q * (row["temp_c"] + 273.15) * math.log(ratio)
+        for vos, vr1, ir_a, ir_b, veb in PHASES:
+            ratio = (row[vr1] - row[vos]) / row[vr1] if row[vr1] > 0.0 else 0.0
+            if ratio <= 0.0:
+                raise ReadingError(f"case {row['case']}: {vr1} {row[vr1]} with {vos} {row[vos]}")
+            row[ir_a] *= ratio
+            row[ir_b] *= ratio
+            row[veb] += K_OVER_Q * (row["temp_c"] + 273.15) * math.log(ratio)
     elif part == "comparator":
         row.update(vos_a_v=0.0, vos_b_v=0.0, td_a_s=0.0, td_b_s=0.0)
     elif part == "pedestal":

@@ -18,7 +18,8 @@ import math
 import numpy as np
 
 # Columns of the params file that the model reads (SI units)
-MODEL_COLUMNS = ["case", "temp_c", "vdd_v", "veb_v", "ir_a_a", "ir_b_a", "c_a_f", "c_b_f",
+MODEL_COLUMNS = ["case", "temp_c", "vdd_v", "veb_v", "ir_a_a", "ir_b_a", "veb1_v", "ir_a1_a",
+                 "ir_b1_a", "c_a_f", "c_b_f",
                  "fall_a_pv", "fall_b_pv", "ped_a_v", "ped_b_v", "vos_a_v", "vos_b_v",
                  "td_a_s", "td_b_s", "t_start_s"]
 

@@ -12,6 +12,12 @@
 //
 //   P = t_ramp_a + td_a + t_ramp_b + td_b
 //
+// The core's op-amp is chopped: the controller toggles chop on every rising osc edge, so the
+// periods alternate between two phases, starting with phase 1 at the first edge. I_X and veb take
+// each phase's own value (ir_X_a, veb_v in phase 0; ir_X1_a, veb1_v in phase 1) for the whole
+// period. The controller's toggle comes two or three clk cycles after the edge, and the core then
+// settles; both shift charge between the two phases of a pair and cancel over an even count.
+//
 // run low holds both ramps and osc at 0 at once; t_start after run rises, ramp A is released.
 // A ramp whose current falls to zero below its trip point never ends (osc stops).
 //
@@ -34,8 +40,8 @@ module arits_osc_model (
 
   // Present condition (SI units)
   string case_name;
-  real   veb;
-  real   ir_a, ir_b;
+  real   veb, veb1;
+  real   ir_a, ir_b, ir_a1, ir_b1;
   real   c_a, c_b;
   real   fall_a, fall_b;
   real   ped_a, ped_b;
@@ -57,14 +63,15 @@ module arits_osc_model (
 
   // Oscillator: edge times kept in real time, so delay rounding does not add up
   logic osc_q = 1'b0;
+  bit   phase = 1'b0;
   real  t_edge;
   assign osc = osc_q & ~stuck;
 
   // A ramp released now: its time to the trip point, then td to the other ramp's release
-  task automatic ramp(input real c, input real ir, input real fall, input real ped, input real vos,
-                      input real td);
+  task automatic ramp(input real c, input real ir, input real fall, input real ped, input real v_th,
+                      input real vos, input real td);
     real t_ramp;
-    t_ramp = ramp_time(c, ir * scale_i, fall, ped, veb + vos);
+    t_ramp = ramp_time(c, ir * scale_i, fall, ped, v_th + vos);
     if (t_ramp < 0.0) begin  // current gone below the trip point: osc stops until run falls
       wait (run !== 1'b1);
       disable cycle;
@@ -76,14 +83,16 @@ module arits_osc_model (
 
   always begin : cycle
     osc_q = 1'b0;
+    phase = 1'b0;
     wait (run === 1'b1);
     t_edge = $realtime + t_start * NS_PER_S;
     #(t_edge - $realtime);
     forever begin
-      osc_q = 1'b1;  // ramp A released
-      ramp(c_a, ir_a, fall_a, ped_a, vos_a, td_a);
+      osc_q = 1'b1;  // ramp A released, chop toggled
+      phase = ~phase;
+      ramp(c_a, phase ? ir_a1 : ir_a, fall_a, ped_a, phase ? veb1 : veb, vos_a, td_a);
       osc_q = 1'b0;  // ramp B released
-      ramp(c_b, ir_b, fall_b, ped_b, vos_b, td_b);
+      ramp(c_b, phase ? ir_b1 : ir_b, fall_b, ped_b, phase ? veb1 : veb, vos_b, td_b);
     end
   end
 
@@ -163,8 +172,11 @@ module arits_osc_model (
 
     case_name = row[at_case];
     veb     = column("veb_v", file);
+    veb1    = column("veb1_v", file);
     ir_a    = column("ir_a_a", file);
     ir_b    = column("ir_b_a", file);
+    ir_a1   = column("ir_a1_a", file);
+    ir_b1   = column("ir_b1_a", file);
     c_a     = column("c_a_f", file);
     c_b     = column("c_b_f", file);
     fall_a  = column("fall_a_pv", file);

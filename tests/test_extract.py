@@ -323,7 +323,8 @@ def full_row(case="t27", **changes):
     r.update(case=case, temp_c=27.0, vdd_v=1.8, veb_v=0.7, ir_a_a=1e-6, ir_b_a=1.1e-6,
              c_a_f=5.5e-12, c_b_f=5.6e-12, fall_a_pv=0.02, fall_b_pv=0.01, ped_a_v=-3e-4,
              ped_b_v=2e-4, vos_a_v=3e-3, vos_b_v=-1e-3, td_a_s=1e-9, td_b_s=2e-9,
-             t_start_s=1e-9, vos_op_v=2e-5, vr1_v=0.054)
+             t_start_s=1e-9, vos_op_v=2e-5, vr1_v=0.054, veb1_v=0.701, ir_a1_a=0.98e-6,
+             ir_b1_a=1.08e-6, vos_op1_v=-3e-5, vr1_1_v=0.0539)
     r.update(changes)
     return r
 
@@ -339,10 +340,13 @@ def test_params_file_reads_back_through_the_model_reader():
     assert got[1]["vdd_v"] == pytest.approx(1.62)
     assert got[1]["vos_b_v"] == pytest.approx(-2.5e-3)
     assert got[0]["c_b_f"] == pytest.approx(5.6e-12)
+    assert got[0]["ir_a1_a"] == pytest.approx(0.98e-6)
+    assert got[0]["vos_op1_v"] == pytest.approx(-3e-5)
 
 
 @pytest.mark.parametrize("rows", [
     [{k: v for k, v in full_row().items() if k != "td_b_s"}],
+    [{k: v for k, v in full_row().items() if k != "ir_b1_a"}],
     [full_row(veb_v=float("nan"))],
     [full_row(veb_v="0.7")],
     [full_row(case="t 27")],

@@ -34,10 +34,11 @@ def model_run(tmp_path_factory):
 
 # Model: known answers
 
-def ramp(row, x):
-    """Ramp X's time to its trip point, in closed form."""
-    c, i, fall = row[f"c_{x}_f"], row[f"ir_{x}_a"], row[f"fall_{x}_pv"]
-    dv = row["veb_v"] + row[f"vos_{x}_v"] - row[f"ped_{x}_v"]
+def ramp(row, x, phase=0):
+    """Ramp X's time to its trip point in chop phase 0 or 1, in closed form."""
+    ir, veb = (f"ir_{x}_a", "veb_v") if phase == 0 else (f"ir_{x}1_a", "veb1_v")
+    c, i, fall = row[f"c_{x}_f"], row[ir], row[f"fall_{x}_pv"]
+    dv = row[veb] + row[f"vos_{x}_v"] - row[f"ped_{x}_v"]
     return c * dv / i if fall == 0 else c / (i * fall) * math.log(1 / (1 - fall * dv))
 
 
@@ -73,6 +74,19 @@ def test_falling_current_lengthens_the_ramps_by_the_log(model_run):
     expected = ramp(row, "a") + ramp(row, "b")
     assert expected > 1.04 * settled_period(edges["plain"])
     assert settled_period(edges["fall"]) == pytest.approx(expected, rel=1e-6)
+
+
+def test_chop_phases_alternate_from_phase_1(model_run):
+    params, edges = model_run
+    row = params["chopped"]
+    phase0 = ramp(row, "a", 0) + ramp(row, "b", 0)
+    phase1 = ramp(row, "a", 1) + ramp(row, "b", 1)
+    assert (phase0, phase1) == (pytest.approx(6e-6), pytest.approx(5.5e-6))
+    p = periods(edges["chopped"])
+    assert p[0] == pytest.approx(phase1, rel=1e-6)
+    assert p[1] == pytest.approx(phase0, rel=1e-6)
+    assert p[2] == pytest.approx(phase1, rel=1e-6)
+    assert settled_period(edges["chopped"]) == pytest.approx((phase0 + phase1) / 2, rel=1e-6)
 
 
 def test_start_up_and_unequal_ramps(tmp_path):
@@ -137,7 +151,9 @@ VT = arits_error.K_OVER_Q
 
 
 def closed_form(row):
-    return ramp(row, "a") + row["td_a_s"] + ramp(row, "b") + row["td_b_s"]
+    """The settled period: periods 6 to 9 hold both chop phases twice."""
+    return sum(ramp(row, "a", phase) + ramp(row, "b", phase) for phase in (0, 1)) / 2 \
+        + row["td_a_s"] + row["td_b_s"]
 
 
 def split_rows():
@@ -146,12 +162,15 @@ def split_rows():
                               + [("t27", 27, 1.01), ("trim", 27, 1.0)]):
         kelvin = temp + 273.15
         vr1 = VT * kelvin * math.log(8) + 2e-3
-        i = vr1 / 50e3 * scale
-        rows.append(dict(case=name, temp_c=temp, vdd_v=1.8, veb_v=1.2 - 1.9e-3 * kelvin,
-                         ir_a_a=i, ir_b_a=1.02 * i, c_a_f=5e-12, c_b_f=5.1e-12, fall_a_pv=0.0,
+        vr1_1 = VT * kelvin * math.log(8) - 1.5e-3
+        i, i1 = vr1 / 50e3 * scale, vr1_1 / 50e3 * scale
+        veb = 1.2 - 1.9e-3 * kelvin
+        rows.append(dict(case=name, temp_c=temp, vdd_v=1.8, veb_v=veb,
+                         ir_a_a=i, ir_b_a=1.02 * i, veb1_v=veb - 1e-3, ir_a1_a=i1, ir_b1_a=1.02 * i1,
+                         c_a_f=5e-12, c_b_f=5.1e-12, fall_a_pv=0.0,
                          fall_b_pv=0.0, ped_a_v=0.03, ped_b_v=0.02, vos_a_v=0.004, vos_b_v=-0.006,
                          td_a_s=20e-9 + 0.1e-9 * temp, td_b_s=30e-9, t_start_s=1e-6,
-                         vos_op_v=2e-3, vr1_v=vr1))
+                         vos_op_v=2e-3, vr1_v=vr1, vos_op1_v=-1.5e-3, vr1_1_v=vr1_1))
     return rows
 
 
@@ -194,14 +213,20 @@ def test_error_and_split_match_closed_form(tmp_path):
     assert table[0]["error_c"] == pytest.approx(full["t-40"] + 40, abs=1e-4)
 
 
-def test_opamp_removal_scales_current_and_moves_veb():
+def test_opamp_removal_scales_current_and_moves_veb_in_each_phase():
     row = split_rows()[0]
     ratio = (row["vr1_v"] - row["vos_op_v"]) / row["vr1_v"]
+    ratio1 = (row["vr1_1_v"] - row["vos_op1_v"]) / row["vr1_1_v"]
+    assert ratio < 1.0 < ratio1
     removed = arits_error.without(row, "opamp")
     assert removed["ir_a_a"] == pytest.approx(row["ir_a_a"] * ratio)
     assert removed["ir_b_a"] == pytest.approx(row["ir_b_a"] * ratio)
     assert removed["veb_v"] - row["veb_v"] == pytest.approx(VT * 233.15 * math.log(ratio))
     assert removed["veb_v"] < row["veb_v"]
+    assert removed["ir_a1_a"] == pytest.approx(row["ir_a1_a"] * ratio1)
+    assert removed["ir_b1_a"] == pytest.approx(row["ir_b1_a"] * ratio1)
+    assert removed["veb1_v"] - row["veb1_v"] == pytest.approx(VT * 233.15 * math.log(ratio1))
+    assert removed["veb1_v"] > row["veb1_v"]
 
 
 @pytest.mark.parametrize("part, zeroed", [
