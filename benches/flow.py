@@ -145,7 +145,7 @@ def main():
         os.makedirs(work)
         env = dict(os.environ)
         env.update(ARITS_ROOT=ROOT, WORK_HOME=work, TMPDIR=tmp,
-                   NUM_CORES=str(max(1, min(4, (os.cpu_count() or 2) // 2))),
+                   NUM_CORES=str(max(1, min(4, len(os.sched_getaffinity(0)) // 2))),
                    PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
         run(["make", "-f", os.path.join(env["FLOW_HOME"], "Makefile"), f"DESIGN_CONFIG={CONFIG}"],
             env, work, os.path.join(out, "flow.log"))

@@ -10,6 +10,10 @@
 // "failed_checks N" (checks failed in the function cases) and "failed_reset_cases N" (reset cases
 // with an output unknown or not 0 two clk cycles after en fell, or a failed check after it).
 //
+// chop: 0 at the first osc edge, one change after each osc edge but the stop edge (2 to 4 clk
+// edges after it: synchroniser and ck_s), N/2 counted periods in each phase (read at the osc edge
+// that ends each period), and 0 through done and sleep.
+//
 // Reference count: the clk rising edges between osc rising edges 5 and 5 + N, taken from the
 // edges themselves. A clk edge at the same instant as one of those osc edges may fall on either
 // side of the synchroniser, so it widens the accepted range by one.
@@ -60,6 +64,40 @@ module edge_ref (
 endmodule
 
 
+// Chop monitor: chop at each rising osc edge since clear(), and for each change of chop the osc
+// edge before it and the clk rising edges since that osc edge
+module chop_mon (
+    input logic clk,
+    input logic osc,
+    input logic chop
+);
+  int   n_clk = 0;
+  int   osc_clk[$];
+  logic at_edge[$];
+  int   change_edge[$];
+  int   change_lag[$];
+
+  always @(posedge clk) n_clk++;
+
+  always @(posedge osc) begin
+    osc_clk.push_back(n_clk);
+    at_edge.push_back(chop);
+  end
+
+  always @(chop) begin
+    change_edge.push_back(osc_clk.size());
+    change_lag.push_back(osc_clk.size() > 0 ? n_clk - osc_clk[osc_clk.size() - 1] : -1);
+  end
+
+  function automatic void clear();
+    osc_clk = {};
+    at_edge = {};
+    change_edge = {};
+    change_lag = {};
+  endfunction
+endmodule
+
+
 module logic_tb #(
     parameter bit EN_ZERO = 1'b0
 );
@@ -78,12 +116,13 @@ module logic_tb #(
   // ---------------------------------------------------------------- controller and oscillator
   logic        en = EN_ZERO ? 1'b0 : 1'bx;
   logic [2:0]  navg = 3'd0;
-  logic        osc, run, done;
+  logic        osc, run, chop, done;
   logic [15:0] count;
 
-  arits_ctrl      dut (.clk, .en, .navg, .osc, .run, .count, .done);
+  arits_ctrl      dut (.clk, .en, .navg, .osc, .run, .chop, .count, .done);
   arits_osc_model u_osc (.run, .osc);
   edge_ref        u_ref (.clk, .osc);
+  chop_mon        u_chop (.clk, .osc, .chop);
 
   string params;
   initial
@@ -118,8 +157,8 @@ module logic_tb #(
   task automatic check(input bit ok, input string what);
     if (!ok) begin
       case_failed++;
-      $display("  %s: FAIL %s (run %b done %b count %h osc %b)", case_name, what, run, done, count,
-               osc);
+      $display("  %s: FAIL %s (run %b chop %b done %b count %h osc %b)", case_name, what, run, chop,
+               done, count, osc);
     end
   endtask
 
@@ -131,7 +170,7 @@ module logic_tb #(
   endtask
 
   function automatic bit outputs_known();
-    return (^{run, done, count, osc}) !== 1'bx;
+    return (^{run, chop, done, count, osc}) !== 1'bx;
   endfunction
 
   function automatic int n_of(input logic [2:0] code);
@@ -159,12 +198,14 @@ module logic_tb #(
     repeat (2) @(posedge clk);
     #1;
     check(outputs_known(), "outputs known two clk cycles after en fell");
-    check(run === 1'b0 && done === 1'b0 && count === 16'h0000, "en low holds run, done and count at 0");
+    check(run === 1'b0 && chop === 1'b0 && done === 1'b0 && count === 16'h0000,
+          "en low holds run, chop, done and count at 0");
     n0 = n_ck;
     repeat (20) @(posedge clk);
     #1;
     check(n_ck == n0, "gated clocks stopped while en is low");
-    check(osc === 1'b0 && run === 1'b0 && done === 1'b0 && count === 16'h0000, "sleep holds");
+    check(osc === 1'b0 && run === 1'b0 && chop === 1'b0 && done === 1'b0 && count === 16'h0000,
+          "sleep holds");
   endtask
 
   // ---------------------------------------------------------------- conversion
@@ -174,7 +215,9 @@ module logic_tb #(
     navg = code;
     off_edge();
     u_ref.clear();
+    u_chop.clear();
     k_osc = 0;
+    check(chop === 1'b0, "chop 0 before the conversion");
     en = 1'b1;
   endtask
 
@@ -211,6 +254,26 @@ module logic_tb #(
                                              u_ref.edges(), 5 + n));
     check(n_done - u_ref.prior[4 + n] <= DONE_LAG,
           $sformatf("done %0d clk cycles after the stop edge", n_done - u_ref.prior[4 + n]));
+    check_chop(n);
+  endtask
+
+  // chop over a whole conversion: one change after each osc edge before the stop edge, and N/2
+  // counted periods in each phase
+  task automatic check_chop(input int n);
+    int ones = 0;
+    bit bad_change = 1'b0;
+    check(u_chop.at_edge.size() == 5 + n && u_chop.at_edge[0] === 1'b0,
+          "chop 0 at the first osc edge");
+    check(u_chop.change_edge.size() == 4 + n,
+          $sformatf("chop changes %0d times, %0d expected", u_chop.change_edge.size(), 4 + n));
+    for (int i = 0; i < u_chop.change_edge.size(); i++)
+      if (u_chop.change_edge[i] != i + 1 || u_chop.change_lag[i] < 2 || u_chop.change_lag[i] > 4)
+        bad_change = 1'b1;
+    check(!bad_change, "chop changes once after each osc edge, 2 to 4 clk edges after it");
+    for (int k = 6; k <= 5 + n && k <= u_chop.at_edge.size(); k++)
+      ones += (u_chop.at_edge[k - 1] === 1'b1);
+    $display("  %s: counted periods with chop 1: %0d of %0d", case_name, ones, n);
+    check(2 * ones == n, $sformatf("%0d of %0d counted periods with chop 1", ones, n));
   endtask
 
   // done holds, count holds, run and osc low, gated clocks stopped
@@ -222,10 +285,11 @@ module logic_tb #(
     n0 = n_ck;
     repeat (cycles) begin
       @(posedge clk);
-      if (done !== 1'b1 || run !== 1'b0 || count !== held || osc !== 1'b0) moved = 1'b1;
+      if (done !== 1'b1 || run !== 1'b0 || chop !== 1'b0 || count !== held || osc !== 1'b0)
+        moved = 1'b1;
     end
     #1;
-    check(!moved, $sformatf("done, count, run and osc hold for %0d clk cycles", cycles));
+    check(!moved, $sformatf("done, count, run, chop and osc hold for %0d clk cycles", cycles));
     check(n_ck == n0, "gated clocks stopped after done");
   endtask
 
@@ -257,7 +321,7 @@ module logic_tb #(
   logic [5:0]  r_ec;
   logic [8:0]  r_pc;
   logic [12:0] r_upper;
-  logic        r_rst_n, r_rs1, r_os1, r_os2, r_os3, r_err, r_gate_f, r_gate_s;
+  logic        r_rst_n, r_rs1, r_os1, r_os2, r_os3, r_err, r_chop, r_gate_f, r_gate_s;
 
   task deposit(inout int seed, input int state_code);
     r_state = (state_code < 0) ? 3'($random(seed)) : 3'(state_code);
@@ -267,6 +331,7 @@ module logic_tb #(
     r_pc    = 9'($random(seed));
     r_upper = 13'($random(seed));
     {r_rst_n, r_rs1, r_os1, r_os2, r_os3, r_err, r_gate_f, r_gate_s} = 8'($random(seed));
+    r_chop  = 1'($random(seed));
     force dut.state = r_state;
     force dut.presc = r_presc;
     force dut.navg_q = r_navg;
@@ -279,6 +344,7 @@ module logic_tb #(
     force dut.os2 = r_os2;
     force dut.os3 = r_os3;
     force dut.err = r_err;
+    force dut.chop_q = r_chop;
     force dut.u_cg_f.gate_l = r_gate_f;
     force dut.u_cg_s.gate_l = r_gate_s;
     #0;
@@ -294,6 +360,7 @@ module logic_tb #(
     release dut.os2;
     release dut.os3;
     release dut.err;
+    release dut.chop_q;
     release dut.u_cg_f.gate_l;
     release dut.u_cg_s.gate_l;
   endtask
@@ -310,10 +377,11 @@ module logic_tb #(
     repeat (40) begin
       @(posedge clk);
       #1;
-      if (dut.state[2] === 1'b1 && dut.state !== 3'b110 && (run !== 1'b0 || done !== 1'b0))
+      if (dut.state[2] === 1'b1 && dut.state !== 3'b110
+          && (run !== 1'b0 || chop !== 1'b0 || done !== 1'b0))
         parked_bad = 1'b1;
     end
-    check(!parked_bad, "an unused state reads as idle: run and done at 0");
+    check(!parked_bad, "an unused state reads as idle: run, chop and done at 0");
     sleep();
     conversion(3'd1);
   endtask
@@ -336,7 +404,8 @@ module logic_tb #(
       repeat (2) @(posedge clk);
       #1;
       check(outputs_known(), "outputs known two clk cycles from time zero");
-      check(run === 1'b0 && done === 1'b0 && count === 16'h0000, "run, done and count at 0");
+      check(run === 1'b0 && chop === 1'b0 && done === 1'b0 && count === 16'h0000,
+            "run, chop, done and count at 0");
       repeat (5) @(posedge clk);
       conversion(3'd0);
       end_case();
@@ -415,10 +484,11 @@ module logic_tb #(
       en = 1'b0;
       n = u_ref.edges();
       #1;
-      check(run === 1'b0 && done === 1'b0 && count === 16'h0000, "outputs at 0 as en falls");
+      check(run === 1'b0 && chop === 1'b0 && done === 1'b0 && count === 16'h0000,
+            "outputs at 0 as en falls");
       repeat (2) @(posedge clk);
       #1;
-      check(outputs_known() && run === 1'b0 && done === 1'b0 && count === 16'h0000,
+      check(outputs_known() && run === 1'b0 && chop === 1'b0 && done === 1'b0 && count === 16'h0000,
             "outputs known and 0 two clk cycles after the pulse");
       repeat (200) @(posedge clk);
       check(done === 1'b0 && osc === 1'b0 && u_ref.edges() == n, "no conversion after the pulse");

@@ -6,7 +6,7 @@
 set period 31.25
 create_clock -name clk -period $period [get_ports clk]
 set_input_delay [expr {0.2 * $period}] -clock clk [get_ports {en navg[*] osc}]
-set_output_delay [expr {0.2 * $period}] -clock clk [get_ports {run done count[*]}]
+set_output_delay [expr {0.2 * $period}] -clock clk [get_ports {run chop done count[*]}]
 set_load 0.01 [all_outputs]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

@@ -15,6 +15,11 @@
 //     prescaler ticks of 8 cycles, so the limits hold to within one tick (8 cycles);
 //   - a count that would pass 16'hFFFE.
 //
+// chop (to the analog sensor's op-amp) is 0 from en low to the first synchronised rising osc edge
+// and toggles on every one after it, the discarded ones too, so that the counted periods alternate
+// between the two phases and each phase holds exactly N/2 of them. It is 0 again from the stop
+// edge (or an error) on, through done and sleep.
+//
 // Power: clk is gated off outside a conversion. While counting, only the reset and osc
 // synchronisers and a 3-bit prescaler (the low count bits) see every clk edge (domain ck_f).
 // Everything else (FSM, navg, edge counter, period counter, upper 13 count bits, error flag) is on
@@ -34,6 +39,7 @@ module arits_ctrl (
     input  logic [2:0]  navg,
     input  logic        osc,
     output logic        run,
+    output logic        chop,
     output logic [15:0] count,
     output logic        done
 );
@@ -101,6 +107,7 @@ module arits_ctrl (
   logic [8:0]  pc;      // prescaler ticks since the last osc edge (or since the start)
   logic [12:0] upper;   // count bits 15:3
   logic        err;
+  logic        chop_q;
 
   always_comb
     case (navg_q)
@@ -125,6 +132,7 @@ module arits_ctrl (
       pc     <= 9'd0;
       upper  <= 13'd0;
       err    <= 1'b0;
+      chop_q <= 1'b0;
     end else begin
       // period counter: cleared on every osc edge, one step a tick
       if (osc_edge)  pc <= 9'd0;
@@ -137,33 +145,45 @@ module arits_ctrl (
         S_ARM: begin
           navg_q <= navg;
           pc     <= 9'd0;
+          chop_q <= 1'b0;
           state  <= S_WAIT;
         end
         S_WAIT:
           if (no_first) begin
-            err <= 1'b1; state <= S_DONE;
+            err <= 1'b1; chop_q <= 1'b0; state <= S_DONE;
           end else if (osc_edge) begin
-            ec <= 6'd0; state <= S_DISC;
+            ec <= 6'd0; chop_q <= ~chop_q; state <= S_DISC;
           end
         S_DISC:
           if (short_p || long_p) begin
-            err <= 1'b1; state <= S_DONE;
+            err <= 1'b1; chop_q <= 1'b0; state <= S_DONE;
           end else if (start) begin
-            ec <= 6'd0; state <= S_CNT;
-          end else if (osc_edge) ec <= ec + 6'd1;
+            ec <= 6'd0; chop_q <= ~chop_q; state <= S_CNT;
+          end else if (osc_edge) begin
+            ec <= ec + 6'd1; chop_q <= ~chop_q;
+          end
         S_CNT:
           if (short_p || long_p || ovf) begin
-            err <= 1'b1; state <= S_DONE;
-          end else if (stop) state <= S_DONE;
-          else if (osc_edge) ec <= ec + 6'd1;
-        S_DONE:  state <= S_DONE;
-        default: state <= S_IDLE;
+            err <= 1'b1; chop_q <= 1'b0; state <= S_DONE;
+          end else if (stop) begin
+            chop_q <= 1'b0; state <= S_DONE;
+          end else if (osc_edge) begin
+            ec <= ec + 6'd1; chop_q <= ~chop_q;
+          end
+        S_DONE:  begin
+          chop_q <= 1'b0; state <= S_DONE;
+        end
+        default: begin
+          chop_q <= 1'b0; state <= S_IDLE;
+        end
       endcase
     end
 
   // ---------------------------------------------------------------- outputs
   assign run   = ~state[2] & (state[1] | state[0]);
   assign done  = (state == S_DONE);
+  // a parked state (random power-up) stops ck_s with chop_q as it was: it reads 0 there too
+  assign chop  = chop_q & ~state[2];
   assign count = done ? (err ? 16'hFFFF : {upper, presc}) : 16'h0000;
 
 endmodule

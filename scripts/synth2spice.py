@@ -5,12 +5,12 @@ Usage: synth2spice.py NETLIST.v KIT_CELLS.spice OUT.spice
 
 The output is generated: do not edit it. Each instance takes its pin order from the kit's
 sky130_fd_sc_hd SPICE netlist; the body pins VPWR and VPB go to vdd, VGND and VNB to vss.
-The subcircuit's ports are: vdd vss clk en navg2 navg1 navg0 osc run count15 .. count0 done.
+The subcircuit's ports are: vdd vss clk en navg2 navg1 navg0 osc run chop count15 .. count0 done.
 """
 import re
 import sys
 
-PORTS = (["vdd", "vss", "clk", "en", "navg[2]", "navg[1]", "navg[0]", "osc", "run"]
+PORTS = (["vdd", "vss", "clk", "en", "navg[2]", "navg[1]", "navg[0]", "osc", "run", "chop"]
          + [f"count[{i}]" for i in range(15, -1, -1)] + ["done"])
 SUPPLY = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 
