@@ -4,7 +4,8 @@
 Command bench "agreement". At its corner and sample, on $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
 
   circuit  the osc bench's own deck (benches/osc.sp with its measurement scripts): the whole
-           analog sensor wakes from power-down; its settled period (mean of periods 6 to 9)
+           analog sensor wakes from power-down under its controller, which drives chop as in a
+           conversion; its settled period (mean of periods 6 to 9, two in each chop phase)
            and t_start (run rising to the first rising osc edge)
   model    the model's parameters at the corner's own temperature and supply, from the
            tempmodel bench's runs (benches/tempmodel.py: a DC point and one timing run), one
@@ -40,8 +41,9 @@ NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 
 
 def osc_deck(header, netlist, tstop):
-    """benches/osc.sp on the run's models and cells: its includes made absolute, its transient
-    ended at tstop when that comes before its own end."""
+    """benches/osc.sp on the run's models and cells: its includes and $ROOT (the controller's
+    build for d_cosim) made absolute, its transient ended at tstop when that comes before its own
+    end."""
     with open(OSC_DECK) as f:
         lines = f.read().splitlines()
     out, found = [], set()
@@ -63,7 +65,7 @@ def osc_deck(header, netlist, tstop):
                 out.append(f".include {os.path.join(MEASURE, w[1][len('measure/'):])}")
                 found.add("measure")
                 continue
-        out.append(line)
+        out.append(line.replace("$ROOT", ROOT))
     if found != {"analog", "measure", "tran"}:
         raise MeasureError(f"{OSC_DECK}: its includes of the sensor and the measurements not found")
     return "\n".join(out) + "\n"

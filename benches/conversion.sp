@@ -1,6 +1,7 @@
 ARITS conversion: the whole sensor with its controller (RTL in Icarus through d_cosim), N = 8
 * clk32 (32 MHz) and en through 1 kOhm with 1 ns edges; navg = 1 (N = 8). The controller's run
-* drives the analog's run pin through its output bridge (1 ns edge) and 1 kOhm. The run stops
+* and chop drive the analog's run and chop pins, each through its output bridge (1 ns edge) and
+* 1 kOhm. The run stops
 * when done rises. The measurement is benches/measure/count.ctl, which the tests in tests/ also
 * run: count_error_lsb = |count - reference|, where the reference is the number of clk rising
 * edges between the 5th and the 13th rising osc edge after en (four discarded periods, eight
@@ -23,17 +24,20 @@ vn2 navg2 0 0
 vn1 navg1 0 0
 vn0 navg0 0 {vdd}
 
-* the controller: inputs clk en navg[2:0] osc, outputs run count[15:0] done, in port order
+* the controller: inputs clk en navg[2:0] osc, outputs run chop count[15:0] done, in port order
 abin [clk en navg2 navg1 navg0 osc] [dclk den dn2 dn1 dn0 dosc] bin
 .model bin adc_bridge in_low={vdd/2} in_high={vdd/2}
-actrl [dclk den dn2 dn1 dn0 dosc] [drun dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 ddone] ctrl
+actrl [dclk den dn2 dn1 dn0 dosc] [drun dchop dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0
++ ddone] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/arits_ctrl.vvp"]
-about [drun ddone dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] [runb done c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] bout
+about [drun dchop ddone dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0]
++ [runb chopb done c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] bout
 .model bout dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 rrun runb run 1k
+rchop chopb chop 1k
 
 * the analog sensor
-xana vdd vss run osc arits_analog
+xana vdd vss run chop osc arits_analog
 
 .control
 set num_threads=1

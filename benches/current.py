@@ -8,15 +8,18 @@ $SIGNOFF_HEADER and the cells of $SIGNOFF_NETLIST, runs them one thread each, an
     idd_ctrl_ua   = the synthesised controller (kit cells on transistors) counting at 32 MHz
     idd_run_ua    = their sum
 
-Analog deck: arits_analog wakes from power-down (run rises through 1 kOhm, 1 ns edge) and runs
-until its 10th rising osc edge; the supply current is averaged from the 6th to the 10th edge.
+Analog deck: arits_analog wakes from power-down under the controller (RTL in Icarus through
+d_cosim, as in the osc bench: en rises at 100 ns, run and chop reach the sensor through the output
+bridge and 1 kOhm, chop toggled on every synchronised rising osc edge) and runs until its 10th
+rising osc edge; the sensor's supply current is averaged from the 6th to the 10th edge.
 
 Controller deck: build/synth/arits_ctrl.spice (make synth) on the kit's cell netlists. Reaching
 the counting state through reset takes about 270 clk cycles (four discarded periods of at least
 64 cycles), too long for transistor level, so the deck starts in the counting state: every flop's
 slave latch is given its value by .ic (state = counting, navg = 1, a mid-range count), osc stays
 low, and clk runs at 32 MHz. The current is averaged over 8 clk periods from just before the
-first clk edge (one prescaler cycle, with its one tick of the slow clock); the bench then checks that the netlist did count: the state
+first clk edge (one prescaler cycle, with its one tick of the slow clock); chop drives the analog's
+chop pin (its switch gates and wire, 30 fF). The bench then checks that the netlist did count: the state
 is still "counting" and {upper, presc} advanced by exactly the number of clk edges.
 
 Exits non-zero when a simulation fails or a figure cannot be read.
@@ -30,6 +33,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                          "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 CTRL_SPICE = os.path.join(ROOT, "build/synth/arits_ctrl.spice")
+CTRL_VVP = os.path.join(ROOT, "build/rtl/arits_ctrl.vvp")
 ANALOG_SPICE = os.path.join(ROOT, "spice/arits_analog.spice")
 
 T_CLK = 31.25e-9            # 32 MHz
@@ -93,9 +97,25 @@ def analog_deck(header, netlist, out):
 .include {ANALOG_SPICE}
 vdd vdd 0 {{vdd}}
 vss vss 0 0
-vrun runs 0 pwl(0 0 100n 0 101n {{vdd}})
-rrun runs run 1k
-xana vdd vss run osc arits_analog
+* clk32 and en through 1 kOhm, 1 ns edges; navg = 4, so run stays high
+vclk clks 0 pulse(0 {{vdd}} 5n 1n 1n {T_CLK / 2 - 1e-9} {T_CLK})
+rclk clks clk 1k
+ven ens 0 pwl(0 0 100n 0 101n {{vdd}})
+ren ens en 1k
+vn2 navg2 0 {{vdd}}
+vn1 navg1 0 0
+vn0 navg0 0 0
+* the controller (RTL): run and chop into the sensor, count and done unread
+abin [clk en navg2 navg1 navg0 osc] [dclk den dn2 dn1 dn0 dosc] bin
+.model bin adc_bridge in_low={{vdd/2}} in_high={{vdd/2}}
+actrl [dclk den dn2 dn1 dn0 dosc] [drun dchop dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5
++ dc4 dc3 dc2 dc1 dc0 ddone] ctrl
+.model ctrl d_cosim simulation="ivlng" sim_args=["{CTRL_VVP}"]
+about [drun dchop] [runb chopb] bout
+.model bout dac_bridge out_low=0 out_high={{vdd}} t_rise=1n t_fall=1n
+rrun runb run 1k
+rchop chopb chop 1k
+xana vdd vss run chop osc arits_analog
 cosc osc 0 5f
 .control
 set num_threads=1
@@ -124,7 +144,7 @@ def ctrl_flops(spice_path):
 
 # the counting state the controller deck starts from
 START = {"state": (0b010, 3), "navg_q": (1, 3), "ec": (2, 6), "pc": (5, 9),
-         "upper": (0x0155, 13), "presc": (0, 3), "err": (0, 1),
+         "upper": (0x0155, 13), "presc": (0, 3), "err": (0, 1), "chop_q": (1, 1),
          "os1": (0, 1), "os2": (0, 1), "os3": (0, 1), "rs1": (1, 1), "rst_n": (1, 1)}
 
 
@@ -166,9 +186,10 @@ ren ens en 1k
 vosc oscs 0 0
 rosc oscs osc 1k
 vn1 n1 0 {{vdd}}
-xc vddc vss clk en vss vss n1 osc run c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done arits_ctrl
+xc vddc vss clk en vss vss n1 osc run chop c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done arits_ctrl
 * outputs: run into the analog's run pin, done and count into the host's inputs
 crun run 0 10f
+cchop chop 0 30f
 cdone done 0 5f
 {chr(10).join(f"cc{i} c{i} 0 5f" for i in range(16))}
 {chr(10).join(ics)}
@@ -239,9 +260,9 @@ def main():
         return 2
     os.makedirs(folder, exist_ok=True)
     try:
-        for f in (CTRL_SPICE, ANALOG_SPICE):
+        for f in (CTRL_SPICE, CTRL_VVP, ANALOG_SPICE):
             if not os.path.exists(f):
-                raise MeasureError(f"{f} is missing (make synth; the analog level)")
+                raise MeasureError(f"{f} is missing (make synth, make rtl; the analog level)")
         ctrl_dir = os.path.join(folder, "ctrl")
         os.makedirs(ctrl_dir, exist_ok=True)
         spiceinit(ctrl_dir, fast_parse=True)

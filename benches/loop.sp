@@ -8,12 +8,18 @@ ARITS core loop: phase margin of the op-amp loop (Middlebrook double injection a
 * core current and the start-up sense node to show it (ith_ua about 2 at tt, delta-V_EB across R1
 * about 54 mV, sn near 0: the kick is off).
 * The rest of the sensor is represented by its DC loads: ramps at mid-swing, comparator bias diodes.
+* The loop is read in both chop phases (the op-amp's pair and mirror swap sides, so the loop
+* differs between them by the mismatch only): phase_margin_chop0_deg, phase_margin_chop1_deg, and
+* phase_margin_deg, the worse of the two. The op-amp's offset moves the core current by opposite
+* amounts in the two phases: core_vr1_mv and core_vr1_chop1_mv show it.
 
 vdd vdd 0 {vdd}
 vpd pd 0 0
+* chop phase: 0 V, then the supply (set from the control block)
+vchop chop 0 0
 * core, as in arits_core, with the probe between op-amp out and vg
 xptat  vdd 0 pd vg va vb vc arits_ptat
-xop    vdd 0 pd iop vb va oo kg arits_opamp
+xop    vdd 0 pd iop vb va oo kg chop arits_opamp
 xsu    vdd 0 pd vg icopy iop kg rdy arits_startup
 xbias  vdd 0 pd vg veb ith ia ib iop icmpa icmpb icopy rdy vc arits_bias
 * the threshold branch, through a 0 V ammeter: its current is a copy of the core current
@@ -50,7 +56,24 @@ echo "vg_v = $&v(vg)"
 echo "startup_sn_v = $&v(xsu.sn)"
 let idd = -1e6*i(vdd)
 echo "idd_ua = $&idd"
+set vdd_now = "$&v(vdd)"
+set pm_tag = _chop0
 .endc
-* the loop gain and phase margin by double injection at vz and iz (benches/measure/)
+* the loop gain and phase margin by double injection at vz and iz (benches/measure/), chop 0
 .include measure/phase_margin.ctl
+.control
+set pm_chop0 = "$pm_last"
+* chop 1
+alter vchop dc = $vdd_now
+op
+let vr1 = 1000*(v(vb)-v(xptat.qe))
+echo "core_vr1_chop1_mv = $&vr1"
+echo "chop_v = $&v(chop)"
+set pm_tag = _chop1
+.endc
+.include measure/phase_margin.ctl
+.control
+set pm_chop1 = "$pm_last"
+.endc
+.include measure/phase_margin_worst.ctl
 .end

@@ -6,13 +6,16 @@ ARITS core op-amp: open-loop gain, phase margin and input-pair saturation at 0.9
 * an estimate from the mirror gate areas) plus wire. ibias = 0.7 uA, its PTAT value at -40 C.
 * The phase margin is for unity feedback (the core feeds back about a third, see the loop bench).
 * The saturation margins (V_DS - V_DSsat) need device names: run with --schematic.
+* The offset is read in both chop phases (vos_chop0_mv, vos_chop1_mv; the pair and its mirror
+* swap sides, so the mismatch's share changes sign) and vos_mv is their mean, what the count sees.
 
 vdd vdd 0 {vdd}
 vpd pd 0 0
+vchop chop 0 0
 ib vdd ibias 0.7u
 vp inp 0 dc 0.9 ac 1
 * byp low: no start-up kick, n1 free
-xop vdd 0 pd ibias inp inn out 0 arits_opamp
+xop vdd 0 pd ibias inp inn out 0 chop arits_opamp
 cl out 0 0.405p
 * DC servo: inn = out + 0.145 V at DC, open at AC
 lfb out fbl 1g
@@ -25,7 +28,8 @@ op
 echo "vout_v = $&v(out)"
 echo "vinn_v = $&v(inn)"
 let vos = 1000*(v(inp)-v(inn))
-echo "vos_mv = $&vos"
+echo "vos_chop0_mv = $&vos"
+set vos0 = "$&vos"
 let m1 = @m.xop.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xop.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let m2 = @m.xop.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xop.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let mt = @m.xop.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xop.xmt.msky130_fd_pr__nfet_01v8[vdsat]
@@ -35,6 +39,15 @@ echo "tail_sat_margin_v = $&mt"
 echo "tail_v = $&v(xop.tail)"
 let idd = -1e6*i(vdd)
 echo "idd_ua = $&idd"
+* chop 1, then back to 0 for the AC run
+set vdd_now = "$&v(vdd)"
+alter vchop dc = $vdd_now
+op
+let vos1 = 1000*(v(inp)-v(inn))
+echo "vos_chop1_mv = $&vos1"
+let vosm = (vos1 + $vos0)/2
+echo "vos_mv = $&vosm"
+alter vchop dc = 0
 ac dec 40 1 1g
 let g = db(v(out))
 let p = 180/pi*cph(v(out))

@@ -6,12 +6,15 @@ ARITS power-down current
 
 .include ../spice/arits_analog.spice
 
-* Supply and the run input through its source impedance
+* Supply, and run and chop (both low in sleep, as the controller holds them) through their source
+* impedance
 vdd vdd 0 {vdd}
 vrun runsrc 0 0
 rrun runsrc run 1k
+vchop chopsrc 0 0
+rchop chopsrc chop 1k
 
-xdut vdd 0 run osc arits_analog
+xdut vdd 0 run chop osc arits_analog
 
 * Load of the controller's osc input and its wire
 cosc osc 0 10f

@@ -1,7 +1,10 @@
 ARITS supply sensitivity: settled period and core current at 1.62 V and at 1.98 V
 * The whole analog sensor wakes from power-down at 1.62 V, and again (reset) at 1.98 V, at the
-* bench's temperature (27 C). Each run: run low for 2 us, then high through 1 kOhm with a 1 ns
-* edge; the settled period is the mean of periods 6 to 9 after run rises (rising osc edges), the
+* bench's temperature (27 C). Each run: the controller (RTL in Icarus through d_cosim, as in the osc
+* bench, navg = 4) raises run on its third clk32 edge after en rises at 1.9 us, and drives chop as
+* in a conversion, toggled on every synchronised rising osc edge; run and chop reach the sensor
+* through the output bridge (1 ns edge) and 1 kOhm. The settled period is the mean of periods 6 to
+* 9 after run rises (rising osc edges, two in each chop phase), the
 * core current is read as the voltage across R1 in the PTAT cell (vb to Q2's emitter qe),
 * averaged over the same periods. The measurements are the scripts in benches/measure/
 * (periods.ctl, as in the osc bench, core_current.ctl and supply_shift.ctl):
@@ -14,9 +17,29 @@ ARITS supply sensitivity: settled period and core current at 1.62 V and at 1.98 
 .options reltol=1e-5
 
 vdd vdd 0 {vdd}
-vrun runsrc 0 pwl(0 0 2u 0 2.001u {vdd})
-rrun runsrc run 1k
-xdut vdd 0 run osc arits_analog
+
+* clk32 (32 MHz, first rising edge at 5 ns) and en through 1 kOhm with 1 ns edges; navg = 4
+vclk clks 0 pulse(0 {vdd} 5n 1n 1n 14.625n 31.25n)
+rclk clks clk 1k
+ven ens 0 pwl(0 0 1.9u 0 1.901u {vdd})
+ren ens en 1k
+vn2 navg2 0 {vdd}
+vn1 navg1 0 0
+vn0 navg0 0 0
+
+* the controller: inputs clk en navg[2:0] osc, outputs run chop count[15:0] done, in port order;
+* run and chop drive the analog sensor, count and done are left unread
+abin [clk en navg2 navg1 navg0 osc] [dclk den dn2 dn1 dn0 dosc] bin
+.model bin adc_bridge in_low={vdd/2} in_high={vdd/2}
+actrl [dclk den dn2 dn1 dn0 dosc] [drun dchop dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4
++ dc3 dc2 dc1 dc0 ddone] ctrl
+.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/arits_ctrl.vvp"]
+about [drun dchop] [runb chopb] bout
+.model bout dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+rrun runb run 1k
+rchop chopb chop 1k
+
+xdut vdd 0 run chop osc arits_analog
 * load of the controller's osc input and its wire
 cosc osc 0 10f
 
@@ -25,7 +48,7 @@ cosc osc 0 10f
 
 .control
 set num_threads=1
-save v(vdd) v(osc) v(xdut.xcore.vb) v(xdut.xcore.xptat.qe)
+save v(vdd) v(run) v(chop) v(osc) v(xdut.xcore.vb) v(xdut.xcore.xptat.qe)
 * ---- 1.62 V
 alterparam vdd=1.62
 reset

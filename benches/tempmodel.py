@@ -13,7 +13,9 @@ and writes $SIGNOFF_DIR/errors.csv (temp_c, t_read_c, error_c) for the datasheet
 
 The sensor is arits_analog as spice/arits_analog.spice wires it, at the top level, with two
 changes: the latch's rdy input comes from the bench through 1 kOhm (low: both ramps held in reset,
-so the sensor has a DC operating point), and 0 V ammeters carry ia and ib into the ramps.
+so the sensor has a DC operating point), and 0 V ammeters carry ia and ib into the ramps. chop is
+held at 0 through 1 kOhm: the model is measured in that one phase, so it still carries the
+op-amp's offset of phase 0, which the chopped count takes out.
 
 Runs, all on the same header and so on the same mismatch draw:
   nodesets  a first operating point at 0 C, whose node voltages guide the others
@@ -88,7 +90,7 @@ def sensor_lines(netlist_text):
             if not w or w[0].startswith("*"):
                 continue
             if w[0].lower() == ".subckt" and w[1] == "arits_analog":
-                if w[2:] != ["vdd", "vss", "run", "osc"]:
+                if w[2:] != ["vdd", "vss", "run", "chop", "osc"]:
                     raise MeasureError(f"arits_analog's ports changed: {w[2:]}")
                 inside = True
                 continue
@@ -129,6 +131,9 @@ def deck_head(header, netlist, title, nodesets=None):
               "vss vss 0 0",
               "brun runs 0 v=v(vdd)",
               "rrun runs run 1k",
+              "* chop held in phase 0",
+              "vchop chops 0 0",
+              "rchop chops chop 1k",
               f"vrel rel 0 pwl(0 0 {T_RELEASE} 0 {T_RELEASE + 1e-9} 1)",
               "brdy rdys 0 v=v(vdd)*v(rel)",
               "rrdy rdys rdy_bench 1k",

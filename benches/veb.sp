@@ -6,7 +6,8 @@ ARITS threshold: V_EB of Q3 (arits_vbe) at its PTAT current I_th, from the core
 
 vdd vdd 0 {vdd}
 vpd pd 0 0
-xcore vdd 0 pd veb ith ia ib icmpa icmpb rdy arits_core
+vchop chop 0 0
+xcore vdd 0 pd chop veb ith ia ib icmpa icmpb rdy arits_core
 vith ith ithq 0
 xvbe vdd 0 pd ithq veb arits_vbe
 * DC loads of the other copies: ramp capacitors at mid-swing, comparator bias diodes

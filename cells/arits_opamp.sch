@@ -63,16 +63,16 @@ C {lab_wire.sym} 200 0 0 0 {name=l5 lab=tail}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -60 0 0 {name=M1 L=5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N 120 -60 210 -60 {lab=vss}
 C {lab_pin.sym} 210 -60 0 1 {name=l6 lab=vss}
-N -900 -60 80 -60 {lab=inn}
+N 0 -60 80 -60 {lab=g1}
+C {lab_pin.sym} 0 -60 0 0 {name=l21 lab=g1}
 T {input pair, lvt for 0.45 V
 common mode, large area
 for sigma(Vos)} -120 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -60 0 0 {name=M2 L=5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N 420 -60 510 -60 {lab=vss}
 C {lab_pin.sym} 510 -60 0 1 {name=l7 lab=vss}
-N -900 -110 360 -110 {lab=inp}
-N 360 -110 360 -60 {lab=inp}
-N 360 -60 380 -60 {lab=inp}
+N 300 -60 380 -60 {lab=g2}
+C {lab_pin.sym} 300 -60 0 0 {name=l22 lab=g2}
 T {input pair} 430 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 140 -350 0 1 {name=M3A L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 120 -440 120 -380 {lab=vdd}
@@ -85,8 +85,8 @@ N 120 -320 120 -280 {lab=n0a}
 N 120 -250 30 -250 {lab=vdd}
 C {lab_pin.sym} 30 -250 0 0 {name=l8 lab=vdd}
 T {lvt load, lower half} -160 -210 0 0 0.2 0.2 {}
-N 120 -220 120 -90 {lab=n0}
-C {lab_wire.sym} 120 -150 0 1 {name=l9 lab=n0}
+N 120 -220 120 -90 {lab=da}
+C {lab_wire.sym} 120 -150 0 1 {name=l9 lab=da}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -350 0 0 {name=M4A L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 420 -440 420 -380 {lab=vdd}
 N 420 -350 420 -380 {lab=vdd}
@@ -101,9 +101,11 @@ N 160 -250 270 -250 {lab=n0}
 N 270 -250 380 -250 {lab=n0}
 N 270 -350 270 -250 {lab=n0}
 N 270 -250 270 -170 {lab=n0}
-N 120 -170 270 -170 {lab=n0}
-N 420 -220 420 -90 {lab=n1}
-N 420 -190 760 -190 {lab=n1}
+C {lab_pin.sym} 270 -170 3 0 {name=l23 lab=n0}
+N 420 -220 420 -90 {lab=db}
+C {lab_wire.sym} 420 -150 0 1 {name=l24 lab=db}
+N 470 -190 760 -190 {lab=n1}
+C {lab_pin.sym} 470 -190 0 0 {name=l25 lab=n1}
 C {lab_wire.sym} 640 -190 0 0 {name=l11 lab=n1}
 C {sky130_fd_pr/pfet_01v8.sym} 540 -330 0 0 {name=MP2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 560 -440 560 -360 {lab=vdd}
@@ -250,3 +252,108 @@ T {byp (kg) is high while the start-up
 kicks: MNC holds n1 at vdd, so M6 is
 off and cannot fight the kick, nor
 throw vg up when the kick ends} 1440 -300 0 0 0.2 0.2 {}
+N 1950 -440 3300 -440 {lab=vdd}
+N 1950 700 3300 700 {lab=vss}
+T {chopper: chop (1.8 V logic) swaps the pair's inputs and, with them,
+the pair's drains and the mirror's drains between n0 and n1} 2050 -630 0 0 0.3 0.3 {}
+C {ipin.sym} 2050 -280 0 0 {name=p9 lab=chop}
+C {sky130_fd_pr/pfet_01v8.sym} 2150 -330 0 0 {name=MCP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 2170 -440 2170 -360 {lab=vdd}
+N 2170 -330 2170 -360 {lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2150 -230 0 0 {name=MCN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 2170 -230 2170 -200 {lab=vss}
+C {lab_pin.sym} 2170 -200 0 1 {name=l31 lab=vss}
+N 2130 -330 2130 -230 {lab=chop}
+N 2050 -280 2130 -280 {lab=chop}
+N 2170 -300 2170 -260 {lab=chopb}
+N 2170 -280 2260 -280 {lab=chopb}
+C {lab_pin.sym} 2260 -280 0 1 {name=l32 lab=chopb}
+T {chopb: minimum inverter, about
+1 ns edges into the 12 switch gates
+(about 30 fF a phase); chop is 0
+in power-down, so it draws nothing} 2290 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 -20 0 0 {name=MSI1N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2260 -20 0 1 {name=MSI1P L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 2120 -50 2240 -50 {lab=inn}
+N 2120 10 2240 10 {lab=g1}
+N 2180 -50 2180 -100 {lab=inn}
+C {lab_pin.sym} 2180 -100 3 0 {name=l33 lab=inn}
+N 2180 10 2180 60 {lab=g1}
+C {lab_pin.sym} 2180 60 1 0 {name=l34 lab=g1}
+C {lab_pin.sym} 2120 -20 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 2240 -20 0 0 {name=l36 lab=vdd}
+C {lab_pin.sym} 2080 -20 0 0 {name=l37 lab=chopb}
+C {lab_pin.sym} 2280 -20 0 1 {name=l38 lab=chop}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 -20 0 0 {name=MSI2N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2560 -20 0 1 {name=MSI2P L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 2420 -50 2540 -50 {lab=inp}
+N 2420 10 2540 10 {lab=g1}
+N 2480 -50 2480 -100 {lab=inp}
+C {lab_pin.sym} 2480 -100 3 0 {name=l39 lab=inp}
+N 2480 10 2480 60 {lab=g1}
+C {lab_pin.sym} 2480 60 1 0 {name=l40 lab=g1}
+C {lab_pin.sym} 2420 -20 0 1 {name=l41 lab=vss}
+C {lab_pin.sym} 2540 -20 0 0 {name=l42 lab=vdd}
+C {lab_pin.sym} 2380 -20 0 0 {name=l43 lab=chop}
+C {lab_pin.sym} 2580 -20 0 1 {name=l44 lab=chopb}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 -20 0 0 {name=MSI3N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2860 -20 0 1 {name=MSI3P L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 2720 -50 2840 -50 {lab=inp}
+N 2720 10 2840 10 {lab=g2}
+N 2780 -50 2780 -100 {lab=inp}
+C {lab_pin.sym} 2780 -100 3 0 {name=l45 lab=inp}
+N 2780 10 2780 60 {lab=g2}
+C {lab_pin.sym} 2780 60 1 0 {name=l46 lab=g2}
+C {lab_pin.sym} 2720 -20 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 2840 -20 0 0 {name=l48 lab=vdd}
+C {lab_pin.sym} 2680 -20 0 0 {name=l49 lab=chopb}
+C {lab_pin.sym} 2880 -20 0 1 {name=l50 lab=chop}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 -20 0 0 {name=MSI4N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3160 -20 0 1 {name=MSI4P L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 3020 -50 3140 -50 {lab=inn}
+N 3020 10 3140 10 {lab=g2}
+N 3080 -50 3080 -100 {lab=inn}
+C {lab_pin.sym} 3080 -100 3 0 {name=l51 lab=inn}
+N 3080 10 3080 60 {lab=g2}
+C {lab_pin.sym} 3080 60 1 0 {name=l52 lab=g2}
+C {lab_pin.sym} 3020 -20 0 1 {name=l53 lab=vss}
+C {lab_pin.sym} 3140 -20 0 0 {name=l54 lab=vdd}
+C {lab_pin.sym} 2980 -20 0 0 {name=l55 lab=chop}
+C {lab_pin.sym} 3180 -20 0 1 {name=l56 lab=chopb}
+T {input chopper: chop 0 puts inn on M1 (g1) and inp on M2 (g2), chop 1 the reverse.
+lvt transmission gates: one of the two conducts over the whole 0.4 to 0.9 V input
+common mode with 1.62 V of gate drive, a few kOhm against M1's or M2's gate (about
+0.4 pF), a pole far above the loop's crossover; small, for little charge injection} 2050 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2150 400 0 0 {name=MSO1 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 2170 370 2170 320 {lab=n0}
+C {lab_pin.sym} 2170 320 3 0 {name=l57 lab=n0}
+N 2170 430 2170 480 {lab=da}
+C {lab_pin.sym} 2170 480 1 0 {name=l58 lab=da}
+C {lab_pin.sym} 2170 400 0 1 {name=l59 lab=vdd}
+C {lab_pin.sym} 2130 400 0 0 {name=l60 lab=chop}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2450 400 0 0 {name=MSO2 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 2470 370 2470 320 {lab=n1}
+C {lab_pin.sym} 2470 320 3 0 {name=l61 lab=n1}
+N 2470 430 2470 480 {lab=db}
+C {lab_pin.sym} 2470 480 1 0 {name=l62 lab=db}
+C {lab_pin.sym} 2470 400 0 1 {name=l63 lab=vdd}
+C {lab_pin.sym} 2430 400 0 0 {name=l64 lab=chop}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2750 400 0 0 {name=MSO3 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 2770 370 2770 320 {lab=n1}
+C {lab_pin.sym} 2770 320 3 0 {name=l65 lab=n1}
+N 2770 430 2770 480 {lab=da}
+C {lab_pin.sym} 2770 480 1 0 {name=l66 lab=da}
+C {lab_pin.sym} 2770 400 0 1 {name=l67 lab=vdd}
+C {lab_pin.sym} 2730 400 0 0 {name=l68 lab=chopb}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3050 400 0 0 {name=MSO4 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 3070 370 3070 320 {lab=n0}
+C {lab_pin.sym} 3070 320 3 0 {name=l69 lab=n0}
+N 3070 430 3070 480 {lab=db}
+C {lab_pin.sym} 3070 480 1 0 {name=l70 lab=db}
+C {lab_pin.sym} 3070 400 0 1 {name=l71 lab=vdd}
+C {lab_pin.sym} 3030 400 0 0 {name=l72 lab=chopb}
+T {output chopper: da (M1 with the load M3) and db (M2 with M4) go to the diode node n0
+and the output n1, swapped by chop, so the pair and the mirror load change sides
+together and the load's mismatch changes sign too. lvt PMOS: n0 and n1 sit 0.6 to
+0.9 V below vdd. No DC current flows through them (n0 holds only the mirror gates,
+n1 only M6's gate and CC), so they set only a far pole with n0's gate load} 2050 520 0 0 0.2 0.2 {}

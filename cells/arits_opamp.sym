@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 140 {}
-L 4 80 140 -80 140 {}
-L 4 -80 140 -80 -20 {}
+L 4 80 -20 80 160 {}
+L 4 80 160 -80 160 {}
+L 4 -80 160 -80 -20 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
 L 4 -100 0 -80 0 {}
 T {vdd} -75 -6 0 0 0.2 0.2 {}
@@ -35,5 +35,8 @@ T {out} 75 -6 0 1 0.2 0.2 {}
 B 5 -102.5 117.5 -97.5 122.5 {name=byp dir=in}
 L 4 -100 120 -80 120 {}
 T {byp} -75 114 0 0 0.2 0.2 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=chop dir=in}
+L 4 -100 140 -80 140 {}
+T {chop} -75 134 0 0 0.2 0.2 {}
 T {@symname} -60 -40 0 0 0.2 0.2 {}
 T {@name} 60 -40 0 0 0.2 0.2 {}

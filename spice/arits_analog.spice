@@ -1,6 +1,7 @@
 * ARITS analog sensor: PTAT core, V_EB threshold, two-ramp relaxation oscillator
-* Hand-written level above the leaf cells. run (1.8 V logic, high = convert) comes from the
-* controller; osc goes back to it. The latch makes pd = NOT run for every block.
+* Hand-written level above the leaf cells. run (1.8 V logic, high = convert) and chop (the op-amp's
+* chopper phase, toggled on every synchronised rising osc edge) come from the controller; osc goes
+* back to it. The latch makes pd = NOT run for every block.
 *
 * Ramp A charges C_R with ia from 0 V; when it crosses veb, comparator A fires set_a, the latch
 * resets ramp A and releases ramp B, which does the same through comparator B and set_b:
@@ -10,12 +11,12 @@
 
 .include arits_core.spice
 
-.subckt arits_analog vdd vss run osc
+.subckt arits_analog vdd vss run chop osc
 * latch, reset drivers, osc buffer and the pd buffer
 xlatch vdd vss run pd set_a set_b rdy rst_a rst_b osc arits_latch
 * PTAT core with its op-amp, start-up and PTAT copies: ia, ib to the ramps, icmpa, icmpb to the
 * comparators, ith to the threshold; rdy once the core and V_EB have settled
-xcore  vdd vss pd veb ith ia ib icmpa icmpb rdy arits_core
+xcore  vdd vss pd chop veb ith ia ib icmpa icmpb rdy arits_core
 * threshold V_EB(T) from Q3 on ith
 xvbe   vdd vss pd ith veb arits_vbe
 * two ramp capacitors with reset and power-down switches
@@ -40,4 +41,5 @@ cw_set_b  set_b  vss 3f
 cw_rst_a  rst_a  vss 3f
 cw_rst_b  rst_b  vss 3f
 cw_osc    osc    vss 5f
+cw_chop   chop   vss 5f
 .ends arits_analog

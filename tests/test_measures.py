@@ -106,7 +106,10 @@ def osc_answers(name):
     per = [p[f"p{k}"] for k in range(1, 12)]
     edges = [p["t1"] + sum(per[:k]) for k in range(11)]  # edges 1 to 11
     ps = (edges[9] - edges[5]) / 4  # periods 6 to 9
-    first = next((k for k in range(5) if abs(per[k] - ps) <= 0.01 * ps), 5)
+    # each period against its own chop phase: the periods among 6 to 9 of its parity
+    ps_odd, ps_even = (per[6] + per[8]) / 2, (per[5] + per[7]) / 2
+    phase = [ps_odd if k % 2 == 0 else ps_even for k in range(5)]  # periods 1 to 5
+    first = next((k for k in range(5) if abs(per[k] - phase[k]) <= 0.01 * phase[k]), 5)
     p7, p8 = per[6], per[7]
     # ramp A's straight line meets veb at y = ea + (ya - ea)/ka, before or after its reset
     reach_a = p["ea"] + (p["ya"] - p["ea"]) / p["ka"]
@@ -117,7 +120,7 @@ def osc_answers(name):
         "settled_period_us": ps * 1e6,
         "first_period_us": per[0] * 1e6,
         "startup_us": (edges[first] - TRUN) * 1e6,
-        "first_period_error_pct": abs(per[0] - ps) / ps * 100,
+        "first_period_error_pct": abs(per[0] - ps_odd) / ps_odd * 100,
         "dead_a_ns": dead_a * 1e9,
         "dead_b_ns": dead_b * 1e9,
         "dead_time_pct": (dead_a + dead_b) / p7 * 100,
@@ -159,6 +162,94 @@ def test_first_settled_is_period_6_when_none_of_1_to_5_settle(tmp_path):
     want = check_osc("osc_none_settled.sp", tmp_path)
     assert want["first"] == 6
     assert want["first_period_error_pct"] == pytest.approx(20)
+
+
+def test_each_period_is_judged_against_its_own_chop_phase(tmp_path):
+    # periods alternate about 1.013 and 0.988 us, as a chopped offset makes them: period 1 is
+    # 1.7 % off its phase, period 2 within 1 % of its own; against the mean of both phases none
+    # of periods 1 to 5 would settle
+    want = check_osc_periods("osc_chop_phases.sp", tmp_path)
+    assert want["first"] == 2
+    assert want["first_period_error_pct"] == pytest.approx(100 * (1.03 - 1.013) / 1.013)
+
+
+# ---------------------------------------------------------------- chop phases (osc bench)
+
+def chop_answers(name):
+    """The chop figures of a case: chop high in the odd periods (the even with cinv = 1), the
+    core voltage vr0*(1 + t/drift) + vcs*chf, chf following chop (-1, +1) with a lag tauc."""
+    p = deck_params("standin_analog.spice", ".subckt standin_analog")
+    p.update(deck_params(name, "xdut "))
+    per = [p[f"p{k}"] for k in range(1, 12)]
+    edges = [p["t1"] + sum(per[:k]) for k in range(11)]
+    odd, even = (per[6] + per[8]) / 2, (per[5] + per[7]) / 2  # periods 7, 9 and 6, 8
+    sign = -1 if p["cinv"] > 0.5 else 1  # chf in period 7
+    e7, e8 = edges[6], edges[7]
+    tc = e7 + p["yc"] * per[6]
+
+    def vr(t):
+        lag = math.exp(-(t - tc) / p["tauc"]) if t >= tc else 1.0
+        return p["vr0"] * (1 + t / p["drift"]) + sign * p["vcs"] * (1 - 2 * lag)
+
+    band = 1e-3 * abs(vr(e8))
+    settle = p["tauc"] * math.log(2 * p["vcs"] / band)
+    return {
+        "period_chop1_us": (odd if sign > 0 else even) * 1e6,
+        "period_chop0_us": (even if sign > 0 else odd) * 1e6,
+        "chop_step_pct": (vr(e8) - vr(e7)) / vr(e7) * 100,
+        "chop_settle_us": settle * 1e6,
+        "chop_settle_pct": settle / per[6] * 100,
+    }
+
+
+# the settling time is read at the last simulation point outside the band (1 ns steps)
+CHOP_TOL = {"period_chop0_us": 1e-5, "period_chop1_us": 1e-5, "chop_step_pct": 2e-3,
+            "chop_settle_us": 3e-3, "chop_settle_pct": 0.3}
+
+
+def check_osc_periods(name, tmp_path):
+    """The period figures of a case (no dead-time nets in the chop cases)."""
+    want = osc_answers(name)
+    r = run(name, tmp_path)
+    for fig in ("settled_period_us", "first_period_us", "startup_us", "first_period_error_pct"):
+        assert r.value(fig) == pytest.approx(want[fig], abs=OSC_TOL[fig]), fig
+    return want
+
+
+def check_chop(name, tmp_path):
+    want = chop_answers(name)
+    r = run(name, tmp_path)
+    assert r.value("chop_alternates") == 1
+    for fig, tol in CHOP_TOL.items():
+        assert r.value(fig) == pytest.approx(want[fig], abs=tol), fig
+    return want
+
+
+def test_chop_phases_known_answer(tmp_path):
+    # chop high in the odd periods: phase 1 holds periods 7 and 9 (1.013 us), phase 0 periods 6
+    # and 8 (0.988 us); the core voltage steps from 49 to 51 mV, within 0.1 % after ln(39) lags
+    want = check_chop("osc_chop_phases.sp", tmp_path)
+    assert want["period_chop1_us"] == pytest.approx(1.013)
+    assert want["chop_settle_us"] == pytest.approx(0.1835, abs=1e-3)
+
+
+def test_chop_phases_inverted_swap(tmp_path):
+    # the same periods with chop high in the even ones: the phases' periods swap, the step falls
+    want = check_chop("osc_chop_inverted.sp", tmp_path)
+    assert want["period_chop0_us"] == pytest.approx(1.013)
+    assert want["chop_step_pct"] < 0
+
+
+def test_chop_held_still_prints_no_phase_figures(tmp_path):
+    r = run("osc_chop_still.sp", tmp_path)
+    assert r.value("chop_alternates") == 0
+    for name in CHOP_TOL:
+        assert name not in r.figures, r.log()
+
+
+def test_chop_phases_fail_without_chop(tmp_path):
+    r = run("osc_chop_unsaved.sp", tmp_path)
+    r.assert_fails("chop_alternates", *CHOP_TOL)
 
 
 def test_osc_without_edges_fails(tmp_path):
@@ -245,12 +336,15 @@ def test_sleep_current_fails_without_the_supply_source(tmp_path):
 
 # ---------------------------------------------------------------- loop bench
 
-def loop_gain(name, f):
-    """T(j 2 pi f) of a loop case: T = -A(s)*rin/(rin + ro) with rin = 3k, ro = 1k."""
+def loop_gain(name, f, **changes):
+    """T(j 2 pi f) of a loop case: T = -A(s)*rin/(rin + ro) with rin = 3k, ro = 1k. changes
+    replace the case's parameters (a chop case's second read)."""
     p = deck_params(name, ".param a0")
+    p.update(changes)
     s = 2j * np.pi * f
     k = 3e3 / (3e3 + 1e3)
-    if name in ("loop_two_pole.sp", "loop_no_crossing.sp", "loop_missing_probe.sp"):
+    if name in ("loop_two_pole.sp", "loop_no_crossing.sp", "loop_missing_probe.sp",
+                "loop_chop_first_worse.sp", "loop_chop_second_worse.sp"):
         a = -p["a0"] / ((1 + s / (2 * np.pi * p["f1"])) * (1 + s / (2 * np.pi * p["f2"])))
     elif name == "loop_positive_feedback.sp":
         a = p["a0"] / ((1 + s / (2 * np.pi * p["f1"])) * (1 + s / (2 * np.pi * p["f2"])))
@@ -282,14 +376,14 @@ def loop_phase_start(name):
     return float(np.degrees(np.angle(loop_gain(name, F0))))
 
 
-def loop_crossings(name):
+def loop_crossings(name, **changes):
     """Every 0 dB crossing from 10 Hz to 1 GHz, down or up: (frequency, margin). The phase is
     continuous from its principal value at 10 Hz, never wrapped, and d is its turn from the
     reference there: 0, or +-180 (the nearer) when the phase at 10 Hz is more than 90 degrees
     from 0 (positive feedback). Negative feedback: 180 + d with lag (d <= 0), -d with lead;
     positive feedback: -|d|."""
     f = np.logspace(1, 9, 400001)
-    t = loop_gain(name, f)
+    t = loop_gain(name, f, **changes)
     # a point exactly on a zero of T (the notch's, at 100 kHz) has no phase: left out, the phase
     # turns by just under +180 degrees across it, as across a notch with the least loss
     f, t = f[t != 0], t[t != 0]
@@ -307,9 +401,9 @@ def loop_crossings(name):
     return out
 
 
-def loop_margin(name):
+def loop_margin(name, **changes):
     """(margin, frequency) of the worst crossing."""
-    pm, fu = min((pm, fu) for fu, pm in loop_crossings(name))
+    pm, fu = min((pm, fu) for fu, pm in loop_crossings(name, **changes))
     return pm, fu
 
 
@@ -397,6 +491,26 @@ def test_loop_without_a_crossing_fails(tmp_path):
     assert loop_crossings("loop_no_crossing.sp") == []
     r = run("loop_no_crossing.sp", tmp_path)
     r.assert_fails("ugf_hz", "phase_margin_deg", "pm_hz")
+
+
+@pytest.mark.parametrize("name", ["loop_chop_first_worse.sp", "loop_chop_second_worse.sp"])
+def test_loop_in_two_chop_phases_reads_the_worse(name, tmp_path):
+    # each phase's figures under its own tag, and phase_margin_deg the worse, in either order
+    p = deck_params(name, ".param a0")
+    pm0, f0 = loop_margin(name)
+    pm1, f1 = loop_margin(name, f2=p["f2b"])
+    r = run(name, tmp_path)
+    assert r.value("phase_margin_chop0_deg") == pytest.approx(pm0, abs=0.1)
+    assert r.value("phase_margin_chop1_deg") == pytest.approx(pm1, abs=0.1)
+    assert r.value("pm_chop0_hz") == pytest.approx(f0, rel=2e-3)
+    assert r.value("pm_chop1_hz") == pytest.approx(f1, rel=2e-3)
+    assert abs(pm0 - pm1) > 5
+    assert r.value("phase_margin_deg") == pytest.approx(min(pm0, pm1), abs=0.1)
+
+
+def test_loop_in_two_chop_phases_fails_when_one_read_fails(tmp_path):
+    r = run("loop_chop_second_fails.sp", tmp_path)
+    r.assert_fails("phase_margin_chop1_deg", "phase_margin_deg")
 
 
 def test_loop_without_the_probe_vz_fails(tmp_path):

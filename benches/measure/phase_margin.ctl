@@ -16,7 +16,16 @@
 * then needs the open-loop poles, which T alone does not give. A positive-feedback crossing reads
 * -|d|, 0 or below. The margin is read between the sweep's points by linear interpolation in
 * frequency, as meas does. vz and iz are left as found.
+* A deck that reads the loop more than once (the chop phases) sets pm_tag first (pm_tag = _chop0):
+* each name then carries it before its unit (phase_margin_chop0_deg, ugf_chop0_hz, pm_chop0_hz,
+* loop_gain_dc_chop0_db), and pm_last holds the margin for the deck to compare.
 .control
+unset pm_last
+if $?pm_tag
+  set pm_sfx = $pm_tag
+else
+  set pm_sfx = ""
+end
 ac dec 1000 10 1g
 let tv = -v(oo)/v(vg)
 set tvplot = $curplot
@@ -31,7 +40,7 @@ let tl = ({$tvplot}.tv*ti - 1)/({$tvplot}.tv + ti + 2)
 let tdb = db(tl)
 let tph = 180/pi*cph(tl)
 let tdc = tdb[0]
-echo "loop_gain_dc_db = $&tdc"
+echo "loop_gain_dc{$pm_sfx}_db = $&tdc"
 * the first crossing; it fails when |T| never crosses 1, and every figure below rests on it
 meas ac fu when tdb=0
 * the reference: 0, or +-180 for positive feedback (pf = 1)
@@ -55,7 +64,8 @@ let fw = vecmax((pmx eq pmw)*cr*fx)
 let ugf = fu + 0*pmw
 let pm = pmw + 0*fu
 let pmf = fw + 0*fu
-echo "ugf_hz = $&ugf"
-echo "phase_margin_deg = $&pm"
-echo "pm_hz = $&pmf"
+echo "ugf{$pm_sfx}_hz = $&ugf"
+echo "phase_margin{$pm_sfx}_deg = $&pm"
+echo "pm{$pm_sfx}_hz = $&pmf"
+set pm_last = "$&pm"
 .endc

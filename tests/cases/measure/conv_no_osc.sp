@@ -22,13 +22,16 @@ vn0 navg0 0 1.8
 
 abin [clk en navg2 navg1 navg0 osc] [dclk den dn2 dn1 dn0 dosc] bin
 .model bin adc_bridge in_low=0.9 in_high=0.9
-actrl [dclk den dn2 dn1 dn0 dosc] [drun dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 ddone] ctrl
+actrl [dclk den dn2 dn1 dn0 dosc] [drun dchop dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0
++ ddone] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["build/rtl/arits_ctrl.vvp"]
-about [drun ddone dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] [runb done c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] bout
+about [drun dchop ddone dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0]
++ [runb chopb done c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] bout
 .model bout dac_bridge out_low=0 out_high=1.8 t_rise=1n t_fall=1n
 rrun runb run 1k
+rchop chopb chop 1k
 
-xana vdd vss run osc arits_analog t1=1m
+xana vdd vss run chop osc arits_analog t1=1m
 
 .control
 set num_threads=1

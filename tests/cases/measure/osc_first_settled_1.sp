@@ -7,7 +7,7 @@ Measurement test: period 1 settled (period 3 also), dead time A shorter than B
 vdd vdd 0 1.8
 vrun runsrc 0 pwl(0 0 2u 0 2.001u 1.8)
 rrun runsrc run 1k
-xdut vdd 0 run osc standin_analog t1=3u p1=1.004u p2=1.05u p3=1.003u p4=1.02u p5=0.999u
+xdut vdd 0 run chop osc standin_analog t1=3u p1=1.004u p2=1.05u p3=1.003u p4=1.02u p5=0.999u
 + p6=0.99u p7=1.01u p8=0.995u p9=1.005u p10=1.2u p11=1u fa0=0.02 fa1=0.001 fb0=0.04 fb1=0.002
 cosc osc 0 10f
 

@@ -5,7 +5,7 @@ Measurement test: no osc edge in the run
 vdd vdd 0 1.8
 vrun runsrc 0 pwl(0 0 2u 0 2.001u 1.8)
 rrun runsrc run 1k
-xdut vdd 0 run osc standin_analog t1=20u
+xdut vdd 0 run chop osc standin_analog t1=20u
 cosc osc 0 10f
 
 .control

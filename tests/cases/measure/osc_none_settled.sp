@@ -6,7 +6,7 @@ Measurement test: none of periods 1 to 5 settled
 vdd vdd 0 1.8
 vrun runsrc 0 pwl(0 0 2u 0 2.001u 1.8)
 rrun runsrc run 1k
-xdut vdd 0 run osc standin_analog t1=4u p1=0.8u p2=1.1u p3=0.9u p4=1.015u p5=0.985u
+xdut vdd 0 run chop osc standin_analog t1=4u p1=0.8u p2=1.1u p3=0.9u p4=1.015u p5=0.985u
 + p6=1u p7=1u p8=1u p9=1u p10=1u p11=1u
 cosc osc 0 10f
 

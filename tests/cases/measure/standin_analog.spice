@@ -15,10 +15,14 @@
 * with fa_k = fa0 + fa1*k and fb_k = fb0 + fb1*k, so that in period k
 *   dead A = fa_k * P_k   and   dead B = fb_k * P_k + ea * P_(k+1).
 * Supply current: i0 + i1*k in period k (i0 before the first edge). Core: vb - qe =
-* vr0*(1 + vr1*(vdd - 1.62)/0.36)*(1 + time/100u). hold_b = 1 keeps rst_b high from period 7 on.
-.subckt standin_analog vdd vss run osc t1=3u p1=1u p2=1u p3=1u p4=1u p5=1u p6=1u p7=1u p8=1u
+* vr0*(1 + vr1*(vdd - 1.62)/0.36)*(1 + time/drift) + vcs*chf. hold_b = 1 keeps rst_b high from
+* period 7 on.
+* chop (an output here: it stands in for the controller's too) is 0 before y = yc of period 1 and
+* toggles at y = yc of every period, so it is high in the odd periods; cinv = 1 inverts it, still = 1
+* holds it at 0. chf follows chop (-1 low, +1 high) through a first-order lag of tauc.
+.subckt standin_analog vdd vss run chop osc t1=3u p1=1u p2=1u p3=1u p4=1u p5=1u p6=1u p7=1u p8=1u
 + p9=1u p10=1u p11=1u ea=0.005 ya=0.45 fa0=0.02 fa1=0.001 fb0=0.03 fb1=0.001 i0=20u i1=1u
-+ vr0=50m vr1=0 hold_b=0 ka=1
++ vr0=50m vr1=0 hold_b=0 ka=1 yc=0.08 cinv=0 still=0 vcs=0 tauc=50n drift=100u
 .param t2={t1+p1} t3={t2+p2} t4={t3+p3} t5={t4+p4} t6={t5+p5} t7={t6+p6} t8={t7+p7}
 .param t9={t8+p8} t10={t9+p9} t11={t10+p10} t12={t11+p11}
 .param w=0.004 veb=0.6
@@ -41,15 +45,21 @@ brampa ramp_a vss v = (v(y) >= ea && v(y) < ya + v(fa)) ? ka*veb*(v(y) - ea)/(ya
 brampb ramp_b vss v = v(y) < ea ? v(vdd) : (v(y) < ya + v(fa) ? 0 : veb*(v(y) - ya - v(fa))/(1 -
 + v(fb) - ya - v(fa)))
 bidd vdd vss i = v(phi) < 0 ? i0 : i0 + i1*v(k)
-xcore vdd vss standin_core vr0={vr0} vr1={vr1}
+* chop: q toggles counted, its parity
+bq q vss v = floor(v(phi) - yc) + 1
+bchop chop vss v = still > 0.5 ? 0 : v(vdd)*abs(cinv - (v(q) - 2*floor(v(q)/2)))
+bchs chs vss v = 2*v(chop)/v(vdd) - 1
+rchf chs chf 1k
+cchf chf vss {tauc/1k}
+xcore vdd vss chf standin_core vr0={vr0} vr1={vr1} vcs={vcs} drift={drift}
 .ends standin_analog
 
-.subckt standin_core vdd vss vr0=50m vr1=0
-xptat vdd vss vb standin_ptat vr0={vr0} vr1={vr1}
+.subckt standin_core vdd vss chf vr0=50m vr1=0 vcs=0 drift=100u
+xptat vdd vss chf vb standin_ptat vr0={vr0} vr1={vr1} vcs={vcs} drift={drift}
 rvb vb vss 1meg
 .ends standin_core
 
-.subckt standin_ptat vdd vss vb vr0=50m vr1=0
+.subckt standin_ptat vdd vss chf vb vr0=50m vr1=0 vcs=0 drift=100u
 vqe qe vss 0.7
-bvb vb vss v = v(qe) + vr0*(1 + vr1*(v(vdd) - 1.62)/0.36)*(1 + time/100u)
+bvb vb vss v = v(qe) + vr0*(1 + vr1*(v(vdd) - 1.62)/0.36)*(1 + time/drift) + vcs*v(chf)
 .ends standin_ptat

@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 vrun runsrc 0 pwl(0 0 2u 0 2.001u {vdd})
 rrun runsrc run 1k
 .param per={1u*(1 + 0.1*(vdd - 1.62)/0.36)}
-xdut vdd 0 run osc standin_analog t1={vdd > 1.9 ? 50u : 3u} p1={per} p2={per} p3={per}
+xdut vdd 0 run chop osc standin_analog t1={vdd > 1.9 ? 50u : 3u} p1={per} p2={per} p3={per}
 + p4={per} p5={per} p6={per} p7={per} p8={per} p9={per} p10={per} p11={per} vr0=50m vr1=0.02
 cosc osc 0 10f
 
