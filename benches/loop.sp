@@ -41,8 +41,12 @@ vla ia 0 0.45
 vlb ib 0 0.45
 vca icmpa 0 0.6
 vcb icmpb 0 0.6
-* operating-point hints toward the running state (the start-up cell makes it the only one)
-.nodeset v(vg)={vdd-0.75} v(oo)={vdd-0.75} v(va)=0.65 v(vb)=0.65
+* operating-point hints toward the running state, at its values at tt. The start-up is held off once
+* rdy is high, so the core's zero-current state is a solution too, and with the chopped op-amp
+* Newton fell to it from vg, va and vb alone (at tt, and in one phase of 3 of 20 mismatch
+* samples): every net of the core's level is hinted
+.nodeset v(vg)={vdd-0.75} v(oo)={vdd-0.75} v(va)=0.7 v(vb)=0.7 v(veb)=0.7 v(ith)=0.7 v(ithq)=0.7
+.nodeset v(iop)=0.63 v(icopy)=0.64 v(kg)=0 v(vc)=0.45 v(rdy)={vdd}
 
 .control
 set num_threads=1

@@ -16,8 +16,9 @@ class MeasureError(Exception):
     """A figure could not be read from a simulation's output."""
 
 
-def run_ngspice(folder, deck_name, text, log_name):
-    """Write the deck into folder and run it in batch mode there; raise on a failed run."""
+def run_ngspice(folder, deck_name, text, log_name, accept=()):
+    """Write the deck into folder and run it in batch mode there; raise on a failed run. A log
+    line that matches one of the regular expressions in accept (whole line) does not void it."""
     with open(os.path.join(folder, deck_name), "w") as f:
         f.write(text)
     with open(os.path.join(folder, log_name), "w") as log:
@@ -27,6 +28,8 @@ def run_ngspice(folder, deck_name, text, log_name):
         raise MeasureError(f"ngspice failed on {deck_name} (exit {r.returncode}), see {log_name}")
     with open(os.path.join(folder, log_name)) as f:
         for line in f:
+            if any(re.fullmatch(a, line.strip()) for a in accept):
+                continue
             if NGSPICE_TROUBLE.search(line):
                 raise MeasureError(f"{log_name}: {line.strip()}")
 

@@ -1,8 +1,11 @@
 ARITS supply sensitivity: settled period and core current at 1.62 V and at 1.98 V
 * The whole analog sensor wakes from power-down at 1.62 V, and again (reset) at 1.98 V, at the
-* bench's temperature (27 C). Each run: the controller (RTL in Icarus through d_cosim, as in the osc
-* bench, navg = 4) raises run on its third clk32 edge after en rises at 1.9 us, and drives chop as
-* in a conversion, toggled on every synchronised rising osc edge; run and chop reach the sensor
+* bench's temperature (27 C). Each run: run low for 2 us, then high through 1 kOhm with a 1 ns
+* edge. chop comes from the controller's own chop logic in XSPICE gates on clk32: osc through two
+* synchronising flops, the rising edge found against a third, and a toggle flop clocked by clk32,
+* all cleared while run is low, so chop changes on the third clk32 edge after each rising osc edge
+* as in the controller. The controller itself (d_cosim, as in the osc bench) cannot be used here:
+* its co-simulation does not survive the reset between the two supplies. chop reaches the sensor
 * through the output bridge (1 ns edge) and 1 kOhm. The settled period is the mean of periods 6 to
 * 9 after run rises (rising osc edges, two in each chop phase), the
 * core current is read as the voltage across R1 in the PTAT cell (vb to Q2's emitter qe),
@@ -18,25 +21,31 @@ ARITS supply sensitivity: settled period and core current at 1.62 V and at 1.98 
 
 vdd vdd 0 {vdd}
 
-* clk32 (32 MHz, first rising edge at 5 ns) and en through 1 kOhm with 1 ns edges; navg = 4
+vrun runsrc 0 pwl(0 0 2u 0 2.001u {vdd})
+rrun runsrc run 1k
+
+* clk32 (32 MHz, first rising edge at 5 ns) through 1 kOhm with 1 ns edges
 vclk clks 0 pulse(0 {vdd} 5n 1n 1n 14.625n 31.25n)
 rclk clks clk 1k
-ven ens 0 pwl(0 0 1.9u 0 1.901u {vdd})
-ren ens en 1k
-vn2 navg2 0 {vdd}
-vn1 navg1 0 0
-vn0 navg0 0 0
 
-* the controller: inputs clk en navg[2:0] osc, outputs run chop count[15:0] done, in port order;
-* run and chop drive the analog sensor, count and done are left unread
-abin [clk en navg2 navg1 navg0 osc] [dclk den dn2 dn1 dn0 dosc] bin
+* the controller's chop logic: synchroniser os1, os2, edge against os3, toggle flop; clear = run low
+abin [clk run osc] [dclk drun dosc] bin
 .model bin adc_bridge in_low={vdd/2} in_high={vdd/2}
-actrl [dclk den dn2 dn1 dn0 dosc] [drun dchop dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4
-+ dc3 dc2 dc1 dc0 ddone] ctrl
-.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/arits_ctrl.vvp"]
-about [drun dchop] [runb chopb] bout
+azero dzero zero
+.model zero d_pulldown
+aclr drun dclr inv
+.model inv d_inverter rise_delay=0.1n fall_delay=0.1n
+aos1 dosc dclk dzero dclr dos1 dnos1 dff
+aos2 dos1 dclk dzero dclr dos2 dnos2 dff
+aos3 dos2 dclk dzero dclr dos3 dnos3 dff
+.model dff d_dff clk_delay=0.3n set_delay=0.3n reset_delay=0.3n rise_delay=0.1n fall_delay=0.1n
+aedge [dos2 dnos3] dedge and2
+.model and2 d_and rise_delay=0.1n fall_delay=0.1n
+anext [dedge dchop] dnext xor2
+.model xor2 d_xor rise_delay=0.1n fall_delay=0.1n
+achop dnext dclk dzero dclr dchop dnchop dff
+about [dchop] [chopb] bout
 .model bout dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
-rrun runb run 1k
 rchop chopb chop 1k
 
 xdut vdd 0 run chop osc arits_analog

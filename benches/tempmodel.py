@@ -54,6 +54,9 @@ RUN_MARGIN = 1.3                        # run length: 1.3 estimated periods afte
 RUN_TAIL = 300e-9                       # ... plus this
 RUN_CAP = 60e-6                         # and never longer
 NODESET_TEMP = 0.0                      # the first operating point, whose nodes set the others (C)
+# the nodesets' first point may take ngspice's gmin stepping: its dynamic form failing first is
+# no fault so long as the true form that follows completes (a failure of that one still voids it)
+GMIN_FALLBACK = r"Warning: Dynamic gmin stepping failed"
 TMAX = 25e-9                            # transient: largest step (at 10 ns no parameter moves
                                         # by more than 0.3 % of itself, the period by about 2e-5)
 RELTOL = 1e-5                           # DC and transient (the osc bench's: at 1e-4 the
@@ -146,8 +149,12 @@ def deck_head(header, netlist, title, nodesets=None):
 
 
 def nodeset_deck(header, netlist, temp, vdd):
-    """First operating point, at the corner's temperature and supply: all its node voltages."""
+    """First operating point, at the corner's temperature and supply: all its node voltages.
+    Newton from zero and source stepping can both miss it (the op-amp's chopper switches, which
+    carry no DC current, leave its inner nodes weakly tied), so this one point may also take
+    gmin stepping; the points that the figures rest on start from it with gmin stepping off."""
     lines = deck_head(header, netlist, "ARITS tempmodel: nodesets")
+    lines = [ln.replace(" gminsteps=0", "") if ln.startswith(".options") else ln for ln in lines]
     lines += [".control",
               "set num_threads=1",
               "set wr_singlescale",
@@ -333,7 +340,7 @@ def run_conditions(folder, header, netlist, vdd, timing, sweep):
     Returns (sweep points or None, {name: DC point}, {name: timing})."""
     spiceinit(folder)
     run_ngspice(folder, "nodesets.sp", nodeset_deck(header, netlist, NODESET_TEMP, vdd),
-                "nodesets.log")
+                "nodesets.log", accept=(GMIN_FALLBACK,))
     nodesets = os.path.join(folder, "nodesets.spice")
     write_node_cards(read_nodes(os.path.join(folder, "op.txt")), nodesets, ".nodeset",
                      f"nodesets from the operating point at {NODESET_TEMP} C (tempmodel bench)")

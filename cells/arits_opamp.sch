@@ -321,9 +321,10 @@ C {lab_pin.sym} 3140 -20 0 0 {name=l54 lab=vdd}
 C {lab_pin.sym} 2980 -20 0 0 {name=l55 lab=chop}
 C {lab_pin.sym} 3180 -20 0 1 {name=l56 lab=chopb}
 T {input chopper: chop 0 puts inn on M1 (g1) and inp on M2 (g2), chop 1 the reverse.
-lvt transmission gates: one of the two conducts over the whole 0.4 to 0.9 V input
-common mode with 1.62 V of gate drive, a few kOhm against M1's or M2's gate (about
-0.4 pF), a pole far above the loop's crossover; small, for little charge injection} 2050 100 0 0 0.2 0.2 {}
+lvt transmission gates: one of the two conducts over the 0.4 to 0.9 V input common
+mode with 1.62 V of gate drive (at ss, -40 C the inputs sit at 0.86 V, where both
+are weak, but no DC current flows: g1 and g2 follow va and vb within a few mV).
+Small, for little charge injection} 2050 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2150 400 0 0 {name=MSO1 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 2170 370 2170 320 {lab=n0}
 C {lab_pin.sym} 2170 320 3 0 {name=l57 lab=n0}
@@ -354,6 +355,28 @@ C {lab_pin.sym} 3070 400 0 1 {name=l71 lab=vdd}
 C {lab_pin.sym} 3030 400 0 0 {name=l72 lab=chopb}
 T {output chopper: da (M1 with the load M3) and db (M2 with M4) go to the diode node n0
 and the output n1, swapped by chop, so the pair and the mirror load change sides
-together and the load's mismatch changes sign too. lvt PMOS: n0 and n1 sit 0.6 to
-0.9 V below vdd. No DC current flows through them (n0 holds only the mirror gates,
-n1 only M6's gate and CC), so they set only a far pole with n0's gate load} 2050 520 0 0 0.2 0.2 {}
+together and the load's mismatch changes sign too. lvt transmission gates: a PMOS
+alone lost the mirror's diode when da fell during the start-up kick (ss, -40 C,
+1.62 V), and the core locked at five times its current; the NMOS holds it there.
+No DC current flows through them (n0 holds only the mirror gates, n1 only M6's
+gate and CC), so they set only a far pole with n0's gate load} 2050 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2290 400 0 1 {name=MSO1N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 2170 370 2270 370 {}
+N 2170 430 2270 430 {}
+C {lab_pin.sym} 2270 400 0 0 {name=l61 lab=vss}
+C {lab_pin.sym} 2310 400 0 1 {name=l62 lab=chopb}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2590 400 0 1 {name=MSO2N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 2470 370 2570 370 {}
+N 2470 430 2570 430 {}
+C {lab_pin.sym} 2570 400 0 0 {name=l63 lab=vss}
+C {lab_pin.sym} 2610 400 0 1 {name=l64 lab=chopb}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2890 400 0 1 {name=MSO3N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 2770 370 2870 370 {}
+N 2770 430 2870 430 {}
+C {lab_pin.sym} 2870 400 0 0 {name=l65 lab=vss}
+C {lab_pin.sym} 2910 400 0 1 {name=l66 lab=chop}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3190 400 0 1 {name=MSO4N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 3070 370 3170 370 {}
+N 3070 430 3170 430 {}
+C {lab_pin.sym} 3170 400 0 0 {name=l67 lab=vss}
+C {lab_pin.sym} 3210 400 0 1 {name=l68 lab=chop}
