@@ -6,7 +6,8 @@ ARITS threshold: V_EB of Q3 (arits_vbe) at its PTAT current I_th, from the core
 
 vdd vdd 0 {vdd}
 vpd pd 0 0
-xcore vdd 0 pd veb ith ia ib icmpa icmpb rdy arits_core
+vchop chop 0 0
+xcore vdd 0 pd chop veb ith ia ib icmpa icmpb rdy arits_core
 vith ith ithq 0
 xvbe vdd 0 pd ithq veb arits_vbe
 * DC loads of the other copies: ramp capacitors at mid-swing, comparator bias diodes
@@ -14,8 +15,9 @@ vla ia 0 0.45
 vlb ib 0 0.45
 vca icmpa 0 0.6
 vcb icmpb 0 0.6
-* hints toward the running state (the start-up cell makes it the only one)
-.nodeset v(xcore.vg)={vdd-0.75} v(xcore.va)=0.65 v(xcore.vb)=0.65
+* hints toward the running state (the start-up cell makes it the only one), Q2's emitter too
+* (delta-V_EB below vb), as in the loop bench
+.nodeset v(xcore.vg)={vdd-0.75} v(xcore.va)=0.65 v(xcore.vb)=0.65 v(xcore.xptat.qe)=0.6
 
 .control
 set num_threads=1
