@@ -150,8 +150,9 @@ def deck_head(header, netlist, title, nodesets=None):
     return lines
 
 
-def nodeset_deck(header, netlist, temp, vdd):
-    """First operating point, at the corner's temperature and supply: all its node voltages.
+def nodeset_deck(header, netlist, temp, vdd, phase=0, suffix=""):
+    """First operating point, at the corner's temperature and supply, in one chop phase: all its
+    node voltages (the op-amp's inner nodes swap sides with chop, so each phase has its own).
     Newton from zero and source stepping can both miss it (the op-amp's chopper switches, which
     carry no DC current, leave its inner nodes weakly tied), so this one point may also take
     gmin stepping; the points that the figures rest on start from it with gmin stepping off."""
@@ -162,8 +163,9 @@ def nodeset_deck(header, netlist, temp, vdd):
               "set wr_singlescale",
               "set wr_vecnames",
               f"alter vdd {vdd}",
+              f"alter vchop {phase * vdd}",
               f"dc temp {temp} {temp} 1",
-              "wrdata op.txt all",
+              f"wrdata op{suffix}.txt all",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
@@ -203,34 +205,35 @@ def tag(temp):
     return f"m{-int(temp)}" if temp < 0 else f"{int(temp)}"
 
 
-def dc_deck(header, netlist, nodesets, vdd, timing, sweep=True):
-    """The DC sweep at vdd (if sweep), then the DC point of each timing condition (name, temp,
-    vdd) with all its node voltages. An operating point that starts from another analysis's
-    solution can land on the core's zero-current state (its start-up is held off once rdy is
-    high), so the circuit is reloaded before each point (reset; the run's mismatch stays)."""
-    lines = deck_head(header, netlist, "ARITS tempmodel: DC sweep and DC points", nodesets)
+def dc_deck(header, netlist, nodesets, vdd, timing, sweep=True, phase=0, suffix=""):
+    """In one chop phase: the DC sweep at vdd (if sweep), then the DC point of each timing
+    condition (name, temp, vdd), in phase 0 with all its node voltages. An operating point that
+    starts from another analysis's solution can land on the core's zero-current state (its
+    start-up is held off once rdy is high), so the circuit is reloaded before each point (reset;
+    the run's mismatch stays)."""
+    lines = deck_head(header, netlist, f"ARITS tempmodel: DC sweep and DC points, chop {phase}",
+                      nodesets)
     lines += [".control",
               "set num_threads=1",
               "set wr_singlescale",
               "set wr_vecnames"]
-    for phase, suffix in PHASES:
-        if sweep:
-            lines += [f"* the sweep in chop phase {phase}",
-                      "reset",
-                      f"alter vdd {vdd}",
-                      f"alter vchop {phase * vdd}",
-                      f"dc temp {TEMPS[0]} {TEMPS[-1]} {TEMPS[1] - TEMPS[0]}",
-                      f"wrdata dc_sweep{suffix}.txt {' '.join(DC_VECTORS)}"]
-        for name, temp, v in timing:
-            lines += [f"* {name}: {temp} C, {v} V, chop phase {phase}",
-                      "reset",
-                      f"option temp={temp}",
-                      f"alter vdd {v}",
-                      f"alter vchop {phase * v}",
-                      f"dc temp {temp} {temp} 1",
-                      f"wrdata dc_{name}{suffix}.txt {' '.join(DC_VECTORS)}"]
-            if phase == 0:
-                lines.append(f"wrdata dc_{name}_all.txt all")
+    if sweep:
+        lines += [f"* the sweep in chop phase {phase}",
+                  "reset",
+                  f"alter vdd {vdd}",
+                  f"alter vchop {phase * vdd}",
+                  f"dc temp {TEMPS[0]} {TEMPS[-1]} {TEMPS[1] - TEMPS[0]}",
+                  f"wrdata dc_sweep{suffix}.txt {' '.join(DC_VECTORS)}"]
+    for name, temp, v in timing:
+        lines += [f"* {name}: {temp} C, {v} V, chop phase {phase}",
+                  "reset",
+                  f"option temp={temp}",
+                  f"alter vdd {v}",
+                  f"alter vchop {phase * v}",
+                  f"dc temp {temp} {temp} 1",
+                  f"wrdata dc_{name}{suffix}.txt {' '.join(DC_VECTORS)}"]
+        if phase == 0:
+            lines.append(f"wrdata dc_{name}_all.txt all")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -355,12 +358,17 @@ def run_conditions(folder, header, netlist, vdd, timing, sweep):
     session a timing run, from its DC point. All on the same header, so the same mismatch draw.
     Returns (sweep points or None, {name: DC point}, {name: timing})."""
     spiceinit(folder)
-    run_ngspice(folder, "nodesets.sp", nodeset_deck(header, netlist, NODESET_TEMP, vdd),
-                "nodesets.log", accept=(GMIN_FALLBACK,))
-    nodesets = os.path.join(folder, "nodesets.spice")
-    write_node_cards(read_nodes(os.path.join(folder, "op.txt")), nodesets, ".nodeset",
-                     f"nodesets from the operating point at {NODESET_TEMP} C (tempmodel bench)")
-    run_ngspice(folder, "dc.sp", dc_deck(header, netlist, nodesets, vdd, timing, sweep), "dc.log")
+    for phase, suffix in PHASES:
+        run_ngspice(folder, f"nodesets{suffix}.sp",
+                    nodeset_deck(header, netlist, NODESET_TEMP, vdd, phase, suffix),
+                    f"nodesets{suffix}.log", accept=(GMIN_FALLBACK,))
+        nodesets = os.path.join(folder, f"nodesets{suffix}.spice")
+        write_node_cards(read_nodes(os.path.join(folder, f"op{suffix}.txt")), nodesets, ".nodeset",
+                         f"nodesets from the operating point at {NODESET_TEMP} C, chop {phase} "
+                         "(tempmodel bench)")
+        run_ngspice(folder, f"dc{suffix}.sp",
+                    dc_deck(header, netlist, nodesets, vdd, timing, sweep, phase, suffix),
+                    f"dc{suffix}.log")
     points = None
     if sweep:
         points = [with_phase1(p0, p1) for p0, p1 in
