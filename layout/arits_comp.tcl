@@ -3,8 +3,8 @@
 # Rows of kit devices, wired by hand: m1 stubs from sources, drains and gates, one m2 track a net
 # in the channel between two rows, m3 columns between channels.
 #   row D   regular pfets: pd switches and the hysteresis switch
-#   row C   M3H, the pfet_01v8_lvt mirror D M3 M4 M4 M3 D (ABBA, W 1 a finger), M5, output pfets
-#   row A   nfet_01v8_lvt input pair D M1 M2 M2 M1 D (ABBA; each W 12 as two fingers of 6 about
+#   row C   M3H, the pfet_01v8_lvt mirror D M3 M4 M4 M3 D (ABBA, W 2 L 4 a finger), M5, output pfets
+#   row A   nfet_01v8_lvt input pair D M1 M2 M2 M1 D (ABBA; each W 25 L 2.4 as two fingers of 12.5 about
 #           one drain), gates below;
 #           to its right the second-stage sink and the output nfets, under M5 and the output pfets
 #   row B   nfet_01v8 bias diode and tail units, pd pulls
@@ -81,18 +81,18 @@ proc column {x ys} {
 
 # Rows and channels, bottom to top; tracks 0.7 apart
 set p 0.7
-set yB 0.0;  set yA 6.6;  set yC 26.4;  set yD 37.0
+set yB 0.0;  set yA 6.6;  set yC 32.9;  set yD 44.5
 # channel 0 under row B: its sources and drains
 foreach {n k} {vss 1 tail 2 ibias 3 pdb 4} { set c0($n) [expr {$yB - 0.3 - (5 - $k) * $p}] }
 # channel 1: gates of row B, then gates of row A
 foreach {n k} {ibias 1 pd 2 vss 3 inp 4 inn 5} { set c1($n) [expr {$yB + 2.6 + $k * $p}] }
 # under the sink and output nfets
-foreach {n k} {ibias 1 pd 2 vss 3 o2b 4 out 5} { set c1r($n) [expr {$yA + 3.4 - ($k - 1) * $p}] }
+foreach {n k} {ibias 1 pd 2 vss 3 o2b 4 out 5} { set c1r($n) [expr {$yA + 9.9 - ($k - 1) * $p}] }
 # channel 2: sources and drains of row A, across both rings, sources and drains of row C
-foreach {n k} {tail 1 vss 2 d1 3 d2 4 o2b 5 o2 6} { set c2n($n) [expr {$yA + 7.04 + ($k - 1) * $p}] }
+foreach {n k} {tail 1 vss 2 d1 3 d2 4 o2b 5 o2 6} { set c2n($n) [expr {$yA + 13.54 + ($k - 1) * $p}] }
 foreach {n k} {o2 1 d2 2 o2b 3 d1 4 s5 5 hs 6 vdd 7} { set c2p($n) [expr {$yC - 0.5 - (8 - $k) * $p}] }
 # channel 3: gates of row C, then sources and drains of row D
-foreach {n k} {vddg 1 d1g 2 d2g 3 o2b 4 out 5 d2 6 s5 7 hs 8 d1 9 pdb 10 vdd 11} { set c3($n) [expr {$yC + 2.4 + $k * $p}] }
+foreach {n k} {vddg 1 d1g 2 d2g 3 o2b 4 out 5 d2 6 s5 7 hs 8 d1 9 pdb 10 vdd 11} { set c3($n) [expr {$yC + 3.4 + $k * $p}] }
 # channel 4: gates of row D
 foreach {n k} {pdb 1 pd 2 o2b 3} { set c4($n) [expr {$yD + 2.9 + $k * $p}] }
 
@@ -101,31 +101,31 @@ row 0.0 $yB 0.7 {
     MIN nfet_01v8 0.42 0.5  MPB nfet_01v8 0.42 0.5  MB0 nfet_01v8 2 2
     MT1 nfet_01v8 2 2  MT2 nfet_01v8 2 2  MT3 nfet_01v8 2 2  MT4 nfet_01v8 2 2  MT5 nfet_01v8 2 2
 }
-# Row A: input pair, each device W 12 in two fingers, common centroid, a dummy at each end
-foreach {name x} {DN1 8.0 M1A 10.37 M2A 12.74 M2B 15.11 M1B 17.48 DN2 19.85} {
-    dev $name nfet_01v8_lvt 6 0.5 $x $yA 1 2
+# Row A: input pair, each device W 25 in two fingers, common centroid, a dummy at each end
+foreach {name x} {DN1 8.0 M1A 14.17 M2A 20.34 M2B 26.51 M1B 32.68 DN2 38.85} {
+    dev $name nfet_01v8_lvt 12.5 2.4 $x $yA 1 2
 }
 # second-stage sink and o2 pull with their drains level with the pair's; output nfets, gates up
-dev M6 nfet_01v8 2 2 22.4 [expr {$yA + 4.0}] 1
-dev MPN nfet_01v8 0.42 0.5 25.68 [expr {$yA + 5.58}] 1
-dev MON1 nfet_01v8 0.42 0.15 27.46 [expr {$yA + 5.2}]
-dev MON2 nfet_01v8 0.42 0.35 28.89 [expr {$yA + 5.2}]
-# Row C: M3H; mirror load, two fingers of W 1 each, common centroid, a dummy at each end; M5;
+dev M6 nfet_01v8 2 2 45.4 [expr {$yA + 10.5}] 1
+dev MPN nfet_01v8 0.42 0.5 48.68 [expr {$yA + 12.08}] 1
+dev MON1 nfet_01v8 0.42 0.15 50.46 [expr {$yA + 11.7}]
+dev MON2 nfet_01v8 0.42 0.35 51.89 [expr {$yA + 11.7}]
+# Row C: M3H; mirror load, two fingers of W 2 L 4 each, common centroid, a dummy at each end; M5;
 # the output pfets a micron from the lvt devices, gates down
-row 4.85 $yC 0.5 { M3H pfet_01v8_lvt 0.42 2 }
-row 8.29 $yC 0.3 {
-    DP1 pfet_01v8_lvt 1 1  M3A pfet_01v8_lvt 1 1  M4A pfet_01v8_lvt 1 1
-    M4B pfet_01v8_lvt 1 1  M3B pfet_01v8_lvt 1 1  DP2 pfet_01v8_lvt 1 1  M5 pfet_01v8_lvt 1.6 1
+row 4.85 $yC 0.5 { M3H pfet_01v8_lvt 0.42 4 }
+row 10.3 $yC 0.3 {
+    DP1 pfet_01v8_lvt 2 4  M3A pfet_01v8_lvt 2 4  M4A pfet_01v8_lvt 2 4
+    M4B pfet_01v8_lvt 2 4  M3B pfet_01v8_lvt 2 4  DP2 pfet_01v8_lvt 2 4  M5 pfet_01v8_lvt 1 1
 }
-dev MOP1 pfet_01v8 0.42 0.15 24.7 $yC 1
-dev MOP2 pfet_01v8 0.84 0.35 26.29 $yC 1
+dev MOP1 pfet_01v8 0.42 0.15 47.7 $yC 1
+dev MOP2 pfet_01v8 0.84 0.35 49.29 $yC 1
 # Row D: each switch over what it pulls
 row 3.0 $yD 0.5 { MPL pfet_01v8 0.42 0.5  MIP pfet_01v8 0.42 0.5 }
-row 19.7 $yD 0.5 { MS5 pfet_01v8 2 0.5  MPO pfet_01v8 0.42 0.5  MHS pfet_01v8 0.42 0.15 }
+row 42.7 $yD 0.5 { MS5 pfet_01v8 2 0.5  MPO pfet_01v8 0.42 0.5  MHS pfet_01v8 0.42 0.15 }
 
 # m3 columns of the nets that leave a channel
-array set X {pdb 1.5 pd 2.5 hs 4.3 ibias 5.5 vdd 7.0 vss 8.54 d1 10.0 tail 11.5 d2 14.9 d2b 22.7
-             ibias2 22.0 pd2 23.0 s5 24.0 o2 24.2 vss2 25.0 o2b 28.6 out 30.3}
+array set X {pdb 1.5 pd 2.5 hs 4.3 ibias 5.5 vdd 7.0 vss 8.54 d1 10.0 tail 11.5 d2 27.9 d2b 45.7
+             ibias2 45.0 pd2 46.0 s5 47.0 o2 47.2 vss2 48.0 o2b 51.6 out 53.3}
 
 # Channel 0
 track $c0(vss) {MIN,S MPB,S MB0,S MT1,S MT2,S MT3,S MT4,S MT5,S} [list -1.2 $X(vss)]
@@ -196,10 +196,10 @@ column $X(out) [list $c1r(out) $c3(out)]
 # Guard rings (centre lines): p-tap around the nfets, n-well and n-tap around the pfets,
 # each tied to its rail by a contact on its left side
 set gl -1.2
-box [um $gl] [um [expr {$c0(vss) - 0.9}]] [um 31.2] [um [expr {$c2n(o2) + 0.9}]]
+box [um $gl] [um [expr {$c0(vss) - 0.9}]] [um 54.2] [um [expr {$c2n(o2) + 0.9}]]
 sky130::subconn_guard_draw
 set gp 1.9
-box [um $gp] [um [expr {$c2p(o2) - 0.9}]] [um 29.0] [um [expr {$c4(o2b) + 0.9}]]
+box [um $gp] [um [expr {$c2p(o2) - 0.9}]] [um 52.0] [um [expr {$c4(o2b) + 0.9}]]
 sky130::nwell_draw
 foreach {x y} [list $gl $c0(vss) $gp $c2p(vdd)] {
     box [um [expr {$x - 0.085}]] [um [expr {$y - 0.085}]] [um [expr {$x + 0.085}]] [um [expr {$y + 0.085}]]
@@ -209,7 +209,7 @@ foreach {x y} [list $gl $c0(vss) $gp $c2p(vdd)] {
 
 # Ports, labelled on their tracks
 foreach {name x y} [list vdd 3.5 $c2p(vdd) vss -0.6 $c0(vss) pd 1.0 $c1(pd) ibias 5.0 $c1(ibias) \
-                        inp [lindex $pin(M2A,G) 0] $c1(inp) inn [lindex $pin(M1A,G) 0] $c1(inn) out 28.0 $c3(out)] {
+                        inp [lindex $pin(M2A,G) 0] $c1(inp) inn [lindex $pin(M1A,G) 0] $c1(inn) out 51.0 $c3(out)] {
     box [um $x] [um $y] [um $x] [um $y]
     label $name c m2
     port make
