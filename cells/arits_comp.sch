@@ -31,6 +31,10 @@ offset; weak inversion keeps V_GS low,
 the tail saturated at V_EB 0.45 V, 125 C} 915 -130 0 0 0.2 0.2 {}
 T {MT1 to MT5: tail,
 5 units: 10 uA} 1515 380 0 0 0.2 0.2 {}
+T {CT: tail to vss, 1.3 pF: holds
+the tail when the other ramp is
+reset, so the pair does not kick
+veb (one ramp unit, 25.5 um)} 1560 580 0 0 0.2 0.2 {}
 T {MPO: pd pulls d2
 to vdd, M5 off} 1440 -400 0 0 0.2 0.2 {}
 T {MS5: pd switch on M5:
@@ -188,7 +192,11 @@ N 900 550 1050 550 {lab=vss}
 N 1050 550 1200 550 {lab=vss}
 N 1200 550 1350 550 {lab=vss}
 N 1350 550 1500 550 {lab=vss}
-N 1500 550 1820 550 {lab=vss}
+N 1500 550 1650 550 {lab=vss}
+N 1650 550 1820 550 {lab=vss}
+N 1650 450 1650 550 {lab=vss}
+N 1500 200 1650 200 {lab=tail}
+N 1650 200 1650 390 {lab=tail}
 N 1820 550 1970 550 {lab=vss}
 N 1970 550 2120 550 {lab=vss}
 N 2120 550 2370 550 {lab=vss}
@@ -218,6 +226,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1480 300 0 0 {name=MT5 L=2 W=2 nf=1 mult=1 ad="'i
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -450 0 0 {name=MPO L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -450 0 0 {name=MS5 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -250 0 0 {name=M5 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1650 420 0 0 {name=CT model=cap_mim_m3_1 W=25.5 L=25.5 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=M6 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1950 300 0 0 {name=MPN L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -100 0 0 {name=MOP1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

@@ -24,6 +24,7 @@ proc rect {layer x0 y0 x1 y1} {
 }
 proc via1 {x y} { box [um [expr {$x - 0.13}]] [um [expr {$y - 0.13}]] [um [expr {$x + 0.13}]] [um [expr {$y + 0.13}]]; sky130::via1_draw }
 proc via2 {x y} { box [um [expr {$x - 0.14}]] [um [expr {$y - 0.14}]] [um [expr {$x + 0.14}]] [um [expr {$y + 0.14}]]; sky130::via2_draw }
+proc via3 {x y} { box [um [expr {$x - 0.16}]] [um [expr {$y - 0.16}]] [um [expr {$x + 0.16}]] [um [expr {$y + 0.16}]]; sky130::via3_draw }
 
 # Place a device with its generator's bounding box at x y, gate contact on top (or below with
 # bot 1); keep where its stubs start: S and D stripe ends, gate pad centre
@@ -128,7 +129,7 @@ array set X {pdb 1.5 pd 2.5 hs 4.3 ibias 5.5 vdd 7.0 vss 8.54 d1 10.0 tail 11.5 
              ibias2 45.0 pd2 46.0 s5 47.0 o2 47.2 vss2 48.0 o2b 51.6 out 53.3}
 
 # Channel 0
-track $c0(vss) {MIN,S MPB,S MB0,S MT1,S MT2,S MT3,S MT4,S MT5,S} [list -1.2 $X(vss)]
+track $c0(vss) {MIN,S MPB,S MB0,S MT1,S MT2,S MT3,S MT4,S MT5,S} [list -1.2 $X(vss) 55.4]
 track $c0(tail) {MT1,D MT2,D MT3,D MT4,D MT5,D} $X(tail)
 track $c0(ibias) {MPB,D MB0,D} $X(ibias)
 track $c0(pdb) {MIN,D} $X(pdb)
@@ -144,7 +145,7 @@ track $c1r(vss) {MON1,S MON2,S} $X(vss2)
 track $c1r(o2b) {MON1,D} $X(o2b)
 track $c1r(out) {MON2,D} $X(out)
 # Channel 2
-track $c2n(tail) {M1A,S M1A,S2 M2A,S M2A,S2 M2B,S M2B,S2 M1B,S M1B,S2} $X(tail)
+track $c2n(tail) {M1A,S M1A,S2 M2A,S M2A,S2 M2B,S M2B,S2 M1B,S M1B,S2} [list $X(tail) 54.1]
 track $c2n(vss) {DN1,S DN1,D DN1,S2 DN2,S DN2,D DN2,S2 M6,S MPN,S} $X(vss)
 track $c2n(d1) {M1A,D M1B,D} $X(d1)
 track $c2n(d2) {M2A,D M2B,D} $X(d2)
@@ -192,6 +193,18 @@ column $X(o2) [list $c2n(o2) $c2p(o2)]
 column $X(vss2) [list $c1(vss) $c1r(vss)]
 column $X(o2b) [list $c1r(o2b) $c2n(o2b) $c2p(o2b) $c3(o2b) $c4(o2b)]
 column $X(out) [list $c1r(out) $c3(out)]
+
+# Tail capacitor: one MIM unit right of the nfet ring. The top plate takes tail from channel 2
+# through an m4 strap (its via 1.9 um clear of the plate, as the MIM spacing rule asks); the bottom plate reaches vss in channel 0 through an m3 tab.
+box [um 56.0] [um -4.0] [um 56.0] [um -4.0]
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 CT w 25.5 l 25.5
+select clear
+via2 54.1 $c2n(tail)
+via3 54.1 $c2n(tail)
+rect m3 53.89 [expr {$c2n(tail) - 0.3}] 54.31 [expr {$c2n(tail) + 0.3}]
+rect m4 53.8 [expr {$c2n(tail) - 0.4}] 57.2 [expr {$c2n(tail) + 0.4}]
+via2 55.4 $c0(vss)
+rect m3 55.0 [expr {$c0(vss) - 0.5}] 56.4 [expr {$c0(vss) + 0.5}]
 
 # Guard rings (centre lines): p-tap around the nfets, n-well and n-tap around the pfets,
 # each tied to its rail by a contact on its left side
