@@ -116,7 +116,7 @@ dev MON2 nfet_01v8 0.42 0.35 51.89 [expr {$yA + 11.7}]
 row 4.85 $yC 0.5 { M3H pfet_01v8_lvt 0.42 4 }
 row 10.3 $yC 0.3 {
     DP1 pfet_01v8_lvt 2 4  M3A pfet_01v8_lvt 2 4  M4A pfet_01v8_lvt 2 4
-    M4B pfet_01v8_lvt 2 4  M3B pfet_01v8_lvt 2 4  DP2 pfet_01v8_lvt 2 4  M5 pfet_01v8_lvt 1 1
+    M4B pfet_01v8_lvt 2 4  M3B pfet_01v8_lvt 2 4  DP2 pfet_01v8_lvt 2 4  M5 pfet_01v8_lvt 1.2 1
 }
 dev MOP1 pfet_01v8 0.42 0.15 47.7 $yC 1
 dev MOP2 pfet_01v8 0.84 0.35 49.29 $yC 1

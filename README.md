@@ -176,7 +176,7 @@ The drawn cells:
 
 | cell | size | drawing | picture |
 |---|---|---|---|
-| arits_comp | 55.8 x 54.9 um | input pair D M1 M2 M2 M1 D (each W 25 L 2.4 as two fingers), mirror load D M3 M4 M4 M3 D (W 2 L 4 a finger), p-tap guard ring round the NMOS, n-well ring round the PMOS | doc/layout_arits_comp.png |
+| arits_comp | 84.8 x 54.9 um | input pair D M1 M2 M2 M1 D (each W 25 L 2.4 as two fingers), mirror load D M3 M4 M4 M3 D (W 2 L 4 a finger), p-tap guard ring round the NMOS, n-well ring round the PMOS, 1.3 pF MIM tail capacitor beside the NMOS ring | doc/layout_arits_comp.png |
 | arits_ramp | 212.0 x 131.05 um | 8 MIM units, rows A A B B over B B A A, in a ring of 16 dummy units; the two top-plate buses in a shielded channel; each reset switch beside its capacitor | doc/layout_arits_ramp.png |
 | arits_latch | 41.2 x 18.5 um | 16 gate columns over a routing channel; the set_a and set_b halves mirrored | doc/layout_arits_latch.png |
 
