@@ -519,3 +519,90 @@ has the tables before and after the fixes below. Figures here are from the core'
   stays), each timing run is a session of its own with every node held at its DC point (.ic), the
   bench checks that the run stands at its DC point just before rdy rises, and no run is longer than
   60 us.
+
+## Comparator offset by area
+
+The offset is now set by area, with no chopping. The kit's models draw mismatch on the threshold
+alone, sigma(V_T) = A / sqrt(W L) with A = 5.456 mV um for nfet_01v8_lvt and 10.89 mV um for
+pfet_01v8_lvt. A DC transfer over 20 samples at tt (schematic, a scratch bench that prints each
+device's delvto) gave the sensitivities. The pair's V_T difference reaches the input 1.13 to 1,
+the mirror's as gm4/gm2 = 0.28. On the old sizes (pair W 24 L 0.5, mirror W 2 L 1) the pair
+therefore gave 2.3 mV and the mirror 2.9 mV. The new pair is W 50 L 2.4 (120 um2 a side, 0.80 mV
+predicted). The new mirror is W 4 L 4, where gm4/gm2 falls to 0.20 and V_T spread to 3.85 mV, so
+it gives 0.77 mV. Their root-sum-square is 1.1 mV. M5 stays short (W 1.2 L 1) to keep d2 light, and a 1.3 pF
+MIM holds the tail. The drawn cell is 84.8 x 54.9 um (was 32.8 x 47.4 um).
+
+Figures from `signoff sim build/scratch/comp_offset.toml BENCH` (a scratch copy of
+signoff/arits_comp.toml with the comp_offset bench, a row with statistic = "sigma", and scratch
+corners fs and ss at 125 C, 1.62 V, low R and C, called fs hot and ss hot below). Extracted unless
+marked, tt unless marked.
+
+| figure | before (acb3b13) | after |
+|---|---|---|
+| sigma(Vos), 20 samples, schematic / extracted | 2.58 / 3.22 mV | 0.74 / 0.70 mV |
+| sigma(Vos), 100 samples, schematic / extracted | 3.18 / 2.97 mV | 0.89 / 0.92 mV |
+| rising trip, tt / ss / ff / fs hot / ss hot | -1.2 / -0.8 / -2.4 / -1.1 / -0.2 mV | -1.9 / -1.5 / -4.0 / -3.9 / -1.6 mV |
+| hysteresis, tt / ss / ff | 3.4 / 2.4 / 4.5 mV | 4.6 / 3.5 / 5.7 mV |
+| comp.delay_pct, tt / ss / ff | 0.214 / 0.161 / 0.291 % | 0.372 / 0.302 / 0.356 % |
+| comp.delay_pct, fs hot / ss hot (scratch corners) | 0.509 / 0.677 % | 0.469 / 0.922 % |
+| comp.delay_pct at the 40 crossings | 0.120 to 0.677 %, 2 over 0.6 % | 0.099 to 0.922 %, 7 over 0.6 % |
+| osc.dead_time_pct, tt / ss / ff | 0.55 / 0.48 / 0.71 % | 1.07 / 0.97 / 1.10 % |
+| osc.dead_time_pct, fs hot / ss hot | 1.17 / 1.52 % | 1.32 / 2.26 % |
+| osc.dead_time_pct, tt hot / sf hot (125 C, 1.62 V, low) | | 1.75 / 1.98 % |
+| settled period, tt | 7.938 us | 8.380 us |
+| supply.period_shift_pct, tt | 0.016 % | 0.045 % |
+| agreement.period_error_pct, tt / ss / ff | 0.012 / 0.011 / 0.014 % | 0.002 / 0.008 / 0.003 % |
+
+The osc, supply and agreement figures are from `signoff sim signoff/arits.toml BENCH --corner
+tt,ss,ff -j 2 --samples 0` (the comparator, ramps and latch extracted). The hot crossings are the
+osc bench through a scratch copy of signoff/arits_crossings.toml with tt, sf and ss at 125 C,
+1.62 V, low R and C added. The 40 crossings are the comp bench through a scratch configuration with one corner for
+each. The "before" dead times at tt, ss and ff are the README's, the rest were run on a worktree
+of acb3b13. `signoff run signoff/arits_comp.toml` ends SIGNOFF PASS (zero DRC errors in Magic and
+KLayout, LVS, extraction), and its planted fault still applies unchanged and is caught by LVS.
+
+- **A long mirror with M5 copied at its length was too slow.** Mirror W 2 L 8 and M5 W 1.6 L 8
+  read sigma 0.59 mV but a delay of 71 ns at tt and 1.43 % at ff (schematic with the old
+  layout's wiring added by hand). Cause: V_SG of 1.29 V, a slow mirror pole (about 13 ns, by hand)
+  and about 100 fF of M5 gate oxide on d2, the node that sets the delay. Fix: the mirror at W 4 L 4
+  and M5 short and small. The length mismatch of M5 against M3, over the first stage's gain, then
+  sets a systematic trip of -1.5 to -4.0 mV, where the old cell had -0.8 to -3.3 mV.
+- **Latch-up rule LU.2 in the first drawing (12 errors).** Pair fingers of W 15 L 2 put the middle
+  of the pair 15.5 um from the p-tap ring. Fix: fingers of W 12.5 L 2.4, the same 120 um2.
+- **The larger pair tripled the dead time (1.71, 1.49 and 1.92 % at tt, ss and ff).** At tt the
+  57.6 ns an edge (schematic comparator) split into 36 ns of veb dip, 5 ns of ramp bend and 16.5 ns
+  from the ramp's real crossing of veb to the other ramp's release. Cause: when a ramp is
+  reset, M2's gate falls 0.7 V in a few ns and pulls its comparator's tail down. M1 then turns hard
+  on and draws its gate charge from veb, which dips by 5.8 mV and recovers through the threshold's
+  filter in about 300 ns. The dead-time measure reads veb at e7, inside that dip, and so reaches
+  veb about 35 ns early. The dip grows with the pair's gate area (0.6 mV for the old pair, 3.4 mV at
+  W 80 L 1, 4.1 mV at W 120 L 1, 3.8 mV at W 240 L 0.5). Fix: a 1.3 pF MIM from tail to vss (one
+  ramp unit) holds the tail through the reset. The dip falls to 1.7 mV and the extracted dead time
+  to 1.14, 0.98 and 1.30 %.
+- **Dead time 1.57 % at fs, 125 C, 1.62 V, low R and C with M5 at W 1.** Fix: M5 W 1.2, 1.32 %, for
+  0.2 to 0.8 mV more systematic offset.
+- **Open: 2.26 % at ss, 125 C, 1.62 V, low R and C (row 3 %, target 1.5 %; 1.52 % before).** From the
+  ramp's crossing of veb to the release takes 29.5 ns there against 21.0 ns before. d2 must slew
+  0.3 to 0.4 V past the crossing with the wider pair's drain and overlap capacitance, and half the
+  signal waits for the mirror's pole. The rest is the remaining veb dip (1.1 mV, 4 ns) and the
+  ramp's bend. A smaller mirror (W 3 L 3) gains 2 ns for about 1.3 mV of predicted offset. Reading
+  veb just before e7 in the dead-time measure would remove the dip's share at every corner.
+- **Open: the comparator's own delay over 0.6 % at 7 of the 40 crossings** (hot with low R and C at
+  tt, sf and ss, and ss hot with high R and C; worst 0.922 % at ss, 125 C, 1.62 V; before, 2
+  crossings and 0.677 %). The locked row holds at tt, ss and ff. The oscillator's dead time was run
+  at four of these crossings (tt, sf and ss at 125 C, 1.62 V, low R and C, and fs there) and stays
+  under the 3 % row; the other three were not run. A sixth tail unit (2 uA more in each comparator) takes
+  the worst from 31.1 to 26.6 ns (schematic with wiring added by hand). It is not drawn, because the
+  comparator's current was to stay as it is.
+- The pair loads each ramp. At tt the extracted period grew 5.6 % (7.938 to 8.380 us) and at ss,
+  125 C, low R and C the ramp's slope near veb is 8 % lower. The agreement row holds (0.002 to
+  0.008 %), because the model takes its parameters from the same netlists.
+- **The committed fit no longer matches the model.** tempmodel bench at tt, ss and ff with
+  reading/fit.txt as committed: 1.78, 2.10 and 1.31 C (0.14, 0.56 and 0.44 C before), nearly all
+  in the part the README calls curvature and passives (1.22 C). With the fit made again from the new tt run
+  (scripts/make_fit.py into a scratch file, copied over reading/fit.txt for the run and then
+  restored) the same bench reads 0.14, 0.43 and 0.38 C, and over 20 fixed-seed samples at tt
+  (`--samples 20`) 0.40
+  to 2.77 C (2 samples over the 2 C stretch; 0.41 to 2.78 C and 3 over before). The comparator
+  part over those samples is 0.56 to 0.79 C (up to 1.03 C before). The fit and the logic bench's
+  params copy (tests/cases/model/tt.params) are not committed here and must be made again.
