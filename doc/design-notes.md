@@ -559,7 +559,7 @@ osc bench through a scratch copy of signoff/arits_crossings.toml with tt, sf and
 1.62 V, low R and C added. The 40 crossings are the comp bench through a scratch configuration with one corner for
 each. The "before" dead times at tt, ss and ff are the README's, the rest were run on a worktree
 of acb3b13. `signoff run signoff/arits_comp.toml` ends SIGNOFF PASS (zero DRC errors in Magic and
-KLayout, LVS, extraction), and its planted fault still applies unchanged and is caught by LVS.
+KLayout, LVS, extraction), and its planted fault (its hunk moved one line down) is caught by LVS.
 
 - **A long mirror with M5 copied at its length was too slow.** Mirror W 2 L 8 and M5 W 1.6 L 8
   read sigma 0.59 mV but a delay of 71 ns at tt and 1.43 % at ff (schematic with the old
