@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {arits_ptat: delta-V_EB PTAT core, Q1 x1 and Q2 x8 with R1, cascoded PMOS mirror on vg} -300 -580 0 0 0.4 0.4 {}
-T {Two equal branches of 2 uA: va = V_EB(Q1), vb = V_EB(Q2) + I R1; the op-amp holds va = vb.} -300 -530 0 0 0.25 0.25 {}
-N -300 -420 2260 -420 {lab=vdd}
+T {arits_ptat: delta-V_EB PTAT core, Q1 x1 and Q2 x8 with R1, cascoded PMOS mirror on vg} -300 -700 0 0 0.4 0.4 {}
+T {Two equal branches of 2 uA: va = V_EB(Q1), vb = V_EB(Q2) + I R1; the op-amp holds va = vb.} -300 -650 0 0 0.25 0.25 {}
+N -300 -540 2260 -540 {lab=vdd}
 N -300 640 2260 640 {lab=vss}
-C {iopin.sym} -300 -420 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -300 -540 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -300 640 0 1 {name=p2 lab=vss}
 C {ipin.sym} -300 -260 0 0 {name=p4 lab=vg}
 C {ipin.sym} -300 -100 0 0 {name=p7 lab=vc}
@@ -20,22 +20,34 @@ N -300 -100 880 -100 {lab=vc}
 C {opin.sym} 340 -40 0 0 {name=p5 lab=va}
 C {opin.sym} 1000 -40 0 0 {name=p6 lab=vb}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -340 0 0 {name=MA1 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-N 20 -420 20 -370 {lab=vdd}
-N 20 -370 20 -340 {lab=vdd}
+N 20 -540 20 -480 {lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 20 -450 0 0 {name=RSA1 W=0.35 L=180 model=res_high_po spiceprefix=X mult=1}
+N 0 -450 -20 -450 {lab=vdd}
+N -20 -450 -20 -540 {lab=vdd}
+N 20 -420 20 -370 {lab=ra1}
+N 20 -340 90 -340 {lab=vdd}
+C {lab_pin.sym} 90 -340 0 1 {name=lb0 lab=vdd}
 N -20 -340 -20 -260 {lab=vg}
 N 20 -310 20 -200 {lab=sa}
-T {A unit 1 of 2, 1 uA; lvt: V_SG
-0.73 to 0.9 V at 1.62 V; W 2 L 4
-halves the mismatch of W 1 L 2,
-whose 1/T part the trim leaves} 30 -312 0 0 0.18 0.18 {}
+T {A unit 1 of 2, 1 uA; lvt W 2 L 4:
+the unit of every copy on vg} 80 -330 0 0 0.18 0.18 {}
+T {R_S of unit A1: 180 kOhm, I R_S
+0.18 V at 27 C (five n kT/q), so
+a V_T step moves the current
+about six times less than in
+weak inversion alone} 30 -500 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 -340 0 0 {name=MA2 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-N 240 -420 240 -370 {lab=vdd}
-N 240 -370 240 -340 {lab=vdd}
+N 240 -540 240 -480 {lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 240 -450 0 0 {name=RSA2 W=0.35 L=180 model=res_high_po spiceprefix=X mult=1}
+N 220 -450 200 -450 {lab=vdd}
+N 200 -450 200 -540 {lab=vdd}
+N 240 -420 240 -370 {lab=ra2}
+N 240 -340 310 -340 {lab=vdd}
+C {lab_pin.sym} 310 -340 0 1 {name=lb1 lab=vdd}
 N 200 -340 200 -260 {lab=vg}
 N 240 -310 240 -200 {lab=sa}
-T {A unit 2 of 2: the copies'
-unit, so ratios hold
-as V_DS follows vdd} 250 -312 0 0 0.18 0.18 {}
+T {A unit 2 of 2} 300 -330 0 0 0.18 0.18 {}
+T {R_S of A2} 250 -500 0 0 0.18 0.18 {}
 N 20 -230 240 -230 {lab=sa}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -170 0 0 {name=MCA1 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 20 -170 130 -170 {lab=vdd}
@@ -66,17 +78,29 @@ C {lab_pin.sym} 240 280 0 0 {name=l4 lab=pd}
 T {va to vss
 in power-down} 300 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 -340 0 0 {name=MB1 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-N 680 -420 680 -370 {lab=vdd}
-N 680 -370 680 -340 {lab=vdd}
+N 680 -540 680 -480 {lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 680 -450 0 0 {name=RSB1 W=0.35 L=180 model=res_high_po spiceprefix=X mult=1}
+N 660 -450 640 -450 {lab=vdd}
+N 640 -450 640 -540 {lab=vdd}
+N 680 -420 680 -370 {lab=rb1}
+N 680 -340 750 -340 {lab=vdd}
+C {lab_pin.sym} 750 -340 0 1 {name=lb2 lab=vdd}
 N 640 -340 640 -260 {lab=vg}
 N 680 -310 680 -200 {lab=sb}
-T {B unit 1 of 2} 690 -312 0 0 0.18 0.18 {}
+T {B unit 1 of 2} 740 -330 0 0 0.18 0.18 {}
+T {R_S of B1} 690 -500 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 -340 0 0 {name=MB2 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-N 900 -420 900 -370 {lab=vdd}
-N 900 -370 900 -340 {lab=vdd}
+N 900 -540 900 -480 {lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 900 -450 0 0 {name=RSB2 W=0.35 L=180 model=res_high_po spiceprefix=X mult=1}
+N 880 -450 860 -450 {lab=vdd}
+N 860 -450 860 -540 {lab=vdd}
+N 900 -420 900 -370 {lab=rb2}
+N 900 -340 970 -340 {lab=vdd}
+C {lab_pin.sym} 970 -340 0 1 {name=lb3 lab=vdd}
 N 860 -340 860 -260 {lab=vg}
 N 900 -310 900 -200 {lab=sb}
-T {B unit 2 of 2} 910 -312 0 0 0.18 0.18 {}
+T {B unit 2 of 2} 960 -330 0 0 0.18 0.18 {}
+T {R_S of B2} 910 -500 0 0 0.18 0.18 {}
 N 680 -230 900 -230 {lab=sb}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 -170 0 0 {name=MCB1 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 680 -170 790 -170 {lab=vdd}
