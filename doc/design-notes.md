@@ -519,3 +519,115 @@ has the tables before and after the fixes below. Figures here are from the core'
   stays), each timing run is a session of its own with every node held at its DC point (.ic), the
   bench checks that the run stands at its DC point just before rdy rises, and no run is longer than
   60 us.
+
+## Degenerated copies on vg
+
+Every PMOS on vg is now a count of one unit: the core's pfet_01v8_lvt W 2 L 4 with its own
+res_high_po source resistor R_S (W 0.35, L 180, 180 kOhm at tt) between vdd and its source, and
+the resistor's body on vdd. At tt, 27 C, 1.8 V the unit carries 0.99 uA and I R_S is 0.178 V (loop
+bench's operating point). Larger copies are units in parallel, each with its own R_S; smaller ones
+are four units in series with their four R_S on top of the stack, which makes the stack one unit of
+4 L over 4 R_S, so it carries a quarter of the unit at the unit's V_SG.
+
+| copy | units | current at tt |
+|---|---|---|
+| core, each branch | 2 in parallel | 2 uA |
+| ith | 2 in parallel | 2 uA |
+| ia, ib, iop, vc replica, timer comparator tail | 1 each | 1 uA |
+| icmpa, icmpb, timer reference I_r | 2 in parallel each | 2 uA |
+| icopy, veb detector pull-up, timer charge I_t | 4 in series each | 0.25 uA |
+
+The analog current at tt is 40.2 uA (osc bench, idd_analog_ua), against 38.5 uA for the same bench
+and netlists before the timer and vc changes below.
+
+- **The units are not in weak inversion, so the degeneration is about 2.2, not 5.** At tt the
+  unit's gm is 6.6 uS at 0.99 uA (gm/I 6.6 /V, moderate inversion, V_SG 0.78 V), so gm R_S is 1.19
+  and 1 + gm R_S is 2.19; at ss, -40 C, 1.62 V, low R and C it is 2.07. A V_T step therefore moves a
+  copy's current about 2.2 times less than before, and the loop's crossover fell 2.25 times, not
+  five. I R_S is held at 0.178 V, inside the 0.15 to 0.2 V asked for; the W 2 L 4 shape is kept.
+- **The mirror lost its V_DS at ss, -40 C, 1.62 V, low R and C.** With vc left as the V_GS of an
+  nfet_01v8_lvt diode, the source drop came out of the mirror: mirror V_DS 0.121 V against a
+  V_DSsat of 0.23 V (triode), while the cascode kept 0.548 V. Fix: vc is made from vdd. MVC2 copies
+  the vc replica's unit current into MDC (a cascode unit, gate and drain on vc) under three R_S in
+  series, so vc = vdd - 3 I R_S - V_SG(MDC) and every mirror unit sits near V_DS = 2 I R_S (0.25 V at
+  ss, -40 C, 1.62 V, low R and C; 0.37 V at tt). The supply's range now falls on the cascodes only.
+- **The loop crossover fell from 0.54 to 0.24 MHz at tt** with CC at 0.9 pF (PM 64.9 deg). Smaller
+  CC restored the crossover, but the margin stayed near 59 to 64 deg at ff and fs, 125 C, 1.62 V,
+  low (CC 14 um: 63.7 deg tt, 59.5 ff, 58.8 fs hot low). RZ moves the Miller zero into the left half
+  plane near the crossover: CC 12 x 12 um (about 0.3 pF) and RZ 0.35 x 360 um (about 360 kOhm) give
+  77.7 / 84.5 / 71.0 deg at tt / ss / ff, crossover 0.83 / 0.64 / 0.99 MHz. Smaller CC also made the
+  start-up faster (below).
+- **The first period at ss was 0.14 % off (row 0.1 %).** The degenerated core comes out of its
+  start-up kick with a +45 % overshoot of V_R1 and then settles about 1 us later than before (osc
+  deck at ss, V_R1 against its end value: -1.2 % at 6 us and -0.02 % at 8 us after t = 0, where the
+  old core was at +0.2 % and -0.008 %). Fix: CT from 28 to 47 um (about 4.4 pF) with I_r two units
+  over RT of two units (tr about 0.2 V at tt) and I_t four units in series, so rdy comes after
+  8 CT RT. First period then 0.010 % at ss.
+- **rdy kicked the core (first period 0.041 % at ff).** The gain stage's pull-up, a vg copy, sits
+  in triode with r1 at vdd and enters saturation when r1 falls at rdy; with the unit's larger gate
+  and its source swinging by I R_S, V_R1 stepped +0.26 % and -0.58 % over 0.3 us just as the first
+  ramp started. Fix: the pull-up (MPU) is a pfet_01v8 W 0.42 L 8 with its gate on vss, off vg;
+  its current is no copy, which the gain stage does not need. First period at ff 0.015 %.
+- **At fs, 125 C, 1.62 V, high R and C, rdy rose at once and the first period was 15.9 % off.** With
+  t and tr both near 0 at wake, the one-unit tail lifted the pair's drains while the load diode
+  starved MK1, so kb rose to 0.5 V and MR2 pulled r1 low against the now weaker pull-up. Fix: MHN holds kb
+  low while h is high (veb not yet up). First period 0.011 %, start-up 6.86 us.
+- **veb detector.** The pull-up is four units in series (0.25 uA, 2.5 times the old 0.1 uA) and MV
+  is W 10 instead of W 4 to keep the ratio. The veb bench now prints veb_detector_trip_pct: the
+  detector's input is swept in DC from half of veb to veb, the rest of the sensor at its operating
+  point, and the figure is where h crosses vdd/2. A first cut with 1,000 points took three minutes
+  a corner (gmin stepping at many points) and lost its threshold vector after the sweep (a `let`
+  of the op plot is not seen from the dc plot); the threshold is now a bench node and the sweep
+  has 125 points, about 30 s a corner.
+
+Headroom at ss, -40 C, 1.62 V, low R and C (loop bench's operating point, `signoff sim
+signoff/arits_crossings.toml loop --corner ss_cold_low`; core unit MA1 and cascode MCA1):
+
+| | no R_S (netlists of acb3b13) | R_S, old vc | R_S, vc from vdd (built) |
+|---|---|---|---|
+| I R_S | | 0.137 V | 0.137 V |
+| V_SG | 0.906 V | 0.979 V | 0.934 V |
+| mirror V_DS (V_DSsat) | 0.257 V (0.20) | 0.121 V (0.23) | 0.248 V (0.20) |
+| cascode V_DS (V_DSsat) | 0.549 V (0.15) | 0.548 V (0.15) | 0.421 V (0.15) |
+| vg | 0.714 V | 0.504 V | 0.549 V |
+| va, vb | 0.814 V | 0.814 V | 0.814 V |
+| vc | 0.516 V | 0.515 V | 0.359 V |
+| loop gain at DC, crossover, PM | | 56.2 dB, 0.45 MHz, 71.9 deg | 62.8 dB, 1.01 MHz, 71.3 deg |
+
+The op-amp's output stage there: M7 (sink) has V_DS 0.549 V against a V_DSsat of 0.073 V, and M6
+has V_SD 1.071 V against 0.267 V, so vg can move from about 0.07 V to 1.35 V with both saturated,
+and it sits 0.48 V above the bottom of that range. Degeneration fits, so dynamic element matching
+was not needed.
+
+Figures on the built sheets (schematic), `signoff sim signoff/arits.toml BENCH --corner tt,ss,ff
+--samples 0 -j 2`:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| loop.phase_margin_deg | 77.7 | 84.5 | 71.0 |
+| osc.startup_us | 5.23 | 6.54 | 4.29 |
+| osc.first_period_error_pct | 0.0118 | 0.0102 | 0.0131 |
+| osc.dead_time_pct | 0.58 | 0.48 | 0.70 |
+| osc.idd_analog_ua | 40.2 | 28.8 | 51.7 |
+| veb.veb_detector_trip_pct | 53.7 | 54.1 | 56.9 |
+
+- All 40 crossings (`python3 scripts/crossings.py -j 2`, osc and loop, on netlists that netgen
+  matches uniquely with the committed sheets): phase margin 68.7 to 87.3 deg (worst fs, 125 C,
+  1.62 V, low), start-up 3.77 to 7.15 us (worst sf, 125 C, 1.62 V, high; every crossing within the
+  8 us stretch), first period 0.0090 to 0.0141 % (worst fs, -40 C, 1.98 V, low), dead time 0.33 to
+  1.51 % (worst ss, 125 C, 1.62 V, low), analog current 27.5 to 52.9 uA, every figure present. doc/crossings.md was not updated.
+- Phase margin over 20 fixed-seed samples at fs, 125 C, 1.62 V, low R and C (`signoff sim
+  signoff/arits_crossings.toml loop --corner fs_hot_low --samples 20`): 67.4 to 70.1 deg
+  (58.1 deg before).
+- veb detector trip: 65.2 % at ss, 125 C, 1.98 V, low R and C, and 66.6 % at fs there (a scratch
+  configuration with those corners, veb bench).
+- Planted Miller fault: the patch was made again against the new CC line (its context had the old
+  size) and still fails the phase-margin row: -168.0 to -170.2 deg at tt, ss and ff (`signoff sim`
+  loop on a patched copy).
+- tempmodel over 20 fixed-seed samples at tt (`signoff sim signoff/arits.toml tempmodel --corner tt
+  --samples 20 -j 2`), fit not made again: error_c 0.23 to 2.18 C (before 0.41 to 2.78 C); by
+  sample 0.79, 0.35, 0.44, 1.84, 2.18, 0.77, 1.85, 0.27, 1.96, 1.90, 1.37, 0.35, 0.32, 2.03, 0.34,
+  0.66, 0.23, 0.92, 0.59, 0.56 C, so 2 of 20 stay over the 2 C stretch. The op-amp part now reaches
+  2.63 C (sample 5); nominal error 0.136 C.
+- Not run: the supply, sleep, conversion, current and agreement benches on the new core, and the
+  tempmodel at ss and ff.
