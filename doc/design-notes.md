@@ -552,8 +552,11 @@ marked, tt unless marked.
 | settled period, tt | 7.938 us | 8.380 us |
 | supply.period_shift_pct, tt | 0.016 % | 0.045 % |
 | agreement.period_error_pct, tt / ss / ff | 0.012 / 0.011 / 0.014 % | 0.002 / 0.008 / 0.003 % |
+| sleep.idd_off_na at 125 C, tt / ss / ff | 11.0 / 4.6 / 42.1 nA | 11.7 / 5.2 / 42.9 nA |
+| osc over 10 samples at tt: start-up, first period | | 4.11 to 5.24 us, 0.0113 to 0.0122 % |
+| conversion.count_error_lsb, tt | | 0 LSB |
 
-The osc, supply and agreement figures are from `signoff sim signoff/arits.toml BENCH --corner
+The osc, supply, agreement, sleep and conversion figures are from `signoff sim signoff/arits.toml BENCH --corner
 tt,ss,ff -j 2 --samples 0` (the comparator, ramps and latch extracted). The hot crossings are the
 osc bench through a scratch copy of signoff/arits_crossings.toml with tt, sf and ss at 125 C,
 1.62 V, low R and C added. The 40 crossings are the comp bench through a scratch configuration with one corner for
