@@ -629,5 +629,8 @@ Figures on the built sheets (schematic), `signoff sim signoff/arits.toml BENCH -
   sample 0.79, 0.35, 0.44, 1.84, 2.18, 0.77, 1.85, 0.27, 1.96, 1.90, 1.37, 0.35, 0.32, 2.03, 0.34,
   0.66, 0.23, 0.92, 0.59, 0.56 C, so 2 of 20 stay over the 2 C stretch. The op-amp part now reaches
   2.63 C (sample 5); nominal error 0.136 C.
-- Not run: the supply, sleep, conversion, current and agreement benches on the new core, and the
-  tempmodel at ss and ff.
+- supply bench at 27 C (`--corner tt,ss,ff --samples 0`): period shift 1.62 to 1.98 V 0.0044 to
+  0.0170 % (worst ss), core current shift 0.049 to 0.051 % (worst ss). sleep bench at 125 C: 11.7 /
+  5.0 / 41.0 nA at tt / ss / ff.
+- Not run: the conversion, current and agreement benches on the new core, the osc rows' 10-sample
+  mismatch runs, and the tempmodel at ss and ff.
