@@ -632,5 +632,6 @@ Figures on the built sheets (schematic), `signoff sim signoff/arits.toml BENCH -
 - supply bench at 27 C (`--corner tt,ss,ff --samples 0`): period shift 1.62 to 1.98 V 0.0044 to
   0.0170 % (worst ss), core current shift 0.049 to 0.051 % (worst ss). sleep bench at 125 C: 11.7 /
   5.0 / 41.0 nA at tt / ss / ff.
-- Not run: the conversion, current and agreement benches on the new core, the osc rows' 10-sample
-  mismatch runs, and the tempmodel at ss and ff.
+- osc over 10 fixed-seed samples at tt: start-up 4.87 to 5.67 us, first period 0.0104 to
+  0.0122 %. agreement bench: model against the osc deck 0.0119 / 0.0111 / 0.0139 % at tt / ss / ff.
+- Not run: the conversion and current benches on the new core, and the tempmodel at ss and ff.
