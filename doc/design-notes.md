@@ -519,3 +519,138 @@ has the tables before and after the fixes below. Figures here are from the core'
   stays), each timing run is a session of its own with every node held at its DC point (.ic), the
   bench checks that the run stands at its DC point just before rdy rises, and no run is longer than
   60 us.
+
+## Chopped op-amp and the chop signal
+
+The op-amp's offset adds to delta-V_EB, so it moves the PTAT current by a share that goes as 1/T,
+which the one-point trim cannot take out. The op-amp is now chopped by a `chop` bit from the
+controller, and its offset cancels in the count to first order.
+
+**Controller.** `chop` is a flop on the slow clock ck_s. It is 0 from en low, toggles on every
+synchronised rising osc edge (the first and the four discarded ones too), and is cleared with the
+stop edge, with an error and in the parked states, where the output is also gated by state[2].
+Counted period k therefore runs in phase (4 + k) mod 2, so each phase holds exactly N/2 of the N
+counted periods, and chop is already 0 at the stop edge for every even N. One flop was added; the
+flow (`python3 benches/flow.py --out build/flow`, run under `taskset -c 6,7`) reads setup slack
+19.77 ns (slow) and hold slack 0.113 ns (fast), with no routing or antenna violation (20.65 and
+0.134 ns before). The logic bench checks chop in every conversion: 0 at the first osc edge, exactly
+one change after each osc edge but the stop edge, 2 to 4 clk edges after it, N/2 counted periods in
+each phase for every navg, and 0 through done, sleep, aborts and the parked states.
+
+**Op-amp.** The input chopper puts inn on M1 and inp on M2 in phase 0, the reverse in phase 1.
+The output chopper moves the pair's drains together with the mirror's drains: M1 and the load M3
+share the node da, M2 and M4 share db, and chop swaps da and db between the diode node n0 (the
+mirror gates) and the output n1 (M6's gate and CC). The pair and the mirror load thus change sides
+together, and the load's mismatch changes sign too. It costs no switch more than chopping the pair
+alone, and the load matters: by a hand estimate, a PMOS load of W 2 L 16 at 0.5 uA sits near
+strong inversion with about a third of the pair's gm, so its mismatch is of the order of half of
+the offset's variance (not separated by simulation).
+Every switch is a transmission gate of lvt devices (NMOS W 1 L 0.15, PMOS W 2 L 0.35), driven by
+chop and by a local minimum inverter for chopb; chop is 0 in power-down, so nothing changes there.
+The systematic offset (-0.078 mV at tt) comes from the second stage and is not chopped.
+
+Per-phase offset (`signoff sim signoff/arits.toml opamp --corner tt --samples 8`, schematic, op-amp
+alone at 0.90 V common mode): phase 0 from -1.03 to +0.83 mV, phase 1 from -0.92 to +0.87 mV with
+the opposite sign in every sample, and their mean from -0.115 to -0.045 mV (sigma 0.029 mV against
+0.66 mV in one phase). In the core loop (loop bench, 20 samples at tt) the voltage across R1 moves
+by up to 6.1 mV between the phases of one sample, while the mean of the two phases spreads over
+53.3 to 55.2 mV.
+
+### Failures and fixes
+
+- **The core locked at five times its current at ss, -40 C, 1.62 V (output chopper of PMOS
+  switches alone).** The osc bench read a settled period of 3.06 us instead of 14.28 us and 117 uA.
+  A 9 us start-up deck cut from that run showed va stuck at 0.847 V. Cause: the start-up kick pulls
+  the pair's drain da low. The PMOS switch that ties da to the mirror's gates, with its gate at 0 V,
+  no longer conducts once da is below its threshold, so the mirror loses its diode, n0 floats high,
+  and the first stage cannot recover. Fix: every switch is a transmission gate, and the lvt NMOS
+  holds the diode there. The same deck then follows the unchopped circuit (first edge at 5.99 us
+  against 6.03 us), and the osc bench at ss reads 14.285 us, start-up 3.99 us and a first period
+  within 0.0196 %.
+- **Wells on the signal nets (tried, not adopted).** Each switch PMOS in its own well on its input,
+  n0 or n1 net took out the body effect and 2 deg of the phase-margin loss at ss, but the core still
+  recovered slowly from the start-up overshoot (first period 0.99 % off at ss), and the tempmodel
+  bench's first operating point then failed in source stepping.
+- **Operating points fell to the core's zero-current state.** Once rdy is high the start-up is
+  held off, so that state is a DC solution, and the chopper's switches, which carry no DC current,
+  moved Newton's path: the loop bench fell to it at tt and in one phase of 3 of 20 mismatch samples,
+  the veb bench at tt, and the tempmodel bench's first point found no solution by source stepping.
+  Fix: the loop and veb benches hint every net of the core's level at its running value at tt; the
+  tempmodel bench's first point (only a guess for the others) may take ngspice's gmin stepping, whose
+  dynamic form's failure line alone is accepted (tests/test_ngspice_io.py). All 20 samples and the
+  three corners then run in both phases.
+- **The controller in d_cosim does not survive a reset.** The supply bench runs two supplies with a
+  reset between them, and the co-simulation came back with no ports. The supply bench therefore
+  drives chop from the controller's own chop logic in XSPICE gates on clk32 (synchroniser, edge,
+  toggle flop, cleared while run is low), which changes chop on the same clk32 edge as the
+  controller: its period at 1.62 V, 7.93831 us, equals the d_cosim run's to the last digit.
+
+### Benches
+
+The osc bench runs the controller itself through d_cosim (navg = 4, so run stays high), as the
+conversion bench does, so that chop is exactly the controller's, and start-up is still timed from
+the analog's run pin. The current bench's analog deck does the same, and its controller deck loads
+chop with 30 fF. The agreement bench runs the osc deck, so chop toggles there too. The tempmodel
+bench holds chop at 0 and so measures phase 0 only. The sleep bench holds chop at 0, as the
+controller does in sleep.
+
+The two phases' periods differ by the offset's share, up to a few per cent over mismatch, so a
+period compared with the mean of both phases would never settle within 1 %. The start-up and
+first-period measurements (benches/measure/startup.ctl) compare each period with the settled length
+of its own phase: the mean of the two periods among 6 to 9 of the same parity. The settled period
+is still the mean of periods 6 to 9, two in each phase. benches/measure/chop_periods.ctl prints each
+phase's period, the step of the voltage across R1 over period 7, and the time from chop's edge until
+it stays within 0.1 % of its final value. The loop bench reads the phase margin in both phases
+(phase_margin.ctl with a name tag, and phase_margin_worst.ctl for the worse of the two).
+
+Cost: the osc deck with d_cosim takes about 5 CPU-minutes at tt against 45 s before (a 40 us piece:
+63 s with the controller, 10 s without, 21 s with clk32 from a digital d_osc source instead of an
+analog pulse). The clock's edges set the time step. A digital clock would halve it, but the
+specification feeds clocks through a real source with real edges, so it was not adopted.
+
+### Figures
+
+Each from `signoff sim signoff/arits.toml BENCH --corner C -j 1 --samples 0`, schematic core,
+comparators, ramps and latch extracted, on commit 049ea23's netlists (the unchopped figures of the
+README in parentheses).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| loop.phase_margin_deg, worse phase | 66.8 (67.7) | 64.3 (66.3) | 64.3 (65.3) |
+| osc.startup_us | 4.54 (4.53) | 3.99 (4.03) | 3.94 (3.90) |
+| osc.first_period_error_pct | 0.0118 | 0.0196 | 0.0107 |
+| osc.dead_time_pct | 0.553 | 0.474 | 0.718 |
+| osc.settled_period_us | 7.938 | 14.285 | 3.663 |
+| osc.period_chop0_us, period_chop1_us | 7.9380, 7.9382 | 14.2848, 14.2846 | 3.6628, 3.6631 |
+| osc.chop_settle_us (0.1 % band, period 7) | 0.40 | 0.66 | 0.04 |
+| supply.period_shift_pct | 0.012 | 0.009 | 0.012 |
+| supply.iptat_shift_pct | 0.043 | 0.046 | 0.041 |
+| sleep.idd_off_na at 125 C | 11.2 | 4.8 | 42.3 |
+| conversion.count_error_lsb (count) | 0 (2032) | 0 (3656) | 0 (936) |
+| current.idd_run_ua (controller) | 47.8 (8.38) | | 63.1 (13.1) |
+| tempmodel.error_c, chop held at 0 | 0.145 | 0.562 | no value |
+| agreement.period_error_pct | 0.019 | | |
+
+At the nominal corners the step at a toggle is only the systematic offset's and the charge that the
+switches inject, so the settling figure reads the injection's recovery, within 5 % of the period;
+no mismatch sample of the osc bench was run for a settling figure with a real step. The loop
+over 20 samples at tt reads 64.0 to 69.2 deg in the worse phase (63.0 to 70.2 before).
+
+The loop at the 40 crossings (`signoff sim` on the configuration that scripts/crossings.py writes,
+loop bench only): 59.2 deg (fs, 125 C, low R and C, 1.62 V) to 70.2 deg where both phases found the
+running state.
+
+### Open
+
+- At 4 of the 40 crossings the loop bench's operating point still lands on the zero-current state
+  in one phase or both (fs, -40 C, low, 1.62 V both; ss, 125 C, low and high, 1.98 V phase 0; fs,
+  -40 C, high, 1.62 V phase 1), so those read no margin or a false one. The same happens to the
+  tempmodel bench's first point at ff (it reaches the zero-current state by Newton, and whether it
+  does changes with ng_nomodcheck alone); hints of the core's level did not move it, hints of every
+  core node at their tt values did. A start for the operating point that does not depend on Newton's
+  path (a DC sweep of the supply from the running state, or nodesets from a transient start-up) is
+  the next step.
+- The current bench's analog deck runs a fixed 85 us, so it has no value at ss (six edges), as
+  before; its row is at tt.
+- The tempmodel bench measures phase 0 only, and the model does not yet carry the two phases.
+
