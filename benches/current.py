@@ -8,10 +8,11 @@ $SIGNOFF_HEADER and the cells of $SIGNOFF_NETLIST, runs them one thread each, an
     idd_ctrl_ua   = the synthesised controller (kit cells on transistors) counting at 32 MHz
     idd_run_ua    = their sum
 
-Analog deck: arits_analog wakes from power-down under the controller (RTL in Icarus through
-d_cosim, as in the osc bench: en rises at 100 ns, run and chop reach the sensor through the output
-bridge and 1 kOhm, chop toggled on every synchronised rising osc edge) and runs until its 10th
-rising osc edge; the sensor's supply current is averaged from the 6th to the 10th edge.
+Analog deck: arits_analog, with arits_core inside it, at the top level, each block's vdd pin
+through its own 0 V ammeter; run rises at 100 ns through 1 kOhm, and chop comes from the
+controller's chop logic in XSPICE gates as in the osc bench. It runs until the 10th rising osc
+edge; the supply current, and each block's (idd_NAME_ua), are averaged from the 6th to the 10th
+edge, and the blocks must add up to the supply within 0.5 %.
 
 Controller deck: build/synth/arits_ctrl.spice (make synth) on the kit's cell netlists. Reaching
 the counting state through reset takes about 270 clk cycles (four discarded periods of at least
@@ -33,8 +34,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                          "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 CTRL_SPICE = os.path.join(ROOT, "build/synth/arits_ctrl.spice")
-CTRL_VVP = os.path.join(ROOT, "build/rtl/arits_ctrl.vvp")
 ANALOG_SPICE = os.path.join(ROOT, "spice/arits_analog.spice")
+CORE_SPICE = os.path.join(ROOT, "spice/arits_core.spice")
 
 T_CLK = 31.25e-9            # 32 MHz
 CTRL_WINDOW_CYCLES = 8      # one prescaler cycle, with one tick of the slow clock
@@ -90,40 +91,122 @@ def spiceinit(folder, fast_parse):
         f.write("\n".join(lines) + "\n")
 
 
-def analog_deck(header, netlist, out):
+def subckt_body(text, name):
+    """(ports, element lines) of .subckt name in a SPICE text, '+' continuations joined and
+    comments left out."""
+    lines = []
+    for raw in text.splitlines():
+        stripped = raw.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    ports, body, inside = None, [], False
+    for line in lines:
+        w = line.split()
+        if w[0].lower() == ".subckt" and len(w) > 1 and w[1] == name:
+            ports, inside = w[2:], True
+        elif w[0].lower() == ".ends" and inside:
+            return ports, body
+        elif inside:
+            body.append(line)
+    raise MeasureError(f"no whole .subckt {name}")
+
+
+def element_nets(words):
+    """Indices of an element's nets: an instance's all but the last word, a C's or R's two."""
+    kind = words[0][0].lower()
+    if kind == "x":
+        return range(1, len(words) - 1)
+    if kind in "cr":
+        return range(1, 3)
+    raise MeasureError(f"unexpected element {words[0]} in the sensor's levels")
+
+
+def sensor_blocks(analog_text, core_text):
+    """arits_analog, and arits_core inside it, at the top level: each leaf block's vdd pin on its
+    own 0 V ammeter vi_NAME from vdd, so its supply current is i(vi_NAME). Returns (lines, block
+    names); the core's inner nets get the prefix core_."""
+    ports, body = subckt_body(analog_text, "arits_analog")
+    if ports != ["vdd", "vss", "run", "chop", "osc"]:
+        raise MeasureError(f"arits_analog's ports changed: {ports}")
+    core_ports, core_body = subckt_body(core_text, "arits_core")
+    flat = []
+    for line in body:
+        w = line.split()
+        if w[0].lower().startswith("x") and w[-1] == "arits_core":
+            nets = dict(zip(core_ports, w[1:-1]))
+            if len(nets) != len(w) - 2:
+                raise MeasureError(f"{w[0]}: {len(w) - 2} nets for {len(core_ports)} ports")
+            for inner in core_body:
+                cw = inner.split()
+                for k in element_nets(cw):
+                    cw[k] = nets.get(cw[k], "core_" + cw[k])
+                flat.append(cw)
+        else:
+            element_nets(w)
+            flat.append(w)
+    lines, blocks = [], []
+    for w in flat:
+        if w[0].lower().startswith("x"):
+            if w[1] != "vdd":
+                raise MeasureError(f"{w[0]}: first port {w[1]}, not vdd")
+            name = w[0][1:]
+            w[1] = f"vdd_{name}"
+            lines.append(f"vi_{name} vdd vdd_{name} 0")
+            blocks.append(name)
+        lines.append(" ".join(w))
+    if len(blocks) != len(set(blocks)):
+        raise MeasureError("two blocks of one name")
+    return lines, blocks
+
+
+def analog_deck(header, netlist, out, sensor, blocks):
+    currents = " ".join(f"i(vi_{b})" for b in blocks)
+    body = "\n".join(sensor)
     return f"""ARITS current: analog sensor running
 .include {header}
 .include {netlist}
-.include {ANALOG_SPICE}
 vdd vdd 0 {{vdd}}
 vss vss 0 0
-* clk32 and en through 1 kOhm, 1 ns edges; navg = 4, so run stays high
-vclk clks 0 pulse(0 {{vdd}} 5n 1n 1n {T_CLK / 2 - 1e-9} {T_CLK})
-rclk clks clk 1k
-ven ens 0 pwl(0 0 100n 0 101n {{vdd}})
-ren ens en 1k
-vn2 navg2 0 {{vdd}}
-vn1 navg1 0 0
-vn0 navg0 0 0
-* the controller (RTL): run and chop into the sensor, count and done unread
-abin [clk en navg2 navg1 navg0 osc] [dclk den dn2 dn1 dn0 dosc] bin
+vrun runs 0 pwl(0 0 100n 0 101n {{vdd}})
+rrun runs run 1k
+* clk32 reaches only the chop logic: a digital clock (d_osc held at 32 MHz)
+vclkc clkc 0 1
+aclk clkc dclk clk32
+.model clk32 d_osc cntl_array=[0 2] freq_array=[32e6 32e6] duty_cycle=0.5 init_phase=180
++ rise_delay=1e-9 fall_delay=1e-9
+* the controller's chop logic, as in the osc bench: synchroniser, edge, toggle; clear = run low
+abin [run osc] [drun dosc] bin
 .model bin adc_bridge in_low={{vdd/2}} in_high={{vdd/2}}
-actrl [dclk den dn2 dn1 dn0 dosc] [drun dchop dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5
-+ dc4 dc3 dc2 dc1 dc0 ddone] ctrl
-.model ctrl d_cosim simulation="ivlng" sim_args=["{CTRL_VVP}"]
-about [drun dchop] [runb chopb] bout
+azero dzero zero
+.model zero d_pulldown
+aclr drun dclr inv
+.model inv d_inverter rise_delay=0.1n fall_delay=0.1n
+aos1 dosc dclk dzero dclr dos1 dnos1 dff
+aos2 dos1 dclk dzero dclr dos2 dnos2 dff
+aos3 dos2 dclk dzero dclr dos3 dnos3 dff
+.model dff d_dff clk_delay=0.3n set_delay=0.3n reset_delay=0.3n rise_delay=0.1n fall_delay=0.1n
+aedge [dos2 dnos3] dedge and2
+.model and2 d_and rise_delay=0.1n fall_delay=0.1n
+anext [dedge dchop] dnext xor2
+.model xor2 d_xor rise_delay=0.1n fall_delay=0.1n
+achop dnext dclk dzero dclr dchop dnchop dff
+about [dchop] [chopb] bout
 .model bout dac_bridge out_low=0 out_high={{vdd}} t_rise=1n t_fall=1n
-rrun runb run 1k
 rchop chopb chop 1k
-xana vdd vss run chop osc arits_analog
+* the analog sensor as spice/arits_analog.spice wires it, each block's vdd through an ammeter
+{body}
 cosc osc 0 5f
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vdd) v(osc)
+save i(vdd) v(osc) {currents}
 tran 10n {ANALOG_TSTOP}
-wrdata {out} i(vdd) v(osc)
+wrdata {out} i(vdd) v(osc) {currents}
 .endc
 .end
 """
@@ -210,13 +293,33 @@ wrdata {out} i(vdd) {probes}
 
 # ---------------------------------------------------------------- figures
 
-def analog_current_ua(cols, vdd):
+def analog_window(cols, vdd):
+    """Settled periods 6 to 9: from the 6th to the 10th rising osc edge."""
     t = column(cols, "time")
-    edges = rising_edges(t, cols["v(osc)"], vdd / 2)
+    edges = rising_edges(t, column(cols, "v(osc)"), vdd / 2)
     first, last = ANALOG_EDGES
     if len(edges) < last:
         raise MeasureError(f"analog: {len(edges)} osc edges, {last} needed")
-    return average(t, supply_current_ua(cols, "i(vdd)"), edges[first - 1], edges[last - 1])
+    return t, edges[first - 1], edges[last - 1]
+
+
+def analog_current_ua(cols, vdd):
+    t, t0, t1 = analog_window(cols, vdd)
+    return average(t, supply_current_ua(cols, "i(vdd)"), t0, t1)
+
+
+BLOCK_SUM_TOLERANCE = 0.005     # the blocks' currents add up to the supply's within 0.5 %
+
+
+def block_currents_ua(cols, vdd, blocks, total_ua):
+    """{block: its supply current in uA over the same window}, from the ammeters vi_NAME (current
+    into the block is positive). The blocks must add up to the total supply current."""
+    t, t0, t1 = analog_window(cols, vdd)
+    out = {b: average(t, [i * 1e6 for i in column(cols, f"i(vi_{b})")], t0, t1) for b in blocks}
+    total = sum(out.values())
+    if abs(total - total_ua) > BLOCK_SUM_TOLERANCE * abs(total_ua):
+        raise MeasureError(f"blocks add up to {total:.3f} uA, the supply carries {total_ua:.3f} uA")
+    return out
 
 
 def bus(cols, name, width, vdd, idx):
@@ -260,9 +363,9 @@ def main():
         return 2
     os.makedirs(folder, exist_ok=True)
     try:
-        for f in (CTRL_SPICE, CTRL_VVP, ANALOG_SPICE):
+        for f in (CTRL_SPICE, ANALOG_SPICE, CORE_SPICE):
             if not os.path.exists(f):
-                raise MeasureError(f"{f} is missing (make synth, make rtl; the analog level)")
+                raise MeasureError(f"{f} is missing (make synth; the analog levels)")
         ctrl_dir = os.path.join(folder, "ctrl")
         os.makedirs(ctrl_dir, exist_ok=True)
         spiceinit(ctrl_dir, fast_parse=True)
@@ -271,8 +374,14 @@ def main():
         print(f"idd_ctrl_ua = {i_ctrl:.3f}", flush=True)
 
         spiceinit(folder, fast_parse=False)
-        run_ngspice(folder, "analog.sp", analog_deck(header, netlist, "analog.txt"), "analog.log")
-        i_ana = analog_current_ua(read_wrdata(os.path.join(folder, "analog.txt")), vdd)
+        with open(ANALOG_SPICE) as f_analog, open(CORE_SPICE) as f_core:
+            sensor, blocks = sensor_blocks(f_analog.read(), f_core.read())
+        run_ngspice(folder, "analog.sp", analog_deck(header, netlist, "analog.txt", sensor, blocks),
+                    "analog.log")
+        cols = read_wrdata(os.path.join(folder, "analog.txt"))
+        i_ana = analog_current_ua(cols, vdd)
+        for block, i_block in block_currents_ua(cols, vdd, blocks, i_ana).items():
+            print(f"idd_{block}_ua = {i_block:.3f}")
         print(f"idd_analog_ua = {i_ana:.3f}")
         print(f"idd_run_ua = {i_ana + i_ctrl:.3f}")
     except MeasureError as e:

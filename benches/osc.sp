@@ -1,11 +1,11 @@
 ARITS oscillator start-up, dead time and first period
-* The whole analog sensor wakes from power-down under its controller (RTL in Icarus through
-* d_cosim, as in the conversion bench): en rises at 1.9 us, the controller raises run on its third
-* clk32 edge after (run reaches the analog's pin through the output bridge, 1 ns edge, and 1 kOhm),
-* and chop comes from it the same way, toggled on every synchronised rising osc edge, so the core
-* runs here exactly as in a conversion. navg = 4 (N = 64), so run stays high for the whole run.
-* Before run rises every block is held by pd: the core's mirror gate at vdd, its emitters and both
-* ramps at 0, the latch in its A-next state. Periods run from rising osc edge to rising edge. The
+* The whole analog sensor wakes from power-down: run is low for 2 us (every block held by pd, the
+* core's mirror gate at vdd, its emitters and both ramps at 0, the latch in its A-next state), then
+* rises through 1 kOhm with a 1 ns edge. chop comes from the controller's own chop logic in XSPICE
+* gates, as in the supply bench: osc through two synchronising flops on clk32, the rising edge found
+* against a third, and a toggle flop, all cleared while run is low, so chop changes on the third
+* clk32 edge after each rising osc edge, as in a conversion, and reaches the sensor through the
+* output bridge (1 ns edge) and 1 kOhm. Periods run from rising osc edge to rising edge. The
 * measurements are the scripts in benches/measure/, which the tests in tests/ also run:
 *   settled period     Ps = mean of periods 6 to 9 after run rises (periods.ctl), two in each
 *                      chop phase
@@ -31,25 +31,34 @@ ARITS oscillator start-up, dead time and first period
 
 vdd vdd 0 {vdd}
 
-* clk32 (32 MHz, first rising edge at 5 ns) and en through 1 kOhm with 1 ns edges; navg = 4
-vclk clks 0 pulse(0 {vdd} 5n 1n 1n 14.625n 31.25n)
-rclk clks clk 1k
-ven ens 0 pwl(0 0 1.9u 0 1.901u {vdd})
-ren ens en 1k
-vn2 navg2 0 {vdd}
-vn1 navg1 0 0
-vn0 navg0 0 0
+vrun runsrc 0 pwl(0 0 2u 0 2.001u {vdd})
+rrun runsrc run 1k
 
-* the controller: inputs clk en navg[2:0] osc, outputs run chop count[15:0] done, in port order;
-* run and chop drive the analog sensor, count and done are left unread
-abin [clk en navg2 navg1 navg0 osc] [dclk den dn2 dn1 dn0 dosc] bin
+* clk32 reaches only the chop logic, so it is a digital clock (d_osc held at 32 MHz, first rising
+* edge near 5 ns): an analog clock's 1 ns edges set the time step and tripled the run's cost
+vclkc clkc 0 1
+aclk clkc dclk clk32
+.model clk32 d_osc cntl_array=[0 2] freq_array=[32e6 32e6] duty_cycle=0.5 init_phase=180
++ rise_delay=1e-9 fall_delay=1e-9
+
+* the controller's chop logic: synchroniser os1, os2, edge against os3, toggle flop; clear = run low
+abin [run osc] [drun dosc] bin
 .model bin adc_bridge in_low={vdd/2} in_high={vdd/2}
-actrl [dclk den dn2 dn1 dn0 dosc] [drun dchop dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4
-+ dc3 dc2 dc1 dc0 ddone] ctrl
-.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/arits_ctrl.vvp"]
-about [drun dchop] [runb chopb] bout
+azero dzero zero
+.model zero d_pulldown
+aclr drun dclr inv
+.model inv d_inverter rise_delay=0.1n fall_delay=0.1n
+aos1 dosc dclk dzero dclr dos1 dnos1 dff
+aos2 dos1 dclk dzero dclr dos2 dnos2 dff
+aos3 dos2 dclk dzero dclr dos3 dnos3 dff
+.model dff d_dff clk_delay=0.3n set_delay=0.3n reset_delay=0.3n rise_delay=0.1n fall_delay=0.1n
+aedge [dos2 dnos3] dedge and2
+.model and2 d_and rise_delay=0.1n fall_delay=0.1n
+anext [dedge dchop] dnext xor2
+.model xor2 d_xor rise_delay=0.1n fall_delay=0.1n
+achop dnext dclk dzero dclr dchop dnchop dff
+about [dchop] [chopb] bout
 .model bout dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
-rrun runb run 1k
 rchop chopb chop 1k
 
 xdut vdd 0 run chop osc arits_analog

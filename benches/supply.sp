@@ -24,12 +24,15 @@ vdd vdd 0 {vdd}
 vrun runsrc 0 pwl(0 0 2u 0 2.001u {vdd})
 rrun runsrc run 1k
 
-* clk32 (32 MHz, first rising edge at 5 ns) through 1 kOhm with 1 ns edges
-vclk clks 0 pulse(0 {vdd} 5n 1n 1n 14.625n 31.25n)
-rclk clks clk 1k
+* clk32 reaches only the chop logic, so it is a digital clock (d_osc held at 32 MHz): an analog
+* clock's 1 ns edges set the time step and tripled the run's cost
+vclkc clkc 0 1
+aclk clkc dclk clk32
+.model clk32 d_osc cntl_array=[0 2] freq_array=[32e6 32e6] duty_cycle=0.5 init_phase=180
++ rise_delay=1e-9 fall_delay=1e-9
 
 * the controller's chop logic: synchroniser os1, os2, edge against os3, toggle flop; clear = run low
-abin [clk run osc] [dclk drun dosc] bin
+abin [run osc] [drun dosc] bin
 .model bin adc_bridge in_low={vdd/2} in_high={vdd/2}
 azero dzero zero
 .model zero d_pulldown

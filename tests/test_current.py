@@ -106,3 +106,72 @@ def test_time_running_backwards_raises():
     path = write_case("backwards.txt", "time i(vdd)\n0 -1e-6\n2e-9 -1e-6\n1e-9 -1e-6\n")
     with pytest.raises(current.MeasureError):
         current.read_wrdata(path)
+
+
+# Per-block currents: the sensor's levels flattened, each block's vdd through an ammeter
+
+ANALOG = """* test input: a two-level sensor
+.subckt arits_analog vdd vss run chop osc
+xlatch vdd vss run pd osc arits_latch
+xcore  vdd vss pd chop ith
++ rdy arits_core
+cw_pd pd vss 20f
+.ends arits_analog
+"""
+CORE = """.subckt arits_core vdd vss pd chop ith rdy
+xptat vdd vss pd vg arits_ptat
+xop   vdd vss pd vg chop arits_opamp
+cw_vg vg vss 5f
+.ends arits_core
+"""
+
+
+def test_sensor_blocks_flatten_the_core_and_put_each_vdd_on_an_ammeter():
+    lines, blocks = current.sensor_blocks(ANALOG, CORE)
+    assert blocks == ["latch", "ptat", "op"]
+    assert "vi_latch vdd vdd_latch 0" in lines
+    assert "xlatch vdd_latch vss run pd osc arits_latch" in lines
+    # core ports mapped to the analog level's nets, inner nets prefixed
+    assert "xptat vdd_ptat vss pd core_vg arits_ptat" in lines
+    assert "xop vdd_op vss pd core_vg chop arits_opamp" in lines
+    assert "cw_vg core_vg vss 5f" in lines
+    assert "cw_pd pd vss 20f" in lines
+
+
+@pytest.mark.parametrize("analog, core", [
+    (ANALOG.replace("vdd vss run chop osc", "vdd vss run osc"), CORE),
+    (ANALOG, CORE.replace("xop   vdd", "xop   vss")),
+    (ANALOG, CORE.replace(".ends arits_core", "")),
+    (ANALOG.replace("cw_pd", "lw_pd"), CORE),
+])
+def test_sensor_blocks_of_a_changed_sensor_fail(analog, core):
+    with pytest.raises(current.MeasureError):
+        current.sensor_blocks(analog, core)
+
+
+def block_cols(block_ua):
+    """Ten osc edges 1 us apart (rising at k us), the supply at 30 uA, the blocks as given."""
+    t, osc = [], []
+    for k in range(12):
+        t += [k * 1e-6, k * 1e-6 + 1e-9, k * 1e-6 + 0.5e-6, k * 1e-6 + 0.5e-6 + 1e-9]
+        osc += [0.0, 1.8, 1.8, 0.0]
+    cols = {"time": t, "v(osc)": osc, "i(vdd)": [-30e-6] * len(t)}
+    for name, amps in block_ua.items():
+        cols[f"i(vi_{name})"] = [amps * 1e-6] * len(t)
+    return cols
+
+
+def test_block_currents_known_answer():
+    cols = block_cols({"ptat": 4.0, "op": 6.0, "bias": 20.0})
+    total = current.analog_current_ua(cols, 1.8)
+    assert total == pytest.approx(30.0)
+    got = current.block_currents_ua(cols, 1.8, ["ptat", "op", "bias"], total)
+    assert got == {"ptat": pytest.approx(4.0), "op": pytest.approx(6.0), "bias": pytest.approx(20.0)}
+
+
+def test_block_currents_that_do_not_add_up_fail():
+    cols = block_cols({"ptat": 4.0, "op": 6.0, "bias": 10.0})
+    with pytest.raises(current.MeasureError):
+        current.block_currents_ua(cols, 1.8, ["ptat", "op", "bias"], 30.0)
+    with pytest.raises(current.MeasureError):
+        current.block_currents_ua(cols, 1.8, ["ptat", "op", "bias", "latch"], 30.0)
