@@ -520,7 +520,6 @@ has the tables before and after the fixes below. Figures here are from the core'
   bench checks that the run stands at its DC point just before rdy rises, and no run is longer than
   60 us.
 
-<<<<<<< HEAD
 ## Comparator offset by area
 
 The offset is now set by area, with no chopping. The kit's models draw mismatch on the threshold
@@ -726,7 +725,7 @@ Figures on the built sheets (schematic), `signoff sim signoff/arits.toml BENCH -
 - osc over 10 fixed-seed samples at tt: start-up 4.87 to 5.67 us, first period 0.0104 to
   0.0122 %. agreement bench: model against the osc deck 0.0119 / 0.0111 / 0.0139 % at tt / ss / ff.
 - Not run: the conversion and current benches on the new core, and the tempmodel at ss and ff.
-=======
+
 ## Chopped op-amp and the chop signal
 
 The op-amp's offset adds to delta-V_EB, so it moves the PTAT current by a share that goes as 1/T,
@@ -861,4 +860,3 @@ running state.
   before; its row is at tt.
 - The tempmodel bench measures phase 0 only, and the model does not yet carry the two phases.
 
->>>>>>> hb
