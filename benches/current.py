@@ -40,7 +40,7 @@ CORE_SPICE = os.path.join(ROOT, "spice/arits_core.spice")
 T_CLK = 31.25e-9            # 32 MHz
 CTRL_WINDOW_CYCLES = 8      # one prescaler cycle, with one tick of the slow clock
 ANALOG_EDGES = (6, 10)      # periods 6 to 9: from the 6th to the 10th rising osc edge
-ANALOG_TSTOP = 85e-6        # ten periods at tt (P about 7.5 us) after a start-up of about 4 us
+ANALOG_TSTOP = 175e-6       # ten periods at ss, -40 C (P about 15 us) after a start-up of about 7 us
 
 
 # ---------------------------------------------------------------- measurement (product code)
