@@ -56,6 +56,15 @@ NODESET_TEMP = 0.0                      # the first operating point, whose nodes
 # the nodesets' first point may take ngspice's gmin stepping: its dynamic form failing first is
 # no fault so long as the true form that follows completes (a failure of that one still voids it)
 GMIN_FALLBACK = r"Warning: Dynamic gmin stepping failed"
+# In chop phase 1, Newton and source stepping from the nodesets can both miss a DC point (the
+# op-amp's inner nodes swap with chop), and ngspice's transient operating point then finds it.
+# That is accepted there alone: a failed transient operating point still voids the run, and every
+# point is still checked (core running, ramps in reset, R1's voltage, phase 1 near phase 0).
+SOURCE_STEP_FALLBACK = r"Warning: source stepping failed"
+WAKE_AT = 0.2e-6                        # the nodesets' run: run rises here ...
+WAKE_RUN = 25e-6                        # ... and the running core is read here (start-up and
+                                        # the core's settling take at most about 8 us)
+PHASE_SPREAD = 0.2                      # phase 1's ramp currents within 20 % of phase 0's
 TMAX = 25e-9                            # transient: largest step (at 10 ns no parameter moves
                                         # by more than 0.3 % of itself, the period by about 2e-5)
 RELTOL = 1e-5                           # DC and transient (the osc bench's: at 1e-4 the
@@ -150,13 +159,35 @@ def deck_head(header, netlist, title, nodesets=None):
     return lines
 
 
-def nodeset_deck(header, netlist, temp, vdd, phase=0, suffix=""):
-    """First operating point, at the corner's temperature and supply, in one chop phase: all its
-    node voltages (the op-amp's inner nodes swap sides with chop, so each phase has its own).
-    Newton from zero and source stepping can both miss it (the op-amp's chopper switches, which
-    carry no DC current, leave its inner nodes weakly tied), so this one point may also take
-    gmin stepping; the points that the figures rest on start from it with gmin stepping off."""
-    lines = deck_head(header, netlist, "ARITS tempmodel: nodesets")
+def wake_deck(header, netlist, temp, vdd, phase=0, suffix=""):
+    """A guide to the first point, at the corner's supply and NODESET_TEMP, in one chop phase: the sensor wakes
+    from power-down (run rises at WAKE_AT, rdy from the bench stays low, chop held) and runs
+    WAKE_RUN, so its start-up brings the core to its running state; all node voltages at the end.
+    An operating point found directly can land on the core's zero-current state, which is a DC
+    solution once the start-up is held off (and each chop phase has its own inner nodes)."""
+    lines = deck_head(header, netlist, "ARITS tempmodel: wake")
+    lines = [ln.replace(" gminsteps=0", "") if ln.startswith(".options") else ln for ln in lines]
+    lines = [f"vwake wake 0 pwl(0 0 {WAKE_AT} 0 {WAKE_AT + 1e-9} 1)\nbrun runs 0 v=v(vdd)*v(wake)"
+             if ln == "brun runs 0 v=v(vdd)" else ln for ln in lines]
+    lines += [".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"option temp={temp}",
+              f"alter vdd {vdd}",
+              f"alter vchop {phase * vdd}",
+              f"tran 10n {WAKE_RUN} {WAKE_RUN - 20e-9} {TMAX}",
+              f"wrdata wake{suffix}.txt all",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def nodeset_deck(header, netlist, temp, vdd, phase, suffix, guide):
+    """First operating point, at the corner's supply and temp, in one chop phase, guided by the
+    running sensor's node voltages (wake_deck): all its node voltages. It may take gmin stepping;
+    the points that the figures rest on start from it with gmin stepping off."""
+    lines = deck_head(header, netlist, "ARITS tempmodel: nodesets", guide)
     lines = [ln.replace(" gminsteps=0", "") if ln.startswith(".options") else ln for ln in lines]
     lines += [".control",
               "set num_threads=1",
@@ -172,17 +203,17 @@ def nodeset_deck(header, netlist, temp, vdd, phase=0, suffix=""):
 
 
 def read_nodes(path):
-    """{node: voltage} of a one-point DC run written with wrdata ... all (branch currents and
+    """{node: voltage} at the last point of a run written with wrdata ... all (branch currents and
     device vectors, whose names hold '#', left out)."""
     try:
         with open(path) as f:
             lines = [ln.split() for ln in f if ln.strip()]
     except OSError as e:
         raise MeasureError(f"cannot read {path}: {e}") from e
-    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
-        raise MeasureError(f"{path}: not one point under its names")
+    if len(lines) < 2 or any(len(ln) != len(lines[0]) for ln in lines[1:]):
+        raise MeasureError(f"{path}: no point under its names")
     nodes = {}
-    for name, value in zip(lines[0][1:], lines[1][1:]):
+    for name, value in zip(lines[0][1:], lines[-1][1:]):
         if "#" in name or name == lines[0][0]:
             continue
         try:
@@ -298,6 +329,9 @@ def dc_point(cols, i, vdd):
 
 def with_phase1(dc0, dc1):
     """A DC point of chop phase 0 with phase 1's values beside it (veb1_v, ir_a1_a, ...)."""
+    for key in ("ir_a_a", "ir_b_a"):
+        if abs(dc1[key] - dc0[key]) > PHASE_SPREAD * dc0[key]:
+            raise MeasureError(f"DC run: {key} {dc1[key]} A in chop phase 1, {dc0[key]} A in phase 0")
     out = dict(dc0)
     for key, key1 in PHASE1_KEYS.items():
         out[key1] = dc1[key]
@@ -359,16 +393,23 @@ def run_conditions(folder, header, netlist, vdd, timing, sweep):
     Returns (sweep points or None, {name: DC point}, {name: timing})."""
     spiceinit(folder)
     for phase, suffix in PHASES:
+        run_ngspice(folder, f"wake{suffix}.sp",
+                    wake_deck(header, netlist, NODESET_TEMP, vdd, phase, suffix),
+                    f"wake{suffix}.log", accept=(GMIN_FALLBACK,))
+        guide = os.path.join(folder, f"guide{suffix}.spice")
+        write_node_cards({n: v for n, v in read_nodes(os.path.join(folder, f"wake{suffix}.txt")).items()
+                          if n != "wake"}, guide, ".nodeset",
+                         f"the running sensor at {NODESET_TEMP} C, chop {phase} (tempmodel bench)")
         run_ngspice(folder, f"nodesets{suffix}.sp",
-                    nodeset_deck(header, netlist, NODESET_TEMP, vdd, phase, suffix),
+                    nodeset_deck(header, netlist, NODESET_TEMP, vdd, phase, suffix, guide),
                     f"nodesets{suffix}.log", accept=(GMIN_FALLBACK,))
         nodesets = os.path.join(folder, f"nodesets{suffix}.spice")
-        write_node_cards(read_nodes(os.path.join(folder, f"op{suffix}.txt")), nodesets, ".nodeset",
-                         f"nodesets from the operating point at {NODESET_TEMP} C, chop {phase} "
-                         "(tempmodel bench)")
+        write_node_cards(read_nodes(os.path.join(folder, f"op{suffix}.txt")), nodesets,
+                         ".nodeset", f"nodesets from the running sensor at {NODESET_TEMP} C, "
+                         f"chop {phase} (tempmodel bench)")
         run_ngspice(folder, f"dc{suffix}.sp",
                     dc_deck(header, netlist, nodesets, vdd, timing, sweep, phase, suffix),
-                    f"dc{suffix}.log")
+                    f"dc{suffix}.log", accept=(SOURCE_STEP_FALLBACK,) if phase else ())
     points = None
     if sweep:
         points = [with_phase1(p0, p1) for p0, p1 in

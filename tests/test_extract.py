@@ -449,3 +449,24 @@ def test_printed_figures_of_an_ngspice_log():
         agreement.printed(path, "e10")
     with pytest.raises(MeasureError):
         agreement.printed(write_case("osc_log_garbled.txt", "e1 = fail\n"), "e1")
+
+
+def test_phase_1_beside_phase_0():
+    p0 = tempmodel.read_dc(dc_case("dc_good.txt"), 1.8, [27])[0]
+    p1 = tempmodel.read_dc(dc_case("dc_phase1.txt", **{"i(vira)": 1.04e-6, "i(virb)": 1.03e-6,
+                                                        "v(xcore.va)": 0.69653}), 1.8, [27])[0]
+    got = tempmodel.with_phase1(p0, p1)
+    assert got["ir_a_a"] == pytest.approx(0.99e-6) and got["ir_a1_a"] == pytest.approx(1.04e-6)
+    assert got["ir_b1_a"] == pytest.approx(1.03e-6)
+    assert got["vos_op_v"] == pytest.approx(3e-5, abs=1e-9)
+    assert got["vos_op1_v"] == pytest.approx(-9.4e-4, abs=1e-9)
+    assert got["veb1_v"] == pytest.approx(0.6975)
+
+
+def test_phase_1_far_from_phase_0_fails():
+    p0 = tempmodel.read_dc(dc_case("dc_good.txt"), 1.8, [27])[0]
+    far = dict(p0, ir_b_a=1.3 * p0["ir_b_a"])
+    with pytest.raises(MeasureError):
+        tempmodel.with_phase1(p0, far)
+    with pytest.raises(MeasureError):
+        tempmodel.with_phase1(far, p0)
