@@ -186,3 +186,58 @@ schematic with the comparator, ramps and latch extracted.
        the generated one in netgen, device for device, before any circuit change.
      - The netgen table in doc/design-notes.md; LVS of the three drawn cells in
        signoff/arits_comp.toml, arits_ramp.toml and arits_latch.toml
+
+Review of the model, the logic, the drawn oscillator core and the accuracy plan
+-------------------------------------------------------------------------------
+
+The landed design met every locked row. It was reviewed by running its own decks at conditions
+that its sign-off does not hold, and the plan's new sections (accuracy, two-point trim, thermal
+shutdown, whole layout) by reading and hand calculation. Figures after the fix are from
+``signoff sim`` runs on the schematic core with the comparator, ramps and latch extracted; the
+runs are named in doc/review.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - R17
+     - After the one-point trim, fixed-seed mismatch takes the error past 2 C (model 0.41 to
+       2.78 C over 20 samples at tt), with the 1/T shape of a ratio error and of an offset on
+       delta-V_EB.
+     - Medium
+     - Degenerated copies on vg, a chopped op-amp, a comparator pair of five times the area.
+     - tempmodel.error_c over 20 samples at tt (locked), ss and ff (project row, pending at ff)
+   * - R18
+     - The copies on vg are of many shapes, so their currents do not follow their sizes.
+     - Medium
+     - Every PMOS on vg is a count of one unit (W 2 L 4 over a 180 kOhm res_high_po R_S).
+     - The current bench's per-block currents at tt and ff (datasheet)
+   * - R19
+     - Sub-unit copies cannot be a count of the unit in parallel; a one-unit detector pull-up
+       would never let rdy rise hot.
+     - High
+     - Currents below one unit are four units in series; the detector is wider.
+     - veb.veb_detector_trip_pct at ss, 125 C, 1.98 V, low R and C in the crossings (pending: the
+       bench's operating point there); 53.7 to 56.9 % at the locked corners
+   * - R20
+     - A shared chop that changes after a ramp's release fires a false comparator trip.
+     - High
+     - The comparators are not chopped; their offset is cut by area (sigma 0.92 mV extracted).
+       Every deck that runs the oscillator drives chop as the controller does.
+     - agreement.period_error_pct with chop toggling in the osc deck; conversion.count_error_lsb
+   * - R21
+     - Source resistors slow the core loop, and rdy does not wait for it.
+     - High
+     - The op-amp's Miller capacitor to 0.3 pF with a 360 kOhm zero resistor; the rdy timer
+       capacitor larger. The units sit in moderate inversion, so gm R_S is 1.2, not 4.
+     - loop.phase_margin_deg in both chop phases; osc.first_period_error_pct at every corner
+   * - R23
+     - Twenty-sample model rows at three corners double the model's CI cost.
+     - Medium
+     - Each chop phase's DC points are measured in the DC session; the timing runs are shared.
+     - The CPU time of the CI run, in the README

@@ -1,35 +1,4 @@
-// ARITS conversion controller.
-//
-// Counts clk (32 MHz) cycles over N = 4 << navg periods of osc, after four discarded periods.
-// Periods run from rising osc edge to rising osc edge; osc passes a two-flop synchroniser, and
-// count is the number of clk rising edges between the two counted (synchronised) osc edges.
-//
-// en low is sleep and reset: it clears every flop asynchronously and holds run, done and count at 0;
-// its release is synchronised to clk. en must be low while vdd rises and for two clk cycles after.
-// The clear acts on the level of en in simulation too: with en low from time zero and no edge,
-// every flop is clear by the second clk edge.
-//
-// Errors end the conversion with count = 16'hFFFF and done = 1:
-//   - no first osc edge within 4,096 clk cycles (512 prescaler ticks) of the start;
-//   - any later period shorter than 64 or longer than 1,024 clk cycles; both are judged in
-//     prescaler ticks of 8 cycles, so the limits hold to within one tick (8 cycles);
-//   - a count that would pass 16'hFFFE.
-//
-// chop (to the analog sensor's op-amp) is 0 from en low to the first synchronised rising osc edge
-// and toggles on every one after it, the discarded ones too, so that the counted periods alternate
-// between the two phases and each phase holds exactly N/2 of them. It is 0 again from the stop
-// edge (or an error) on, through done and sleep.
-//
-// Power: clk is gated off outside a conversion. While counting, only the reset and osc
-// synchronisers and a 3-bit prescaler (the low count bits) see every clk edge (domain ck_f).
-// Everything else (FSM, navg, edge counter, period counter, upper 13 count bits, error flag) is on
-// ck_s, a gated clock that runs once in 8 cycles (prescaler carry) and on synchronised osc edges.
-// Both clocks come from clk through the kit's latch-based clock gate (sky130_fd_sc_hd__dlclkp_1),
-// so they see the same insertion delay.
-//
-// State encoding is fixed (not re-encoded by synthesis): the normal path changes one bit a step,
-// and every state with s[2] = 1 stops both clocks. The unused codes 101 and 111 read as idle
-// (run = 0, done = 0, clocks off) until en falls.
+// ARITS conversion controller
 
 `timescale 1ns / 1ps
 

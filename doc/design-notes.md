@@ -376,6 +376,22 @@ has the tables before and after the fixes below. Figures here are from the core'
   firmware can reject it. The logic bench holds the R7 cases at -40 C (a quarter) and 125 C (four
   times), where the window catches them.
 
+### Controller structure
+
+The contract (ports, timing, errors) is in the datasheet. Inside, clk32 is gated off outside a
+conversion. While counting, only the reset and osc synchronisers and a 3-bit prescaler (the low
+count bits) see every clk32 edge (domain ck_f). Everything else (the state, navg, the edge and
+period counters, the upper 13 count bits, the error flag and chop) is on ck_s, a gated clock that
+runs once in 8 cycles (the prescaler's carry) and on synchronised osc edges. Both clocks come from
+clk32 through the kit's latch-based clock gate (sky130_fd_sc_hd__dlclkp_1), so they see the same
+insertion delay. The period limits are judged in prescaler ticks of 8 cycles, so they hold to
+within one tick, and the first-edge time-out is 512 ticks. The state encoding is fixed (synthesis
+does not re-encode it): the normal path changes one bit a step, and every state with s[2] = 1
+stops both clocks. The unused codes 101 and 111 read as idle (run = 0, done = 0, clocks off) until
+en falls. chop is 0 from en low to the first synchronised rising osc edge and toggles on every one
+after it, so each phase holds exactly N/2 of the counted periods; it is 0 again from the stop edge
+or an error on.
+
 ## Benches
 
 - **A planted fault stopped applying after a circuit change (CI run of ebfdac6, exit 2).** The
@@ -860,3 +876,42 @@ running state.
   before; its row is at tt.
 - The tempmodel bench measures phase 0 only, and the model does not yet carry the two phases.
 
+
+## The accuracy changes together: model, benches and their cost
+
+- **The model carries both chop phases.** rtl/arits_osc_model.sv takes veb and the ramp currents
+  of each phase (veb_v, ir_a_a, ir_b_a in phase 0; veb1_v, ir_a1_a, ir_b1_a in phase 1) and
+  toggles its phase at every ramp A release, from phase 1 at the first edge, as the controller's
+  chop does. The controller's toggle comes two or three clk32 cycles after the edge and the core
+  then settles; both move charge between the two periods of a pair and cancel in an even count,
+  so the model leaves them out. The tempmodel bench measures each phase in its DC session (a
+  sweep and the timing conditions' points in each phase) and shares the timing runs, taken in
+  phase 0. The error split removes the op-amp's offset in each phase. Test: a row whose phase 1
+  current and veb differ gives periods 5.5, 6.0, 5.5 us from period 1 on and a settled period of
+  5.75 us (tests/test_reading.py).
+- **The osc deck with the controller in d_cosim took 5 min 12 s of CPU at tt** (45 s before the
+  chopper). Cause: the analog 32 MHz clock's 1 ns edges set the time step for 200 us. A digital
+  clock (d_osc) into d_cosim failed with "time reversal in Icarus Shim VPI": the Icarus shim does
+  not take the analog solver's steps back. Fix: the osc, supply and current decks drive chop from
+  the controller's chop logic in XSPICE gates (synchroniser, edge, toggle flop, cleared while run
+  is low) on a digital d_osc clock, which does take steps back. The osc deck at tt then takes 78 s
+  and reads the same start-up (5.391 us) as the d_cosim run. clk32 reaches only those gates; the
+  sensor's run and chop still come through a bridge with 1 ns edges and 1 kOhm. The conversion
+  deck keeps the controller itself with the analog clock.
+- **The tempmodel bench's DC points fell to the core's zero-current state in chop phase 1.** With
+  the chopper's switches, which carry no DC current, the first operating point in phase 1 found by
+  gmin stepping was the zero-current state (vg at 1.87 V at ff) in 3 of 20 samples, and the
+  phase 1 sweep then failed in source stepping in 8 of 60 samples at tt, ss and ff; ngspice's
+  transient operating point also landed on that state. Fix: the nodesets of each phase come from
+  a wake transient (run rises at 0.2 us, the start-up brings the core up, read at 25 us), which
+  guides an operating point at 0 C. Every sample at tt and ss then runs (20 and 20); at ff, 4 of
+  20 samples and the crossing ff_cold_high still find no DC point from those nodesets (source
+  stepping fails at the sweep's first point). Open: signoff/pending.
+- **The loop and veb benches at ss, 125 C, 1.98 V, low R and C** (the veb detector's crossing)
+  find the zero-current state too: the loop reads no crossover and the detector -23,510 %. Their
+  nodesets are the running values at tt (from the chopper's merge); a wake transient as in the
+  tempmodel bench is the next step. Open: signoff/pending.
+- **The current bench gives each block's supply current.** Its analog deck puts arits_analog,
+  with arits_core inside it, at the top level, each block's vdd on its own 0 V source, and checks
+  that the blocks add up to the supply within 0.5 %. Its run was 85 us, too short for ten edges
+  at ss (P about 15 us); it is now 175 us.
