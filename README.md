@@ -24,6 +24,20 @@ raising load current, so its wake-up time and sleep current are specified beside
 
 ## Results
 
+The design now has degenerated copies on vg, a chopped core op-amp (a `chop` net from the
+controller, toggled on every synchronised rising osc edge) and a comparator pair of five times the
+area. The whole `.ci/run` on a clean clone of the commit before the last pending row was added
+(16 min 7 s on 8 cores, 5,870 CPU-s) read, as worst figures over tt, ss and ff: start-up 6.78 us
+(stretch 8), dead time 1.11 %, first period 0.0123 % (0.0262 % over 10 samples), phase margin
+69.1 deg (the worse chop phase), supply shift of the core current 0.050 %, flow slack 19.77 and
+0.113 ns, and the temperature error over 20 samples at tt 0.27 to 2.06 C (0.41 to 2.78 C before);
+at ss 0.45 to 2.23 C. The comparator's sigma(Vos) is 0.92 mV extracted (2.97 mV before), and the
+op-amp's offset changes sign with chop in every sample. Every fault is caught. signoff/arits.toml
+ends SIGNOFF OPEN on the rows in signoff/pending (the tempmodel and loop benches' operating
+point with the chopped op-amp); the drawn cells end SIGNOFF PASS. The tables below are those of
+the run of commit 32fb493, before these changes; the per-block currents are in the datasheet.
+
+
 The figures below are the whole `.ci/run` on a clean clone of commit 32fb493 with an empty HOME
 (signoff 1.6c), the same to the last digit as the runs of ebfdac6 and 41881e8: `signoff run` on each configuration in `signoff/`. The comparator, the ramps and the
 latch are simulated from their extracted layouts (Magic, capacitance only) wherever they are
@@ -154,16 +168,16 @@ devices and wires them. `make layout` builds them into build/layout/.
 | cell | ports | job |
 |---|---|---|
 | arits_ptat | vdd vss pd vg va vb vc | Q1 x1 on va, R1 over Q2 x8 on vb, cascoded pfet_01v8_lvt mirror on vg with cascode gate vc |
-| arits_opamp | vdd vss pd ibias inp inn out byp | two-stage Miller op-amp, nfet_01v8_lvt pair, biased from a core copy; byp holds its first stage's output high while the start-up kicks |
+| arits_opamp | vdd vss pd ibias inp inn out byp chop | two-stage Miller op-amp, nfet_01v8_lvt pair, biased from a core copy; byp holds its first stage's output high while the start-up kicks |
 | arits_startup | vdd vss pd vg icopy kb kg rdy | pulls vg down and kicks the op-amp bias while the core copy icopy is low; never again once rdy is high |
 | arits_bias | vdd vss pd vg veb ith ia ib iop icmpa icmpb icopy rdy vc | cascoded PTAT copies, the cascode gate vc, and rdy once V_EB is up and a timer has run; rdy holds until pd |
 | arits_vbe | vdd vss pd ith veb | Q3 on I_th, RC filtered threshold V_EB |
 | arits_ramp | vdd vss pd ia ib rst_a rst_b ramp_a ramp_b | two C_R of four MIM units each, reset and power-down switches; drawn common-centroid in a ring of dummy units |
 | arits_comp | vdd vss pd ibias inp inn out | ramp comparator with hysteresis on its falling trip; drawn with its pair and mirror as ABBA |
 | arits_latch | vdd vss run pd set_a set_b rdy rst_a rst_b osc | SR latch, ready gating, reset drivers, osc buffer, and the pd buffer; drawn with mirrored halves |
-| arits_core (SPICE) | vdd vss pd veb ith ia ib icmpa icmpb rdy | ptat, opamp, startup and bias |
-| arits_analog (SPICE) | vdd vss run osc | the whole analog sensor |
-| arits_ctrl (SV) | clk en navg[2:0] osc run count[15:0] done | the conversion controller |
+| arits_core (SPICE) | vdd vss pd chop veb ith ia ib icmpa icmpb rdy | ptat, opamp, startup and bias |
+| arits_analog (SPICE) | vdd vss run chop osc | the whole analog sensor |
+| arits_ctrl (SV) | clk en navg[2:0] osc run chop count[15:0] done | the conversion controller |
 | arits_osc_model (SV) | run osc | real-number model of the oscillator: each ramp charges C with I_R(T) from its pedestal to V_EB(T) plus its comparator's offset, then the comparator and latch delay; parameters only from a params file that the benches write |
 
 Ports added to the plan's table: `vc` on arits_ptat and arits_bias (the cascode gate of every PMOS

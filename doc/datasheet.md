@@ -66,10 +66,10 @@ N gives r = C / C_27, and the temperature is
 
 T = a0 + a1 r + a2 r^2 + a3 r^3
 
-with the fixed coefficients of reading/fit.txt (a0 = 374.862, a1 = -565.788, a2 = 271.813,
-a3 = -53.958, in C). They come from a least-squares fit of the typical model over -40 to 125 C in
+with the fixed coefficients of reading/fit.txt (a0 = 382.177, a1 = -579.522, a2 = 280.183,
+a3 = -55.909, in C). They come from a least-squares fit of the typical model over -40 to 125 C in
 5 C steps (`make fit`, which runs the tempmodel bench at tt on the present netlists; worst residual
-0.145 C). If you trim at another N, scale C_27 by the ratio of the N values. `reading/arits_reading.py`
+0.143 C). If you trim at another N, scale C_27 by the ratio of the N values. `reading/arits_reading.py`
 holds the same steps in Python (settled period, trim, fit, read).
 
 ### Timing of en and done
@@ -281,6 +281,27 @@ own capacitor.
 ![arits_latch](layout_arits_latch.png)
 
 The latch: sixteen gate columns over a routing channel, with the set_a and set_b halves mirrored.
+
+## Supply current by block
+
+Each block's supply current while running, averaged over settled periods 6 to 9 (current bench,
+`signoff sim signoff/arits.toml current --corner C`, schematic core with the comparator, ramps and
+latch extracted; tt and ff in one run, ss in a second after the bench's run was made longer). The
+bias block sources every copy on vg, the ramp and threshold currents among them, so the ramps and
+the threshold draw nothing from vdd themselves.
+
+| block | tt (uA) | ss (uA) | ff (uA) |
+|---|---|---|---|
+| arits_ptat (core branches) | 3.96 | 2.86 | 5.67 |
+| arits_opamp | 2.97 | 2.12 | 4.31 |
+| arits_startup | 0.13 | 0.07 | 0.21 |
+| arits_bias (all copies on vg) | 14.54 | 10.25 | 21.02 |
+| arits_comp, A and B | 9.33, 9.33 | 6.76, 6.76 | 10.31, 10.32 |
+| arits_latch | 0.02 | 0.01 | 0.05 |
+| analog sensor | 40.29 | 28.82 | 51.88 |
+| controller counting at 32 MHz | 8.38 | 6.75 | 13.08 |
+
+The controller's 13.1 uA at ff is over its 12 uA design budget, which is set at tt.
 
 ## Power-down
 
