@@ -20,7 +20,9 @@ vchop chop 0 0
 * core, as in arits_core, with the probe between op-amp out and vg
 xptat  vdd 0 pd vg va vb vc arits_ptat
 xop    vdd 0 pd iop vb va oo kg chop arits_opamp
-xsu    vdd 0 pd vg icopy iop kg rdy arits_startup
+* the start-up's vg pin through a 0 V ammeter: its leakage into the running core
+xsu    vdd 0 pd vgsu icopy iop kg arits_startup
+vsu    vg vgsu 0
 xbias  vdd 0 pd vg veb ith ia ib iop icmpa icmpb icopy rdy vc arits_bias
 * the threshold branch, through a 0 V ammeter: its current is a copy of the core current
 vith   ith ithq 0
@@ -41,13 +43,6 @@ vla ia 0 0.45
 vlb ib 0 0.45
 vca icmpa 0 0.6
 vcb icmpb 0 0.6
-* operating-point hints toward the running state, at its values at tt. The start-up is held off once
-* rdy is high, so the core's zero-current state is a solution too, and with the chopped op-amp
-* Newton fell to it from vg, va and vb alone (at tt, and in one phase of 3 of 20 mismatch
-* samples): every net of the core's level is hinted
-.nodeset v(vg)={vdd-0.75} v(oo)={vdd-0.75} v(va)=0.7 v(vb)=0.7 v(veb)=0.7 v(ith)=0.7 v(ithq)=0.7
-.nodeset v(iop)=0.63 v(icopy)=0.64 v(kg)=0 v(vc)=0.45 v(rdy)={vdd}
-
 .control
 set num_threads=1
 op
@@ -58,6 +53,8 @@ let ith = 1e6*i(vith)
 echo "ith_ua = $&ith"
 echo "vg_v = $&v(vg)"
 echo "startup_sn_v = $&v(xsu.sn)"
+let leak = 100*abs(i(vsu))/i(vith)
+echo "startup_leak_pct = $&leak"
 let idd = -1e6*i(vdd)
 echo "idd_ua = $&idd"
 set vdd_now = "$&v(vdd)"

@@ -26,8 +26,9 @@ Runs, all on the same header and so on the same mismatch draw:
             node held at its DC point while the operating point is found: rdy rises, ramp A runs,
             trips and releases ramp B, which runs, trips and releases ramp A (benches/extract.py)
 One session would do, but ngspice's operating point of this sensor depends on what ran before it:
-after another analysis it can land on the core's zero-current state (its start-up is held off
-once rdy is high) or, through a transient operating point, on a timer node still charging.
+through a transient operating point it can land on a timer node still charging. The start-up
+follows the core current alone, so the core's zero-current state is no DC solution, and the DC
+points may take gmin stepping.
 The timing values are interpolated over temperature through the three runs: the delays as a
 quadratic in 1/T, the rest as a quadratic in T.
 
@@ -53,7 +54,7 @@ RUN_MARGIN = 1.3                        # run length: 1.3 estimated periods afte
 RUN_TAIL = 300e-9                       # ... plus this
 RUN_CAP = 60e-6                         # and never longer
 NODESET_TEMP = 0.0                      # the first operating point, whose nodes set the others (C)
-# the nodesets' first point may take ngspice's gmin stepping: its dynamic form failing first is
+# every DC point may take ngspice's gmin stepping: its dynamic form failing first is
 # no fault so long as the true form that follows completes (a failure of that one still voids it)
 GMIN_FALLBACK = r"Warning: Dynamic gmin stepping failed"
 # In chop phase 1, Newton and source stepping from the nodesets can both miss a DC point (the
@@ -127,7 +128,7 @@ def sensor_lines(netlist_text):
     return body
 
 
-def deck_head(header, netlist, title, nodesets=None):
+def deck_head(header, netlist, title, nodesets=None, wake_at=None, gmin=False):
     with open(netlist) as f:
         netlist_text = f.read()
     lines = [title,
@@ -146,59 +147,53 @@ def deck_head(header, netlist, title, nodesets=None):
               "vchop chops 0 0",
               "rchop chops chop 1k",
               "vss vss 0 0",
-              "brun runs 0 v=v(vdd)",
+              *(["brun runs 0 v=v(vdd)"] if wake_at is None else
+                [f"vwake wake 0 pwl(0 0 {wake_at} 0 {wake_at + 1e-9} 1)",
+                 "brun runs 0 v=v(vdd)*v(wake)"]),
               "rrun runs run 1k",
               f"vrel rel 0 pwl(0 0 {T_RELEASE} 0 {T_RELEASE + 1e-9} 1)",
               "brdy rdys 0 v=v(vdd)*v(rel)",
               "rrdy rdys rdy_bench 1k",
               "* load of the controller's osc input and its wire",
               "cosc osc 0 10f",
-              "* a DC point that Newton cannot reach from the nodesets is found by source stepping",
-              "* (gmin stepping took about 1 s a point here)",
-              f".options reltol={RELTOL} gminsteps=0"]
+              "* a DC point that Newton cannot reach from the nodesets is found by gmin or source",
+              "* stepping (the transient runs start from .ic and take neither)",
+              f".options reltol={RELTOL}" + ("" if gmin else " gminsteps=0")]
     return lines
 
 
-def wake_deck(header, netlist, temp, vdd, phase=0, suffix=""):
-    """A guide to the first point, at the corner's supply and NODESET_TEMP, in one chop phase: the sensor wakes
-    from power-down (run rises at WAKE_AT, rdy from the bench stays low, chop held) and runs
+def first_point_control(temp, vdd, phase, analysis, out):
+    return [".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"option temp={temp}",
+            f"alter vdd {vdd}",
+            f"alter vchop {phase * vdd}",
+            analysis,
+            f"wrdata {out} all",
+            ".endc",
+            ".end"]
+
+
+def wake_deck(header, netlist, temp, vdd, phase, suffix):
+    """A guide to the first point, at the corner's supply and temp, in one chop phase: the sensor
+    wakes from power-down (run rises at WAKE_AT, rdy from the bench stays low, chop held) and runs
     WAKE_RUN, so its start-up brings the core to its running state; all node voltages at the end.
-    An operating point found directly can land on the core's zero-current state, which is a DC
-    solution once the start-up is held off (and each chop phase has its own inner nodes)."""
-    lines = deck_head(header, netlist, "ARITS tempmodel: wake")
-    lines = [ln.replace(" gminsteps=0", "") if ln.startswith(".options") else ln for ln in lines]
-    lines = [f"vwake wake 0 pwl(0 0 {WAKE_AT} 0 {WAKE_AT + 1e-9} 1)\nbrun runs 0 v=v(vdd)*v(wake)"
-             if ln == "brun runs 0 v=v(vdd)" else ln for ln in lines]
-    lines += [".control",
-              "set num_threads=1",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              f"option temp={temp}",
-              f"alter vdd {vdd}",
-              f"alter vchop {phase * vdd}",
-              f"tran 10n {WAKE_RUN} {WAKE_RUN - 20e-9} {TMAX}",
-              f"wrdata wake{suffix}.txt all",
-              ".endc",
-              ".end"]
+    Its node voltages guide the DC points near the running state (each chop phase has its own
+    inner nodes)."""
+    lines = deck_head(header, netlist, "ARITS tempmodel: wake", wake_at=WAKE_AT, gmin=True)
+    lines += first_point_control(temp, vdd, phase,
+                                 f"tran 10n {WAKE_RUN} {WAKE_RUN - 20e-9} {TMAX}",
+                                 f"wake{suffix}.txt")
     return "\n".join(lines) + "\n"
 
 
 def nodeset_deck(header, netlist, temp, vdd, phase, suffix, guide):
     """First operating point, at the corner's supply and temp, in one chop phase, guided by the
-    running sensor's node voltages (wake_deck): all its node voltages. It may take gmin stepping;
-    the points that the figures rest on start from it with gmin stepping off."""
-    lines = deck_head(header, netlist, "ARITS tempmodel: nodesets", guide)
-    lines = [ln.replace(" gminsteps=0", "") if ln.startswith(".options") else ln for ln in lines]
-    lines += [".control",
-              "set num_threads=1",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              f"alter vdd {vdd}",
-              f"alter vchop {phase * vdd}",
-              f"dc temp {temp} {temp} 1",
-              f"wrdata op{suffix}.txt all",
-              ".endc",
-              ".end"]
+    running sensor's node voltages (wake_deck): all its node voltages. It may take gmin stepping."""
+    lines = deck_head(header, netlist, "ARITS tempmodel: nodesets", guide, gmin=True)
+    lines += first_point_control(temp, vdd, phase, f"dc temp {temp} {temp} 1", f"op{suffix}.txt")
     return "\n".join(lines) + "\n"
 
 
@@ -238,12 +233,10 @@ def tag(temp):
 
 def dc_deck(header, netlist, nodesets, vdd, timing, sweep=True, phase=0, suffix=""):
     """In one chop phase: the DC sweep at vdd (if sweep), then the DC point of each timing
-    condition (name, temp, vdd), in phase 0 with all its node voltages. An operating point that
-    starts from another analysis's solution can land on the core's zero-current state (its
-    start-up is held off once rdy is high), so the circuit is reloaded before each point (reset;
-    the run's mismatch stays)."""
+    condition (name, temp, vdd), in phase 0 with all its node voltages. Each point starts afresh
+    from the nodesets, so the circuit is reloaded before each (reset; the run's mismatch stays)."""
     lines = deck_head(header, netlist, f"ARITS tempmodel: DC sweep and DC points, chop {phase}",
-                      nodesets)
+                      nodesets, gmin=True)
     lines += [".control",
               "set num_threads=1",
               "set wr_singlescale",
@@ -409,7 +402,8 @@ def run_conditions(folder, header, netlist, vdd, timing, sweep):
                          f"chop {phase} (tempmodel bench)")
         run_ngspice(folder, f"dc{suffix}.sp",
                     dc_deck(header, netlist, nodesets, vdd, timing, sweep, phase, suffix),
-                    f"dc{suffix}.log", accept=(SOURCE_STEP_FALLBACK,) if phase else ())
+                    f"dc{suffix}.log",
+                    accept=(GMIN_FALLBACK, SOURCE_STEP_FALLBACK) if phase else (GMIN_FALLBACK,))
     points = None
     if sweep:
         points = [with_phase1(p0, p1) for p0, p1 in

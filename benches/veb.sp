@@ -22,10 +22,6 @@ vla ia 0 0.45
 vlb ib 0 0.45
 vca icmpa 0 0.6
 vcb icmpb 0 0.6
-* hints toward the running state (the start-up cell makes it the only one), Q2's emitter too
-* (delta-V_EB below vb), as in the loop bench
-.nodeset v(xcore.vg)={vdd-0.75} v(xcore.va)=0.65 v(xcore.vb)=0.65 v(xcore.xptat.qe)=0.6
-
 .control
 set num_threads=1
 op

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {arits_startup: pulls vg down and kicks the op-amp bias while the core copy is low, never again once rdy is high} -700 -720 0 0 0.4 0.4 {}
+T {arits_startup: pulls vg down and kicks the op-amp bias while the core copy is low} -700 -720 0 0 0.4 0.4 {}
 T {sn is high (weak pull-up wins) while icopy is below about 0.06 uA; then snb low turns on the bias kick into kb, and kg high the gentle kick on vg} -700 -670 0 0 0.25 0.25 {}
 N -700 -540 1500 -540 {lab=vdd}
 N -700 600 1500 600 {lab=vss}
@@ -181,15 +181,8 @@ C {lab_pin.sym} 960 470 0 0 {name=l8 lab=pd}
 N 1020 450 1020 490 {lab=pdb}
 N 1020 480 1180 480 {lab=pdb}
 T {pd inverter} 880 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 470 0 0 {name=MLA L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 320 440 320 380 {lab=sn}
-N 320 470 320 600 {lab=vss}
-N 260 470 280 470 {lab=rdy}
-N 260 470 260 520 {lab=rdy}
-N 240 520 260 520 {lab=rdy}
-C {ipin.sym} 240 520 0 0 {name=p8 lab=rdy}
-T {MLA, hold: once rdy is high sn
-stays low, so the kicks stay off
-until pd (rdy is low in pd)} 700 120 0 0 0.2 0.2 {}
 N 1160 160 1160 110 {lab=kg}
 C {opin.sym} 1160 110 3 0 {name=p7 lab=kg}
+T {no hold-off: the kick follows the core copy alone, so the
+core's zero-current state is no DC point; running, the sinks
+carry about four times the pull-up and sn sits near vss} 700 120 0 0 0.2 0.2 {}

@@ -32,8 +32,5 @@ T {kb} 75 -6 0 1 0.2 0.2 {}
 B 5 97.5 17.5 102.5 22.5 {name=kg dir=out}
 L 4 80 20 100 20 {}
 T {kg} 75 14 0 1 0.2 0.2 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=rdy dir=in}
-L 4 -100 100 -80 100 {}
-T {rdy} -75 94 0 0 0.2 0.2 {}
 T {@symname} -60 -40 0 0 0.2 0.2 {}
 T {@name} 60 -40 0 0 0.2 0.2 {}

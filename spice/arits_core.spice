@@ -13,8 +13,8 @@ xop    vdd vss pd iop vb va vg kg chop arits_opamp
 * start-up: while the core copy icopy is below its threshold, pulls vg down (weakly) and
 * sources a kick current into the op-amp bias (iop), so the op-amp itself drives vg down;
 * kg, high while it kicks, holds the op-amp's first-stage output high (second stage off);
-* once rdy is high the start-up cannot kick again until pd
-xsu    vdd vss pd vg icopy iop kg rdy arits_startup
+* the kick follows the core copy alone, so the running state is the core's only DC point
+xsu    vdd vss pd vg icopy iop kg arits_startup
 * PTAT copies, the cascode bias vc and the ready timer
 xbias  vdd vss pd vg veb ith ia ib iop icmpa icmpb icopy rdy vc arits_bias
 * estimated wire loads on the nets between the blocks (no layout yet)
