@@ -1,47 +1,23 @@
 ARITS oscillator start-up, dead time and first period
-* The whole analog sensor wakes from power-down: run is low for 2 us (every block held by pd, the
-* core's mirror gate at vdd, its emitters and both ramps at 0, the latch in its A-next state), then
-* rises through 1 kOhm with a 1 ns edge. chop comes from the controller's own chop logic in XSPICE
-* gates, as in the supply bench: osc through two synchronising flops on clk32, the rising edge found
-* against a third, and a toggle flop, all cleared while run is low, so chop changes on the third
-* clk32 edge after each rising osc edge, as in a conversion, and reaches the sensor through the
-* output bridge (1 ns edge) and 1 kOhm. Periods run from rising osc edge to rising edge. The
-* measurements are the scripts in benches/measure/, which the tests in tests/ also run:
-*   settled period     Ps = mean of periods 6 to 9 after run rises (periods.ctl), two in each
-*                      chop phase
-*   phase settled      the mean of the two periods among 6 to 9 of the same parity: chop toggles
-*                      every period, so each period is judged against its own phase's length
-*   first settled      the first period within 1 % of its phase's settled length (searched over
-*                      1 to 5)
-*   startup_us         run rising to the start of the first settled period (startup.ctl)
-*   first_period_error_pct = |P1 - P1's phase settled| / that * 100
-*   dead_time_pct      (ramp_a crossing veb to the release of ramp B, plus ramp_b crossing veb to
-*                      the release of ramp A) / P * 100, in period 7 (release: rst falling
-*                      through vdd/2) (dead_time.ctl)
-*   period_chop0_us, period_chop1_us  the settled period in each chop phase, and the core's
-*                      settling after the toggle in period 7 (chop_periods.ctl)
-* idd_analog_ua: supply current of the analog sensor over period 7 (for its budget; no row;
-* supply_current.ctl)
-* reltol 1e-5: at the default the period wanders by 0.1 % from step to step and the comparator
-* delay is half lost, both larger than what the bench must resolve.
-* 200 us holds 11 edges at ss, -40 C (P about 13.6 us) after the core's settling.
 
 .include ../spice/arits_analog.spice
+* at the default reltol the period wanders by 0.1 % from step to step
 .options reltol=1e-5
 
 vdd vdd 0 {vdd}
 
+* wake from power-down: run low for 2 us, then high through 1 kOhm
 vrun runsrc 0 pwl(0 0 2u 0 2.001u {vdd})
 rrun runsrc run 1k
 
-* clk32 reaches only the chop logic, so it is a digital clock (d_osc held at 32 MHz, first rising
-* edge near 5 ns): an analog clock's 1 ns edges set the time step and tripled the run's cost
+* clk32 reaches only the chop logic, so it is a digital clock: an analog clock's 1 ns edges set
+* the time step and tripled the run's cost
 vclkc clkc 0 1
 aclk clkc dclk clk32
 .model clk32 d_osc cntl_array=[0 2] freq_array=[32e6 32e6] duty_cycle=0.5 init_phase=180
 + rise_delay=1e-9 fall_delay=1e-9
 
-* the controller's chop logic: synchroniser os1, os2, edge against os3, toggle flop; clear = run low
+* chop as the controller makes it: synchroniser, edge, toggle flop, cleared while run is low
 abin [run osc] [drun dosc] bin
 .model bin adc_bridge in_low={vdd/2} in_high={vdd/2}
 azero dzero zero
@@ -72,19 +48,22 @@ cosc osc 0 10f
 .control
 set num_threads=1
 save v(run) v(chop) v(vdd) i(vdd) v(osc) v(xdut.ramp_a) v(xdut.ramp_b) v(xdut.veb) v(xdut.rst_a) v(xdut.rst_b)
-+ v(xdut.xcore.vb) v(xdut.xcore.xptat.qe)
++ v(xdut.xcore.vb) v(xdut.xcore.xptat.qe) v(xdut.xcore.xsu.sn) v(xdut.xcore.kg)
+* 200 us holds 11 edges at ss, -40 C after the core's settling
 tran 5n 200u 0 10n
 * start-up waveform for the datasheet's plot (scripts/plots.py)
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(run) v(osc) v(xdut.ramp_a) v(xdut.ramp_b) v(xdut.veb)
 .endc
-* the measurements (benches/measure/), run in this order after the transient
+* measure periods, start-up, dead time and each chop phase's period
 .include measure/periods.ctl
 .include measure/startup.ctl
 .include measure/dead_time.ctl
 .include measure/chop_periods.ctl
-* supply current of the whole analog sensor over the same settled period (for the budget)
+* check that the start-up stays off while the oscillator runs
+.include measure/startup_sense.ctl
+* measure the analog supply current over period 7
 .control
 let win_from = e7
 let win_to = e8

@@ -282,6 +282,31 @@ def test_dead_time_fails_without_the_inner_nets(tmp_path):
     r.assert_fails("dead_a_ns", "dead_b_ns", "dead_time_pct")
 
 
+# ---------------------------------------------------------------- start-up sense (osc bench)
+
+SENSE = ("startup_sn_max_mv", "startup_kg_max_mv")
+
+
+@pytest.mark.parametrize("name,sn,kg", [
+    # sn at 0.9 V until edge 1 (the kick that starts the core), 20 mV after it
+    ("osc_sense_quiet.sp", 20, 0),
+    # a kick of 0.5 V in period 2, and one of 0.45 V in period 9: kg = vdd*(sn - 0.4)/0.2
+    ("osc_sense_kick.sp", 520, 1080),
+    ("osc_sense_kick_last.sp", 470, 630),
+    # the same kick after edge 10 lies outside the window
+    ("osc_sense_late.sp", 20, 0),
+])
+def test_startup_sense_over_the_running_oscillation(name, sn, kg, tmp_path):
+    r = run(name, tmp_path)
+    assert r.value("startup_sn_max_mv") == pytest.approx(sn, abs=1)
+    assert r.value("startup_kg_max_mv") == pytest.approx(kg, abs=2)
+
+
+def test_startup_sense_fails_without_its_nodes(tmp_path):
+    r = run("osc_sense_unsaved.sp", tmp_path)
+    r.assert_fails(*SENSE)
+
+
 # ---------------------------------------------------------------- supply bench
 
 def supply_answers(sign, vr1):

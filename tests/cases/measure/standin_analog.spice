@@ -20,9 +20,12 @@
 * chop (an output here: it stands in for the controller's too) is 0 before y = yc of period 1 and
 * toggles at y = yc of every period, so it is high in the odd periods; cinv = 1 inverts it, still = 1
 * holds it at 0. chf follows chop (-1 low, +1 high) through a first-order lag of tauc.
+* Start-up: xcore.xsu.sn is sn_pre until phi = -0.05 (just before edge 1), then sn0, plus snk
+* while phi is within kphi to kphi + 0.2 (a kick); xcore.kg = vdd*clamp((sn - 0.4)/0.2, 0, 1).
 .subckt standin_analog vdd vss run chop osc t1=3u p1=1u p2=1u p3=1u p4=1u p5=1u p6=1u p7=1u p8=1u
 + p9=1u p10=1u p11=1u ea=0.005 ya=0.45 fa0=0.02 fa1=0.001 fb0=0.03 fb1=0.001 i0=20u i1=1u
 + vr0=50m vr1=0 hold_b=0 ka=1 yc=0.08 cinv=0 still=0 vcs=0 tauc=50n drift=100u
++ sn_pre=0.9 sn0=20m snk=0 kphi=5.5
 .param t2={t1+p1} t3={t2+p2} t4={t3+p3} t5={t4+p4} t6={t5+p5} t7={t6+p6} t8={t7+p7}
 .param t9={t8+p8} t10={t9+p9} t11={t10+p10} t12={t11+p11}
 .param w=0.004 veb=0.6
@@ -51,13 +54,21 @@ bchop chop vss v = still > 0.5 ? 0 : v(vdd)*abs(cinv - (v(q) - 2*floor(v(q)/2)))
 bchs chs vss v = 2*v(chop)/v(vdd) - 1
 rchf chs chf 1k
 cchf chf vss {tauc/1k}
-xcore vdd vss chf standin_core vr0={vr0} vr1={vr1} vcs={vcs} drift={drift}
+xcore vdd vss chf phi standin_core vr0={vr0} vr1={vr1} vcs={vcs} drift={drift} sn_pre={sn_pre}
++ sn0={sn0} snk={snk} kphi={kphi}
 .ends standin_analog
 
-.subckt standin_core vdd vss chf vr0=50m vr1=0 vcs=0 drift=100u
+.subckt standin_core vdd vss chf phi vr0=50m vr1=0 vcs=0 drift=100u sn_pre=0.9 sn0=20m snk=0
++ kphi=5.5
 xptat vdd vss chf vb standin_ptat vr0={vr0} vr1={vr1} vcs={vcs} drift={drift}
 rvb vb vss 1meg
+xsu vdd vss phi kg standin_startup sn_pre={sn_pre} sn0={sn0} snk={snk} kphi={kphi}
 .ends standin_core
+
+.subckt standin_startup vdd vss phi kg sn_pre=0.9 sn0=20m snk=0 kphi=5.5
+bsn sn vss v = v(phi) < -0.05 ? sn_pre : sn0 + ((v(phi) >= kphi && v(phi) < kphi + 0.2) ? snk : 0)
+bkg kg vss v = v(vdd)*min(max((v(sn) - 0.4)/0.2, 0), 1)
+.ends standin_startup
 
 .subckt standin_ptat vdd vss chf vb vr0=50m vr1=0 vcs=0 drift=100u
 vqe qe vss 0.7

@@ -394,6 +394,52 @@ or an error on.
 
 ## Benches
 
+### The osc bench
+
+benches/osc.sp wakes the whole analog sensor from power-down. run is low for 2 us, so every block
+is held by pd, the core's mirror gate sits at vdd, its emitters and both ramps at 0 and the latch in
+its A-next state. run then rises through 1 kOhm with a 1 ns edge. chop comes from the controller's
+own chop logic in XSPICE gates on a digital 32 MHz clock: osc passes two synchronising flops, its
+rising edge is found against a third, and a toggle flop changes chop, all cleared while run is low.
+chop therefore changes on the third clk32 edge after each rising osc edge, as in a conversion, and
+reaches the sensor through a bridge with a 1 ns edge and 1 kOhm. The run is 200 us, which holds 11
+edges at ss, -40 C (a period of about 15 us) after the core has settled, at reltol 1e-5 (at the
+default the period wanders by 0.1 % from step to step and half the comparator delay is lost).
+
+Periods run from rising osc edge to rising edge. The measurements are the scripts in
+benches/measure/, which the tests in tests/test_measures.py also run:
+
+| figure | definition | script |
+|---|---|---|
+| settled_period_us | Ps, the mean of periods 6 to 9 after run rises, two in each chop phase | periods.ctl |
+| a phase's settled length | the mean of the two periods among 6 to 9 of the same parity; chop toggles every period, so each period is judged against its own phase | startup.ctl |
+| first settled period | the first period within 1 % of its phase's settled length, searched over periods 1 to 5 | startup.ctl |
+| startup_us | run rising to the start of the first settled period | startup.ctl |
+| first_period_error_pct | abs(P1 - P1's phase settled length) / that length x 100 | startup.ctl |
+| dead_time_pct | (ramp A crossing veb to the release of ramp B, plus ramp B crossing veb to the release of ramp A) / P x 100 in period 7, a release being rst falling through vdd/2 | dead_time.ctl |
+| period_chop0_us, period_chop1_us | the settled period in each chop phase, and the core's settling after the toggle in period 7 | chop_periods.ctl |
+| startup_sn_max_mv, startup_kg_max_mv | the highest start-up sense node and kick from osc edge 1 to edge 10 | startup_sense.ctl |
+| idd_analog_ua | the analog sensor's supply current over period 7, for its budget (no row) | supply_current.ctl |
+
+### The loop bench
+
+benches/loop.sp instantiates the core from its leaf cells as spice/arits_core.spice does, with the
+loop broken between the op-amp's output (oo) and the mirror gate (vg) by a 0 V probe source vz and a
+current probe iz. The DC path stays closed, so the AC analysis runs at the real operating point.
+The loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2), with Tv from the voltage injection and Ti from the
+current injection (Middlebrook's double injection, benches/measure/phase_margin.ctl). The rest of
+the sensor stands as its DC loads: the ramp copies into 0.45 V (mid-swing) and the comparator
+copies into 0.6 V. The start-up cell is in place, with its vg pin through a 0 V ammeter, and the
+operating point is found with no hints. The bench prints the running state (core_vr1_mv, the
+voltage across R1, about 54 mV at tt; ith_ua about 2 uA), the start-up's sense node
+(startup_sn_mv, near vss while the kick is off) and its current into vg against the core current
+(startup_leak_ppm). The loop is read in both chop phases, since the op-amp's pair and mirror swap
+sides and the loop differs between them by the mismatch only: phase_margin_chop0_deg,
+phase_margin_chop1_deg, and phase_margin_deg, the worse of the two. The op-amp's offset moves the
+core current by opposite amounts in the two phases, which core_vr1_mv and core_vr1_chop1_mv show.
+
+### Failures and fixes
+
 - **A planted fault stopped applying after a circuit change (CI run of ebfdac6, exit 2).** The
   Miller-capacitor fault patch carried the capacitor's old size (W 16 L 16) as context, so after
   the capacitor went to 0.9 pF the patch failed and the faults check errored. Fix: the patch made
@@ -915,3 +961,55 @@ running state.
   with arits_core inside it, at the top level, each block's vdd on its own 0 V source, and checks
   that the blocks add up to the supply within 0.5 %. Its run was 85 us, too short for ten edges
   at ss (P about 15 us); it is now 175 us.
+
+## The running state by construction
+
+Once rdy was high the start-up was held off (MLA in arits_startup, gate rdy), so the core's
+zero-current state was a DC solution, and ngspice's Newton path landed on it or not by chance: the
+loop bench at sample 17 of the 20 at tt (0.0004 mV across R1), the loop and veb benches at ss,
+125 C, 1.98 V, low R and C, the tempmodel bench at ff_cold_high and at 4 of 20 samples at ff, and
+13 of the 40 crossings of the loop bench. Hints at typical values did not carry to the other
+corners.
+
+**Choice: the circuit, not the benches.** MLA and the start-up's rdy input are gone, so the kick
+follows the core copy alone. At zero core current icopy is 0, the weak pull-up takes the sense node
+sn high and the kick turns on, so that state is no longer a solution, and the running state is the
+only DC point of the core. The hold-off had been added so that the start-up could not kick the
+running core again (R11). That is now met by the sense margin: while the core runs, the two sinks
+carry twice icopy (about 0.5 uA at tt) against the pull-up's 0.12 uA, so sn sits in the tens of
+millivolts, and the first inverter (nfet_01v8 and pfet_01v8, L 1) trips at 0.59 V or more even
+at ff (a DC sweep of that inverter alone at ff, 1.62 and 1.98 V, -40 and 125 C). A core that
+collapses in a supply dip is now started again by the same kick, without waiting for pd.
+
+The benches drop their hints: the loop and veb benches find the running state from ngspice's own
+start, and the tempmodel bench's DC points may take gmin stepping, which can no longer reach a
+false state (every point is still checked: core running, ramps in reset, the voltage across R1).
+Its wake transient still guides the first point. New rows of the project's own hold the margin:
+loop.startup_sn_mv and osc.startup_sn_max_mv (the highest sense node from osc edge 1 to edge 10)
+at most 200 mV, and loop.startup_leak_ppm, the start-up's current into vg against the core
+current, at most 500 ppm (0.05 %), each at the corners, over the mismatch samples and at the five
+crossings of signoff/arits_crossings.toml.
+
+Figures, each from `signoff sim` on the schematic core (comparators, ramps and latch extracted),
+commit 856470d plus the sense measure:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| loop.phase_margin_deg, worse phase | 75.99 | 82.19 | 69.08 |
+| loop.startup_sn_mv | 17.7 | 10.2 | 25.9 |
+| loop.startup_leak_ppm | 0.43 | 0.41 | 3.83 |
+| osc.startup_us | 5.39 | 6.79 | 4.43 |
+| osc.first_period_error_pct | 0.0110 | 0.0093 | 0.0127 |
+| osc.dead_time_pct | 1.09 | 0.98 | 1.07 |
+| osc.startup_sn_max_mv, startup_kg_max_mv | 17.7, 0.005 | | |
+| veb.veb_detector_trip_pct | 53.7 | 54.1 | 56.9 |
+
+- Loop, 20 samples at tt: every sample valued in both phases, 74.98 to 76.39 deg in the worse
+  phase; sn 16.4 to 18.9 mV; leakage 0.41 to 0.47 ppm.
+- Loop at all 40 crossings (build/c40, the configuration that scripts/crossings.py writes, loop
+  bench only): every crossing valued, 66.66 deg (fs, -40 C, low R and C, 1.62 V) to 86.20 deg;
+  sn 7.6 to 44.4 mV (the highest at ff, -40 C, high R and C, 1.98 V); leakage 0.28 to 5.3 ppm
+  (sf, 125 C, high, 1.98 V).
+- veb detector at ss, 125 C, 1.98 V, low R and C: 65.2 % (row 93 %).
+- tempmodel at ff_cold_high: 0.87 C; at ff over 20 samples every sample valued, 0.19 to 1.90 C
+  (sample 9).
