@@ -54,10 +54,23 @@ ctrl-tb: $(RTL) $(RTL_MODELS) rtl/arits_osc_model.sv benches/logic_tb.sv benches
 	$(PYTHON) benches/logic.py --out build/logic
 	@grep -q "^failures = 0$$" build/logic/figures.txt && grep -q "^unknown_outputs = 0$$" build/logic/figures.txt
 
+# Every configuration at once, so that no core waits on one configuration's last runs; each log is
+# printed whole when all have ended
+SIGNOFF_LOGS := build/signoff-logs
+
 signoff: all
+	@mkdir -p $(SIGNOFF_LOGS)
 	@for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config (log $(SIGNOFF_LOGS)/$$name.log)"; \
+	  ( signoff run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/$$name.rc ) & \
+	done; \
+	wait; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  cat $(SIGNOFF_LOGS)/$$name.log; \
+	  test "$$(cat $(SIGNOFF_LOGS)/$$name.rc 2>/dev/null)" = 0 || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $${status:-0}
