@@ -1,11 +1,4 @@
 ARITS comparator alone: delay from a ramp's crossing of V_EB
-* The comparator sees what it sees in the sensor, built from kit devices so that each corner's
-* process, temperature, resistors and capacitors act: I_PTAT = (kT/q) ln 8 / R1 through the core's
-* R1 (five res_high_po units); ibias a 1:1 copy; the threshold inn is V_EB of one pnp_05v5 W3.4
-* (Q3) on a 1:1 copy (V_EB's filter left out); the ramp is C_R (four cap_mim_m3_1 units) on a
-* 1:2 copy. The ramp is held 100 mV below V_EB until 0.2 us, rises through it, and is reset at
-* 1.3 us as the latch would. delay_pct is the delay over the period that this V_EB and slope
-* give, 2 V_EB / slope (the dead time left out).
 
 * PTAT current and its copies
 bdv rtop 0 v = 8.617333e-5*(temper+273.15)*ln(8)

@@ -1,7 +1,4 @@
 ARITS comparator alone: input offset from a slow ramp through V_EB
-* As the comp bench (kit R1, Q3 and copies, so the threshold and bias follow the corner), but the
-* ramp is ideal and slow: 1 mV/us from 15 mV below V_EB, so the delay adds under 0.1 mV. vos_mv is
-* the ramp's level at the rising trip of out minus V_EB; the hysteresis acts only on the falling trip.
 
 bdv rtop 0 v = 8.617333e-5*(temper+273.15)*ln(8)
 xr1a rtop r1 0 sky130_fd_pr__res_high_po W=0.35 L=4.55

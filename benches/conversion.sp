@@ -1,13 +1,4 @@
 ARITS conversion: the whole sensor with its controller (RTL in Icarus through d_cosim), N = 8
-* clk32 (32 MHz) and en through 1 kOhm with 1 ns edges; navg = 1 (N = 8). The controller's run
-* and chop drive the analog's run and chop pins, each through its output bridge (1 ns edge) and
-* 1 kOhm. The run stops
-* when done rises. The measurement is benches/measure/count.ctl, which the tests in tests/ also
-* run: count_error_lsb = |count - reference|, where the reference is the number of clk rising
-* edges between the 5th and the 13th rising osc edge after en (four discarded periods, eight
-* counted), from the measured osc edge times and the clk phase:
-*   reference = floor((t13 - t_clk0) / T_clk) - floor((t5 - t_clk0) / T_clk)
-* A missing done prints done = 0 and no count_error_lsb: a failure, never a zero.
 
 .include ../spice/arits_analog.spice
 

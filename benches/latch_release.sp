@@ -1,10 +1,4 @@
 ARITS latch: set pulse to release of the other ramp
-* run rises at 10 ns through 1 kOhm and rdy at 60 ns through 2 kOhm, which releases ramp A. Each
-* set input is driven by a copy of the comparator's output inverter (W 0.84 and 0.42, L 0.35),
-* pulsed for 20 ns with 1 ns edges: set_a at 150 ns, set_b at 300 ns. Each reset output drives
-* its reset switch's gate (nfet W 2 L 0.15) and 3 fF of wire, osc 10 fF, pd 100 fF (every
-* block's power-down input). release_ns is the worse of set_a to rst_b and set_b to rst_a, each
-* edge taken through vdd/2.
 
 vdd vdd 0 {vdd}
 vrun runi 0 pwl(0 0 10n 0 11n {vdd})

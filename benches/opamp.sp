@@ -1,13 +1,4 @@
 ARITS core op-amp: open-loop gain, phase margin and input-pair saturation at 0.90 V common mode
-* Meant for the ss corner (1.62 V, -40 C), where the inputs sit highest (V_EB about 0.86 V) and the
-* headroom is least. The DC loop is closed through a 1 GH choke and a level shift, so the output sits
-* at its value in the core (vg, about 0.76 V at ss) with both inputs at 0.90 V; the 1 F capacitor
-* holds inn at AC ground, so the AC run is open-loop. Load: the vg node's gate capacitance (0.4 pF,
-* an estimate from the mirror gate areas) plus wire. ibias = 0.7 uA, its PTAT value at -40 C.
-* The phase margin is for unity feedback (the core feeds back about a third, see the loop bench).
-* The saturation margins (V_DS - V_DSsat) need device names: run with --schematic.
-* The offset is read in both chop phases (vos_chop0_mv, vos_chop1_mv; the pair and its mirror
-* swap sides, so the mismatch's share changes sign) and vos_mv is their mean, what the count sees.
 
 vdd vdd 0 {vdd}
 vpd pd 0 0

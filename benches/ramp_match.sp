@@ -1,13 +1,4 @@
 ARITS ramps: times from release to V_EB on equal currents
-* Both ramps are fed from 1:2 copies of one PTAT current made on the core's R1 (five res_high_po
-* units), so each corner's process, temperature and passives act; the threshold is V_EB of Q3 on a
-* 1:1 copy. Each copy has 200 MOhm beside it (a cascoded mirror's output), each ramp drives the
-* comparator's lvt input pair on its 6 uA tail, and each reset gate is driven through 2 kOhm
-* with a 1 ns edge, as by the latch's NAND. As in the oscillator's first period, ramp A is
-* released at 0.2 us with ramp B held. When A reaches V_EB, A is reset and B released at once (a
-* latching switch stands in for the comparator and latch), so B also takes the kick of A's reset
-* through whatever couples the two. mismatch_pct is the difference of the two times over their
-* mean.
 
 * PTAT current and its copies
 bdv rtop 0 v = 8.617333e-5*(temper+273.15)*ln(8)

@@ -1,8 +1,4 @@
 ARITS power-down current
-* The whole analog sensor with run held low: every node settles to a rail and only leakage remains.
-* The figure is the supply current averaged over the second half of a 20 us transient, never an
-* operating point, because a failed operating point silently turns into a transient one. The mean
-* is benches/measure/supply_current.ctl.
 
 .include ../spice/arits_analog.spice
 

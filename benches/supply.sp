@@ -1,26 +1,11 @@
 ARITS supply sensitivity: settled period and core current at 1.62 V and at 1.98 V
-* The whole analog sensor wakes from power-down at 1.62 V, and again (reset) at 1.98 V, at the
-* bench's temperature (27 C). Each run: run low for 2 us, then high through 1 kOhm with a 1 ns
-* edge. chop comes from the controller's own chop logic in XSPICE gates on clk32: osc through two
-* synchronising flops, the rising edge found against a third, and a toggle flop clocked by clk32,
-* all cleared while run is low, so chop changes on the third clk32 edge after each rising osc edge
-* as in the controller. The controller itself (d_cosim, as in the osc bench) cannot be used here:
-* its co-simulation does not survive the reset between the two supplies. chop reaches the sensor
-* through the output bridge (1 ns edge) and 1 kOhm. The settled period is the mean of periods 6 to
-* 9 after run rises (rising osc edges, two in each chop phase), the
-* core current is read as the voltage across R1 in the PTAT cell (vb to Q2's emitter qe),
-* averaged over the same periods. The measurements are the scripts in benches/measure/
-* (periods.ctl, as in the osc bench, core_current.ctl and supply_shift.ctl):
-*   period_shift_pct = |Ps(1.98) - Ps(1.62)| / Ps(1.62) * 100
-*   iptat_shift_pct  = |V_R1(1.98) - V_R1(1.62)| / V_R1(1.62) * 100
-* reltol 1e-5, as in the osc bench: the period must be resolved to far better than 0.1 %.
-* 130 us holds 10 edges after the core's settling at ss process (P about 9.3 us at 27 C).
 
 .include ../spice/arits_analog.spice
 .options reltol=1e-5
 
 vdd vdd 0 {vdd}
 
+* wake from power-down: run low for 2 us, then high through 1 kOhm
 vrun runsrc 0 pwl(0 0 2u 0 2.001u {vdd})
 rrun runsrc run 1k
 

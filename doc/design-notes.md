@@ -438,6 +438,110 @@ sides and the loop differs between them by the mismatch only: phase_margin_chop0
 phase_margin_chop1_deg, and phase_margin_deg, the worse of the two. The op-amp's offset moves the
 core current by opposite amounts in the two phases, which core_vr1_mv and core_vr1_chop1_mv show.
 
+### The supply bench
+
+benches/supply.sp wakes the whole analog sensor from power-down at 1.62 V, and again (after a reset)
+at 1.98 V, at the bench's temperature (27 C). Each run: run low for 2 us, then high through 1 kOhm
+with a 1 ns edge. chop comes from the controller's own chop logic in XSPICE gates on clk32: osc
+through two synchronising flops, the rising edge found against a third, and a toggle flop clocked by
+clk32, all cleared while run is low, so chop changes on the third clk32 edge after each rising osc
+edge as in the controller. The controller itself (d_cosim, as in the osc bench) cannot be used here:
+its co-simulation does not survive the reset between the two supplies. chop reaches the sensor
+through the output bridge (1 ns edge) and 1 kOhm. The settled period is the mean of periods 6 to 9
+after run rises (rising osc edges, two in each chop phase), the core current is read as the voltage
+across R1 in the PTAT cell (vb to Q2's emitter qe), averaged over the same periods. The measurements
+are the scripts in benches/measure/ (periods.ctl, as in the osc bench, core_current.ctl and
+supply_shift.ctl), below. The run uses reltol 1e-5, as the osc bench does, because the period must
+be resolved to far better than 0.1 %. 130 us holds 10 edges after the core's settling at ss process
+(P about 9.3 us at 27 C).
+
+```
+period_shift_pct = |Ps(1.98) - Ps(1.62)| / Ps(1.62) * 100
+iptat_shift_pct  = |V_R1(1.98) - V_R1(1.62)| / V_R1(1.62) * 100
+```
+
+### The conversion bench
+
+benches/conversion.sp runs the whole sensor with its controller's RTL in Icarus through d_cosim, at
+N = 8. clk32 (32 MHz) and en come through 1 kOhm with 1 ns edges, and navg = 1. The controller's run
+and chop drive the analog's run and chop pins, each through its output bridge (1 ns edge) and 1
+kOhm. The run stops when done rises. The measurement is benches/measure/count.ctl, which the tests
+in tests/ also run: count_error_lsb = |count - reference|, where the reference is the number of clk
+rising edges between the 5th and the 13th rising osc edge after en (four discarded periods, eight
+counted), from the measured osc edge times and the clk phase, as below. A missing done prints done =
+0 and no count_error_lsb, which is a failure, never a zero.
+
+```
+reference = floor((t13 - t_clk0) / T_clk) - floor((t5 - t_clk0) / T_clk)
+```
+
+### The veb bench
+
+In benches/veb.sp the core (spice/arits_core.spice) sources I_th into arits_vbe, as in the sensor;
+the bench prints V_EB at the veb pin (after the RC filter: no DC drop, the comparator inputs draw no
+current) and I_th. Run with --at temp=-40,27,125 at each corner for the V_EB(T) table. The veb
+detector in arits_bias (h falls once veb is up) sees its input through bdet, which the operating
+point holds at veb itself. A DC sweep of that input from half of veb to veb then gives the fraction
+of the settled veb at which h falls (veb_detector_trip_pct); it must trip at or under 93 %, or at
+the hottest corners h never falls and rdy never rises.
+
+### The sleep bench
+
+benches/sleep.sp holds the whole analog sensor with run low: every node settles to a rail and only
+leakage remains. The figure is the supply current averaged over the second half of a 20 us
+transient, never an operating point, because a failed operating point silently turns into a
+transient one. The mean is benches/measure/supply_current.ctl.
+
+### The opamp bench
+
+benches/opamp.sp holds the core's op-amp alone. It is meant for the ss corner (1.62 V, -40 C), where
+the inputs sit highest (V_EB about 0.86 V) and the headroom is least. The DC loop is closed through
+a 1 GH choke and a level shift, so the output sits at its value in the core (vg, about 0.76 V at ss)
+with both inputs at 0.90 V; the 1 F capacitor holds inn at AC ground, so the AC run is open-loop.
+Load: the vg node's gate capacitance (0.4 pF, an estimate from the mirror gate areas) plus wire.
+ibias = 0.7 uA, its PTAT value at -40 C. The phase margin is for unity feedback (the core feeds back
+about a third, see the loop bench). The saturation margins (V_DS - V_DSsat) need device names: run
+with --schematic. The offset is read in both chop phases (vos_chop0_mv, vos_chop1_mv; the pair and
+its mirror swap sides, so the mismatch's share changes sign) and vos_mv is their mean, what the
+count sees.
+
+### The comp bench
+
+In benches/comp.sp the comparator alone sees what it sees in the sensor, built from kit devices so
+that each corner's process, temperature, resistors and capacitors act: I_PTAT = (kT/q) ln 8 / R1
+through the core's R1 (five res_high_po units); ibias a 1:1 copy; the threshold inn is V_EB of one
+pnp_05v5 W3.4 (Q3) on a 1:1 copy (V_EB's filter left out); the ramp is C_R (four cap_mim_m3_1 units)
+on a 1:2 copy. The ramp is held 100 mV below V_EB until 0.2 us, rises through it, and is reset at
+1.3 us as the latch would. delay_pct is the delay over the period that this V_EB and slope give, 2
+V_EB / slope (the dead time left out).
+
+### The comp_offset bench
+
+benches/comp_offset.sp reads the comparator's input offset. As in the comp bench (kit R1, Q3 and
+copies, so the threshold and bias follow the corner), but the ramp is ideal and slow: 1 mV/us from
+15 mV below V_EB, so the delay adds under 0.1 mV. vos_mv is the ramp's level at the rising trip of
+out minus V_EB; the hysteresis acts only on the falling trip.
+
+### The ramp_match bench
+
+In benches/ramp_match.sp both ramps are fed from 1:2 copies of one PTAT current made on the core's
+R1 (five res_high_po units), so each corner's process, temperature and passives act; the threshold
+is V_EB of Q3 on a 1:1 copy. Each copy has 200 MOhm beside it (a cascoded mirror's output), each
+ramp drives the comparator's lvt input pair on its 6 uA tail, and each reset gate is driven through
+2 kOhm with a 1 ns edge, as by the latch's NAND. As in the oscillator's first period, ramp A is
+released at 0.2 us with ramp B held. When A reaches V_EB, A is reset and B released at once (a
+latching switch stands in for the comparator and latch), so B also takes the kick of A's reset
+through whatever couples the two. mismatch_pct is the difference of the two times over their mean.
+
+### The latch_release bench
+
+In benches/latch_release.sp run rises at 10 ns through 1 kOhm and rdy at 60 ns through 2 kOhm, which
+releases ramp A. Each set input is driven by a copy of the comparator's output inverter (W 0.84 and
+0.42, L 0.35), pulsed for 20 ns with 1 ns edges: set_a at 150 ns, set_b at 300 ns. Each reset output
+drives its reset switch's gate (nfet W 2 L 0.15) and 3 fF of wire, osc 10 fF, pd 100 fF (every
+block's power-down input). release_ns is the worse of set_a to rst_b and set_b to rst_a, each edge
+taken through vdd/2.
+
 ### Failures and fixes
 
 - **A planted fault stopped applying after a circuit change (CI run of ebfdac6, exit 2).** The
