@@ -169,7 +169,7 @@ devices and wires them. `make layout` builds them into build/layout/.
 |---|---|---|
 | arits_ptat | vdd vss pd vg va vb vc | Q1 x1 on va, R1 over Q2 x8 on vb, cascoded pfet_01v8_lvt mirror on vg with cascode gate vc |
 | arits_opamp | vdd vss pd ibias inp inn out byp chop | two-stage Miller op-amp, nfet_01v8_lvt pair, biased from a core copy; byp holds its first stage's output high while the start-up kicks |
-| arits_startup | vdd vss pd vg icopy kb kg rdy | pulls vg down and kicks the op-amp bias while the core copy icopy is low; never again once rdy is high |
+| arits_startup | vdd vss pd vg icopy kb kg | pulls vg down and kicks the op-amp bias while the core copy icopy is low, so the running state is the core's only DC point |
 | arits_bias | vdd vss pd vg veb ith ia ib iop icmpa icmpb icopy rdy vc | cascoded PTAT copies, the cascode gate vc, and rdy once V_EB is up and a timer has run; rdy holds until pd |
 | arits_vbe | vdd vss pd ith veb | Q3 on I_th, RC filtered threshold V_EB |
 | arits_ramp | vdd vss pd ia ib rst_a rst_b ramp_a ramp_b | two C_R of four MIM units each, reset and power-down switches; drawn common-centroid in a ring of dummy units |
@@ -181,9 +181,8 @@ devices and wires them. `make layout` builds them into build/layout/.
 | arits_osc_model (SV) | run osc | real-number model of the oscillator: each ramp charges C with I_R(T) from its pedestal to V_EB(T) plus its comparator's offset, then the comparator and latch delay; parameters only from a params file that the benches write |
 
 Ports added to the plan's table: `vc` on arits_ptat and arits_bias (the cascode gate of every PMOS
-on vg, made in arits_bias), `kb`, `kg` and `rdy` on arits_startup (the kick into the op-amp bias,
-tied to iop; high while it kicks, into the op-amp's `byp`; the hold that keeps it off once the
-sensor is ready), and `run` and `pd` on arits_latch (the latch buffers the controller's run into
+on vg, made in arits_bias), `kb` and `kg` on arits_startup (the kick into the op-amp bias,
+tied to iop; high while it kicks, into the op-amp's `byp`), and `run` and `pd` on arits_latch (the latch buffers the controller's run into
 the active-high power-down of every block, so that pd is made once, of transistors).
 
 The drawn cells:
