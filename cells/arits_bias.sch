@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {arits_bias: cascoded PTAT copies, cascode bias vc, rdy timer} -700 -1200 0 0 0.4 0.4 {}
-T {Each copy is a count of the core's unit (a W 2 L 4 lvt PMOS on vg over its own 180 kOhm R_S) with a cascode on vc; less than one unit is whole units in series. rdy: once veb is up (h low), CT charges with I_t and rdy rises when t passes tr = I_r RT, after CT RT I_r / I_t: vdd drops out, and the PTAT current nearly so.} -700 -1150 0 0 0.25 0.25 {}
+T {Each copy is a count of a unit (a W 2 L 4 lvt PMOS on vg over its own 180 kOhm R_S) with a cascode on vc; less than one unit is whole units in series. The ratio-critical copies ith, ia and ib use the core's W 4 L 8 unit (same W/L, four times the area). rdy: once veb is up (h low), CT charges with I_t and rdy rises when t passes tr = I_r RT, after CT RT I_r / I_t: vdd drops out, and the PTAT current nearly so.} -700 -1150 0 0 0.25 0.25 {}
 N -700 -1040 5000 -1040 {lab=vdd}
 N -700 560 5000 560 {lab=vss}
 C {iopin.sym} -700 -1040 0 1 {name=p1 lab=vdd}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 90 -400 0 1 {name=lu2 lab=vdd}
 N -20 -400 -20 -330 {lab=vg}
 N 20 -370 20 -30 {lab=vcg}
 T {vc replica: one unit} 110 -350 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -400 0 0 {name=MMth1 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -400 0 0 {name=MMth1 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 620 -490 0 1 {name=RSth1 W=0.35 L=180 model=res_high_po spiceprefix=X mult=1}
 N 620 -1040 620 -520 {lab=vdd}
 N 640 -490 690 -490 {lab=vdd}
@@ -61,9 +61,11 @@ N 620 -230 710 -230 {lab=vdd}
 C {lab_pin.sym} 710 -230 0 1 {name=lbth1 lab=vdd}
 N 580 -230 580 -160 {lab=vc}
 T {ith unit 1 of 2, 1 uA:
-every unit is the core's,
-W 2 L 4 over its own R_S} 630 -150 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -400 0 0 {name=MMth2 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+a core unit, W 4 L 8 over
+its own R_S: ratio-critical,
+four times the area of the
+other copies' W 2 L 4} 630 -150 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -400 0 0 {name=MMth2 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 820 -490 0 1 {name=RSth2 W=0.35 L=180 model=res_high_po spiceprefix=X mult=1}
 N 820 -1040 820 -520 {lab=vdd}
 N 840 -490 890 -490 {lab=vdd}
@@ -80,7 +82,7 @@ N 780 -230 780 -160 {lab=vc}
 T {ith unit 2 of 2: two
 units, so ith stays the
 core current at any vdd} 830 -150 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -400 0 0 {name=MMa L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -400 0 0 {name=MMa L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 1020 -490 0 1 {name=RSa W=0.35 L=180 model=res_high_po spiceprefix=X mult=1}
 N 1020 -1040 1020 -520 {lab=vdd}
 N 1040 -490 1090 -490 {lab=vdd}
@@ -94,10 +96,10 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -230 0 0 {name=MCa L=1 W=1 nf=1 mult=1 a
 N 1020 -230 1110 -230 {lab=vdd}
 C {lab_pin.sym} 1110 -230 0 1 {name=lba lab=vdd}
 N 980 -230 980 -160 {lab=vc}
-T {ia 1 uA, one unit:
-another shape drifts in
-ratio over process and T} 1030 -150 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -400 0 0 {name=MMb L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {ia 1 uA, one core unit,
+W 4 L 8: another shape drifts
+in ratio over process and T} 1030 -150 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -400 0 0 {name=MMb L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 1220 -490 0 1 {name=RSb W=0.35 L=180 model=res_high_po spiceprefix=X mult=1}
 N 1220 -1040 1220 -520 {lab=vdd}
 N 1240 -490 1290 -490 {lab=vdd}
@@ -111,7 +113,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -230 0 0 {name=MCb L=1 W=1 nf=1 mult=1 a
 N 1220 -230 1310 -230 {lab=vdd}
 C {lab_pin.sym} 1310 -230 0 1 {name=lbb lab=vdd}
 N 1180 -230 1180 -160 {lab=vc}
-T {ib 1 uA, one unit} 1230 -150 0 0 0.18 0.18 {}
+T {ib 1 uA, one core unit, W 4 L 8} 1230 -150 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -400 0 0 {name=MMop L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 1420 -490 0 1 {name=RSop W=0.35 L=180 model=res_high_po spiceprefix=X mult=1}
 N 1420 -1040 1420 -520 {lab=vdd}

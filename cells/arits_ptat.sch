@@ -19,7 +19,7 @@ N -300 -260 880 -260 {lab=vg}
 N -300 -100 880 -100 {lab=vc}
 C {opin.sym} 340 -40 0 0 {name=p5 lab=va}
 C {opin.sym} 1000 -40 0 0 {name=p6 lab=vb}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -340 0 0 {name=MA1 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -340 0 0 {name=MA1 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 20 -540 20 -480 {lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 20 -450 0 0 {name=RSA1 W=0.35 L=180 model=res_high_po spiceprefix=X mult=1}
 N 0 -450 -20 -450 {lab=vdd}
@@ -29,14 +29,21 @@ N 20 -340 90 -340 {lab=vdd}
 C {lab_pin.sym} 90 -340 0 1 {name=lb0 lab=vdd}
 N -20 -340 -20 -260 {lab=vg}
 N 20 -310 20 -200 {lab=sa}
-T {A unit 1 of 2, 1 uA; lvt W 2 L 4:
-the unit of every copy on vg} 80 -330 0 0 0.18 0.18 {}
+T {A unit 1 of 2, 1 uA; lvt W 4 L 8:
+four times the other copies'
+W 2 L 4, same W/L: sigma V_T
+halves, gm/I and I R_S stay.
+Its ratio error is an offset
+(kT/q) eps on delta-V_EB} 80 -330 0 0 0.18 0.18 {}
 T {R_S of unit A1: 180 kOhm, I R_S
 0.18 V at 27 C (five n kT/q), so
 a V_T step moves the current
-about six times less than in
-weak inversion alone} 30 -500 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 -340 0 0 {name=MA2 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+about 2.2 times less. Kept at
+W 0.35 L 180: its mismatch
+moves the current by a share
+that holds over T, a gain
+error the trim takes out} 30 -500 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 -340 0 0 {name=MA2 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 240 -540 240 -480 {lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 240 -450 0 0 {name=RSA2 W=0.35 L=180 model=res_high_po spiceprefix=X mult=1}
 N 220 -450 200 -450 {lab=vdd}
@@ -46,7 +53,7 @@ N 240 -340 310 -340 {lab=vdd}
 C {lab_pin.sym} 310 -340 0 1 {name=lb1 lab=vdd}
 N 200 -340 200 -260 {lab=vg}
 N 240 -310 240 -200 {lab=sa}
-T {A unit 2 of 2} 300 -330 0 0 0.18 0.18 {}
+T {A unit 2 of 2, W 4 L 8} 300 -330 0 0 0.18 0.18 {}
 T {R_S of A2} 250 -500 0 0 0.18 0.18 {}
 N 20 -230 240 -230 {lab=sa}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -170 0 0 {name=MCA1 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -77,7 +84,7 @@ N 280 280 280 640 {lab=vss}
 C {lab_pin.sym} 240 280 0 0 {name=l4 lab=pd}
 T {va to vss
 in power-down} 300 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 -340 0 0 {name=MB1 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 -340 0 0 {name=MB1 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 680 -540 680 -480 {lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 680 -450 0 0 {name=RSB1 W=0.35 L=180 model=res_high_po spiceprefix=X mult=1}
 N 660 -450 640 -450 {lab=vdd}
@@ -87,9 +94,9 @@ N 680 -340 750 -340 {lab=vdd}
 C {lab_pin.sym} 750 -340 0 1 {name=lb2 lab=vdd}
 N 640 -340 640 -260 {lab=vg}
 N 680 -310 680 -200 {lab=sb}
-T {B unit 1 of 2} 740 -330 0 0 0.18 0.18 {}
+T {B unit 1 of 2, W 4 L 8 as A} 740 -330 0 0 0.18 0.18 {}
 T {R_S of B1} 690 -500 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 -340 0 0 {name=MB2 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 -340 0 0 {name=MB2 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 900 -540 900 -480 {lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 900 -450 0 0 {name=RSB2 W=0.35 L=180 model=res_high_po spiceprefix=X mult=1}
 N 880 -450 860 -450 {lab=vdd}
@@ -99,7 +106,7 @@ N 900 -340 970 -340 {lab=vdd}
 C {lab_pin.sym} 970 -340 0 1 {name=lb3 lab=vdd}
 N 860 -340 860 -260 {lab=vg}
 N 900 -310 900 -200 {lab=sb}
-T {B unit 2 of 2} 960 -330 0 0 0.18 0.18 {}
+T {B unit 2 of 2, W 4 L 8} 960 -330 0 0 0.18 0.18 {}
 T {R_S of B2} 910 -500 0 0 0.18 0.18 {}
 N 680 -230 900 -230 {lab=sb}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 -170 0 0 {name=MCB1 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
