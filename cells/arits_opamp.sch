@@ -138,7 +138,7 @@ N 470 -120 530 -120 {lab=n1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -120 3 0 {name=CC model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 N 590 -120 670 -120 {lab=nz}
 C {lab_wire.sym} 640 -120 0 0 {name=l16 lab=nz}
-C {sky130_fd_pr/res_high_po.sym} 700 -120 1 0 {name=RZ W=0.35 L=360 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 -120 1 0 {name=RZ W=0.35 L=540 model=res_high_po spiceprefix=X mult=1}
 N 730 -120 820 -120 {lab=out}
 C {lab_pin.sym} 700 -140 0 1 {name=l12 lab=vss}
 T {CC: Miller, about 0.3 pF: the
@@ -146,10 +146,12 @@ mirror units' source resistors
 cut the loop's gain about 2.5
 times, CC with it (crossover
 0.8 MHz at tt)} 840 -158 0 0 0.2 0.2 {}
-T {RZ: Miller zero, about 360 kOhm:
-a left-half-plane zero near 1.5
-MHz holds PM over 60 deg at all
-40 crossings (loop bench)} 840 -110 0 0 0.2 0.2 {}
+T {RZ: Miller zero, about 540 kOhm:
+a left-half-plane zero near 1.1
+MHz, below the output pole that
+vg's load (the core's W 4 L 8
+units) pulls in: PM over 60 deg
+at tt, ss, ff (loop bench)} 840 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 560 0 0 {name=M7A L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 820 560 820 700 {lab=vss}
 N 780 560 780 640 {lab=m7g}
