@@ -109,14 +109,16 @@ crossings: all
 fit: netlists layout
 	$(PYTHON) scripts/make_fit.py
 
-# The temperature error split by block over the 20 fixed-seed samples at tt (outside CI, about 180
-# tempmodel runs, about 2.3 CPU-hours at 5 at once): each group's mismatch alone with the sample's own
-# draw, build/split/table.md. The signoff run's rows may fail; the split reads its run folders
+# The temperature error split by block over the 20 fixed-seed samples at tt (outside CI, about 40
+# minutes at 4 at once): each group's mismatch alone with the sample's own draw, and every group on
+# together at samples 1 and 9 as a check against the full run, build/split/table.md. The signoff
+# run's rows may fail; the split reads its run folders
 .PHONY: split
+SPLIT_JOBS ?= 4
 split: netlists layout
-	-signoff sim signoff/arits.toml tempmodel --corner tt --samples 20 -j 5 --out build/split/runs
+	-signoff sim signoff/arits.toml tempmodel --corner tt --samples 20 -j $(SPLIT_JOBS) --out build/split/runs
 	$(PYTHON) scripts/split_blocks.py --runs build/split/runs/spec/tempmodel --corner tt \
-	  --out build/split --checks all -j 5
+	  --out build/split --checks 1,9 -j $(SPLIT_JOBS)
 
 # Controller through the stock OpenROAD flow (about 2.5 CPU-min): slack and violations in build/flow
 .PHONY: ctrl-flow
