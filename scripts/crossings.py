@@ -61,6 +61,9 @@ deck = "benches/osc.sp"
 [[bench]]
 name = "loop"
 deck = "benches/loop.sp"
+# The start-up leaks well under a ppm of the core current (0.4 ppm at tt), over 1000 times
+# under its 500 ppm row, and it is printed in ppm
+as_printed = ["startup_leak_ppm"]
 
 [[spec]]
 name = "startup"
