@@ -1117,3 +1117,74 @@ commit 856470d plus the sense measure:
 - veb detector at ss, 125 C, 1.98 V, low R and C: 65.2 % (row 93 %).
 - tempmodel at ff_cold_high: 0.87 C; at ff over 20 samples every sample valued, 0.19 to 1.90 C
   (sample 9).
+
+## The copies' ratio
+
+After the chopper the worst of the 20 fixed-seed samples at tt, ss and ff was sample 9, and its
+error sat in the remainder after the op-amp, comparator and pedestal parts were taken out. Its ramp
+current against the nominal part's read 0.952 at -40 C, 0.963 at 27 C and 0.972 at 125 C: a ratio
+error falling as 1/T, which a gain trim at one temperature cannot take out. The units sit in
+moderate inversion (gm/I about 6.6 /V, I R_S 0.18 V), so I/gm, and with it the current error from
+a V_T mismatch, goes with T.
+
+**The split.** `make split` (scripts/split_blocks.py) runs the tempmodel bench on each sample's own
+netlist with every device's mismatch off except one group's, the draws of the others kept: the ramp
+copies (ia and ib with their R_S and cascodes), the threshold copy (ith's two units, their R_S and
+cascodes, and Q3), the core mirror (the four branch units, their R_S and cascodes), the passives
+(R1's five units and the ramp capacitors), the rest, and, as a part of the first three, the R_S of
+the ratio-critical units alone. Two checks run at samples 1 and 9: every device wrapped at its full
+mismatch gives the sample's own figure, and every device at none gives the nominal one; both agreed
+to the last printed digit. The groups do not add up: each is the error with that group's mismatch
+alone, against the nominal 0.143 C.
+
+**The choice.** The split before the change named the core mirror (worst 1.16 C, sample 9) and the
+ramp copies (0.93 C, sample 5) as the two large terms; the threshold copy (0.17 C), the passives
+(0.26 C) and the source resistors alone (0.15 C, the nominal's 0.14 C plus little) were not. Both
+large terms are V_T mismatch of the units on vg, which goes as 1 / sqrt(W L). Two ways were open:
+units of four times the area at the same W/L (the same V_SG, headroom and currents, twice the
+matching), or the core's branches swapped with chop and the ramp copies rotated through the core's
+units. A rotation of R positions must compare periods 2R apart, take each bench's reference over
+2R periods and use N a multiple of 2R, and six units divide no N from 4 to 64; it also leaves the
+ramp copies' own error at the first periods, which the start-up and first-period rows read. The
+area fix needs none of that, so it was taken: the core's two branches, ith, ia and ib on a W 4 L 8
+unit (from W 2 L 4), each R_S kept at 180 kOhm (commit dace66b). The larger gates add load on vg;
+the op-amp's zero resistor went from 360 to 540 kOhm, so that its zero sits below the output pole
+that the load pulls in (commit 4269d0e), and the fixed fit was made again (`make fit`, commit
+f6e19e2).
+
+**The split again.** The same script and samples on the changed netlists. Before: commit 6c925bf
+(the start-up by construction, the old units); after: commit 96dad89. Each from `make split`
+(tempmodel bench, tt, 20 samples, schematic core with the comparator, ramps and latch extracted),
+error_c in C, before / after:
+
+| sample | whole | ramp | threshold | core | passives | rest | ratio_rs |
+|---|---|---|---|---|---|---|---|
+| 1 | 0.32 / 0.35 | 0.18 / 0.15 | 0.17 / 0.16 | 0.20 / 0.18 | 0.15 / 0.15 | 0.35 / 0.35 | 0.14 / 0.14 |
+| 2 | 0.57 / 0.51 | 0.25 / 0.18 | 0.14 / 0.14 | 0.53 / 0.35 | 0.23 / 0.23 | 0.31 / 0.32 | 0.14 / 0.14 |
+| 3 | 0.19 / 0.25 | 0.33 / 0.25 | 0.15 / 0.14 | 0.20 / 0.17 | 0.14 / 0.14 | 0.26 / 0.27 | 0.14 / 0.13 |
+| 4 | 1.10 / 0.90 | 0.14 / 0.13 | 0.14 / 0.14 | 0.73 / 0.47 | 0.14 / 0.14 | 0.59 / 0.60 | 0.14 / 0.14 |
+| 5 | 1.01 / 0.61 | 0.93 / 0.55 | 0.17 / 0.17 | 0.14 / 0.13 | 0.16 / 0.16 | 0.25 / 0.26 | 0.15 / 0.15 |
+| 6 | 0.35 / 0.23 | 0.21 / 0.16 | 0.15 / 0.15 | 0.30 / 0.22 | 0.15 / 0.15 | 0.13 / 0.12 | 0.15 / 0.15 |
+| 7 | 0.21 / 0.17 | 0.83 / 0.51 | 0.15 / 0.15 | 0.81 / 0.50 | 0.15 / 0.15 | 0.20 / 0.20 | 0.14 / 0.13 |
+| 8 | 0.34 / 0.48 | 0.52 / 0.34 | 0.14 / 0.14 | 0.30 / 0.23 | 0.15 / 0.15 | 0.66 / 0.66 | 0.14 / 0.14 |
+| 9 | 1.91 / 1.22 | 0.54 / 0.36 | 0.15 / 0.15 | 1.16 / 0.68 | 0.19 / 0.19 | 0.40 / 0.40 | 0.14 / 0.14 |
+| 10 | 0.44 / 0.39 | 0.25 / 0.21 | 0.15 / 0.15 | 0.13 / 0.13 | 0.18 / 0.18 | 0.31 / 0.30 | 0.14 / 0.14 |
+| 11 | 0.75 / 0.52 | 0.13 / 0.13 | 0.15 / 0.14 | 0.78 / 0.52 | 0.17 / 0.17 | 0.14 / 0.14 | 0.15 / 0.15 |
+| 12 | 0.37 / 0.24 | 0.22 / 0.17 | 0.16 / 0.16 | 0.27 / 0.19 | 0.20 / 0.20 | 0.19 / 0.19 | 0.15 / 0.15 |
+| 13 | 1.18 / 0.90 | 0.42 / 0.28 | 0.14 / 0.13 | 0.43 / 0.28 | 0.26 / 0.26 | 0.40 / 0.40 | 0.15 / 0.14 |
+| 14 | 1.05 / 0.70 | 0.20 / 0.18 | 0.16 / 0.15 | 0.75 / 0.48 | 0.17 / 0.17 | 0.30 / 0.29 | 0.14 / 0.14 |
+| 15 | 0.34 / 0.23 | 0.25 / 0.19 | 0.17 / 0.17 | 0.61 / 0.39 | 0.14 / 0.14 | 0.28 / 0.28 | 0.14 / 0.14 |
+| 16 | 0.57 / 0.35 | 0.52 / 0.33 | 0.15 / 0.15 | 1.03 / 0.61 | 0.14 / 0.14 | 0.15 / 0.14 | 0.14 / 0.13 |
+| 17 | 0.30 / 0.12 | 0.23 / 0.18 | 0.16 / 0.16 | 0.47 / 0.31 | 0.19 / 0.19 | 0.39 / 0.40 | 0.14 / 0.14 |
+| 18 | 0.60 / 0.58 | 0.42 / 0.30 | 0.16 / 0.16 | 0.40 / 0.26 | 0.18 / 0.18 | 0.57 / 0.57 | 0.14 / 0.14 |
+| 19 | 0.67 / 0.42 | 0.57 / 0.36 | 0.15 / 0.15 | 0.22 / 0.18 | 0.19 / 0.19 | 0.19 / 0.19 | 0.14 / 0.14 |
+| 20 | 0.67 / 0.40 | 0.31 / 0.23 | 0.16 / 0.16 | 0.71 / 0.45 | 0.21 / 0.21 | 0.25 / 0.24 | 0.14 / 0.14 |
+| worst | 1.91 / 1.22 | 0.93 / 0.55 | 0.17 / 0.17 | 1.16 / 0.68 | 0.26 / 0.26 | 0.66 / 0.66 | 0.15 / 0.15 |
+
+The change acts on its own terms: the core's and the ramps' excess over the nominal 0.14 C fell to
+0.53 and 0.52 of what it was (1.01 to 0.53 C and 0.79 to 0.41 C at their worst samples), the
+1 / sqrt(4) of the larger area, while the threshold, passives, rest and R_S columns stayed within
+0.01 C. The whole error at sample 9 fell from 1.91 to 1.22 C. What is left at the worst samples is
+the core mirror (sample 9), the rest (sample 8: op-amp, comparators and the other copies, 0.66 C)
+and their sum with the ramps; a sample's whole error is not the sum of its columns, since terms of
+opposite sign cancel (sample 7: 0.51 and 0.50 C alone, 0.17 C together).
