@@ -99,7 +99,7 @@ conversion: netlists layout rtl
 	signoff sim signoff/arits.toml conversion --corner tt
 
 # The osc and loop benches at all 40 crossings of the specification's ranges, and the tempmodel
-# bench at the 20 cold ones (outside CI, about 50 CPU-min): build/crossings/table.md, tempmodel.md
+# bench at the 20 cold ones (outside CI, about 20 min at 4 jobs): build/crossings/table.md, tempmodel.md
 crossings: all
 	$(PYTHON) scripts/crossings.py --tempmodel --out build/crossings
 

@@ -146,9 +146,11 @@ schematic with the comparator, ramps and latch extracted.
      - rdy follows the core current both ways, so osc toggles at the limit-cycle rate.
      - High
      - rdy is held by a latch in the timer once high, opened only by power-down. The start-up
-       cannot kick once rdy is high.
+       first could not kick once rdy was high; that hold-off is gone (R24), and the kick stays off
+       in the running core by its sense margin.
      - The osc rows at the five crossing corners and the mismatch rows (start-up and first period
-       over 10 samples at tt)
+       over 10 samples at tt); since R24, osc.startup_sn_max_mv (the sense node from edge 1 to
+       10)
    * - R12
      - At fs, 125 C, low R and C the oscillator stops after one edge; at fs, 125 C, 1.62 V, high
        the first period is 6.9 % off.

@@ -221,8 +221,8 @@ unknown, random flop states). `make ctrl-tb` runs it alone.
 | signoff/arits_latch.toml | analog | DRC, LVS and extraction of the latch, its set-to-release row |
 
 `make crossings` runs the osc and loop benches at all 40 crossings of the specification's ranges,
-and the tempmodel bench at the 20 pairings of process, passives and supply (about 50 CPU-minutes,
-not part of CI; every temperature error within 0.66 C); doc/crossings.md has its tables. `make fit` makes the fixed
+and the tempmodel bench at the 20 pairings of process, passives and supply (about 20 minutes at
+4 jobs, not part of CI; at commit 2d1f0b5 every temperature error within 0.94 C); doc/crossings.md has its tables. `make fit` makes the fixed
 temperature fit (reading/fit.txt) and the logic bench's parameters (tests/cases/model/tt.params)
 again from the tempmodel and agreement benches at tt; both files are committed.
 

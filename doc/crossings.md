@@ -5,7 +5,7 @@ low supply; typical; fast, hot and high supply). `make crossings` runs the osc a
 all 40 of them: process tt, ss, ff, sf and fs; -40 and 125 C; resistors and capacitors both low or
 both high; 1.62 and 1.98 V. It writes build/crossings/table.md, and the tempmodel bench's errors at
 the 20 pairings of process, passives and supply to build/crossings/tempmodel.md. The sweep takes
-about 50 CPU-minutes, so it is not part of CI; the crossings that failed, or that stand closest to a limit after the mend,
+about 20 minutes at 4 jobs (commit 2d1f0b5), so it is not part of CI; the crossings that failed, or that stand closest to a limit after the mend,
 are rows of signoff/arits_crossings.toml, which CI runs.
 
 Columns: start-up from run rising to the first settled period (row 20 us, target 8 us), the first
@@ -176,13 +176,102 @@ above the 60 deg target.
 | fs_hot_high_1v62 | 6.61 | 0.0082 | 0.60 | 5.922 | 63.9 |
 | fs_hot_high_1v98 | 6.57 | 0.0084 | 0.51 | 5.918 | 64.4 |
 
-## Temperature error at every crossing
+## After the chopper, the start-up by construction and the copies' ratio
+
+Commit 2d1f0b5 (its circuit is that of f6e19e2): the chopped op-amp; the start-up's kick qualified
+by the core current alone, with no hold-off on rdy (doc/design-notes.md, The running state by
+construction); the ratio-critical units on vg at W 4 L 8 and the op-amp's zero resistor at 540
+kOhm (The copies' ratio). `python3 scripts/crossings.py --tempmodel -j 4 --out build/crossings` on
+the working tree of that commit, about 20 minutes. The phase margin is the worse of the two chop
+phases. Three columns are new: the start-up's sense node in the loop bench (the running core's DC
+point) and the highest over osc edges 1 to 10 in the osc bench (the kick is off below about
+0.59 V), and the start-up's current into vg against the core current (row 500 ppm). Every one of
+the 320 figures has a value, and every limit and target is met: start-up 4.12 to 7.58 us (ff,
+125 C, high R and C, 1.62 V; target 8 us), first period 0.0079 to 0.0135 %, dead time 0.43 to
+2.24 % (ss, 125 C, low, 1.62 V; target 2.5 % after the change), phase margin 62.3 (fs, 125 C, low,
+1.62 V) to 85.0 deg, sense node 7.4 to 40.4 mV, leakage 0.27 to 5.31 ppm. Against the table before
+it (commit 34ae6fb), start-up is 0.37 to 3.18 us longer and dead time -0.09 to +0.86 points
+higher; the chopper, the start-up's change and the larger units all came between the two runs, and
+no run here separates their parts.
+
+| corner | start-up (us) | first period (%) | dead time (%) | period (us) | phase margin (deg) | sense node (mV) | sense node running (mV) | start-up leakage (ppm) |
+|---|---|---|---|---|---|---|---|---|
+| tt_cold_low_1v62 | 4.51 | 0.0114 | 1.20 | 9.366 | 65.8 | 8.9 | 8.9 | 0.34 |
+| tt_cold_low_1v98 | 4.15 | 0.0133 | 1.10 | 9.360 | 66.9 | 25.5 | 25.6 | 0.53 |
+| tt_cold_high_1v62 | 6.99 | 0.0105 | 0.76 | 15.393 | 81.4 | 11.0 | 11.0 | 0.47 |
+| tt_cold_high_1v98 | 6.59 | 0.0109 | 0.92 | 15.382 | 82.4 | 33.9 | 34.1 | 0.73 |
+| tt_hot_low_1v62 | 4.83 | 0.0098 | 1.72 | 3.834 | 63.4 | 10.6 | 10.6 | 3.23 |
+| tt_hot_low_1v98 | 4.59 | 0.0122 | 1.66 | 3.832 | 64.2 | 22.3 | 22.4 | 3.37 |
+| tt_hot_high_1v62 | 7.49 | 0.0092 | 1.09 | 6.278 | 78.1 | 12.9 | 12.9 | 4.33 |
+| tt_hot_high_1v98 | 7.18 | 0.0103 | 1.05 | 6.275 | 78.8 | 27.7 | 27.8 | 4.51 |
+| ss_cold_low_1v62 | 4.56 | 0.0110 | 1.33 | 9.096 | 65.0 | 8.0 | 8.0 | 0.28 |
+| ss_cold_low_1v98 | 4.19 | 0.0131 | 1.26 | 9.088 | 67.3 | 22.8 | 22.8 | 0.47 |
+| ss_cold_high_1v62 | 7.04 | 0.0093 | 0.97 | 14.946 | 81.2 | 9.8 | 9.8 | 0.40 |
+| ss_cold_high_1v98 | 6.61 | 0.0112 | 0.90 | 14.933 | 83.0 | 29.7 | 29.8 | 0.65 |
+| ss_hot_low_1v62 | 4.87 | 0.0082 | 2.24 | 3.735 | 63.4 | 9.3 | 9.3 | 2.92 |
+| ss_hot_low_1v98 | 4.61 | 0.0110 | 2.14 | 3.733 | 64.1 | 19.9 | 20.0 | 3.05 |
+| ss_hot_high_1v62 | 7.49 | 0.0086 | 1.50 | 6.114 | 78.3 | 11.3 | 11.3 | 3.91 |
+| ss_hot_high_1v98 | 7.17 | 0.0099 | 1.45 | 6.111 | 79.0 | 24.6 | 24.6 | 4.08 |
+| ff_cold_low_1v62 | 4.45 | 0.0119 | 1.10 | 9.655 | 65.3 | 9.9 | 9.9 | 0.39 |
+| ff_cold_low_1v98 | 4.12 | 0.0133 | 1.01 | 9.649 | 66.4 | 29.1 | 29.2 | 0.59 |
+| ff_cold_high_1v62 | 6.97 | 0.0105 | 0.80 | 15.870 | 80.7 | 12.3 | 12.4 | 0.54 |
+| ff_cold_high_1v98 | 6.61 | 0.0110 | 0.58 | 15.860 | 81.7 | 40.2 | 40.4 | 0.81 |
+| ff_hot_low_1v62 | 4.86 | 0.0109 | 1.13 | 3.935 | 63.6 | 12.0 | 12.0 | 3.67 |
+| ff_hot_low_1v98 | 4.63 | 0.0125 | 1.04 | 3.933 | 64.4 | 25.0 | 25.0 | 3.82 |
+| ff_hot_high_1v62 | 7.58 | 0.0100 | 0.54 | 6.442 | 78.1 | 14.6 | 14.6 | 4.92 |
+| ff_hot_high_1v98 | 7.28 | 0.0108 | 0.49 | 6.439 | 78.7 | 31.2 | 31.3 | 5.11 |
+| sf_cold_low_1v62 | 4.53 | 0.0108 | 1.32 | 9.356 | 67.6 | 7.4 | 7.4 | 0.27 |
+| sf_cold_low_1v98 | 4.19 | 0.0131 | 1.22 | 9.345 | 69.3 | 22.2 | 22.3 | 0.46 |
+| sf_cold_high_1v62 | 7.04 | 0.0095 | 1.04 | 15.376 | 83.9 | 9.1 | 9.1 | 0.38 |
+| sf_cold_high_1v98 | 6.66 | 0.0109 | 0.96 | 15.361 | 85.0 | 29.1 | 29.2 | 0.64 |
+| sf_hot_low_1v62 | 4.89 | 0.0079 | 2.00 | 3.832 | 64.5 | 9.2 | 9.2 | 3.82 |
+| sf_hot_low_1v98 | 4.62 | 0.0105 | 1.88 | 3.830 | 65.0 | 20.1 | 20.1 | 3.97 |
+| sf_hot_high_1v62 | 7.54 | 0.0087 | 1.34 | 6.275 | 79.2 | 11.2 | 11.2 | 5.12 |
+| sf_hot_high_1v98 | 7.21 | 0.0101 | 1.28 | 6.273 | 79.6 | 24.9 | 24.9 | 5.31 |
+| fs_cold_low_1v62 | 4.43 | 0.0126 | 1.07 | 9.365 | 62.7 | 10.5 | 10.5 | 0.40 |
+| fs_cold_low_1v98 | 4.13 | 0.0135 | 1.00 | 9.359 | 64.3 | 29.0 | 29.1 | 0.60 |
+| fs_cold_high_1v62 | 6.96 | 0.0108 | 0.80 | 15.390 | 77.9 | 13.1 | 13.1 | 0.56 |
+| fs_cold_high_1v98 | 6.60 | 0.0112 | 0.63 | 15.380 | 79.3 | 39.7 | 39.7 | 0.82 |
+| fs_hot_low_1v62 | 4.64 | 0.0125 | 1.30 | 3.818 | 62.3 | 12.1 | 12.1 | 2.95 |
+| fs_hot_low_1v98 | 4.65 | 0.0131 | 1.18 | 3.816 | 63.4 | 24.8 | 24.8 | 3.08 |
+| fs_hot_high_1v62 | 7.43 | 0.0109 | 0.51 | 6.247 | 77.1 | 14.8 | 14.8 | 3.95 |
+| fs_hot_high_1v98 | 7.39 | 0.0115 | 0.43 | 6.243 | 77.8 | 30.9 | 30.9 | 4.12 |
+
+The tempmodel bench at the 20 pairings of process, passives and supply, same run, after the 27 C
+trim and the fixed fit of commit f6e19e2 (model, parameters from these netlists). Every pairing is
+within 0.94 C (fs, high R and C, 1.98 V); the crossing ff_cold_high of signoff/arits_crossings.toml
+reads 0.85 C, ss_cold_low 0.92 C.
+
+| process, passives, supply | temperature error (C) |
+|---|---|
+| tt, low, 1.62 V | 0.44 |
+| tt, low, 1.98 V | 0.35 |
+| tt, high, 1.62 V | 0.28 |
+| tt, high, 1.98 V | 0.23 |
+| ss, low, 1.62 V | 0.92 |
+| ss, low, 1.98 V | 0.81 |
+| ss, high, 1.62 V | 0.43 |
+| ss, high, 1.98 V | 0.34 |
+| ff, low, 1.62 V | 0.26 |
+| ff, low, 1.98 V | 0.35 |
+| ff, high, 1.62 V | 0.76 |
+| ff, high, 1.98 V | 0.85 |
+| sf, low, 1.62 V | 0.65 |
+| sf, low, 1.98 V | 0.55 |
+| sf, high, 1.62 V | 0.36 |
+| sf, high, 1.98 V | 0.19 |
+| fs, low, 1.62 V | 0.20 |
+| fs, low, 1.98 V | 0.30 |
+| fs, high, 1.62 V | 0.82 |
+| fs, high, 1.98 V | 0.94 |
+
+## Temperature error at every crossing, after the mirror resize
 
 `make crossings` (scripts/crossings.py --tempmodel) also runs the tempmodel bench at the 20
 pairings of process, passives and supply. The bench sweeps the temperature itself, so each pairing
 runs once, under its -40 C corner. The figure is the error after the 27 C trim (at 1.8 V) and the
 fixed fit, from the real-number model with parameters measured on the netlists of commit 0853a9d
-(the circuit of 34ae6fb), in the same run as the table above, whose osc and loop figures equal
+(the circuit of 34ae6fb), in the same run as the table of the mirror resize, whose osc and loop figures equal
 those of the run before. Every pairing is within 0.66 C. The two pairings that design review T2
 names, ss with low R and C at 1.62 V and ff with high R and C at 1.98 V, give the largest error at
 their process, and both are rows of signoff/arits_crossings.toml.
