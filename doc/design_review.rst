@@ -213,7 +213,8 @@ runs are named in doc/review.md.
        delta-V_EB.
      - Medium
      - Degenerated copies on vg, a chopped op-amp, a comparator pair of five times the area.
-     - tempmodel.error_c over 20 samples at tt (locked), ss and ff (project row, pending at ff)
+     - tempmodel.error_c over 20 samples at tt (locked), ss and ff (project row): 0.12 to 1.22,
+       0.38 to 1.39 and 0.19 to 1.33 C, every sample valued (R24, R26)
    * - R18
      - The copies on vg are of many shapes, so their currents do not follow their sizes.
      - Medium
@@ -224,8 +225,8 @@ runs are named in doc/review.md.
        would never let rdy rise hot.
      - High
      - Currents below one unit are four units in series; the detector is wider.
-     - veb.veb_detector_trip_pct at ss, 125 C, 1.98 V, low R and C in the crossings (pending: the
-       bench's operating point there); 53.7 to 56.9 % at the locked corners
+     - veb.veb_detector_trip_pct at ss, 125 C, 1.98 V, low R and C in the crossings: 65.5 %
+       (row 93 %) since R24; 53.9, 54.3 and 57.4 % at tt, ss and ff
    * - R20
      - A shared chop that changes after a ramp's release fires a false comparator trip.
      - High
@@ -243,3 +244,60 @@ runs are named in doc/review.md.
      - Medium
      - Each chop phase's DC points are measured in the DC session; the timing runs are shared.
      - The CPU time of the CI run, in the README
+
+Review of the accuracy changes
+------------------------------
+
+The design with the degenerated copies, the chopped op-amp and the larger comparator pair was
+reviewed by running its own decks at its locked corners, samples and crossings, changing only
+conditions, and the plan's rotation of the ramp copies by hand calculation. Figures after each fix
+are from ``signoff sim`` runs on the schematic core with the comparator, ramps and latch extracted
+(commits f6e19e2 to 2d1f0b5, one circuit), and from ``make crossings`` and ``make split``; the
+design notes name each run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - R24
+     - Once rdy was high the start-up was held off, so the core's zero-current state was a DC
+       solution and Newton's path landed on it: no phase margin at sample 17 of the locked
+       20-sample loop row (0.0004 mV across R1), the loop and veb benches at ss, 125 C, 1.98 V,
+       low R and C, the tempmodel bench at ff_cold_high and at 4 of 20 samples at ff, and the loop
+       bench at 13 of the 40 crossings.
+     - High
+     - The start-up's kick is qualified by the core current alone (its rdy input and MLA are gone),
+       so the running state is the only DC point of the core; the benches take no hints. The kick
+       stays off in the running core by its sense margin, printed as rows of the project's own.
+     - Loop bench valued in both chop phases at 20 samples at tt (70.8 to 72.4 deg, the worse
+       phase), ss (79.4 to 81.7) and ff (63.6 to 64.9) and at all 40 crossings (62.3 to 85.0);
+       loop.startup_sn_mv 7.4 to 40.4 mV and loop.startup_leak_ppm 0.27 to 5.31 ppm at the 40
+       (rows 200 mV and 500 ppm); veb detector 65.5 % at ss_hot_low_high_vdd; tempmodel valued at
+       every sample at ff and at ff_cold_high (0.85 C)
+   * - R26
+     - The copies' ratio error goes as 1/T and was the largest term: sample 9, the worst at tt, ss
+       and ff (2.06, 2.23 and 2.06 C), had 2.48 C left after the op-amp, comparator and pedestal
+       parts were removed; its ramp current against the nominal part's ran 0.952 to 0.972.
+     - Medium
+     - The split by block (``make split``) named the core mirror and the ramp copies; the core's
+       two branches, ith, ia and ib went to W 4 L 8 units (four times the area, the same W/L, the
+       same 180 kOhm R_S), the op-amp's zero resistor to 540 kOhm, and the fit was made again.
+     - The split before and after (design notes, The copies' ratio): the core's and ramps' excess
+       fell to 0.53 and 0.52 of before, the other groups within 0.01 C; tempmodel.error_c over 20
+       samples 0.12 to 1.22 C at tt, 0.38 to 1.39 at ss, 0.19 to 1.33 at ff (0.27 to 2.06, 0.45
+       to 2.23 and 0.21 to 2.06 before)
+   * - R27
+     - Rotating the ramp copies through the core's units makes periods k and k - 2 use other
+       units, about 1.2 % apart, so the same-phase comparisons and each bench's settled reference
+       break, and six units divide no N.
+     - Medium
+     - Not rotated: the area fix (R26) was taken, so no period uses another unit than the one
+       before it, and no comparison, reference or N changes.
+     - osc.first_period_error_pct and osc.startup_us over 10 samples at tt (0.0014 to 0.0194 %,
+       5.08 to 6.12 us), ss (0.0028 to 0.0124 %, 6.28 to 7.80 us) and ff (0.0076 to 0.0224 %,
+       4.29 to 4.96 us)

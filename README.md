@@ -24,49 +24,42 @@ raising load current, so its wake-up time and sleep current are specified beside
 
 ## Results
 
-The design now has degenerated copies on vg, a chopped core op-amp (a `chop` net from the
-controller, toggled on every synchronised rising osc edge) and a comparator pair of five times the
-area. The whole `.ci/run` on a clean clone of the commit before the last pending row was added
-(16 min 7 s on 8 cores, 5,870 CPU-s) read, as worst figures over tt, ss and ff: start-up 6.78 us
-(stretch 8), dead time 1.11 %, first period 0.0123 % (0.0262 % over 10 samples), phase margin
-69.1 deg (the worse chop phase), supply shift of the core current 0.050 %, flow slack 19.77 and
-0.113 ns, and the temperature error over 20 samples at tt 0.27 to 2.06 C (0.41 to 2.78 C before);
-at ss 0.45 to 2.23 C. The comparator's sigma(Vos) is 0.92 mV extracted (2.97 mV before), and the
-op-amp's offset changes sign with chop in every sample. Every fault is caught. signoff/arits.toml
-ends SIGNOFF OPEN on the rows in signoff/pending (the tempmodel and loop benches' operating
-point with the chopped op-amp); the drawn cells end SIGNOFF PASS. The tables below are those of
-the run of commit 32fb493, before these changes; the per-block currents are in the datasheet.
-
-
-The figures below are the whole `.ci/run` on a clean clone of commit 32fb493 with an empty HOME
-(signoff 1.6c), the same to the last digit as the runs of ebfdac6 and 41881e8: `signoff run` on each configuration in `signoff/`. The comparator, the ramps and the
-latch are simulated from their extracted layouts (Magic, capacitance only) wherever they are
-instantiated; the core (op-amp, PTAT pair, start-up, bias and threshold) is schematic. The
-temperature error and the model's agreement come from the real-number model, whose parameters the
-tempmodel and agreement benches take from those netlists at the same corner and sample. Corners: tt
-(1.8 V, 27 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V, 125 C, low R and C); the sleep row runs
-each process at 125 C and the supply rows at 27 C. The run took 8 min 43 s on 8 cores, 2,936 CPU-s
-in all (builds, tests, simulations, layout checks and the OpenROAD flow).
+The figures below are the whole `.ci/run` on a clean clone of commit f7637ce with an empty HOME
+(signoff 1.6c): `signoff run` on each configuration in `signoff/`, every one of which ends SIGNOFF
+PASS, with signoff/pending empty. The run took 10 min 58 s on 8 cores, 4,495 CPU-s in all (builds,
+tests, simulations, layout checks and the OpenROAD flow). Later commits change documents only.
+The comparator, the ramps and the latch are simulated from their extracted layouts (Magic,
+capacitance only) wherever they are instantiated; the core (op-amp, PTAT pair, start-up, bias and
+threshold) is schematic. The temperature error and the model's agreement come from the real-number
+model, whose parameters the tempmodel and agreement benches take from those netlists at the same
+corner and sample. Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V,
+125 C, low R and C); the sleep row runs each process at 125 C and the supply rows at 27 C.
 
 | row | limit | tt | ss | ff | from | status |
 |---|---|---|---|---|---|---|
-| osc.startup_us, en to the first settled period | <= 20 us (stretch 8) | 4.53 | 4.03 | 3.90 | core schematic, oscillator extracted | met, stretch met |
-| osc.dead_time_pct | <= 3 % | 0.55 | 0.48 | 0.71 | as above | met |
-| osc.first_period_error_pct (project row) | <= 0.1 % | 0.0118 | 0.0182 | 0.0109 | as above | met |
-| current.idd_run_ua, analog plus controller at 32 MHz | <= 75 uA | 47.6 | | | as above; controller as kit cells | met |
-| sleep.idd_off_na at 125 C | <= 500 nA | 11.0 | 4.6 | 42.1 | as above | met |
-| supply.period_shift_pct, 1.62 to 1.98 V at 27 C | <= 0.6 % | 0.016 | 0.010 | 0.018 | as above | met |
-| supply.iptat_shift_pct (project row) | <= 0.15 % | 0.046 | 0.047 | 0.045 | as above | met |
-| loop.phase_margin_deg | >= 55 deg | 67.7 | 66.3 | 65.3 | schematic (core only) | met |
-| conversion.count_error_lsb (conversion_tt and conversion) | <= 1 LSB | 0 | 0 | 0 | as osc; controller RTL | met |
-| tempmodel.error_c, after the 27 C trim and the fixed fit | <= 4 C (stretch 2) | 0.14 | 0.56 | 0.44 | model, parameters from the osc netlists | met, stretch met |
-| tempmodel.error_c, 20 mismatch samples at tt | <= 4 C (stretch 2) | 0.41 to 2.78 | | | as above | met; stretch missed in 3 samples |
-| agreement.period_error_pct, model against the osc deck | <= 0.5 % | 0.012 | 0.011 | 0.014 | model and core schematic, oscillator extracted | met |
-| osc.startup_us, 10 mismatch samples at tt (project row) | <= 20 us | 3.92 to 5.05 | | | as osc | met |
-| osc.first_period_error_pct, 10 samples at tt (project row) | <= 0.1 % | 0.0102 to 0.0123 | | | as osc | met |
-| loop.phase_margin_deg, 20 samples at tt (project row) | >= 55 deg | 63.0 to 70.2 | | | schematic | met |
+| osc.startup_us, run to the first settled period | <= 20 us (stretch 8) | 5.61 | 7.04 | 4.63 | core schematic, oscillator extracted | met, stretch met |
+| osc.dead_time_pct | <= 3 % | 1.10 | 0.97 | 1.04 | as above | met |
+| osc.first_period_error_pct (project row) | <= 0.1 % | 0.0112 | 0.0093 | 0.0125 | as above | met |
+| osc.startup_sn_max_mv, start-up's sense node while running (project row) | <= 200 mV | 17.1 | 9.8 | 25.0 | as above | met |
+| current.idd_run_ua, analog plus controller at 32 MHz | <= 75 uA | 50.09 | | | as above; controller as kit cells | met |
+| sleep.idd_off_na at 125 C | <= 500 nA | 11.6 | 5.6 | 36.8 | as above | met |
+| supply.period_shift_pct, 1.62 to 1.98 V at 27 C | <= 0.6 % | 0.051 | 0.060 | 0.043 | as above | met |
+| supply.iptat_shift_pct (project row) | <= 0.15 % | 0.047 | 0.051 | 0.045 | as above | met |
+| loop.phase_margin_deg, the worse chop phase | >= 55 deg | 72.0 | 81.2 | 64.4 | schematic (core only) | met |
+| loop.startup_sn_mv, sense node at the running DC point (project row) | <= 200 mV | 17.0 | 9.8 | 25.0 | as above | met |
+| loop.startup_leak_ppm, start-up's current into vg (project row) | <= 500 ppm | 0.42 | 0.40 | 3.82 | as above | met |
+| conversion.count_error_lsb (conversion_tt and conversion; count) | <= 1 LSB | 0 (2147) | 0 (3826) | 0 (1006) | as osc; controller RTL | met |
+| tempmodel.error_c, after the 27 C trim and the fixed fit | <= 4 C (stretch 2) | 0.14 | 0.43 | 0.35 | model, parameters from the osc netlists | met, stretch met |
+| tempmodel.error_c, 20 mismatch samples at tt | <= 4 C (stretch 2) | 0.12 to 1.22 | | | as above | met, stretch met |
+| tempmodel.error_c, 20 samples at ss and ff (project row) | <= 2 C | | 0.38 to 1.39 | 0.19 to 1.33 | as above | met |
+| agreement.period_error_pct, model against the osc deck | <= 0.5 % | 0.012 | 0.019 | 0.018 | model and core schematic, oscillator extracted | met |
+| osc.startup_us, 10 mismatch samples at tt (project row) | <= 20 us | 5.08 to 6.12 | | | as osc | met |
+| osc.first_period_error_pct, 10 samples at tt (project row) | <= 0.1 % | 0.0014 to 0.0194 | | | as osc | met |
+| osc.startup_sn_max_mv, 10 samples at tt (project row) | <= 200 mV | 16.7 to 18.6 | | | as osc | met |
+| loop.phase_margin_deg, 20 samples at tt (project row) | >= 55 deg | 70.8 to 72.4 | | | schematic | met |
+| loop.startup_sn_mv and startup_leak_ppm, 20 samples at tt (project rows) | <= 200 mV, <= 500 ppm | 15.9 to 18.4, 0.40 to 0.45 | | | schematic | met |
 | logic.failures, logic.unknown_outputs | 0, 0 | 0, 0 | | | controller RTL and the model in Icarus | met |
-| flow.setup_slack_ns, flow.hold_slack_ns (slow and fast, 5 % derate) | >= 0, >= 0 | 20.65, 0.134 | | | routed controller, OpenROAD flow | met |
+| flow.setup_slack_ns, flow.hold_slack_ns (slow and fast, 5 % derate) | >= 0, >= 0 | 19.77, 0.113 | | | routed controller, OpenROAD flow | met |
 | flow.violations (routing DRC and antenna) | 0 | 0 | | | as above | met |
 
 The error split at the three corners, each part the worst change in the reading over -40 to 125 C
@@ -74,56 +67,59 @@ when that part is taken out of the model (tempmodel bench, same run):
 
 | corner | error | supply | op-amp offset | comparator offset and delay | pedestal | left: curvature and passives |
 |---|---|---|---|---|---|---|
-| tt | 0.14 | 0.07 | 0.16 | 0.64 | 0.11 | 0.57 |
-| ss | 0.56 | 0.07 | 0.17 | 0.88 | 0.15 | 0.36 |
-| ff | 0.44 | 0.05 | 0.19 | 0.36 | 0.07 | 0.85 |
+| tt | 0.14 | 0.07 | 0.12 | 0.69 | 0.30 | 0.45 |
+| ss | 0.43 | 0.13 | 0.19 | 0.99 | 0.31 | 0.57 |
+| ff | 0.35 | 0.02 | 0.11 | 0.29 | 0.29 | 0.34 |
 
-The parts overlap and partly cancel, so they do not add up to the error. Over the 20 samples at tt
-the op-amp part reaches 1.74 C and the comparator part 1.03 C.
+The parts overlap and partly cancel, so they do not add up to the error. The worst of the 20
+samples is sample 9 at every corner; the design notes split it by block (doc/design-notes.md, The
+copies' ratio: `make split`, 1.91 C before the larger units and 1.22 C after, at tt).
 
-The crossings configuration (signoff/arits_crossings.toml, same netlists) holds the osc, loop and
-tempmodel rows at the five crossings where the first circuit failed or where the passives oppose
-the devices. It ends SIGNOFF PASS:
+The crossings configuration (signoff/arits_crossings.toml, same netlists) holds the osc, loop, veb
+and tempmodel rows at the five crossings where a circuit failed or where the passives oppose the
+devices. It ends SIGNOFF PASS:
 
-| corner | process, vdd, temp, R and C | start-up (us) | first period (%) | dead time (%) | phase margin (deg) | temperature error (C) |
-|---|---|---|---|---|---|---|
-| tt_cold_high | tt, 1.98 V, -40 C, high | 5.38 | 0.0122 | 0.40 | 68.9 | |
-| ff_cold_high | ff, 1.98 V, -40 C, high | 5.96 | 0.0107 | 0.37 | 69.7 | 0.51 |
-| fs_hot_low | fs, 1.62 V, 125 C, low | 4.01 | 0.0115 | 1.17 | 60.4 | |
-| fs_hot_high | fs, 1.62 V, 125 C, high | 6.61 | 0.0082 | 0.60 | 63.9 | |
-| ss_cold_low | ss, 1.62 V, -40 C, low | 2.22 | 0.0311 | 0.66 | 64.1 | 0.66 |
+| corner | process, vdd, temp, R and C | start-up (us) | first period (%) | dead time (%) | phase margin (deg) | sense node (mV) | temperature error (C) |
+|---|---|---|---|---|---|---|---|
+| ss_hot_low_high_vdd | ss, 1.98 V, 125 C, low | 4.61 | 0.0110 | 2.14 | 64.1 | 19.9 | |
+| ff_cold_high | ff, 1.98 V, -40 C, high | 6.61 | 0.0110 | 0.58 | 81.7 | 40.2 | 0.85 |
+| fs_hot_low | fs, 1.62 V, 125 C, low | 4.64 | 0.0125 | 1.30 | 62.3 | 12.1 | |
+| fs_hot_high | fs, 1.62 V, 125 C, high | 7.43 | 0.0109 | 0.51 | 77.1 | 14.8 | |
+| ss_cold_low | ss, 1.62 V, -40 C, low | 4.56 | 0.0110 | 1.33 | 65.0 | 8.0 | 0.92 |
 
-All 40 crossings of the osc and loop benches, before and after each mend, are in doc/crossings.md.
+The veb detector reads 65.5 % of its trip at ss_hot_low_high_vdd (row 93 %). All 40 crossings of
+the osc and loop benches (`make crossings`, outside CI) are in doc/crossings.md: at commit 2d1f0b5
+every figure has a value, start-up 4.12 to 7.58 us, dead time at most 2.24 %, phase margin at least
+62.3 deg in both chop phases.
 
 The drawn cells, each in its own configuration of kind analog (zero DRC errors in Magic and KLayout,
 LVS match, capacitance extraction), all SIGNOFF PASS, from the extracted layout:
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| comp.delay_pct, delay from the ramp's crossing of V_EB over the period | <= 0.6 % | 0.214 | 0.161 | 0.291 |
+| comp.delay_pct, delay from the ramp's crossing of V_EB over the period | <= 0.6 % | 0.372 | 0.302 | 0.356 |
 | ramp.mismatch_pct, the two ramps' times to V_EB on equal currents | <= 0.05 % | 0.028 | 0.025 | 0.033 |
 | latch.release_ns, set to the release of the other ramp | <= 5.1 ns | 0.87 | 1.33 | 0.70 |
 
 The planted faults are caught: the op-amp's Miller capacitor on the wrong drain fails the phase
-margin row (-138.1 deg at tt in a separate `signoff sim` of the patched copy); the threshold pnp
-drawn eight in parallel fails the temperature error row (10.5 to 11.7 C); counting from the fourth
-osc edge fails the logic bench (20 failures); and one finger of the comparator's threshold input
-wired to the ramp input fails LVS.
+margin row (-170.9 deg at ff); the chopper's outputs crossed leave the loop bench no crossover at
+every corner; the threshold pnp drawn eight in parallel fails the temperature error row (10.9 to
+11.8 C); counting from the fourth osc edge fails the logic bench (20 failures); and one finger of
+the comparator's threshold input wired to the ramp input fails LVS.
 
-Other figures of the same run: settled period 7.94 us (tt), 14.28 us (ss), 3.66 us (ff), and the
-model's 7.94, 14.28 and 3.66 us; one conversion at N = 8 reads 2032, 3656 and 937 counts; the analog
-sensor draws 39.4 uA at tt and the synthesised controller 8.2 uA while counting. Extracted periods
-read about 4 % longer than the schematic's, because Magic's extraction adds metal4-to-metal3
-capacitance under each MIM unit that the capacitor's top plate shields in silicon
-(doc/design-notes.md); the trim takes it out. The osc bench times start-up from the analog
-sensor's run input; the controller raises run on the third clk32 edge after en, which adds at most
-94 ns.
+Other figures of the same run: settled period 8.38 us (tt), 14.95 us (ss), 3.93 us (ff), and the
+model's 8.38, 14.94 and 3.93 us; the analog sensor draws 41.7 uA at tt (budget 45 uA) and the
+synthesised controller 8.4 uA while counting. Extracted periods read longer than the schematic's,
+because Magic's extraction adds metal4-to-metal3 capacitance under each MIM unit that the
+capacitor's top plate shields in silicon (doc/design-notes.md); the trim takes it out. The osc
+bench times start-up from the analog sensor's run input; the controller raises run on the third
+clk32 edge after en, which adds at most 94 ns.
 
-Not met among the design targets, with no row: the op-amp's sigma(Vos) is 0.744 mV over 20 samples
-at tt against 0.5 mV, and the temperature error over mismatch misses the 2 C stretch in 3 of 20
-samples (doc/design-notes.md tells what was tried). The pending list, `signoff/pending`, which CI
-prints, is empty. The review findings and their status are in doc/design_review.rst and
-doc/review.md.
+Not met among the design targets, with no row: the op-amp's own sigma(Vos) in each chop phase is
+0.744 and 0.726 mV over 20 samples at tt against 0.5 mV (opamp bench, `signoff sim ... opamp
+--corner tt --samples 20` on commit f7637ce); chopped, the mean of the two phases has a sigma of
+0.026 mV. The pending list, `signoff/pending`, which CI prints, is empty. The review findings and
+their status are in doc/design_review.rst and doc/review.md.
 
 ## Quick start
 
@@ -214,8 +210,8 @@ unknown, random flop states). `make ctrl-tb` runs it alone.
 
 | configuration | kind | what it holds |
 |---|---|---|
-| signoff/arits.toml | models | every locked row at tt, ss and ff (the temperature error over 20 mismatch samples at tt), the project's rows, the mismatch rows at tt, the logic bench and the flow; the drawn cells simulated extracted |
-| signoff/arits_crossings.toml | models | the osc, loop and tempmodel rows at five crossings of process, supply, temperature and passives |
+| signoff/arits.toml | models | every locked row at tt, ss and ff (the temperature error over 20 mismatch samples at tt, and at ss and ff as a project row), the project's rows, the mismatch rows at tt, the logic bench and the flow; the drawn cells simulated extracted |
+| signoff/arits_crossings.toml | models | the osc, loop, veb and tempmodel rows at five crossings of process, supply, temperature and passives |
 | signoff/arits_comp.toml | analog | DRC, LVS and extraction of the comparator, its delay row, and the planted layout fault |
 | signoff/arits_ramp.toml | analog | DRC, LVS and extraction of the ramps, the match of their two ramp times |
 | signoff/arits_latch.toml | analog | DRC, LVS and extraction of the latch, its set-to-release row |

@@ -1188,3 +1188,33 @@ The change acts on its own terms: the core's and the ramps' excess over the nomi
 the core mirror (sample 9), the rest (sample 8: op-amp, comparators and the other copies, 0.66 C)
 and their sum with the ramps; a sample's whole error is not the sum of its columns, since terms of
 opposite sign cancel (sample 7: 0.51 and 0.50 C alone, 0.17 C together).
+
+**With the larger load on vg.** The W 4 L 8 units put about four times the gate area on vg, so the
+loop, the start-up and the first period were run again on the changed netlists (commit f6e19e2 and
+later, one circuit; `signoff sim` on the schematic core with the comparator, ramps and latch
+extracted). The phase margin is the same in both chop phases at the nominal corners to the printed
+digit; over mismatch the table gives the worse phase. Before: commit 856470d, the table of The
+running state by construction.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| loop.phase_margin_deg, both phases (before) | 71.99 (75.99) | 81.21 (82.19) | 64.35 (69.08) |
+| loop.phase_margin_deg, 20 samples, worse phase | 70.78 to 72.40 | 79.38 to 81.68 | 63.65 to 64.87 |
+| loop.startup_sn_mv (20 samples) | 17.0 (15.9 to 18.4) | 9.8 (8.9 to 10.7) | 25.0 (23.8 to 26.4) |
+| loop.startup_leak_ppm (20 samples) | 0.42 (0.40 to 0.45) | 0.40 (0.37 to 0.44) | 3.82 (3.67 to 3.97) |
+| osc.startup_us (before) | 5.61 (5.39) | 7.04 (6.79) | 4.63 (4.43) |
+| osc.startup_us, 10 samples | 5.08 to 6.12 | 6.28 to 7.80 | 4.29 to 4.96 |
+| osc.first_period_error_pct (before) | 0.0112 (0.0110) | 0.0093 (0.0093) | 0.0125 (0.0127) |
+| osc.first_period_error_pct, 10 samples | 0.0014 to 0.0194 | 0.0028 to 0.0124 | 0.0076 to 0.0224 |
+| osc.dead_time_pct | 1.10 | 0.97 | 1.04 |
+| veb.veb_detector_trip_pct | 53.9 | 54.3 | 57.4 |
+
+The corner figures are those of the CI run of commit f7637ce; the 20-sample loop runs at ss and ff
+and the 10-sample osc runs at ss and ff were made once outside CI (`--samples 20` and `--samples
+10`), the tt samples are CI's rows. The phase margin fell by 4 to 5 deg at tt and ff and 1 deg at
+ss: the op-amp's second stage drives about four times the gate capacitance, so its output pole
+falls, and the 540 kOhm zero resistor keeps the zero below it. The least margin over the 40
+crossings is 62.3 deg (fs, 125 C, low R and C, 1.62 V; doc/crossings.md), above the 60 deg target.
+The start-up is 0.2 to 0.25 us longer, as the core charges the larger gates at wake; the worst of
+the 40 crossings is 7.58 us (ff, 125 C, high R and C, 1.62 V), inside the 8 us stretch, and the
+worst 10-sample figure 7.80 us at ss. The first period does not move.
