@@ -1215,6 +1215,6 @@ and the 10-sample osc runs at ss and ff were made once outside CI (`--samples 20
 ss: the op-amp's second stage drives about four times the gate capacitance, so its output pole
 falls, and the 540 kOhm zero resistor keeps the zero below it. The least margin over the 40
 crossings is 62.3 deg (fs, 125 C, low R and C, 1.62 V; doc/crossings.md), above the 60 deg target.
-The start-up is 0.2 to 0.25 us longer, as the core charges the larger gates at wake; the worst of
+The start-up is 0.2 to 0.25 us longer with the larger gates on vg; the worst of
 the 40 crossings is 7.58 us (ff, 125 C, high R and C, 1.62 V), inside the 8 us stretch, and the
 worst 10-sample figure 7.80 us at ss. The first period does not move.
