@@ -116,10 +116,14 @@ module logic_tb #(
   // ---------------------------------------------------------------- controller and oscillator
   logic        en = EN_ZERO ? 1'b0 : 1'bx;
   logic [2:0]  navg = 3'd0;
-  logic        osc, run, chop, done;
+  logic        cont = 1'b0;
+  logic [15:0] trip = 16'd0;
+  logic        hot_rst_n = 1'b1;
+  logic        osc, run, chop, done, hot;
   logic [15:0] count;
 
-  arits_ctrl      dut (.clk, .en, .navg, .osc, .run, .chop, .count, .done);
+  arits_ctrl      dut (.clk, .en, .navg, .cont, .trip, .hot_rst_n, .osc, .run, .chop, .count, .done,
+                       .hot);
   arits_osc_model u_osc (.run, .osc);
   edge_ref        u_ref (.clk, .osc);
   chop_mon        u_chop (.clk, .osc, .chop);
@@ -319,24 +323,30 @@ module logic_tb #(
   // random state in every flop and clock-gate latch
   logic [2:0]  r_state, r_presc, r_navg;
   logic [5:0]  r_ec;
-  logic [8:0]  r_pc;
   logic [12:0] r_upper;
   logic        r_rst_n, r_rs1, r_os1, r_os2, r_os3, r_err, r_chop, r_gate_f, r_gate_s;
+  logic        r_cont_q, r_have, r_drop, r_gate_p;
+  logic [10:0] r_lst;
+  logic [9:0]  r_ref0, r_ref1;
+  logic [15:0] r_res;
 
   task deposit(inout int seed, input int state_code);
     r_state = (state_code < 0) ? 3'($random(seed)) : 3'(state_code);
     r_presc = 3'($random(seed));
     r_navg  = 3'($random(seed));
     r_ec    = 6'($random(seed));
-    r_pc    = 9'($random(seed));
     r_upper = 13'($random(seed));
     {r_rst_n, r_rs1, r_os1, r_os2, r_os3, r_err, r_gate_f, r_gate_s} = 8'($random(seed));
     r_chop  = 1'($random(seed));
+    {r_cont_q, r_have, r_drop, r_gate_p} = 4'($random(seed));
+    r_lst   = 11'($random(seed));
+    r_ref0  = 10'($random(seed));
+    r_ref1  = 10'($random(seed));
+    r_res   = 16'($random(seed));
     force dut.state = r_state;
     force dut.presc = r_presc;
     force dut.navg_q = r_navg;
     force dut.ec = r_ec;
-    force dut.pc = r_pc;
     force dut.upper = r_upper;
     force dut.rst_n = r_rst_n;
     force dut.rs1 = r_rs1;
@@ -347,12 +357,19 @@ module logic_tb #(
     force dut.chop_q = r_chop;
     force dut.u_cg_f.gate_l = r_gate_f;
     force dut.u_cg_s.gate_l = r_gate_s;
+    force dut.cont_q = r_cont_q;
+    force dut.have = r_have;
+    force dut.drop = r_drop;
+    force dut.lst = r_lst;
+    force dut.ref0 = r_ref0;
+    force dut.ref1 = r_ref1;
+    force dut.res = r_res;
+    force dut.u_cg_p.gate_l = r_gate_p;
     #0;
     release dut.state;
     release dut.presc;
     release dut.navg_q;
     release dut.ec;
-    release dut.pc;
     release dut.upper;
     release dut.rst_n;
     release dut.rs1;
@@ -363,6 +380,14 @@ module logic_tb #(
     release dut.chop_q;
     release dut.u_cg_f.gate_l;
     release dut.u_cg_s.gate_l;
+    release dut.cont_q;
+    release dut.have;
+    release dut.drop;
+    release dut.lst;
+    release dut.ref0;
+    release dut.ref1;
+    release dut.res;
+    release dut.u_cg_p.gate_l;
   endtask
 
   // power-up with en high from random flop states; then en low for two clk cycles
@@ -432,17 +457,18 @@ module logic_tb #(
       end_case();
       condition("t27");
 
-      // four discarded periods: periods 1 to 4 run slower than the counted ones, so a count that
-      // starts an edge early or late misses the reference
+      // four discarded periods: periods 1 and 2 run much slower than the counted ones, periods 3
+      // and 4 (the window's references) 2 % faster, within the window, so a count that starts an
+      // edge early or late misses the reference
       begin_case("four_periods_discarded");
-      scale_at = {0.62, 0.75, 0.68, 0.55, 1.0};
+      scale_at = {0.62, 1.02, 1.02, 1.02, 1.0};
       u_osc.scale_i = 0.7;
       start(3'd0);
       wait_done(BOUND);
       check_count(4);
       lo4 = u_ref.between(4, 8);
       lo5 = u_ref.between(5, 9);
-      check(lo4 - lo5 > 8 || lo5 - lo4 > 8, "stimulus: period 4 differs from period 8");
+      check(lo4 - lo5 > 3 || lo5 - lo4 > 3, "stimulus: period 4 differs from period 8");
       hold(20);
       sleep();
       scale_at = {};
