@@ -29,14 +29,21 @@ PARAMS = "tests/cases/model/tt.params"
 # the cases of each build, in order
 CASES = {
     1: ["reset_en_low_from_time_zero"],
-    0: ["reset_en_unknown_to_low"]
+    0: ["reset_hot_at_power_up", "reset_en_unknown_to_low"]
        + [f"navg{code}" for code in range(8)]
        + ["navg7_cold", "navg4_hot", "four_periods_discarded", "done_and_power_down",
           "en_abort_in_discard", "en_abort_in_count", "en_pulse_100ns",
           "navg_changed_during_conversion",
           "clk_duty_40pct", "clk_duty_60pct", "clk_fast_2pct", "clk_slow_2pct",
           "osc_quarter_current_cold", "osc_four_times_current_hot", "osc_stuck",
-          "osc_stuck_in_count"]
+          "osc_stuck_in_count",
+          "hot_trip_up_and_down", "hot_count_at_each_threshold", "hot_error_while_cool",
+          "hot_error_while_hot", "hot_held_en_low_and_between",
+          "cont_results_navg_changed", "cont_lowered_mid_conversion", "cont_raised_mid_conversion",
+          "cont_en_dropped", "cont_error_wake"]
+       + [f"window_n{n}_phase{ph}_{side}_{at}" for n in (4, 64) for ph in (1, 0)
+          for side in ("longer", "shorter") for at in ("inside", "outside")]
+       + ["window_walk_under_each_step"]
        + [f"reset_random_flops_seed{seed}" for seed in range(1, 7)]
        + ["reset_random_flops_state101", "reset_random_flops_state111",
           "reset_random_flops_state100"],

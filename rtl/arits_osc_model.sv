@@ -23,7 +23,9 @@
 //
 // Parameters come only from a params file, in SI units: +arits_params=FILE, and +arits_case=NAME or
 // the file's first data row. A harness may call load_params(file, case) between run pulses.
-// Test hooks: scale_i scales both ramp currents (from the next release on); stuck holds osc at 0.
+// Test hooks: scale_i scales both ramp currents (from the next release on); stuck holds osc at 0;
+// per_ns sets whole periods: period k after run rises (from rising osc edge k to k + 1) lasts
+// per_ns[k - 1] ns, high and low for half of it each; past the list the ramps run again.
 
 `timescale 1ns / 1ps
 
@@ -37,6 +39,7 @@ module arits_osc_model (
   // Test hooks
   real scale_i = 1.0;
   bit  stuck = 1'b0;
+  real per_ns[$];
 
   // Present condition (SI units)
   string case_name;
@@ -81,18 +84,30 @@ module arits_osc_model (
     #(t_edge - $realtime);
   endtask
 
+  int k_rise;  // rising osc edges since run rose
+
   always begin : cycle
     osc_q = 1'b0;
     phase = 1'b0;
+    k_rise = 0;
     wait (run === 1'b1);
     t_edge = $realtime + t_start * NS_PER_S;
     #(t_edge - $realtime);
     forever begin
       osc_q = 1'b1;  // ramp A released, chop toggled
       phase = ~phase;
-      ramp(c_a, phase ? ir_a1 : ir_a, fall_a, ped_a, phase ? veb1 : veb, vos_a, td_a);
-      osc_q = 1'b0;  // ramp B released
-      ramp(c_b, phase ? ir_b1 : ir_b, fall_b, ped_b, phase ? veb1 : veb, vos_b, td_b);
+      k_rise++;
+      if (k_rise <= per_ns.size()) begin  // a period set by the harness
+        t_edge = t_edge + per_ns[k_rise - 1] / 2.0;
+        #(t_edge - $realtime);
+        osc_q = 1'b0;
+        t_edge = t_edge + per_ns[k_rise - 1] / 2.0;
+        #(t_edge - $realtime);
+      end else begin
+        ramp(c_a, phase ? ir_a1 : ir_a, fall_a, ped_a, phase ? veb1 : veb, vos_a, td_a);
+        osc_q = 1'b0;  // ramp B released
+        ramp(c_b, phase ? ir_b1 : ir_b, fall_b, ped_b, phase ? veb1 : veb, vos_b, td_b);
+      end
     end
   end
 

@@ -22,8 +22,8 @@ def test_a_passing_run_reads_zero():
 
 
 def test_a_planted_fault_reads_its_failures():
-    # 20 failed checks in the function cases, 10 of the 11 reset cases failed
-    assert logic.read_log(lines_of("three_periods_discarded.txt"), EXPECTED) == (20, 10)
+    # 185 failed checks in the function cases, 10 of the 11 reset cases failed
+    assert logic.read_log(lines_of("three_periods_discarded.txt"), EXPECTED) == (185, 10)
 
 
 def test_reset_and_function_failures_are_kept_apart():
