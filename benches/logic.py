@@ -13,7 +13,9 @@ with the typical model parameters (tests/cases/model/tt.params) and prints
 Each case prints its name and result as it runs. Exits non-zero when a build or a run fails, or
 when a case's line or a total is missing or garbled.
 
-Usage: logic.py [--params FILE] [--out DIR]   (DIR: $SIGNOFF_DIR under signoff, else build/logic)
+Usage: logic.py [--params FILE] [--out DIR] [--vcd FILE]
+  DIR: $SIGNOFF_DIR under signoff, else build/logic. --vcd: the EN_ZERO = 0 run also writes the
+  ports over the case hot_trip_up_and_down to FILE (scripts/ctrl_waveform.py plots it).
 """
 import argparse
 import os
@@ -119,9 +121,11 @@ def build(out, en_zero):
     return vvp
 
 
-def run(out, vvp, params, en_zero):
+def run(out, vvp, params, en_zero, vcd=None):
     """Run one build, printing its lines as they come; returns them."""
     cmd = ["vvp", "-n", vvp, f"+arits_params={params}", "+arits_case=t27"]
+    if vcd:
+        cmd.append(f"+arits_vcd={vcd}")
     lines = []
     with open(os.path.join(out, f"vvp{en_zero}.log"), "w") as log:
         p = subprocess.Popen(cmd, cwd=out, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
@@ -141,6 +145,7 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--params", default=os.path.join(ROOT, PARAMS))
     ap.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build/logic")))
+    ap.add_argument("--vcd", help="write the ports over hot_trip_up_and_down to this VCD file")
     args = ap.parse_args()
     out = os.path.abspath(args.out)
     params = os.path.abspath(args.params)
@@ -154,7 +159,8 @@ def main():
         failures, unknown = 0, 0
         for en_zero in (1, 0):
             vvp = build(out, en_zero)
-            checks, resets = read_log(run(out, vvp, params, en_zero), CASES[en_zero])
+            vcd = os.path.abspath(args.vcd) if args.vcd and en_zero == 0 else None
+            checks, resets = read_log(run(out, vvp, params, en_zero, vcd), CASES[en_zero])
             failures += checks
             unknown += resets
     except (BenchError, OSError) as e:

@@ -133,9 +133,24 @@ module logic_tb #(
   edge_ref        u_ref (.clk, .osc);
   chop_mon        u_chop (.clk, .osc, .chop);
 
-  string params;
+  string params, vcd;
   initial
     if (!$value$plusargs("arits_params=%s", params)) $fatal(1, "logic_tb: no +arits_params=FILE");
+
+  // +arits_vcd=FILE: the ports over the case hot_trip_up_and_down (for scripts/ctrl_waveform.py)
+  task automatic vcd_on();
+    if ($value$plusargs("arits_vcd=%s", vcd)) begin
+      $dumpfile(vcd);
+      $dumpvars(0, en, cont, hot_rst_n, run, chop, osc, done, count, hot, trip);
+    end
+  endtask
+
+  task automatic vcd_off();
+    if ($value$plusargs("arits_vcd=%s", vcd)) begin
+      $dumpoff;
+      $dumpflush;
+    end
+  endtask
 
   // scale_i set at rising osc edge k to scale_at[k - 1], 1.0 past the list; the model has taken
   // ramp A's time at that edge already, so period k runs ramp A at the old value, ramp B at the new
@@ -844,6 +859,7 @@ module logic_tb #(
       // trip crossed upward (hotter: shorter counts) and back down, in continuous mode, N = 4:
       // every period of conversion j is per_at[j] cycles, trip 1000, release 1015
       begin_case("hot_trip_up_and_down");
+      vcd_on();
       hot_reset();
       per_at = {256, 252, 250, 248, 252, 254, 252, 252};
       hot_at = {1'b0, 1'b0, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0};
@@ -870,6 +886,7 @@ module logic_tb #(
       hold(50);
       check_stopped(5 + 4 * per_at.size());
       sleep();
+      vcd_off();
       free_periods();
       end_case();
 
