@@ -1218,3 +1218,87 @@ crossings is 62.3 deg (fs, 125 C, low R and C, 1.62 V; doc/crossings.md), above 
 The start-up is 0.2 to 0.25 us longer with the larger gates on vg; the worst of
 the 40 crossings is 7.58 us (ff, 125 C, high R and C, 1.62 V), inside the 8 us stretch, and the
 worst 10-sample figure 7.80 us at ss. The first period does not move.
+
+## Continuous conversions, the hot flag and the period check
+
+**Design.** rtl/arits_ctrl.sv keeps its ports of the single conversion and adds cont, trip,
+hot_rst_n and hot. Continuous mode is a second exit of the counting state: at the stop edge, with
+cont (a flop read on the internal ck_s edges) high, the count restarts on the same edge and the
+conversion goes on with N read again from navg, so only the first conversion discards four periods
+and no clk32 edge is lost between results. Each result goes into a 16-bit register (res) on a third
+gated clock, ck_p, that runs on the clk32 edge of a synchronised osc edge and on an error, so count
+holds while the next conversion counts; done = a result is held and the one-cycle flop drop is low,
+and drop is set for one ck_s edge whenever a result replaces another. The period check takes each
+period as the difference of the count's low 11 bits between two osc edges (lst on ck_p), and keeps
+one 10-bit reference for each chop phase (ref1, ref0), loaded from the last two periods before a
+start edge: discarded periods 3 and 4, or the last two of the conversion before. A counted period
+outside the reference plus or minus reference/32 ends the conversion with 16'hFFFF. In continuous
+mode an error returns to the arming state with the prescaler preset to 5, so run stays low for 4
+clk32 cycles before the start-up and four discarded periods (R31). hot is its own flop with an
+asynchronous set from hot_rst_n, on ck_p, which also runs while hot_rst_n is low so that the level
+sets it in simulation with no edge; en does not reach it. Synthesis (`make synth`, yosys, typical
+Liberty): 626 cells, 85 sky130_fd_sc_hd__dfrtp_1, 1 dfstp_1 (hot), 3 dlclkp_1; before, 43 flops. On
+every clk32 edge there are still only the 8 flops of the reset and osc synchronisers and the
+prescaler; the 48 flops of lst, ref0, ref1, res and hot see one edge a period (R29). The running
+current was not measured again here. `verilator --lint-only -Wall` on the RTL and rtl/models reads
+no warning. The contract is in doc/ctrl_timing_draft.md. The section "Controller structure" above
+describes the single-conversion controller: the period counter pc it names is gone, and the short-
+period limit is now judged at the osc edge itself, exact to the cycle.
+
+**Failures met while building it.**
+
+- **The logic bench did not build on the new RTL.** Cause: it named removed internals (dut.pc) in
+  its random power-up states, and left the new ports open. Fix: cont, trip, hot_rst_n and hot
+  connected (cont 0 in the single-conversion cases), and the random states cover every new flop
+  and the third clock gate's latch.
+- **Three reset cases failed: a parked state read done = 1** (state101, state111, state100). Cause:
+  done had become `have & ~drop`, and a random have survives in a parked state, whose clocks are
+  stopped. Fix: done and count show a result only in the running states and the done state
+  (`shown`); the three cases pass.
+- **four_periods_discarded read the error code.** Cause: the case ran discarded periods 3 and 4 at
+  0.68 and 0.55 of the current, far from the counted ones, and they are now the window's references.
+  Fix in the stimulus, not the window: periods 1 and 2 stay slow, periods 3 and 4 run 2 % fast
+  (inside the window), and the case's own check that period 4 differs from period 8 asks for more
+  than 3 cycles instead of 8. A count started an edge early or late still misses the reference.
+- **Bench build: `inside` and then `within` as task arguments were syntax errors.** Both are
+  SystemVerilog keywords; renamed in_win.
+- **Case names padded with spaces** (`window_n4_phase1_ longer_ inside`) from a %s of a conditional
+  between strings of different lengths in Icarus; benches/logic.py rejected the line as garbled.
+  Fix: the strings set in variables first.
+- **The continuous watcher flagged run low at the start of a run** and counted that stretch as the
+  wake after an error (2 cycles instead of 4). Fix: run is judged from the first cycle it is seen
+  high in each call.
+- **The first walk case did not tell R28's fix from R25's first one.** With every period stepping
+  up by one cycle under the window, a check against the period two before (same phase) also
+  failed, so the case passed for either design. Fix: the periods walk in pairs, one of each phase,
+  each pair one cycle under the window above the pair before, so that each period is inside the
+  window of both periods before it; only a once-a-conversion reference catches it (at period 7).
+
+**Checks of the bench on copies of the RTL** (in /tmp, not in the project), each with the logic
+bench: the references of the two phases swapped (16 window cases and 2 hot cases fail), references
+loaded at every period (the walk and one window case fail), no wake after an error in continuous
+mode (cont_error_wake), done never low at a later result (7 cases), hot set at count < trip (2
+cases), release at count > trip + trip/64 (1 case), N not read again at each start (1 case), hot
+cleared by en (6 cases, 1 reset case), hot released at any count over trip (3 cases). The planted
+faults: tests/faults/three_periods_discarded.patch, made again for this RTL (the phase-0 reference is
+then never taken and conversions end in the error code: failures = 185, unknown_outputs = 11), and
+tests/faults/hot_release_wrong_side.patch (release at trip - trip/64: failures = 7, in
+hot_trip_up_and_down, hot_count_at_each_threshold and hot_held_en_low_and_between); both applied
+with `git apply` to a copy of commit fce38dd and run there.
+
+**Results.** `python3 benches/logic.py` at commit d40fcb9, and `signoff sim signoff/arits.toml
+logic --corner tt` at fce38dd (rows logic_bench and logic_reset met): failures = 0,
+unknown_outputs = 0, over the 36 earlier cases and 37 new ones. In continuous mode at 27 C (the
+oscillator model at tt) the results of cont_results_navg_changed read 2,146 (N = 8), 1,073 (4), 4,293
+(16), 1,073 (4), 8,584 (32) and 8,585 (32, after cont fell), each equal to the clk32 edges between
+its osc edges, with done low for one cycle at each. hot_trip_up_and_down (periods set by the bench,
+trip 1000, release 1015) reads 1024, 1008, 1000, 992, 1008, 1016, 1008, 1008 with hot 0, 0, 1, 1, 1,
+0, 0, 0. hot_count_at_each_threshold: count 992 clears hot at release 992, leaves it clear at trip
+991, sets it at trip 992 and leaves it set at release 993. The window cases put one counted period
+at reference plus or minus reference/32 and one cycle beyond (256 cycles, window 248 to 264, in
+phase 1; 240 cycles, window 233 to 247, in phase 0) at N = 4 and 64: every inside case counts the
+periods' sum and every outside case reads FFFF at the edge that ends that period. The walk (263,
+263, 270, 270, 277, 277 cycles against references of 256) reads FFFF at edge 8. cont_error_wake
+reads FFFF with hot set, run low for 4 clk32 cycles, then 1,073 after four discarded periods with
+hot clear. Figure doc/ctrl_cont_waveform.png is the case hot_trip_up_and_down from the same bench
+(`scripts/ctrl_waveform.py`).
