@@ -26,6 +26,18 @@ def test_a_planted_fault_reads_its_failures():
     assert logic.read_log(lines_of("three_periods_discarded.txt"), EXPECTED) == (185, 10)
 
 
+def test_the_hysteresis_fault_reads_its_failures():
+    # 7 failed checks in three hot cases, no reset case failed
+    assert logic.read_log(lines_of("hot_release_wrong_side.txt"), EXPECTED) == (7, 0)
+
+
+def test_every_window_case_is_expected():
+    # both phases, both sides, inside and outside, at N = 4 and 64
+    windows = [c for c in EXPECTED if c.startswith("window_n")]
+    assert len(windows) == 16 and len(set(windows)) == 16
+    assert all(" " not in c for c in EXPECTED)
+
+
 def test_reset_and_function_failures_are_kept_apart():
     lines = [f"case {c} pass\n" for c in EXPECTED]
     lines[EXPECTED.index("navg3")] = "case navg3 FAIL checks 2\n"

@@ -1288,7 +1288,8 @@ with `git apply` to a copy of commit fce38dd and run there.
 
 **Results.** `python3 benches/logic.py` at commit d40fcb9, and `signoff sim signoff/arits.toml
 logic --corner tt` at fce38dd (rows logic_bench and logic_reset met): failures = 0,
-unknown_outputs = 0, over the 36 earlier cases and 37 new ones. In continuous mode at 27 C (the
+unknown_outputs = 0, over the 35 earlier cases (the 9 random-state reset cases now with cont, trip and
+hot_rst_n unknown at power-up) and 28 new ones. In continuous mode at 27 C (the
 oscillator model at tt) the results of cont_results_navg_changed read 2,146 (N = 8), 1,073 (4), 4,293
 (16), 1,073 (4), 8,584 (32) and 8,585 (32, after cont fell), each equal to the clk32 edges between
 its osc edges, with done low for one cycle at each. hot_trip_up_and_down (periods set by the bench,
