@@ -1284,7 +1284,7 @@ faults: tests/faults/three_periods_discarded.patch, made again for this RTL (the
 then never taken and conversions end in the error code: failures = 185, unknown_outputs = 11), and
 tests/faults/hot_release_wrong_side.patch (release at trip - trip/64: failures = 7, in
 hot_trip_up_and_down, hot_count_at_each_threshold and hot_held_en_low_and_between); both applied
-with `git apply` to a copy of commit fce38dd and run there.
+with `git apply` to a copy of commit 3b51d57 and run there.
 
 **Results.** `python3 benches/logic.py` at commit d40fcb9, and `signoff sim signoff/arits.toml
 logic --corner tt` at fce38dd (rows logic_bench and logic_reset met): failures = 0,
