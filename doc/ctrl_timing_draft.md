@@ -2,7 +2,7 @@
 
 The controller is rtl/arits_ctrl.sv. Every figure in clk32 cycles below is from its RTL and was
 checked by the logic bench (benches/logic.py, the Icarus run of the RTL around the oscillator model,
-`python3 benches/logic.py`, failures = 0 and unknown_outputs = 0 at commit d40fcb9). Times in us use
+`python3 benches/logic.py`, failures = 0 and unknown_outputs = 0 at commit d5e3fcb). Times in us use
 the settled period P and start-up time t_start of the datasheet's "Timing of en and done"; they were
 not simulated again here.
 

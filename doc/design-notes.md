@@ -1286,8 +1286,8 @@ tests/faults/hot_release_wrong_side.patch (release at trip - trip/64: failures =
 hot_trip_up_and_down, hot_count_at_each_threshold and hot_held_en_low_and_between); both applied
 with `git apply` to a copy of commit 3b51d57 and run there.
 
-**Results.** `python3 benches/logic.py` at commit d40fcb9, and `signoff sim signoff/arits.toml
-logic --corner tt` at fce38dd (rows logic_bench and logic_reset met): failures = 0,
+**Results.** `python3 benches/logic.py` and `signoff sim signoff/arits.toml
+logic --corner tt`, both at commit d5e3fcb (rows logic_bench and logic_reset met): failures = 0,
 unknown_outputs = 0, over the 35 earlier cases (the 9 random-state reset cases now with cont, trip and
 hot_rst_n unknown at power-up) and 28 new ones. In continuous mode at 27 C (the
 oscillator model at tt) the results of cont_results_navg_changed read 2,146 (N = 8), 1,073 (4), 4,293
