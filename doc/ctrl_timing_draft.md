@@ -1,8 +1,11 @@
 # Controller: continuous conversions, the hot flag and the period check (draft for the datasheet)
 
-The controller is rtl/arits_ctrl.sv. Every figure in clk32 cycles below is from its RTL and was
-checked by the logic bench (benches/logic.py, the Icarus run of the RTL around the oscillator model,
-`python3 benches/logic.py`, failures = 0 and unknown_outputs = 0 at commit d5e3fcb). Times in us use
+The controller is rtl/arits_ctrl.sv, and the figures in clk32 cycles below are read from it. The
+logic bench (benches/logic.py, the Icarus run of the RTL around the oscillator model, `python3
+benches/logic.py`, failures = 0 and unknown_outputs = 0 at commit d5e3fcb) checks the lag of each
+result after its stop edge, done's one-cycle low pulse, count and hot changing only at a result,
+cont lowered and raised mid-conversion, the 4 cycles of run low after an error, hot through en low
+and hot_rst_n; the time within which cont is read before a stop edge is from the RTL alone. Times in us use
 the settled period P and start-up time t_start of the datasheet's "Timing of en and done"; they were
 not simulated again here.
 
