@@ -6,11 +6,15 @@ module arits_ctrl (
     input  logic        clk,
     input  logic        en,
     input  logic [2:0]  navg,
+    input  logic        cont,
+    input  logic [15:0] trip,
+    input  logic        hot_rst_n,
     input  logic        osc,
     output logic        run,
     output logic        chop,
     output logic [15:0] count,
-    output logic        done
+    output logic        done,
+    output logic        hot
 );
 
   localparam logic [2:0] S_ARM  = 3'b000;  // after reset: sample navg
@@ -154,5 +158,8 @@ module arits_ctrl (
   // a parked state (random power-up) stops ck_s with chop_q as it was: it reads 0 there too
   assign chop  = chop_q & ~state[2];
   assign count = done ? (err ? 16'hFFFF : {upper, presc}) : 16'h0000;
+
+  // continuous mode and the thermal-shutdown flag: ports only so far, hot held low
+  assign hot   = 1'b0;
 
 endmodule
