@@ -6,7 +6,8 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vref vref 0 {vdd}
 
-* stimulus: clk32 with its first rising edge at 5 ns, en rising at 200 ns, navg = 1
+* stimulus: clk32 with its first rising edge at 5 ns, en rising at 200 ns, navg = 1; cont low (one
+* conversion), trip 0 (one static level for all sixteen bits), hot_rst_n low for the first 100 ns
 vclk clks 0 pulse(0 {vdd} 5n 1n 1n 14.625n 31.25n)
 rclk clks clk 1k
 ven ens 0 pwl(0 0 200n 0 201n {vdd})
@@ -14,15 +15,21 @@ ren ens en 1k
 vn2 navg2 0 0
 vn1 navg1 0 0
 vn0 navg0 0 {vdd}
+vcont cont 0 0
+vtrip trip 0 0
+vhr hrs 0 pwl(0 0 100n 0 101n {vdd})
+rhr hrs hot_rst_n 1k
 
-* the controller: inputs clk en navg[2:0] osc, outputs run chop count[15:0] done, in port order
-abin [clk en navg2 navg1 navg0 osc] [dclk den dn2 dn1 dn0 dosc] bin
+* the controller: inputs clk en navg[2:0] cont trip[15:0] hot_rst_n osc, outputs run chop
+* count[15:0] done hot, in port order
+abin [clk en navg2 navg1 navg0 cont trip hot_rst_n osc] [dclk den dn2 dn1 dn0 dcont dtrip dhr dosc] bin
 .model bin adc_bridge in_low={vdd/2} in_high={vdd/2}
-actrl [dclk den dn2 dn1 dn0 dosc] [drun dchop dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0
-+ ddone] ctrl
+actrl [dclk den dn2 dn1 dn0 dcont dtrip dtrip dtrip dtrip dtrip dtrip dtrip dtrip dtrip dtrip dtrip
++ dtrip dtrip dtrip dtrip dtrip dhr dosc]
++ [drun dchop dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 ddone dhot] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/arits_ctrl.vvp"]
-about [drun dchop ddone dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0]
-+ [runb chopb done c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] bout
+about [drun dchop ddone dhot dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0]
++ [runb chopb done hot c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] bout
 .model bout dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 rrun runb run 1k
 rchop chopb chop 1k
@@ -32,7 +39,7 @@ xana vdd vss run chop osc arits_analog
 
 .control
 set num_threads=1
-save v(clk) v(osc) v(done) v(vref) v(c15) v(c14) v(c13) v(c12) v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
+save v(clk) v(osc) v(done) v(hot) v(vref) v(c15) v(c14) v(c13) v(c12) v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 * stop once done is high; 230 us holds 13 periods at ss, -40 C (13.6 us each) and the start-up
 stop when v(done) > 1.5
 tran 5n 230u

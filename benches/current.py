@@ -18,7 +18,7 @@ Controller deck: build/synth/arits_ctrl.spice (make synth) on the kit's cell net
 the counting state through reset takes about 270 clk cycles (four discarded periods of at least
 64 cycles), too long for transistor level, so the deck starts in the counting state: every flop's
 slave latch is given its value by .ic (state = counting, navg = 1, a mid-range count), osc stays
-low, and clk runs at 32 MHz. The current is averaged over 8 clk periods from just before the
+low, and clk runs at 32 MHz; cont is low, trip 0 and hot_rst_n high. The current is averaged over 8 clk periods from just before the
 first clk edge (one prescaler cycle, with its one tick of the slow clock); chop drives the analog's
 chop pin (its switch gates and wire, 30 fF). The bench then checks that the netlist did count: the state
 is still "counting" and {upper, presc} advanced by exactly the number of clk edges.
@@ -269,11 +269,15 @@ ren ens en 1k
 vosc oscs 0 0
 rosc oscs osc 1k
 vn1 n1 0 {{vdd}}
-xc vddc vss clk en vss vss n1 osc run chop c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done arits_ctrl
-* outputs: run into the analog's run pin, done and count into the host's inputs
+* cont low (one conversion), trip 0, hot_rst_n high (out of its reset)
+vhr hrst 0 {{vdd}}
+xc vddc vss clk en vss vss n1 vss {" ".join(["vss"] * 16)} hrst osc run chop
++ c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done hot arits_ctrl
+* outputs: run into the analog's run pin, done, hot and count into the host's inputs
 crun run 0 10f
 cchop chop 0 30f
 cdone done 0 5f
+chot hot 0 5f
 {chr(10).join(f"cc{i} c{i} 0 5f" for i in range(16))}
 {chr(10).join(ics)}
 * trtol=1: at the default, 0.5 ns steps let the flops' slave latches lose their state

@@ -602,7 +602,7 @@ def check_conversion(name, tmp_path, vvp):
 
 
 def test_conversion_known_edges(tmp_path, ctrl_vvp):
-    # periods 2.41 to 2.6 us; edge 5 at 11.21 us, edge 13 at 31.2344 us: 641 clk edges
+    # periods 2.449 to 2.5522 us; edge 5 at 11.21 us, edge 13 at 31.2344 us: 641 clk edges
     ref, cycles = check_conversion("conv_known.sp", tmp_path, ctrl_vvp)
     assert ref == 641
 

@@ -10,7 +10,8 @@ vdd vdd 0 1.8
 vss vss 0 0
 vref vref 0 1.8
 
-* as the bench: clk32 with its first rising edge (through 0.9 V) at 5.5 ns, en at 200 ns, N = 8
+* as the bench: clk32 with its first rising edge (through 0.9 V) at 5.5 ns, en at 200 ns, N = 8,
+* cont low, trip 0, hot_rst_n low for the first 100 ns
 vclk clks 0 pulse(0 1.8 5n 1n 1n 14.625n 31.25n)
 rclk clks clk 1k
 ven ens 0 pwl(0 0 200n 0 201n 1.8)
@@ -18,19 +19,24 @@ ren ens en 1k
 vn2 navg2 0 0
 vn1 navg1 0 0
 vn0 navg0 0 1.8
+vcont cont 0 0
+vtrip trip 0 0
+vhr hrs 0 pwl(0 0 100n 0 101n 1.8)
+rhr hrs hot_rst_n 1k
 
-abin [clk en navg2 navg1 navg0 osc] [dclk den dn2 dn1 dn0 dosc] bin
+abin [clk en navg2 navg1 navg0 cont trip hot_rst_n osc] [dclk den dn2 dn1 dn0 dcont dtrip dhr dosc] bin
 .model bin adc_bridge in_low=0.9 in_high=0.9
-actrl [dclk den dn2 dn1 dn0 dosc] [drun dchop dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0
-+ ddone] ctrl
+actrl [dclk den dn2 dn1 dn0 dcont dtrip dtrip dtrip dtrip dtrip dtrip dtrip dtrip dtrip dtrip dtrip
++ dtrip dtrip dtrip dtrip dtrip dhr dosc]
++ [drun dchop dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 ddone dhot] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["build/rtl/arits_ctrl.vvp"]
-about [drun dchop ddone dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0]
-+ [runb chopb done c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] bout
+about [drun dchop ddone dhot dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0]
++ [runb chopb done hot c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] bout
 .model bout dac_bridge out_low=0 out_high=1.8 t_rise=1n t_fall=1n
 rrun runb run 1k
 rchop chopb chop 1k
 
-xana vdd vss run chop osc arits_analog t1=1.2u p1=2.41u p2=2.53u p3=2.47u p4=2.6u p5=2.5013u
+xana vdd vss run chop osc arits_analog t1=1.2u p1=2.47u p2=2.54u p3=2.51u p4=2.49u p5=2.5013u
 + p6=2.4871u p7=2.5522u p8=2.449u p9=2.5371u p10=2.5008u p11=2.4777u p12=2.5192u
 
 .control
