@@ -640,3 +640,121 @@ def test_conversion_with_a_missing_output_bit_fails(tmp_path, ctrl_vvp):
     # bit 8 of 641 is clear: a count that dropped the bit would still read 641
     r = run_conversion("conv_missing_bit.sp", tmp_path, ctrl_vvp)
     r.assert_fails("count", "count_error_lsb")
+
+
+# ---------------------------------------------------------------- dip and continuous decks
+# The controller's outputs come from a stand-in (tests/cases/measure/standin_results.spice) that
+# shows given results at given times, so that the measurement is judged on its own: a result can
+# be wrong, swapped or garbled on purpose.
+
+def result_edges(name):
+    """Rising osc edges 1 to 22 of a case, from the stand-in's parameters on its xana line."""
+    p = deck_params("standin_conversion.spice", ".subckt arits_analog")
+    p.update(deck_params(name, "xana "))
+    t = [p["t1"]]
+    for k in range(1, 22):
+        t.append(t[-1] + p[f"p{k}"])
+    return t
+
+
+def clk_edges_between(t, a, b):
+    """clk rising edges in (t_a, t_b], osc edges numbered from 1, counted by hand from the clk
+    phase; each edge at least a tenth of a clk period from a clk edge."""
+    xa, xb = (t[a - 1] - TCLK0) / TCLK, (t[b - 1] - TCLK0) / TCLK
+    for x in (xa, xb):
+        assert 0.1 < x - math.floor(x) < 0.9, (a, b, x)
+    return math.floor(xb) - math.floor(xa)
+
+
+def shown_results(name):
+    p = deck_params(name, "xres ")
+    return int(p["n1"]), int(p.get("n2", 0))
+
+
+def check_cont(name, tmp_path):
+    """Both results and the worse error against the answers worked out from the case."""
+    t = result_edges(name)
+    ref1, ref2 = clk_edges_between(t, 5, 13), clk_edges_between(t, 13, 21)
+    n1, n2 = shown_results(name)
+    r = run(name, tmp_path)
+    assert r.value("count1") == n1 and r.value("count2") == n2
+    assert r.value("count1_reference") == ref1
+    assert r.value("count2_reference") == ref2
+    assert r.value("count1_error_lsb") == abs(n1 - ref1)
+    assert r.value("count2_error_lsb") == abs(n2 - ref2)
+    assert r.value("count_error_lsb") == max(abs(n1 - ref1), abs(n2 - ref2))
+    assert r.value("count1_error_code") == 0 and r.value("count2_error_code") == 0
+    return t, r
+
+
+def test_cont_known_results(tmp_path):
+    # 641 edges over periods 5 to 12, 676 over 13 to 20, each shown as counted
+    t, r = check_cont("cont_known.sp", tmp_path)
+    assert (r.value("count1_reference"), r.value("count2_reference")) == (641, 676)
+    assert r.value("count_error_lsb") == 0
+
+
+def test_cont_swapped_results_fail(tmp_path):
+    # the two results in the wrong order: each 35 off its own periods
+    t, r = check_cont("cont_swapped.sp", tmp_path)
+    assert r.value("count_error_lsb") == 35
+
+
+def test_cont_second_result_one_edge_late_fails(tmp_path):
+    # second result over osc edges 14 to 22: 19 short; the first is exact, so the worse is the second
+    t, r = check_cont("cont_second_late.sp", tmp_path)
+    assert shown_results("cont_second_late.sp")[1] == clk_edges_between(t, 14, 22)
+    assert (r.value("count1_error_lsb"), r.value("count_error_lsb")) == (0, 19)
+
+
+def test_cont_first_result_one_edge_late_fails(tmp_path):
+    # first result over osc edges 6 to 14: 10 over; the second is exact, so the worse is the first
+    t, r = check_cont("cont_first_late.sp", tmp_path)
+    assert shown_results("cont_first_late.sp")[0] == clk_edges_between(t, 6, 14)
+    assert (r.value("count2_error_lsb"), r.value("count_error_lsb")) == (0, 10)
+
+
+def test_cont_without_a_second_result_fails(tmp_path):
+    # done never falls again: the first result is read, the second and the worse are not
+    r = run("cont_one_result.sp", tmp_path)
+    assert r.figures.get("count1_error_lsb") == ["0"], r.log()
+    r.assert_fails("count2", "count2_reference", "count2_error_lsb", "count_error_lsb")
+
+
+def test_cont_with_a_bit_between_the_levels_fails(tmp_path):
+    # bit 5 of the second result loaded to half the supply: that result is not read
+    r = run("cont_garbled_bit.sp", tmp_path)
+    assert r.figures.get("count1_error_lsb") == ["0"], r.log()
+    assert r.figures.get("count2_bits_at_no_level") == ["1"], r.log()
+    for name in ("count2", "count2_error_lsb", "count_error_lsb"):
+        assert name not in r.figures, r.log()
+
+
+def test_single_result_known_answer_from_the_stand_in(tmp_path):
+    # count.ctl, as the conversion and dip decks use it, on a shown result of 641
+    t = result_edges("dip_known.sp")
+    r = run("dip_known.sp", tmp_path)
+    assert r.value("done") == 1 and r.value("bits_at_no_level") == 0
+    assert r.value("count") == 641 == clk_edges_between(t, 5, 13)
+    assert r.value("count_reference") == 641
+    assert r.value("error_code") == 0
+    assert r.value("count_error_lsb") == 0
+
+
+def test_error_code_read_with_done(tmp_path):
+    # 16'hFFFF with done, the oscillator stopped after edge 10: error_code 1, and the run stays
+    # clean because the edges that never came are not measured
+    r = run("dip_error_code.sp", tmp_path)
+    assert r.value("done") == 1
+    assert r.value("count") == 65535
+    assert r.value("error_code") == 1
+    for name in ("count_reference", "count_error_lsb"):
+        assert name not in r.figures, r.log()
+
+
+def test_a_count_one_bit_short_of_the_error_code_is_a_count(tmp_path):
+    # 16'hFEFF: error_code 0, and the count is judged against its edges (641)
+    r = run("dip_one_bit_off_code.sp", tmp_path)
+    assert r.value("count") == 0xFEFF
+    assert r.value("error_code") == 0
+    assert r.value("count_error_lsb") == 0xFEFF - 641

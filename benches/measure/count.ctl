@@ -1,35 +1,36 @@
 * One conversion, from the transient just run (stopped when done rose): the controller's count
 * against the number of clk rising edges over the same eight osc periods. Needs v(vref) (the
-* supply), v(clk), v(osc), v(done) and the output bits v(c15) .. v(c0) saved, and tclk (the clk
-* period) set by the deck. Every edge passes through half the supply, the controller's threshold.
-*   done             1 when done is high at the end of the run, else 0
-*   count            the output bits at the end of the run (only when done)
-*   count_reference  the clk rising edges between the 5th and the 13th rising osc edge after en
-*                    (four periods discarded, eight counted), from the edge times and the phase of
-*                    clk (its first rising edge tclk0, every tclk after):
-*                      floor((t13 - tclk0)/tclk) - floor((t5 - tclk0)/tclk)
-*   count_error_lsb  |count - count_reference|
-* No count without done, no reference without the 13th edge: a missing done or edge prints no
-* count_error_lsb, never a zero. The count is one expression of all sixteen bits, so that a
-* missing bit fails the count instead of dropping out of it.
+* controller's supply), v(clk), v(osc), v(done) and the output bits v(c15) .. v(c0) saved, and
+* tclk (the clk period) set by the deck. Every edge passes through half of vref, the controller's
+* threshold. It prints
+*   done               1 when done is high at the end of the run, else 0
+* and, from count_result.ctl with the bits read at the end of the run and osc edges 5 and 13 (four
+* periods discarded, eight counted):
+*   bits_at_no_level   0 when every bit is below a quarter or above three quarters of vref: the
+*                      bits and done leave the same kind of bridge with the same edge, so at the
+*                      stop, with done past 1.5 V, a bit at neither level is garbled
+*   count              the output bits
+*   error_code         1 when count is the error code 16'hFFFF, else 0
+*   count_reference    the clk rising edges between the 5th and the 13th rising osc edge
+*   count_error_lsb    |count - count_reference|, only when count is not the error code
+* A run that ends with done low fails its measure of done's rising edge and reads no bits: no
+* count, error_code or count_error_lsb is printed, never a zero.
 .control
 let last = length(v(done)) - 1
 let vh = v(vref)[0] / 2
-meas tran tclk0 when v(clk)=$&vh rise=1
-meas tran t5 when v(osc)=$&vh rise=5
-meas tran t13 when v(osc)=$&vh rise=13
+let vq = v(vref)[0] / 4
 let dn = v(done)[last] gt vh
 echo "done = $&dn"
+meas tran tdone when v(done)=$&vh rise=1
 if dn > 0
-  let cnt = 32768*(v(c15)[last] gt vh) + 16384*(v(c14)[last] gt vh) + 8192*(v(c13)[last] gt vh)
-+ + 4096*(v(c12)[last] gt vh) + 2048*(v(c11)[last] gt vh) + 1024*(v(c10)[last] gt vh)
-+ + 512*(v(c9)[last] gt vh) + 256*(v(c8)[last] gt vh) + 128*(v(c7)[last] gt vh)
-+ + 64*(v(c6)[last] gt vh) + 32*(v(c5)[last] gt vh) + 16*(v(c4)[last] gt vh)
-+ + 8*(v(c3)[last] gt vh) + 4*(v(c2)[last] gt vh) + 2*(v(c1)[last] gt vh) + (v(c0)[last] gt vh)
-  echo "count = $&cnt"
-  let nref = floor((t13 - tclk0)/tclk) - floor((t5 - tclk0)/tclk)
-  let err = abs(cnt - nref)
-  echo "count_reference = $&nref"
-  echo "count_error_lsb = $&err"
+  let tread = time[last]
 end
+let ea = 5
+let eb = 13
+set fbits = bits_at_no_level
+set fcount = count
+set fcode = error_code
+set fref = count_reference
+set ferr = count_error_lsb
 .endc
+.include count_result.ctl
