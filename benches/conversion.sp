@@ -34,14 +34,23 @@ about [drun dchop ddone dhot dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 d
 rrun runb run 1k
 rchop chopb chop 1k
 
+* the stop: 40 ns after done rises, so that the bits are read settled half a clk period after it
+aone done_hi one
+.model one d_pullup
+ad1 done_hi ddone dnull dnull dd1 dnd1 dffl
+anull dnull zero
+.model zero d_pulldown
+.model dffl d_dff clk_delay=40n set_delay=1n reset_delay=1n ic=0
+abstop [dd1] [stopped] bout
+
 * the analog sensor
 xana vdd vss run chop osc arits_analog
 
 .control
 set num_threads=1
-save v(clk) v(osc) v(done) v(hot) v(vref) v(c15) v(c14) v(c13) v(c12) v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
-* stop once done is high; 230 us holds 13 periods at ss, -40 C (13.6 us each) and the start-up
-stop when v(done) > 1.5
+save v(stopped) v(clk) v(osc) v(done) v(hot) v(vref) v(c15) v(c14) v(c13) v(c12) v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
+* stop 40 ns after done rises; 230 us holds 13 periods at ss, -40 C (13.6 us each) and the start-up
+stop when v(stopped) > 1.5
 tran 5n 230u
 * the clk period of vclk
 let tclk = 31.25n

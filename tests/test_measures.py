@@ -758,3 +758,11 @@ def test_a_count_one_bit_short_of_the_error_code_is_a_count(tmp_path):
     assert r.value("count") == 0xFEFF
     assert r.value("error_code") == 0
     assert r.value("count_error_lsb") == 0xFEFF - 641
+
+
+def test_bits_that_settle_after_done_are_read_settled(tmp_path):
+    # bits 10 ns behind done: read half a clk period (15.6 ns) after done's edge they are 641
+    r = run("dip_bits_late.sp", tmp_path)
+    assert r.value("bits_at_no_level") == 0
+    assert r.value("count") == 641
+    assert r.value("count_error_lsb") == 0

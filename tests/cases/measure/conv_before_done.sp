@@ -36,13 +36,22 @@ about [drun dchop ddone dhot dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 d
 rrun runb run 1k
 rchop chopb chop 1k
 
+* the stop: 40 ns after done rises, so that the bits are read settled half a clk period after it
+aone done_hi one
+.model one d_pullup
+ad1 done_hi ddone dnull dnull dd1 dnd1 dffl
+anull dnull zero
+.model zero d_pulldown
+.model dffl d_dff clk_delay=40n set_delay=1n reset_delay=1n ic=0
+abstop [dd1] [stopped] bout
+
 xana vdd vss run chop osc arits_analog t1=1.2u p1=2.47u p2=2.54u p3=2.51u p4=2.49u p5=2.5013u
 + p6=2.4871u p7=2.5522u p8=2.449u p9=2.5371u p10=2.5008u p11=2.4777u p12=2.5192u
 
 .control
 set num_threads=1
-save v(clk) v(osc) v(done) v(vref) v(c15) v(c14) v(c13) v(c12) v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
-stop when v(done) > 1.5
+save v(stopped) v(clk) v(osc) v(done) v(vref) v(c15) v(c14) v(c13) v(c12) v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
+stop when v(stopped) > 1.5
 tran 5n 31.25u
 let tclk = 31.25n
 .endc

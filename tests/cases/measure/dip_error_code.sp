@@ -25,7 +25,6 @@ xres vdd vss done c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 standin_
 .control
 set num_threads=1
 save v(clk) v(osc) v(done) v(vref) v(c15) v(c14) v(c13) v(c12) v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
-stop when v(done) > 1.5
 tran 5n 40u
 let tclk = 31.25n
 .endc
