@@ -11,7 +11,7 @@ with the SDC's 5 % derate and the extracted parasitics, and prints
     violations     = routing DRC violations plus antenna violations (nets)
 
 Exits non-zero when the flow or the report fails, when a figure cannot be read, or when the
-routed block lacks its two clock gates (sky130_fd_sc_hd__dlclkp_1, u_cg_f and u_cg_s).
+routed block lacks its three clock gates (sky130_fd_sc_hd__dlclkp_1, u_cg_f, u_cg_s and u_cg_p).
 
 Usage: flow.py [--out DIR]   (DIR: $SIGNOFF_DIR under signoff, else build/flow)
 """
@@ -28,7 +28,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = os.path.join(ROOT, "flow/config.mk")
 REPORT = os.path.join(ROOT, "flow/report.tcl")
 SDC = os.path.join(ROOT, "flow/arits_ctrl.sdc")
-CLOCK_GATES = {"u_cg_f": "sky130_fd_sc_hd__dlclkp_1", "u_cg_s": "sky130_fd_sc_hd__dlclkp_1"}
+CLOCK_GATES = {"u_cg_f": "sky130_fd_sc_hd__dlclkp_1", "u_cg_s": "sky130_fd_sc_hd__dlclkp_1",
+               "u_cg_p": "sky130_fd_sc_hd__dlclkp_1"}
 FLOW_VARS = ["CORNERS", "SLOW_LIB_FILES", "FAST_LIB_FILES", "RESULTS_DIR", "REPORTS_DIR",
              "LOG_DIR"]
 

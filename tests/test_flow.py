@@ -19,8 +19,8 @@ def case(name):
 def test_the_routed_report_reads_its_figures():
     with open(case("report.txt")) as f:
         setup, hold, antenna, gates = flow.read_report(f.readlines(), CORNERS)
-    assert setup == pytest.approx(20.6461, abs=1e-4)   # slow
-    assert hold == pytest.approx(0.1337, abs=1e-4)     # fast
+    assert setup == pytest.approx(16.8885, abs=1e-4)   # slow
+    assert hold == pytest.approx(0.1078, abs=1e-4)     # fast
     assert antenna == 0
     assert gates == flow.CLOCK_GATES
 
