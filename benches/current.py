@@ -18,10 +18,13 @@ Controller deck: build/synth/arits_ctrl.spice (make synth) on the kit's cell net
 the counting state through reset takes about 270 clk cycles (four discarded periods of at least
 64 cycles), too long for transistor level, so the deck starts in the counting state: every flop's
 slave latch is given its value by .ic (state = counting, navg = 1, a mid-range count), osc stays
-low, and clk runs at 32 MHz; cont is low, trip 0 and hot_rst_n high. The current is averaged over 8 clk periods from just before the
-first clk edge (one prescaler cycle, with its one tick of the slow clock); chop drives the analog's
-chop pin (its switch gates and wire, 30 fF). The bench then checks that the netlist did count: the state
-is still "counting" and {upper, presc} advanced by exactly the number of clk edges.
+low, and clk runs at 32 MHz; cont is low, trip 0 and hot_rst_n high. The current is averaged over
+8 clk periods from just before the first clk edge (one prescaler cycle, with its one tick of the
+slow clock); chop drives the analog's chop pin (its switch gates and wire, 30 fF). The clock of the
+period stores, the result and hot opens only at an osc edge (once in about 268 cycles at tt) and
+stays shut in that window, so its one edge a period is left out of the figure. The bench then
+checks that the netlist did count: the state is still "counting" and {upper, presc} advanced by
+exactly the number of clk edges.
 
 Exits non-zero when a simulation fails or a figure cannot be read.
 """
@@ -212,22 +215,39 @@ wrdata {out} i(vdd) v(osc) {currents}
 """
 
 
+# Each kit flop's slave latch: the node that Q follows and its inverse, by master. dfrtp's Q is
+# the inverse of a_1283_21#, which inverts a_1108_47#; dfstp's Q is the inverse of a_1602_47#, which
+# inverts a_1032_413# (a_1182_261# is that node's feedback inverse)
+FLOP_NODES = {"sky130_fd_sc_hd__dfrtp_1": ("a_1108_47#", ["a_1283_21#"]),
+              "sky130_fd_sc_hd__dfstp_1": ("a_1032_413#", ["a_1182_261#", "a_1602_47#"])}
+
+
 def ctrl_flops(spice_path):
-    """(instance, Q net) of every dfrtp flop in the synthesised subcircuit."""
+    """(instance, Q net, master) of every flop in the synthesised subcircuit. A flop of another
+    master has no known slave nodes, so it fails the bench."""
     flops = []
     with open(spice_path) as f:
         for line in f:
             w = line.split()
-            if w and w[-1].startswith("sky130_fd_sc_hd__dfrtp"):
-                flops.append((w[0], w[-2]))   # pins CLK D RESET_B VGND VNB VPB VPWR Q
-    if len(flops) < 40:
+            if not w or not w[-1].startswith("sky130_fd_sc_hd__"):
+                continue
+            cell = w[-1][len("sky130_fd_sc_hd__"):]
+            if cell.startswith(("df", "sdf", "edf")):
+                if w[-1] not in FLOP_NODES:
+                    raise MeasureError(f"flop {w[0]} is a {w[-1]}, whose slave nodes are not known")
+                flops.append((w[0], w[-2], w[-1]))   # pins CLK D RESET_B/SET_B VGND VNB VPB VPWR Q
+    if len(flops) < 80:
         raise MeasureError(f"{spice_path}: only {len(flops)} flops")
     return flops
 
 
 # the counting state the controller deck starts from
-START = {"state": (0b010, 3), "navg_q": (1, 3), "ec": (2, 6), "pc": (5, 9),
-         "upper": (0x0155, 13), "presc": (0, 3), "err": (0, 1), "chop_q": (1, 1),
+# (a first conversion, N = 8, in its third counted period: ec 2, the count at 0x155 << 3, the last
+# osc edge 200 cycles back, references of 268 cycles as at tt, no result held, hot low)
+START = {"state": (0b010, 3), "navg_q": (1, 3), "ec": (2, 6), "upper": (0x0155, 13),
+         "presc": (0, 3), "err": (0, 1), "chop_q": (1, 1), "cont_q": (0, 1), "have": (0, 1),
+         "drop": (0, 1), "lst": ((0x0155 << 3) - 200, 11), "ref0": (268, 10), "ref1": (268, 10),
+         "res": (0, 16), "hot": (0, 1),
          "os1": (0, 1), "os2": (0, 1), "os3": (0, 1), "rs1": (1, 1), "rst_n": (1, 1)}
 
 
@@ -245,13 +265,18 @@ def start_bits():
 def ctrl_deck(header, netlist, vdd, out):
     bits = start_bits()
     ics = []
-    for inst, q in ctrl_flops(CTRL_SPICE):
+    flops = ctrl_flops(CTRL_SPICE)
+    for inst, q, master in flops:
         if q not in bits:
             raise MeasureError(f"flop {inst} drives {q}, which has no start value")
         v = vdd if bits[q] else 0.0
         nv = vdd - v
-        # dfrtp: Q follows the slave node a_1108_47#, a_1283_21# is its inverse
-        ics.append(f".ic v(xc.{q})={v} v(xc.{inst}.a_1108_47#)={v} v(xc.{inst}.a_1283_21#)={nv}")
+        follow, inverse = FLOP_NODES[master]
+        ics.append(f".ic v(xc.{q})={v} v(xc.{inst}.{follow})={v} "
+                   + " ".join(f"v(xc.{inst}.{n})={nv}" for n in inverse))
+    unused = sorted(set(bits) - {q for _, q, _ in flops})
+    if unused:
+        raise MeasureError(f"start values for no flop: {unused}")
     tstop = ctrl_window()[1] + 1e-9
     probes = " ".join(f"v(xc.{n})" for n in sorted(bits) if n.startswith(("state", "presc", "upper")))
     return f"""ARITS current: controller counting at 32 MHz

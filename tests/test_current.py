@@ -2,6 +2,7 @@
 files, averaging a supply current over a window, finding osc edges."""
 import math
 import os
+import subprocess
 import sys
 
 import pytest
@@ -175,3 +176,46 @@ def test_block_currents_that_do_not_add_up_fail():
         current.block_currents_ua(cols, 1.8, ["ptat", "op", "bias"], 30.0)
     with pytest.raises(current.MeasureError):
         current.block_currents_ua(cols, 1.8, ["ptat", "op", "bias", "latch"], 30.0)
+
+
+def flop_netlist(path, masters):
+    """A synthesised subcircuit with one flop of each given master, Q nets q0, q1, ..."""
+    lines = [".subckt arits_ctrl vdd vss clk"]
+    for k, master in enumerate(masters):
+        lines.append(f"x_{k}_ ck d{k} rn vss vss vdd vdd q{k} {master}")
+    lines.append("x_n_ a b vss vss vdd vdd y sky130_fd_sc_hd__nand2_1")
+    lines.append(".ends arits_ctrl")
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def test_flops_of_both_kinds_are_read_with_their_masters(tmp_path):
+    masters = ["sky130_fd_sc_hd__dfrtp_1"] * 85 + ["sky130_fd_sc_hd__dfstp_1"]
+    flops = current.ctrl_flops(flop_netlist(tmp_path / "c.spice", masters))
+    assert len(flops) == 86
+    assert flops[0] == ("x_0_", "q0", "sky130_fd_sc_hd__dfrtp_1")
+    assert flops[-1] == ("x_85_", "q85", "sky130_fd_sc_hd__dfstp_1")
+    # Q follows the first node, the others are its inverse
+    assert current.FLOP_NODES["sky130_fd_sc_hd__dfstp_1"] == ("a_1032_413#", ["a_1182_261#", "a_1602_47#"])
+
+
+def test_a_flop_of_unknown_slave_nodes_fails(tmp_path):
+    masters = ["sky130_fd_sc_hd__dfrtp_1"] * 85 + ["sky130_fd_sc_hd__dfxtp_1"]
+    with pytest.raises(current.MeasureError, match="dfxtp"):
+        current.ctrl_flops(flop_netlist(tmp_path / "c.spice", masters))
+
+
+def test_too_few_flops_fail(tmp_path):
+    with pytest.raises(current.MeasureError, match="only 40 flops"):
+        current.ctrl_flops(flop_netlist(tmp_path / "c.spice", ["sky130_fd_sc_hd__dfrtp_1"] * 40))
+
+
+def test_start_values_cover_the_synthesised_flops():
+    # every flop of build/synth/arits_ctrl.spice (made by `make synth`, which a clean clone has not
+    # run) has a start value and every value a flop
+    proc = subprocess.run(["make", "-s", "synth"], cwd=os.path.dirname(HERE), capture_output=True,
+                          text=True, timeout=600)
+    assert proc.returncode == 0 and os.path.exists(current.CTRL_SPICE), proc.stdout + proc.stderr
+    bits = current.start_bits()
+    qs = {q for _, q, _ in current.ctrl_flops(current.CTRL_SPICE)}
+    assert qs == set(bits)
