@@ -1218,3 +1218,88 @@ crossings is 62.3 deg (fs, 125 C, low R and C, 1.62 V; doc/crossings.md), above 
 The start-up is 0.2 to 0.25 us longer with the larger gates on vg; the worst of
 the 40 crossings is 7.58 us (ff, 125 C, high R and C, 1.62 V), inside the 8 us stretch, and the
 worst 10-sample figure 7.80 us at ss. The first period does not move.
+
+## Dip and continuous conversion decks
+
+Two decks hold the controller's period check and its continuous mode on the whole sensor, both
+built on the conversion deck (N = 8, clk32 and en through 1 kOhm, the controller's RTL in Icarus
+through d_cosim, cont, trip[15:0] = 0 and hot_rst_n low for the first 100 ns).
+
+- benches/conversion_dip.sp puts the analog sensor on its own supply, vdda, which falls from 1.8 V
+  to vdip at 60 us in 20 ns, stays there 2 us and rises in 20 ns. The controller, its bridges and
+  vref stay on 1.8 V, so the bridges' fixed levels stay right. At tt counting starts at the 5th osc
+  edge (39.43 us), so the dip falls in the third counted period (edges 7 to 8). vdip is a
+  parameter that each row sets with `at`; signoff writes it as a .param, and `signoff sim ...
+  conversion_dip` runs the deck once for each row's value.
+- benches/conversion_cont.sp holds cont high and stops 40 ns after done's second rising edge.
+
+Both measure through benches/measure/count_result.ctl, the one piece of code that judges a result:
+it reads the sixteen bits at a given time, fails a bit at no logic level, prints the count and
+error_code (1 for 16'hFFFF), and only for a count that is not the error code measures the two osc
+edges that bound the counted periods and prints the reference and count_error_lsb. count.ctl (the
+conversion and dip decks) reads half a clk period after done's rising edge against osc edges 5 and
+13; count_cont.ctl reads after done's first and second rising edges against edges 5 to 13 and 13
+to 21 (the stop edge of one conversion is the start edge of the next) and prints the worse error.
+Test cases in tests/cases/measure/ drive the measured nets from a stand-in for the controller's
+outputs (standin_results.spice): a known answer in each mode, the error code, a count one bit short
+of it, results swapped, a result one osc edge late in either conversion, a missing second result, a
+bit loaded between the levels and bits that settle 10 ns after done.
+
+| row | figure | limit | tt |
+|---|---|---|---|
+| conversion_dip_error, vdip = 1.0 V | conversion_dip.error_code | >= 1 | 1 (16'hFFFF, done at 66.41 us) |
+| conversion_dip_exact, vdip = 1.3 V | conversion_dip.count_error_lsb | <= 1 LSB | 0 (2147, reference 2147) |
+| conversion_cont | conversion_cont.count_error_lsb | <= 1 LSB | 0 (2147 and 2146, references 2147 and 2146) |
+| conversion (deck changed, see below) | conversion.count_error_lsb | <= 1 LSB | 0 (2147) |
+| ctrl_current | current.idd_ctrl_ua | <= 12 uA | 11.28 |
+| run_current | current.idd_run_ua | <= 75 uA | 53.00 (analog 41.71) |
+
+Each figure is from one `signoff sim signoff/arits.toml BENCH --corner tt` run on this branch with
+the controller of commit 5e580e8 (the period check, continuous mode and hot): the core as
+schematic, the comparator, ramps and latch extracted, the controller as RTL in the conversion decks
+and as synthesised kit cells on transistors in the current bench. None of these decks was run at
+ss or ff or at the crossings. The controller's current rose from 8.38 uA (the earlier controller,
+in the table of Chopped op-amp and the chop signal) to 11.28 uA, 0.72 uA under its row. The bench's
+8-cycle window holds no osc edge, so the one clock edge a period of the period stores, the result
+and hot is left out. At the review's 0.8 uA for a flop clocked every cycle, about 30 flops clocked
+once in 268 cycles add about 0.1 uA; that is an estimate, not simulated.
+
+The osc periods in clk cycles through the count, from the same decks run again by hand from their
+signoff run folders (with signoff's .spiceinit) with the osc waveform written out; the window is
+the reference of the same chop phase +-1/32, 8.4 cycles here:
+
+| periods | 1 to 6 | 7 (edges 7 to 8), in the dip | 8 to 12 |
+|---|---|---|---|
+| vdip = 1.0 V | 268.29 to 268.34 | 324.12 (+20.8 %) | none: the conversion ended |
+| vdip = 1.3 V | 268.29 to 268.34 | 268.05 (-0.10 %) | 268.32 |
+
+At 1.0 V the long period ends the conversion at its closing osc edge (66.33 us) with the error code;
+at 1.3 V the dip moves the 13th edge 8 ns earlier and the count is the undisturbed 2147.
+
+The flow (benches/flow.py, ORFS on sky130hd, slow ss -40 C 1.60 V and fast ff 100 C 1.95 V
+Liberty, 5 % derate) on the same controller: 626 cells after Yosys (86 flops, three clock gates),
+worst setup slack 16.89 ns at slow (trip[0] to hot, the trip comparison), worst hold slack 0.108
+ns at fast (a removal check of res[0] against rst_n), no routing DRC violation and no antenna
+violation. Before, with the controller of two clock gates: 19.61 and 0.116 ns. The constraints
+already named the new ports: cont and trip timed as static inputs like navg, hot_rst_n an
+asynchronous set with no path timed from it, hot an output.
+
+- **The bits were read before they settled.** The first run of the dip deck (with the controller
+  that had only the new ports) printed bits_at_no_level = 6 and 5: at the stop, the first time
+  point with done past 1.5 V, the high bits stood at 0.99 V. The conversion deck stopped and read
+  the same way, so its count had rested on 0.09 V over the threshold. Fix: the conversion decks
+  stop 40 ns after done rises (an XSPICE flop clocked by done, as the continuous deck's stop) and
+  count.ctl reads the bits half a clk period after done's edge. The conversion deck at tt reads
+  2147 and 0 LSB as before. A run that ends with done low now also fails the measure of done's
+  edge (an ngspice error), where it printed only done = 0 before.
+- **A stop on an unsaved node.** `stop when v(stopped) > 1.5` with v(stopped) not in the save list
+  gave "no such node" at every step (seen in the test cases). Fix: each deck saves the node its
+  stop reads.
+- **The flow bench's clock gates.** It checks the routed block's clock gates by name, and the
+  controller gained a third (u_cg_p, for the period stores, the result and hot). Fix: the list
+  holds u_cg_f, u_cg_s and u_cg_p; its test case is the report of the run above.
+- **The current bench's start state.** It set each dfrtp's slave node by .ic and had no start
+  value for the new registers; hot, with its asynchronous set, is a dfstp, whose slave node has
+  another name. Fix: start values for every flop (a first conversion in its third counted period,
+  references of 268 cycles as at tt, hot low), each master's slave nodes named in the bench, and a
+  failure for a flop of another master or a start value with no flop.
