@@ -5,15 +5,6 @@ ARITS conversion with a supply dip: the analog sensor's vdd down to vdip for 2 u
 vdd vdd 0 {vdd}
 vss vss 0 0
 vref vref 0 {vdd}
-* the stop: 40 ns after done rises, so that the bits are read settled half a clk period after it
-aone done_hi one
-.model one d_pullup
-ad1 done_hi ddone dnull dnull dd1 dnd1 dffl
-anull dnull zero
-.model zero d_pulldown
-.model dffl d_dff clk_delay=40n set_delay=1n reset_delay=1n ic=0
-abstop [dd1] [stopped] bout
-
 * the analog sensor's own supply: down to vdip from 60 us (the third counted period at tt) with
 * 20 ns edges, 2 us at vdip, back at 62.04 us; the controller and its bridges stay on vdd
 vdda vdda 0 pwl(0 {vdd} 60u {vdd} 60.02u {vdip} 62.02u {vdip} 62.04u {vdd})
@@ -45,6 +36,15 @@ about [drun dchop ddone dhot dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 d
 .model bout dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 rrun runb run 1k
 rchop chopb chop 1k
+
+* the stop: 40 ns after done rises, so that the bits are read settled half a clk period after it
+aone done_hi one
+.model one d_pullup
+ad1 done_hi ddone dnull dnull dd1 dnd1 dffl
+anull dnull zero
+.model zero d_pulldown
+.model dffl d_dff clk_delay=40n set_delay=1n reset_delay=1n ic=0
+abstop [dd1] [stopped] bout
 
 * the analog sensor, on the dipped supply
 xana vdda vss run chop osc arits_analog

@@ -3,8 +3,9 @@
 # sampled once after en rises; all are still timed as inputs that settle 20 % into the period, and
 # the outputs as read 20 % before its end. cont and trip are static like navg (set before en and
 # held), and are timed the same way: it costs no slack and still bounds the trip comparison's
-# depth. hot_rst_n is an asynchronous set of the hot flag, with no timing relation to clk by its
-# contract, so no path from it is timed. 5 % derate on every cell and net delay.
+# depth. hot_rst_n is the host's power-on reset: an asynchronous set of the hot flag that also opens
+# the clock gate of the period stores while low. It has no timing relation to clk by its contract,
+# so no path from it is timed. 5 % derate on every cell and net delay.
 
 set period 31.25
 create_clock -name clk -period $period [get_ports clk]

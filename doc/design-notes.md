@@ -1289,8 +1289,9 @@ asynchronous set with no path timed from it, hot an output.
   point with done past 1.5 V, the high bits stood at 0.99 V. The conversion deck stopped and read
   the same way, so its count had rested on 0.09 V over the threshold. Fix: the conversion decks
   stop 40 ns after done rises (an XSPICE flop clocked by done, as the continuous deck's stop) and
-  count.ctl reads the bits half a clk period after done's edge. The conversion deck at tt reads
-  2147 and 0 LSB as before. A run that ends with done low now also fails the measure of done's
+  count.ctl reads the bits half a clk period after done's edge. The conversion deck reads 2147
+  at tt, 3826 at ss and 1006 at ff, each 0 LSB as before (`signoff sim ... conversion --corner
+  ss,ff`, same controller). A run that ends with done low now also fails the measure of done's
   edge (an ngspice error), where it printed only done = 0 before.
 - **A stop on an unsaved node.** `stop when v(stopped) > 1.5` with v(stopped) not in the save list
   gave "no such node" at every step (seen in the test cases). Fix: each deck saves the node its
