@@ -18,7 +18,7 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_100C_1v95.lib
 
-# About 630 cells, 5,600 um2 (Yosys at the typical Liberty)
+# About 870 cells, 7,700 um2 in the flow's own synthesis (without abc)
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.55
 

@@ -1277,10 +1277,12 @@ At 1.0 V the long period ends the conversion at its closing osc edge (66.33 us) 
 at 1.3 V the dip moves the 13th edge 8 ns earlier and the count is the undisturbed 2147.
 
 The flow (benches/flow.py, ORFS on sky130hd, slow ss -40 C 1.60 V and fast ff 100 C 1.95 V
-Liberty, 5 % derate) on the same controller: 626 cells after Yosys (86 flops, three clock gates),
-worst setup slack 16.89 ns at slow (trip[0] to hot, the trip comparison), worst hold slack 0.108
-ns at fast (a removal check of res[0] against rst_n), no routing DRC violation and no antenna
-violation. Before, with the controller of two clock gates: 19.61 and 0.116 ns. The constraints
+Liberty, 5 % derate) on the same controller: 874 cells in the flow's synthesis (86 flops, three
+clock gates; 626 in the project's own, `make synth`, with abc), 9,065 um2 placed at 43 %, worst
+setup slack 16.89 ns at slow (trip[0] to hot, the trip comparison), worst hold slack 0.108 ns at
+fast (a removal check of res[0] against rst_n), no routing DRC violation and no antenna violation;
+`signoff sim signoff/arits.toml flow` reads the same and meets its three rows. Before, with the
+controller of two clock gates: 19.61 and 0.116 ns. The constraints
 already named the new ports: cont and trip timed as static inputs like navg, hot_rst_n an
 asynchronous set with no path timed from it, hot an output.
 
