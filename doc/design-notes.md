@@ -1255,10 +1255,11 @@ bit loaded between the levels and bits that settle 10 ns after done.
 | run_current | current.idd_run_ua | <= 75 uA | 53.00 (analog 41.71) |
 
 Each figure is from one `signoff sim signoff/arits.toml BENCH --corner tt` run on this branch with
-the controller of commit 5e580e8 (the period check, continuous mode and hot): the core as
+the controller of commit 5e580e8 (taken from the controller's branch at 46e2da3: the period
+check, continuous mode and hot): the core as
 schematic, the comparator, ramps and latch extracted, the controller as RTL in the conversion decks
-and as synthesised kit cells on transistors in the current bench. None of these decks was run at
-ss or ff or at the crossings. The controller's current rose from 8.38 uA (the earlier controller,
+and as synthesised kit cells on transistors in the current bench. The dip and continuous decks
+and the current bench were not run at ss or ff or at the crossings. The controller's current rose from 8.38 uA (the earlier controller,
 in the table of Chopped op-amp and the chop signal) to 11.28 uA, 0.72 uA under its row. The bench's
 8-cycle window holds no osc edge, so the one clock edge a period of the period stores, the result
 and hot is left out. At the review's 0.8 uA for a flop clocked every cycle, about 30 flops clocked
@@ -1282,9 +1283,9 @@ clock gates; 626 in the project's own, `make synth`, with abc), 9,065 um2 placed
 setup slack 16.89 ns at slow (trip[0] to hot, the trip comparison), worst hold slack 0.108 ns at
 fast (a removal check of res[0] against rst_n), no routing DRC violation and no antenna violation;
 `signoff sim signoff/arits.toml flow` reads the same and meets its three rows. Before, with the
-controller of two clock gates: 19.61 and 0.116 ns. The constraints
-already named the new ports: cont and trip timed as static inputs like navg, hot_rst_n an
-asynchronous set with no path timed from it, hot an output.
+controller of two clock gates: 19.61 and 0.116 ns. The constraints already named the new ports:
+cont and trip timed as static inputs like navg, hot_rst_n an asynchronous set with no path timed
+from it, hot an output.
 
 - **The bits were read before they settled.** The first run of the dip deck (with the controller
   that had only the new ports) printed bits_at_no_level = 6 and 5: at the stop, the first time
