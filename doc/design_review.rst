@@ -301,3 +301,81 @@ design notes name each run.
      - osc.first_period_error_pct and osc.startup_us over 10 samples at tt (0.0014 to 0.0194 %,
        5.08 to 6.12 us), ss (0.0028 to 0.0124 %, 6.28 to 7.80 us) and ff (0.0076 to 0.0224 %,
        4.29 to 4.96 us)
+
+The controller's findings
+-------------------------
+
+R22 comes from the review of the plan's thermal-shutdown section, R25 from running the conversion
+deck with a supply dip, and R28 to R31 from one reading of the plan's period check and continuous
+mode, by hand calculation. They were shown on the controller with continuous conversions, the hot
+flag and the period check: the logic bench (RTL in Icarus around the oscillator model), the
+conversion_dip and conversion_cont decks and the current bench at tt (schematic core with the
+comparator, ramps and latch extracted; the controller's RTL through d_cosim in the decks and its
+synthesised netlist as kit cells in the current bench), in the CI run of commit @CI@.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - R22
+     - A thermal-shutdown flag that en clears is low through every sleep: with trip at 110 C and
+       release at 107 C, a reading of 111 C sets it, en falling clears it, and a next reading of
+       109 C leaves it low, so the hysteresis never acts.
+     - High
+     - hot is its own flop that en does not clear, set asynchronously by hot_rst_n (the host's
+       power-on reset), set by a count at or under trip or an error reading, and cleared only by a
+       valid count at or over trip + (trip >> 6).
+     - Logic-bench cases hot_trip_up_and_down, the counts at each threshold, hot through en low
+       and between conversions, hot_rst_n at power-up with every other input unknown; the planted
+       fault tests/faults/hot_release_wrong_side.patch fails logic.failures (7 failed checks)
+   * - R25
+     - A 2 us dip of the analog supply to 1.0 V in the count at tt read 2,208 against 2,147 (a
+       period of 10.32 against 8.38 us), 2.8 % long and about 4.5 C cold, with done and no error.
+     - High
+     - Each counted period is compared with a reference of its own chop phase taken once in a
+       conversion; outside reference +- reference/32 the conversion ends with 16'hFFFF, which sets
+       hot.
+     - conversion_dip at tt: 1.0 V reads 16'hFFFF with done (the dipped period 324.1 against 268.3
+       clk32 cycles); 1.3 V reads 2,147, 0 LSB against its osc edges. Logic-bench cases with a
+       period just inside and just outside the window, longer and shorter, in both phases, at N = 4
+       and 64
+   * - R28
+     - A window against the period before misses a slow sag: pairs of 276, 284, 292 and 300
+       cycles at N = 8, each within 8 cycles of the one before, read 2,304 against 2,144, about 12 C
+       cold.
+     - High
+     - The reference is taken once in a conversion (the last two discarded periods, or in
+       continuous mode the last two counted periods of the conversion before), never the period
+       before.
+     - Logic-bench case with periods walking by just under the window each step (263, 263, 270,
+       270, 277, 277 against references of 256): 16'hFFFF at edge 8
+   * - R29
+     - An 11-bit period counter and two 11-bit stores on clk32 would add about 26 uA, taking the
+       running current to about 75 uA, at the row.
+     - Medium
+     - Each period is the difference of the main count taken at the synchronised osc edge, into
+       11-bit registers behind a kit clock gate that opens once a period.
+     - current bench at tt: the controller counting 11.28 uA (budget 12), the running current
+       53.00 uA (row 75); 8 of the 86 flops see every clk32 edge
+   * - R30
+     - In duty-cycled use a reading of 60 C clears hot, firmware drops en and stops, and the power
+       stage heats the die past 125 C with hot low, since no conversion runs.
+     - Medium
+     - The datasheet (Thermal-shutdown flag) states that the cutoff acts without firmware only in
+       continuous mode with en and cont held high by the host's hardware, and that in duty-cycled
+       use hot holds the last result.
+     - The datasheet's section; logic-bench cases of continuous conversions with hot
+       (hot_trip_up_and_down runs in continuous mode)
+   * - R31
+     - In continuous mode a dip could leave the core stopped, and with en high pd never cycles, so
+       every later conversion would end in the error code.
+     - Medium
+     - After an error in continuous mode, run falls for 4 clk32 cycles and the sensor is woken
+       again, with four discarded periods; the start-up by construction (R24) removes the cause.
+     - Logic-bench case cont_error_wake: 16'hFFFF with hot set, run low for 4 cycles, then 1,073
+       after four discarded periods

@@ -2,7 +2,10 @@
 
 ARITS is an on-die temperature sensor IP for a SKY130 power-management IC at 1.8 V (1.62 to 1.98 V).
 On `en` it wakes a two-ramp relaxation oscillator whose period tracks absolute temperature, discards
-four periods, counts 32 MHz reference cycles over N = 4 to 64 periods, raises `done` and powers down.
+four periods, counts 32 MHz reference cycles over N = 4 to 64 periods, raises `done` and powers down,
+or with `cont` high keeps converting back to back. A thermal-shutdown flag `hot` with hysteresis
+follows each result against a trip count, and every counted period is checked against a reference
+of its own chop phase, so a disturbed conversion reads as an error, which sets `hot`.
 The oscillator's threshold is the V_EB of a substrate pnp, and its ramps charge from a PTAT current
 made by a delta-V_EB core, so the period goes as C_R R1 V_EB(T) / T. Firmware polls the sensor before
 raising load current, so its wake-up time and sleep current are specified beside its accuracy.
@@ -10,14 +13,16 @@ raising load current, so its wake-up time and sleep current are specified beside
 ## Block diagram
 
 ```
- en ───────┐       ┌─────────────────────────── arits_analog (transistors) ───────────────────────────┐
+ en, cont ─┐       ┌─────────────────────────── arits_analog (transistors) ───────────────────────────┐
  navg[2:0]─┤       │ arits_startup ─sinks vg─► arits_ptat  Q1 x1 : Q2 x8 (pnp_05v5), R1 (res_high_po)│
+ trip[15:0]┤       │        │                    │               │                                   │
+ hot_rst_n─┤       │        │                    │               │                                   │
  clk32 ────┤       │        ▲ kb, kg             ▲ va, vb        │ vg, vc (cascoded PMOS mirror)       │
            ▼       │        └────────────── arits_opamp ◄────────┘                                     │
      arits_ctrl ─run─► arits_latch ─pd─► (every block)  arits_bias: PTAT copies, vc, rdy timer       │
      (SystemVerilog)│   ▲ set_a, set_b   │ rst_a, rst_b       │ ith       │ ia, ib       │ icmpa, icmpb │
       ▲   │count    │   │                ▼                    ▼           ▼              ▼              │
-      │   │done     │   │           arits_ramp ◄──────── arits_vbe   (C_A, C_B,     arits_comp x2     │
+      │   │done,hot │   │           arits_ramp ◄──────── arits_vbe   (C_A, C_B,     arits_comp x2     │
       │   ▼         │   │           ramp_a, ramp_b       Q3 → veb ──► reset sw)  ─► ramp vs veb       │
       └──── osc ◄───┼───┴──────────────────────────────────────────────────────────────────────────────┘
 ```
@@ -146,12 +151,19 @@ on the pending list, `signoff/pending`, which CI prints after each run with the 
 | port | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.8 V (1.62 to 1.98 V) |
-| en | in | high starts a conversion; low resets the controller and powers the analog sensor down. It must be low while vdd rises and for two clk32 cycles after, because there is no power-on reset |
+| en | in | high: convert; low clears the controller (but not hot) and powers the analog sensor down. It must be low while vdd rises and for two clk32 cycles after |
 | clk32 | in | 32 MHz reference clock, gated off inside the controller outside a conversion |
-| navg[2:0] | in | static: N = 4 << navg periods are counted (0 to 4; codes 5 to 7 read as 64), sampled when en rises |
+| navg[2:0] | in | static: N = 4 << navg periods are counted (0 to 4; codes 5 to 7 read as 64), sampled at the start of each conversion |
+| cont | in | static: high repeats conversions back to back while en is high, the analog sensor left running |
+| trip[15:0] | in | static: the count at the trip temperature for the N in use; hot sets at or under it and clears at or over trip + (trip >> 6) |
+| hot_rst_n | in | active low, the host's power-on reset: sets hot |
 | osc | out | the oscillator edge; high while ramp A charges |
-| count[15:0] | out | clk32 cycles over N periods, held until en falls; 16'hFFFF marks an error (no first osc edge within 4,096 cycles, a period under 64 or over 1,024 cycles, or an overflow) |
-| done | out | high once count is valid |
+| count[15:0] | out | clk32 cycles over the last result's N periods; 16'hFFFF marks an error (no first osc edge within 4,096 cycles, a period under 64 or over 1,024 cycles, a counted period outside 1/32 of its chop phase's reference, or an overflow) |
+| done | out | high from the first result; low for one clk32 cycle at each later result in continuous mode |
+| hot | out | thermal-shutdown flag with hysteresis, set by a hot or error reading and by hot_rst_n, not cleared by en |
+
+The datasheet (doc/datasheet.md) gives the timing of each port, the continuous mode, the hot flag
+and the two-point trim.
 
 ## Blocks
 

@@ -21,15 +21,19 @@ The block diagram is in the README, under "Block diagram".
 
 ## Ports
 
-| port | direction | function |
-|---|---|---|
-| vdd, vss | supply | 1.8 V (1.62 to 1.98 V) |
-| en | in | high starts a conversion. Low resets the controller and powers the analog sensor down. It must be low while vdd rises and for two clk32 cycles after, because there is no power-on reset |
-| clk32 | in | 32 MHz reference clock, gated off inside the controller outside a conversion |
-| navg[2:0] | in | static: N = 4 << navg periods are counted (0 to 4; codes 5 to 7 read as 64), sampled when en rises |
-| osc | out | the oscillator edge, high while ramp A charges |
-| count[15:0] | out | clk32 cycles over N periods, held until en falls. 16'hFFFF marks an error (see Errors) |
-| done | out | high once count is valid |
+| port | direction | width | function |
+|---|---|---|---|
+| vdd, vss | supply | | 1.8 V (1.62 to 1.98 V) |
+| en | in | 1 | high: convert. Low: clears the controller asynchronously (run, chop, done and count at 0, clocks stopped) and powers the analog sensor down; `hot` holds. It must be low while vdd rises and for two clk32 cycles after, because the controller has no power-on reset of its own |
+| clk32 | in | 1 | 32 MHz reference clock, gated off inside the controller outside a conversion |
+| navg[2:0] | in | 3 | static: N = 4 << navg periods are counted (0 to 4; codes 5 to 7 read as 64), sampled at the start of each conversion |
+| cont | in | 1 | static: high makes conversions repeat back to back while en is high (continuous mode). Read at the end of each conversion |
+| trip[15:0] | in | 16 | static: the count at the trip temperature for the N in use; `hot` sets after a valid count at or under it |
+| hot_rst_n | in | 1 | active low, from the host's power-on reset: sets `hot` at once. Release it while en is low |
+| osc | out | 1 | the oscillator edge, high while ramp A charges |
+| count[15:0] | out | 16 | clk32 cycles over the last result's N periods, held until the next result or until en falls. 16'hFFFF marks an error (see Errors); 0 before the first result |
+| done | out | 1 | high from the first result on; low for exactly one clk32 cycle at each later result in continuous mode, so each rising edge is a new result |
+| hot | out | 1 | thermal-shutdown flag with hysteresis, in its own flop that en does not clear (see Thermal-shutdown flag) |
 
 ## Operating conditions
 
@@ -38,7 +42,7 @@ The block diagram is in the README, under "Block diagram".
 | Supply, vdd | 1.62 | 1.80 | 1.98 | V |
 | Junction temperature | -40 | | 125 | C |
 | clk32 frequency | | 32 | | MHz |
-| Input levels (en, clk32, navg) | | vdd CMOS | | |
+| Input levels (en, clk32, navg, cont, trip, hot_rst_n) | | vdd CMOS | | |
 | en low after vdd is within range | 2 | | | clk32 cycles |
 
 The count is proportional to the clk32 frequency, so any error of that frequency appears in the
@@ -46,10 +50,15 @@ reading one for one. The gain trim removes a fixed frequency error but not one t
 
 ## Using the sensor
 
-1. Hold `en` low while vdd rises and for at least two clk32 cycles after it is in range.
-2. Set `navg` and keep it static, then raise `en` with clk32 running.
+1. Hold `en` low while vdd rises and for at least two clk32 cycles after it is in range. Tie
+   `hot_rst_n` to the host's power-on reset, so that `hot` is high from power-up on.
+2. Set `navg`, `trip` and `cont` and keep them static, then raise `en` with clk32 running.
 3. Wait for `done`, then read `count`.
-4. Lower `en`. This clears `count` and `done` at once and leaves the sensor in power-down.
+4. Lower `en`. This clears `count` and `done` at once and leaves the sensor in power-down; `hot`
+   keeps its value.
+
+With `cont` high, step 3 repeats without step 4: each rising edge of `done` is a new `count`, and
+the sensor keeps converting until `en` or `cont` falls (see Continuous conversions).
 
 The controller samples `navg` and starts the analog sensor on the third clk32 rising edge after `en`
 rises. The analog sensor holds both ramps and `osc` low until its core current and V_EB have settled,
@@ -80,7 +89,7 @@ holds the same steps in Python (settled period, trim, fit, read).
 | First rising osc edge, start of period 1 | 5.61 us (tt), 7.04 us (ss), 4.63 us (ff) after run | osc bench, start-up figure |
 | Counting starts | 4 periods after the first osc edge | |
 | done rises | 2 to 3 clk32 cycles after the (5 + N)th rising osc edge | run falls on the same clock edge |
-| count and done held | until en falls | en low clears both asynchronously |
+| count and done held | until en falls, or in continuous mode until the next result | en low clears both asynchronously; hot holds |
 
 The conversion time from `en` rising to `done` is therefore about
 
@@ -101,24 +110,126 @@ One conversion of the whole sensor with its controller at N = 8 (the conversion 
 run) read 2,147 counts at tt, 3,826 at ss and 1,006 at ff, each equal to the clk32 edges between the
 counted osc edges; the osc bench's period at tt gives 8 x 8.384 us x 32 MHz = 2,146.4.
 
+### Continuous conversions
+
+While `en` and `cont` are high, conversions repeat back to back with the analog sensor left
+running: the osc edge that ends one conversion starts the next, so only the first conversion
+discards four periods and there is no dead time between results. The figures in clk32 cycles are
+read from the controller's RTL (rtl/arits_ctrl.sv); the logic bench (benches/logic.py, RTL in Icarus
+around the oscillator model) checks each of them, except the time within which `cont` is read
+before a stop edge, which is from the RTL alone.
+
+| event | time | note |
+|---|---|---|
+| first result, single or continuous | t_start + (4 + N) P + 2 to 3 clk32 cycles after run rises | four periods discarded |
+| each later result in continuous mode | N P after the one before, plus or minus one clk32 cycle of the synchroniser | no period discarded |
+| `done` at a later result | low for exactly one clk32 cycle, from the edge 2 to 3 cycles after the stop edge | each rising edge of done is a new result |
+| `count` and `hot` change | only on the edge where done falls (a later result) or rises (the first) | count keeps its value if the new result equals the last |
+| `cont` | read at the edge that ends a conversion, as it stood at the controller's last internal clock edge before it (at most 8 clk32 cycles earlier) | one flop, no synchroniser: hold cont static, or change it away from a stop edge |
+| `cont` falls during a conversion | that conversion completes, its result is held, run falls | the end of a single conversion |
+| `cont` rises during a single conversion | the conversion goes on into continuous mode at its stop edge | |
+| `cont` rises while a single result is held | nothing starts until en falls and rises again | the controller's clocks are stopped then |
+| `navg` in continuous mode | read at the stop edge that starts each conversion | a change after a result applies from the conversion after the next |
+| an error in continuous mode | 16'hFFFF with done's one-cycle low pulse and hot set; run low for 4 clk32 cycles; then t_start + (4 + N) P + 2 to 3 cycles to the next result | the analog sensor is woken again from power-down |
+
+At tt, 27 C, a continuous result comes every 1,073 clk32 cycles at N = 4 (33.5 us) and every 2,146 at
+N = 8: the logic bench's case cont_results_navg_changed reads 2,146, 1,073, 4,293, 1,073, 8,584 and
+8,585 back to back as navg changes, each equal to the clk32 edges between its own osc edges. On the
+whole sensor (analog on transistors with the oscillator core extracted, the controller's RTL through
+d_cosim), the conversion_cont deck at tt reads two results in a row, 2,147 and 2,146, each equal to
+the clk32 edges between its own osc edges (5 to 13 and 13 to 21): 0 LSB (CI run of commit @CI@).
+
+![A continuous run with the hot flag](ctrl_cont_waveform.png)
+
+A continuous run at N = 4 with trip = 1000 (release 1015), from the logic bench's case
+hot_trip_up_and_down (the RTL in Icarus; the oscillator model with its periods set by the bench),
+plotted by scripts/ctrl_waveform.py. The counts 1024, 1008, 1000, 992, 1008, 1016 and 1008 take hot
+from set (after hot_rst_n) to clear, set at 1000, held at 1008, clear at 1016; cont falls during the
+last conversion, which completes and powers the sensor down.
+
 ### Errors
 
-A conversion that fails ends with `count` = 16'hFFFF and `done` high. This code is never a reading.
+A conversion that fails ends with `count` = 16'hFFFF and `done` high, and sets `hot`. This code is
+never a reading.
 
 | cause | threshold |
 |---|---|
-| No first osc edge after run rises | 4,096 clk32 cycles (128 us) |
-| A period, discarded or counted, that is too short | 64 clk32 cycles (2 us) |
-| A period that is too long | 1,024 clk32 cycles (32 us) |
+| No first osc edge after run rises | 4,096 clk32 cycles (128 us), judged in steps of 8 |
+| A period, discarded or counted, that is too short | under 64 clk32 cycles (2 us), judged at the osc edge |
+| A period that is too long | 1,024 clk32 cycles (32 us), judged in steps of 8 |
+| A counted period outside the window of its chop phase's reference | reference +- reference/32 |
 | count would pass 16'hFFFE | |
 
-The period limits are judged in steps of eight clk32 cycles, so they hold to within eight cycles.
 The settled periods measured at the three corners lie between 3.93 and 14.95 us (3.73 to 15.87 us
 over all 40 crossings, doc/crossings.md, commit 2d1f0b5), and the largest count (N = 64 at ss,
--40 C) is about 30,600, well inside all of these limits. A core at a quarter or four times its current is caught
-away from 27 C; near 27 C its period lies at the window's edges (about 1,016 and 64 cycles) and can
-pass as a count. Such a reading lies far outside -40 to 125 C after the fit, so reject readings
-outside the range in firmware.
+-40 C) is about 30,600, well inside the fixed limits. A core at a quarter or four times its current
+is caught away from 27 C; near 27 C its period lies at the limits (about 1,016 and 64 cycles) and
+can pass as a count, since it is steady and so within its own window. Such a reading lies far
+outside -40 to 125 C after the fit, so reject readings outside the range in firmware.
+
+**The period window.** Each counted period is compared with a reference of its own chop phase, taken
+once in a conversion: the last two discarded periods (periods 3 and 4), or in continuous mode the
+last two counted periods of the conversion before. A counted period is never compared with the
+period before it, which a slow sag would walk past step by step. The window is the reference plus or
+minus reference/32 (a shift, rounded down); one clk32 cycle further is an error, flagged 2 to 3
+clk32 cycles after the osc edge that ends that period. The window is 1/32 because:
+
+- a power of two makes the bound a shift;
+- at the shortest period (about 120 cycles at ff, 125 C) it is 3 cycles, more than the plus or
+  minus one cycle with which the period and its reference are each read (1/64 would give 1 cycle,
+  and good periods would read as errors);
+- it is five times the supply row's 0.6 % period shift, and 52 times the largest period shift
+  measured from 1.62 to 1.98 V (0.060 %, supply bench);
+- one period off by more than about 3 % (about 6 C at the period's 0.545 %/K) ends the conversion.
+
+The period's jitter is not characterised. In continuous mode the reference moves with each
+conversion, so a die heating by more than about 6 C within one conversion also reads as an error,
+which sets hot. Each period is the difference of the main count taken at the synchronised osc
+edges, stored in 11-bit registers clocked once a period through a kit clock gate, so the check adds
+no flop that runs on every clk32 cycle.
+
+**A supply dip.** On the whole sensor at tt (the conversion_dip deck: N = 8, the analog sensor's vdd
+down for 2 us from 60 us with 20 ns edges, in the third counted period; the controller on its own
+1.8 V), a dip to 1.0 V stretches that period by 20.8 % (324.1 against 268.3 clk32 cycles) and the
+conversion ends with done and 16'hFFFF at that period's closing edge; a dip to 1.3 V moves it by
+-0.10 % and the count reads 2,147, equal to the clk32 edges between its osc edges (0 LSB; CI run of
+commit @CI@; the periods from the same decks run again with the osc waveform written out).
+
+## Thermal-shutdown flag
+
+`hot` is meant to turn the power stage off without waiting for firmware. It has hysteresis, from the
+static trip count `trip` and a release count above it:
+
+- `hot` rises after a valid conversion whose count is at or under `trip` (hotter reads shorter);
+- it falls only after a valid conversion whose count is at or over the release count,
+  trip + (trip >> 6), a 17-bit sum: 1/64 = 1.56 % of the period, about 2.9 C at 110 C with the
+  period's sensitivity of about 0.545 %/K;
+- a count between the two leaves it as it was;
+- it rises on an error reading (16'hFFFF), so a stopped, wrong-speed or disturbed oscillator turns
+  the power stage off;
+- it lives in its own flop that `en` does not clear, so it holds through sleep and the hysteresis
+  acts in duty-cycled use;
+- `hot_rst_n` low sets it at once, whatever clk32 and the other inputs do, so the power stage
+  stays off from power-up until a first valid reading at or over the release count shows the die
+  cool. Release `hot_rst_n` while `en` is low, as a power-on reset is: its release is not timed
+  against clk32 during a conversion.
+
+**What the cutoff does and does not do.** `hot` changes only when a conversion ends. The cutoff
+therefore acts without firmware only in continuous mode, with `en` and `cont` held high by the
+host's hardware. In duty-cycled use (raise en, wait for done, read, lower en) `hot` holds the last
+result while en is low: it keeps the power stage off after a hot or failed reading, but a die that
+heats while no conversion runs is not seen until the next conversion.
+
+**The trip count.** Firmware computes `trip` for the N in use from the part's trim: with the stored
+count C_27 (at 27 C and N_trim) and the fit T(r), find r_trip with T(r_trip) = T_trip, then
+trip = floor(r_trip C_27 N / N_trim); with the two-point trim, T(r) is the trimmed reading (see
+Two-point trim). `reading/arits_reading.py` holds the same steps. If navg changes, trip must change
+with it; trip is read at each result's clock edge, so change it with en low or away from a result.
+
+The logic bench checks: the trip crossed upward and back down through the hysteresis, a count
+exactly at trip and one over, exactly at the release count and one under, an error reading while
+hot and while cool, hot held through en low and between conversions, hot_rst_n at power-up with
+every other input unknown, and the wake after an error in continuous mode.
 
 ## Electrical characteristics
 
