@@ -380,17 +380,21 @@ has the tables before and after the fixes below. Figures here are from the core'
 
 The contract (ports, timing, errors) is in the datasheet. Inside, clk32 is gated off outside a
 conversion. While counting, only the reset and osc synchronisers and a 3-bit prescaler (the low
-count bits) see every clk32 edge (domain ck_f). Everything else (the state, navg, the edge and
-period counters, the upper 13 count bits, the error flag and chop) is on ck_s, a gated clock that
-runs once in 8 cycles (the prescaler's carry) and on synchronised osc edges. Both clocks come from
-clk32 through the kit's latch-based clock gate (sky130_fd_sc_hd__dlclkp_1), so they see the same
-insertion delay. The period limits are judged in prescaler ticks of 8 cycles, so they hold to
-within one tick, and the first-edge time-out is 512 ticks. The state encoding is fixed (synthesis
-does not re-encode it): the normal path changes one bit a step, and every state with s[2] = 1
-stops both clocks. The unused codes 101 and 111 read as idle (run = 0, done = 0, clocks off) until
-en falls. chop is 0 from en low to the first synchronised rising osc edge and toggles on every one
-after it, so each phase holds exactly N/2 of the counted periods; it is 0 again from the stop edge
-or an error on.
+count bits) see every clk32 edge (domain ck_f, 8 flops). The state, navg, the edge counter, the
+upper 13 count bits, the error and result flags, cont and chop are on ck_s, a gated clock that runs
+once in 8 cycles (the prescaler's carry) and on synchronised osc edges. The period stores (lst, the
+two phase references), the result register and hot are on ck_p, which runs on the clk32 edge of a
+synchronised osc edge and on an error, so they see one edge a period. All three clocks come from
+clk32 through the kit's latch-based clock gate (sky130_fd_sc_hd__dlclkp_1). The long-period limit
+and the first-edge time-out are judged in prescaler ticks of 8 cycles, so they hold to within one
+tick; the short-period limit and the period window are judged at the osc edge itself. The state
+encoding is fixed (synthesis does not re-encode it): the normal path changes one bit a step, and
+every state with s[2] = 1 stops ck_s and ck_p. The unused codes 101 and 111 read as idle (run = 0,
+done = 0, clocks off) until en falls. chop is 0 from en low to the first synchronised rising osc
+edge and toggles on every one after it, so each phase holds exactly N/2 of the counted periods; in
+continuous mode it keeps toggling across the stop edge that starts the next conversion, and it is 0
+again from the last stop edge or an error on. The section "Continuous conversions, the hot flag and
+the period check" below gives the additions in full.
 
 ## Benches
 
@@ -465,11 +469,14 @@ iptat_shift_pct  = |V_R1(1.98) - V_R1(1.62)| / V_R1(1.62) * 100
 benches/conversion.sp runs the whole sensor with its controller's RTL in Icarus through d_cosim, at
 N = 8. clk32 (32 MHz) and en come through 1 kOhm with 1 ns edges, and navg = 1. The controller's run
 and chop drive the analog's run and chop pins, each through its output bridge (1 ns edge) and 1
-kOhm. The run stops when done rises. The measurement is benches/measure/count.ctl, which the tests
-in tests/ also run: count_error_lsb = |count - reference|, where the reference is the number of clk
-rising edges between the 5th and the 13th rising osc edge after en (four discarded periods, eight
-counted), from the measured osc edge times and the clk phase, as below. A missing done prints done =
-0 and no count_error_lsb, which is a failure, never a zero.
+kOhm. The run stops 40 ns after done rises. The measurement is benches/measure/count.ctl (with the
+shared benches/measure/count_result.ctl), which the tests in tests/ also run: the bits are read half
+a clk period after done's rising edge, and count_error_lsb = |count - reference|, where the reference
+is the number of clk rising edges between the 5th and the 13th rising osc edge after en (four
+discarded periods, eight counted), from the measured osc edge times and the clk phase, as below. A
+run that ends with done low fails the measure of done's rising edge and reads no bits, so no count
+or count_error_lsb is printed, which is a failure, never a zero. The error code prints
+error_code = 1 and no count_error_lsb.
 
 ```
 reference = floor((t13 - t_clk0) / T_clk) - floor((t5 - t_clk0) / T_clk)
@@ -587,8 +594,9 @@ taken through vdd/2.
   not from the deck's. The bench has $ROOT (signoff fills it in); the case decks name
   build/rtl/arits_ctrl.vvp, so they run from the project's root, and the tests link that file
   into their empty working folder. A clean clone has no build/: the tests run `make rtl` first.
-- Done low at the end of the run (run too short) prints done = 0 and neither count nor
-  count_error_lsb, with no ngspice error: the figure is missing. Where osc has no edges at all,
+- Done low at the end of the run (run too short) printed done = 0 and neither count nor
+  count_error_lsb, with no ngspice error: the figure was missing. Now the measure of done's rising
+  edge fails, which is an error. Where osc has no edges at all,
   the meas of t5 and t13 fail as well (errors). The controller ends a run with no first osc edge
   by itself only after 4,096 clk cycles (128 us): count = 65535, done = 1, and the reference
   fails on the missing edges.
@@ -1241,9 +1249,9 @@ Liberty): 626 cells, 85 sky130_fd_sc_hd__dfrtp_1, 1 dfstp_1 (hot), 3 dlclkp_1; b
 every clk32 edge there are still only the 8 flops of the reset and osc synchronisers and the
 prescaler; the 48 flops of lst, ref0, ref1, res and hot see one edge a period (R29). The running
 current was not measured again here. `verilator --lint-only -Wall` on the RTL and rtl/models reads
-no warning. The contract is in doc/ctrl_timing_draft.md. The section "Controller structure" above
-describes the single-conversion controller: the period counter pc it names is gone, and the short-
-period limit is now judged at the osc edge itself, exact to the cycle.
+no warning. The contract is in the datasheet (Continuous conversions, Errors, Thermal-shutdown
+flag). The period counter pc of the single-conversion controller is gone, and the short-period
+limit is now judged at the osc edge itself, exact to the cycle.
 
 **Failures met while building it.**
 
