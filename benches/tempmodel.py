@@ -6,10 +6,16 @@ sensor ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, spice/arits_core.spice), so every blo
 mismatch draw, writes the model's parameters to $SIGNOFF_DIR/params.txt, runs them through the
 real-number model with the committed fit (reading/arits_error.py) and prints
 
-    error_c        worst |T_read - T| from -40 to 125 C after the 27 C, 1.8 V gain trim (C)
-    split_*_c      the error's parts (supply, op-amp, comparator, pedestal, process)
+    error_c                 worst |T_read - T| from -40 to 125 C after the 27 C, 1.8 V gain
+                            trim (C)
+    error_two_point_c       the same after the two-point trim through a second point at T2_C,
+                            1.8 V (reading/arits_reading.py, two_point)
+    trip_error_c            T_read - T at the trip point TRIP_C, after the gain trim (signed)
+    trip_error_two_point_c  the same after the two-point trim
+    split_*_c               the error's parts (supply, op-amp, comparator, pedestal, process)
 
-and writes $SIGNOFF_DIR/errors.csv (temp_c, t_read_c, error_c) for the datasheet.
+and writes $SIGNOFF_DIR/errors.csv (temp_c, t_read_c, error_c, t_read_two_point_c,
+error_two_point_c) for the datasheet.
 
 The sensor is arits_analog as spice/arits_analog.spice wires it, at the top level, with two
 changes: the latch's rdy input comes from the bench through 1 kOhm (low: both ramps held in reset,
@@ -32,6 +38,14 @@ points may take gmin stepping.
 The timing values are interpolated over temperature through the three runs: the delays as a
 quadratic in 1/T, the rest as a quadratic in T.
 
+The second trim point takes no transient of its own. For each candidate T_2 of T2_CANDIDATES (85
+to 125 C; the committed one is T2_C) the params file holds a row t2_T at T and 1.8 V, so that the
+choice of T_2 (reading/arits_t2.py) reads every candidate from the same runs. Its DC values are a
+DC point of the DC session, in each chop phase, and its timing is that interpolated at T at the
+corner's supply plus the step of each timing value from the corner's supply to 1.8 V at 27 C (the
+trim's run against the 27 C run). At a corner whose supply is 1.8 V the sweep's row at T is the
+point. The row t2 is t2_T at T2_C.
+
 Exits non-zero when a simulation fails or a figure cannot be read.
 """
 import os
@@ -44,10 +58,13 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 ANALOG_SPICE = os.path.join(ROOT, "spice/arits_analog.spice")
 CORE_SPICE = os.path.join(ROOT, "spice/arits_core.spice")
 FIT = os.path.join(ROOT, "reading/fit.txt")
+sys.path.insert(0, os.path.join(ROOT, "reading"))
+from arits_reading import T2_C, T2_CANDIDATES  # noqa: E402  (the second trim point, C)
 
 TEMPS = list(range(-40, 126, 5))        # the DC sweep (C)
 TIMING_TEMPS = (-40, 27, 125)           # the transient runs at the corner's supply (C)
 TRIM = (27.0, 1.8)                      # the gain trim: 27 C, 1.8 V
+TRIP_C = 110.0                          # the trip point whose error is printed (C)
 T_RELEASE = 50e-9                       # the bench's rdy edge
 C_EST = 6.0e-12                         # ramp capacitance for the run length only (about 5.6 pF)
 RUN_MARGIN = 1.3                        # run length: 1.3 estimated periods after rdy ...
@@ -231,10 +248,11 @@ def tag(temp):
     return f"m{-int(temp)}" if temp < 0 else f"{int(temp)}"
 
 
-def dc_deck(header, netlist, nodesets, vdd, timing, sweep=True, phase=0, suffix=""):
+def dc_deck(header, netlist, nodesets, vdd, timing, sweep=True, phase=0, suffix="", dc_only=()):
     """In one chop phase: the DC sweep at vdd (if sweep), then the DC point of each timing
-    condition (name, temp, vdd), in phase 0 with all its node voltages. Each point starts afresh
-    from the nodesets, so the circuit is reloaded before each (reset; the run's mismatch stays)."""
+    condition (name, temp, vdd), in phase 0 with all its node voltages, then those of dc_only
+    (name, temp, vdd) that take no timing run. Each point starts afresh from the nodesets, so the
+    circuit is reloaded before each (reset; the run's mismatch stays)."""
     lines = deck_head(header, netlist, f"ARITS tempmodel: DC sweep and DC points, chop {phase}",
                       nodesets, gmin=True)
     lines += [".control",
@@ -248,7 +266,7 @@ def dc_deck(header, netlist, nodesets, vdd, timing, sweep=True, phase=0, suffix=
                   f"alter vchop {phase * vdd}",
                   f"dc temp {TEMPS[0]} {TEMPS[-1]} {TEMPS[1] - TEMPS[0]}",
                   f"wrdata dc_sweep{suffix}.txt {' '.join(DC_VECTORS)}"]
-    for name, temp, v in timing:
+    for name, temp, v in list(timing) + list(dc_only):
         lines += [f"* {name}: {temp} C, {v} V, chop phase {phase}",
                   "reset",
                   f"option temp={temp}",
@@ -256,7 +274,7 @@ def dc_deck(header, netlist, nodesets, vdd, timing, sweep=True, phase=0, suffix=
                   f"alter vchop {phase * v}",
                   f"dc temp {temp} {temp} 1",
                   f"wrdata dc_{name}{suffix}.txt {' '.join(DC_VECTORS)}"]
-        if phase == 0:
+        if phase == 0 and (name, temp, v) in timing:
             lines.append(f"wrdata dc_{name}_all.txt all")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -379,10 +397,11 @@ def row(case, temp, vdd, dc, timing):
 
 # ---------------------------------------------------------------- the bench
 
-def run_conditions(folder, header, netlist, vdd, timing, sweep):
+def run_conditions(folder, header, netlist, vdd, timing, sweep, dc_only=()):
     """The runs of one sample: a first operating point for the nodesets; one session of the DC
-    sweep at vdd (if sweep) and the DC points of the timing conditions (name, temp, vdd); one
-    session a timing run, from its DC point. All on the same header, so the same mismatch draw.
+    sweep at vdd (if sweep), the DC points of the timing conditions (name, temp, vdd) and those
+    of dc_only (name, temp, vdd), which take no timing run; one session a timing run, from
+    its DC point. All on the same header, so the same mismatch draw.
     Returns (sweep points or None, {name: DC point}, {name: timing})."""
     spiceinit(folder)
     for phase, suffix in PHASES:
@@ -401,7 +420,7 @@ def run_conditions(folder, header, netlist, vdd, timing, sweep):
                          ".nodeset", f"nodesets from the running sensor at {NODESET_TEMP} C, "
                          f"chop {phase} (tempmodel bench)")
         run_ngspice(folder, f"dc{suffix}.sp",
-                    dc_deck(header, netlist, nodesets, vdd, timing, sweep, phase, suffix),
+                    dc_deck(header, netlist, nodesets, vdd, timing, sweep, phase, suffix, dc_only),
                     f"dc{suffix}.log",
                     accept=(GMIN_FALLBACK, SOURCE_STEP_FALLBACK) if phase else (GMIN_FALLBACK,))
     points = None
@@ -410,6 +429,10 @@ def run_conditions(folder, header, netlist, vdd, timing, sweep):
                   zip(*(read_dc(os.path.join(folder, f"dc_sweep{suffix}.txt"), vdd, TEMPS)
                         for _, suffix in PHASES))]
     dc_at, runs = {}, {}
+    for name, tc, v in dc_only:
+        dc_at[name] = with_phase1(
+            *(read_dc(os.path.join(folder, f"dc_{name}{suffix}.txt"), v, [tc])[0]
+              for _, suffix in PHASES))
     for name, tc, v in timing:
         dc_at[name] = with_phase1(
             *(read_dc(os.path.join(folder, f"dc_{name}{suffix}.txt"), v, [tc])[0]
@@ -424,19 +447,42 @@ def run_conditions(folder, header, netlist, vdd, timing, sweep):
     return points, dc_at, runs
 
 
+def second_timing(by_temp, at27, trim, temp):
+    """The timing at a second point (temp, 1.8 V): interpolated at temp at the corner's supply,
+    plus each value's step from the corner's supply to 1.8 V at 27 C (trim's run against at27's)."""
+    at_t2 = interpolated_timing(by_temp, temp)
+    return {k: at_t2[k] + trim[k] - at27[k] for k in TIMING_KEYS}
+
+
 def extract_params(folder, header, netlist, vdd):
     """All runs of one sample at the corner's supply vdd; returns the params file's rows."""
     timing = [(tag(tc), tc, vdd) for tc in TIMING_TEMPS]
-    # at a corner whose supply is the trim's own, the 27 C run is the trim's run
-    trim_name = "27" if vdd == TRIM[1] else "trim"
-    if trim_name == "trim":
+    # at a corner whose supply is the trim's own, the 27 C run is the trim's run, and the sweep's
+    # rows at the candidates T_2 the second points
+    at_trim_vdd = vdd == TRIM[1]
+    trim_name = "27" if at_trim_vdd else "trim"
+    missing = [tc for tc in T2_CANDIDATES if tc not in TEMPS]
+    if missing or T2_C not in T2_CANDIDATES:
+        raise MeasureError(f"second trim points {missing or T2_C} C are not temperatures of the sweep")
+    dc_only = []
+    if not at_trim_vdd:
         timing.append(("trim", TRIM[0], TRIM[1]))
-    sweep, dc_at, runs = run_conditions(folder, header, netlist, vdd, timing, sweep=True)
+        dc_only = [(f"t2_{tag(tc)}", tc, TRIM[1]) for tc in T2_CANDIDATES]
+    sweep, dc_at, runs = run_conditions(folder, header, netlist, vdd, timing, sweep=True,
+                                        dc_only=dc_only)
     by_temp = {tc: runs[tag(tc)] for tc in TIMING_TEMPS}
     rows = [row(f"t{tc}", tc, vdd, sweep[i], interpolated_timing(by_temp, tc))
             for i, tc in enumerate(TEMPS)]
     rows.append(row("t27", 27, vdd, dc_at["27"], runs["27"]))
     rows.append(row("trim", TRIM[0], TRIM[1], dc_at[trim_name], runs[trim_name]))
+    for tc in T2_CANDIDATES:
+        name = f"t2_{tag(tc)}"
+        if at_trim_vdd:
+            rows.append(dict(next(r for r in rows if r["case"] == f"t{tc}"), case=name))
+        else:
+            rows.append(row(name, tc, TRIM[1], dc_at[name],
+                            second_timing(by_temp, runs["27"], runs["trim"], tc)))
+    rows.append(dict(next(r for r in rows if r["case"] == f"t2_{tag(T2_C)}"), case="t2"))
     return rows
 
 
@@ -444,9 +490,11 @@ def comments(corner, seed, netlist):
     return [f"ARITS model parameters, corner {corner}, sample {seed or 'none (no mismatch)'}",
             f"netlist {netlist}",
             "written by benches/tempmodel.py from ngspice runs of the whole analog sensor",
-            "rows t-40 .. t125 and t27 at the corner's supply, trim at 27 C and 1.8 V; veb, ir, "
+            "rows t-40 .. t125 and t27 at the corner's supply, trim at 27 C and 1.8 V, t2_85 .. "
+            f"t2_125 at their temperature and 1.8 V, t2 = t2_{tag(T2_C)}; veb, ir, "
             "vos_op, vr1 from DC points in each chop phase (phase 1: veb1, ir_a1, ir_b1, vos_op1, "
-            "vr1_1), the rest from transients at -40, 27, 125 C with chop at 0, interpolated",
+            "vr1_1), the rest from transients at -40, 27, 125 C with chop at 0, interpolated "
+            "(t2's: at the corner's supply, plus the step from it to 1.8 V at 27 C)",
             "t_start_s: from the bench's rdy edge to ramp A's release (the sensor's own start-up "
             "is the osc bench's)"]
 
@@ -454,14 +502,14 @@ def comments(corner, seed, netlist):
 def write_errors(path, table):
     """The per-temperature error for the datasheet's plot."""
     with open(path, "w") as f:
-        f.write("temp_c,t_read_c,error_c\n")
+        f.write("temp_c,t_read_c,error_c,t_read_two_point_c,error_two_point_c\n")
         for r in table:
-            f.write(f"{r['temp_c']:g},{r['read_c']:.4f},{r['error_c']:.4f}\n")
+            f.write(f"{r['temp_c']:g},{r['read_c']:.4f},{r['error_c']:.4f},"
+                    f"{r['read2_c']:.4f},{r['error2_c']:.4f}\n")
 
 
 def evaluate(folder, params):
     """The error and its split through the model (reading/arits_error.py)."""
-    sys.path.insert(0, os.path.join(ROOT, "reading"))
     from arits_error import evaluate as model_error
     from arits_reading import ReadingError
     try:
@@ -494,9 +542,15 @@ def main():
         print(f"opamp_vos0_mv = {at27['vos_op_v'] * 1e3:.4f}")
         print(f"opamp_vos1_mv = {at27['vos_op1_v'] * 1e3:.4f}")
 
-        error_c, split, table = evaluate(folder, params)
+        error_c, error2_c, split, table = evaluate(folder, params)
         write_errors(os.path.join(folder, "errors.csv"), table)
+        trip = [r for r in table if r["temp_c"] == TRIP_C]
+        if len(trip) != 1:
+            raise MeasureError(f"the sweep has no row at the trip point {TRIP_C} C")
         print(f"error_c = {error_c:.4f}")
+        print(f"error_two_point_c = {error2_c:.4f}")
+        print(f"trip_error_c = {trip[0]['error_c']:.4f}")
+        print(f"trip_error_two_point_c = {trip[0]['error2_c']:.4f}")
         for name, value in split.items():
             print(f"{name} = {value:.4f}")
         print(f"cpu_s = {sum(os.times()[:4]) - cpu0:.1f}")

@@ -8,6 +8,10 @@ Params files and edges files in, temperatures out:
     trim             gain trim: r = P / P27, P27 the settled period at 27 C and 1.8 V
     fit_cubic        the fixed third-order fit T = a0 + a1 r + a2 r^2 + a3 r^3, least squares
     read_temp        T_read from r through the committed fit (reading/fit.txt)
+    two_point        the two-point trim: a line through two trim points (T_k, R_k = fit(r_k))
+    read_two_point   T = T_1 + (fit(r) - R_1) (T_2 - T_1) / (R_2 - R_1) through those points
+    trim_counts      the two-point trim from stored counts C_27, C_2 and the second point's T_2
+    read_trim        the stored trim of a part: lines 'c_27 = ...', 'c_2 = ...', 't_2 = ...'
     worst_error      the worst |T_read - T|
 
 Every reader raises ReadingError on a missing file, a missing column, a garbled or non-finite
@@ -26,6 +30,18 @@ MODEL_COLUMNS = ["case", "temp_c", "vdd_v", "veb_v", "ir_a_a", "ir_b_a", "veb1_v
 SETTLED = (6, 9)                            # periods 6 to 9 after run
 FIT_TEMPS = list(range(-40, 126, 5))        # -40 to 125 C in 5 C steps
 FIT_NAMES = ["a0", "a1", "a2", "a3"]
+TRIM_NAMES = ["c_27", "c_2", "t_2"]
+
+# Two-point trim: the first point is the gain trim (27 C, 1.8 V, r = 1), the second a count at
+# T2_C and 1.8 V (the choice of T2_C: doc/design-notes.md, Two-point trim)
+T1_C = 27.0
+T2_C = 110.0
+T2_CANDIDATES = list(range(85, 126, 5))     # the second points that the analysis compares (C)
+MIN_SPAN_C = 30.0          # the points at least this far apart: a count's error at T_2 reaches
+                           # 125 C times (125 - 27) / span, so 3.3 times at 30 C
+GAIN_RANGE = (0.9, 1.1)    # (T_2 - T_1) / (R_2 - R_1): near 1 for every part of this design
+                           # (doc/design-notes.md, Two-point trim), so 10 % off is a count of
+                           # another part or of another N
 
 
 class ReadingError(Exception):
@@ -36,7 +52,7 @@ def number(text, where):
     """A finite float from text, or ReadingError naming where it was."""
     try:
         value = float(text)
-    except ValueError:
+    except (TypeError, ValueError):
         raise ReadingError(f"{where}: not a number: {text!r}") from None
     if not math.isfinite(value):
         raise ReadingError(f"{where}: not finite: {text!r}")
@@ -167,6 +183,64 @@ def read_temp(ratio, coeffs):
     """T_read (C) of a trimmed period ratio r."""
     a0, a1, a2, a3 = coeffs
     return a0 + ratio * (a1 + ratio * (a2 + ratio * a3))
+
+
+def two_point(coeffs, first, second):
+    """The two-point trim through two points (T_k, r_k), r_k the trimmed ratio at T_k: returns
+    (T_1, R_1, gain), R_k = fit(r_k) and gain = (T_2 - T_1) / (R_2 - R_1). Either order gives
+    the same line. Raises ReadingError on a point that is not a pair of finite numbers, a ratio
+    that is not positive, points closer than MIN_SPAN_C, and a gain outside GAIN_RANGE."""
+    points = []
+    for name, point in (("first", first), ("second", second)):
+        try:
+            temp, ratio = point
+        except (TypeError, ValueError):
+            raise ReadingError(f"{name} trim point: expected (T, r), got {point!r}") from None
+        temp, ratio = (number(x, f"{name} trim point") for x in (temp, ratio))
+        if not ratio > 0.0:
+            raise ReadingError(f"{name} trim point: ratio {ratio} is not positive")
+        points.append((temp, ratio))
+    (t1, r1), (t2, r2) = points
+    if (t1, r1) == (t2, r2):
+        raise ReadingError(f"the second trim point equals the first ({t1} C, r = {r1})")
+    if abs(t2 - t1) < MIN_SPAN_C:
+        raise ReadingError(f"trim points {t1} and {t2} C: closer than {MIN_SPAN_C} C")
+    read1, read2 = read_temp(r1, coeffs), read_temp(r2, coeffs)
+    if read2 == read1:
+        raise ReadingError(f"trim points {t1} and {t2} C read the same, {read1} C")
+    gain = (t2 - t1) / (read2 - read1)
+    if not GAIN_RANGE[0] <= gain <= GAIN_RANGE[1]:
+        raise ReadingError(f"trim points {t1} C (r = {r1}) and {t2} C (r = {r2}): gain {gain:.4f} "
+                           f"outside {GAIN_RANGE[0]} to {GAIN_RANGE[1]}")
+    return t1, read1, gain
+
+
+def read_two_point(ratio, coeffs, trim2):
+    """T_read (C) of a trimmed period ratio r after the two-point trim trim2 = (T_1, R_1, gain)."""
+    t1, read1, gain = trim2
+    return t1 + (read_temp(ratio, coeffs) - read1) * gain
+
+
+def trim_counts(c_27, c_2, t_2, coeffs):
+    """The two-point trim from the counts at 27 C and at t_2 (both 1.8 V, the same N)."""
+    c_27, c_2 = number(c_27, "count c_27"), number(c_2, "count c_2")
+    if not (c_27 > 0.0 and c_2 > 0.0):
+        raise ReadingError(f"counts {c_27} and {c_2}: not positive")
+    return two_point(coeffs, (T1_C, 1.0), (t_2, c_2 / c_27))
+
+
+def read_trim(path):
+    """(c_27, c_2, t_2) of a part's stored trim: lines 'NAME = value' under '#' comments."""
+    found = {}
+    for n, fields in data_lines(path):
+        if len(fields) != 3 or fields[1] != "=" or fields[0] not in TRIM_NAMES or fields[0] in found:
+            raise ReadingError(f"{path}:{n}: expected 'c_27 = ', 'c_2 = ' or 't_2 = ', "
+                               f"got {' '.join(fields)!r}")
+        found[fields[0]] = number(fields[2], f"{path}:{n}")
+    missing = [name for name in TRIM_NAMES if name not in found]
+    if missing:
+        raise ReadingError(f"{path}: missing {' '.join(missing)}")
+    return tuple(found[name] for name in TRIM_NAMES)
 
 
 def worst_error(temps, reads):

@@ -1,6 +1,7 @@
 """Tests of the oscillator model and the reading (reading/*.py): known-answer model runs, the
-settled period, trim, fit and worst error on known values, the error split on rows whose periods
-are known in closed form, and missing or garbled inputs, which must raise."""
+settled period, trim, fit and worst error on known values, the two-point trim on a reading worked
+by hand, the error split on rows whose periods are known in closed form, the choice of the second
+trim point over run folders, and missing or garbled inputs, which must raise."""
 import math
 import os
 import subprocess
@@ -14,9 +15,12 @@ CASES = os.path.join(HERE, "cases", "reading")
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "reading"))
 
 import arits_error  # noqa: E402
+import arits_t2  # noqa: E402
 from arits_model import ModelError, build, run_model  # noqa: E402
-from arits_reading import (FIT_TEMPS, MODEL_COLUMNS, ReadingError, fit_cubic, periods,  # noqa: E402
-                           read_edges, read_fit, read_params, read_temp, settled_period, trim,
+from arits_reading import (FIT_TEMPS, MODEL_COLUMNS, T2_C, T2_CANDIDATES, ReadingError,  # noqa: E402
+                           fit_cubic,
+                           periods, read_edges, read_fit, read_params, read_temp, read_trim,
+                           read_two_point, settled_period, trim, trim_counts, two_point,
                            worst_error, write_params)
 
 
@@ -145,6 +149,93 @@ def test_worst_error_in_both_orders(errors, worst, at):
     assert worst_error(temps, reads) == pytest.approx((worst, at))
 
 
+# Two-point trim: a reading worked by hand
+
+# fit(r) = 300 - 250 r - 40 r^2 + 17 r^3: fit(1) = 27, fit(0.7) = 300 - 175 - 19.6 + 5.831 =
+# 111.231, fit(0.8) = 300 - 200 - 25.6 + 8.704 = 83.104
+HAND_FIT = [300.0, -250.0, -40.0, 17.0]
+
+
+def test_two_point_reading_worked_by_hand():
+    # counts 2000 at 27 C and 1400 at 110 C: r_2 = 0.7, R_1 = 27, R_2 = 111.231
+    t1, read1, gain = trim_counts(2000, 1400, 110.0, HAND_FIT)
+    assert (t1, read1) == (pytest.approx(27.0), pytest.approx(27.0))
+    assert gain == pytest.approx(83.0 / 84.231, rel=1e-12)
+    # a count of 1600: r = 0.8, fit 83.104, T = 27 + 56.104 * 83 / 84.231 = 82.28406
+    assert read_two_point(1600 / 2000, HAND_FIT, (t1, read1, gain)) == pytest.approx(82.28406, abs=1e-5)
+    # the trim points read their own temperatures
+    assert read_two_point(1.0, HAND_FIT, (t1, read1, gain)) == pytest.approx(27.0, abs=1e-12)
+    assert read_two_point(0.7, HAND_FIT, (t1, read1, gain)) == pytest.approx(110.0, abs=1e-12)
+
+
+def test_stored_trim_reads_as_its_counts():
+    c_27, c_2, t_2 = read_trim(case("trim_known.txt"))
+    assert (c_27, c_2, t_2) == (2000.0, 1400.0, 110.0)
+    trim2 = trim_counts(c_27, c_2, t_2, HAND_FIT)
+    assert read_two_point(1600 / c_27, HAND_FIT, trim2) == pytest.approx(82.28406, abs=1e-5)
+
+
+@pytest.mark.parametrize("ratio", [1.5, 1.0, 0.8, 0.7, 0.6])
+def test_two_point_is_the_same_in_both_orders(ratio):
+    first, second = (27.0, 1.0), (110.0, 0.7)
+    forward = two_point(HAND_FIT, first, second)
+    backward = two_point(HAND_FIT, second, first)
+    assert forward[:2] != pytest.approx(backward[:2])       # unequal points
+    assert forward[2] == pytest.approx(backward[2], rel=1e-12)
+    assert read_two_point(ratio, HAND_FIT, forward) == \
+        pytest.approx(read_two_point(ratio, HAND_FIT, backward), abs=1e-9)
+
+
+def test_second_point_equal_to_the_first_raises():
+    with pytest.raises(ReadingError, match="equals the first"):
+        trim_counts(2000, 2000, 27.0, HAND_FIT)
+    with pytest.raises(ReadingError, match="equals the first"):
+        two_point(HAND_FIT, (27.0, 1.0), (27.0, 1.0))
+
+
+def test_points_too_close_raise():
+    with pytest.raises(ReadingError, match="closer than"):
+        two_point(HAND_FIT, (27.0, 1.0), (50.0, 0.9))
+    with pytest.raises(ReadingError, match="closer than"):
+        two_point(HAND_FIT, (110.0, 0.7), (85.0, 0.75))
+    # the same count at another temperature reads the same: no line through them
+    with pytest.raises(ReadingError, match="read the same"):
+        trim_counts(2000, 2000, 110.0, HAND_FIT)
+
+
+@pytest.mark.parametrize("c_2", [1000, 1700])
+def test_second_count_of_another_part_raises(c_2):
+    # r_2 = 0.5 reads 169.6 C, r_2 = 0.85 reads 69.1 C, for 110 C: gains 0.58 and 1.97
+    with pytest.raises(ReadingError, match="gain"):
+        trim_counts(2000, c_2, 110.0, HAND_FIT)
+
+
+@pytest.mark.parametrize("c_27, c_2, t_2", [
+    (2000, "14O0", 110.0),
+    (2000, None, 110.0),
+    (2000, float("nan"), 110.0),
+    (2000, 1400, float("inf")),
+    (0, 1400, 110.0),
+    (2000, -1400, 110.0),
+])
+def test_garbled_trim_input_raises(c_27, c_2, t_2):
+    with pytest.raises(ReadingError):
+        trim_counts(c_27, c_2, t_2, HAND_FIT)
+
+
+@pytest.mark.parametrize("point", [(110.0,), 110.0, None, (110.0, 0.7, 1.0), ("x", 0.7)])
+def test_garbled_trim_point_raises(point):
+    with pytest.raises(ReadingError):
+        two_point(HAND_FIT, (27.0, 1.0), point)
+
+
+@pytest.mark.parametrize("name", ["no_such.txt", "trim_garbled.txt", "trim_missing.txt",
+                                  "trim_nan.txt", "trim_twice.txt", "fit_missing.txt"])
+def test_bad_stored_trim_raises(name):
+    with pytest.raises(ReadingError):
+        read_trim(case(name))
+
+
 # Error split: rows with periods in closed form (no fall), through the model
 
 VT = arits_error.K_OVER_Q
@@ -156,10 +247,15 @@ def closed_form(row):
         + row["td_a_s"] + row["td_b_s"]
 
 
-def split_rows():
+def split_rows(t2_scale=1.0, slope=0.0):
+    """Rows of a part: the sweep, t27 (1 % more current: a supply shift), trim, t2 (at T2_C,
+    its current scaled by t2_scale) and the candidate second points t2_85 .. t2_125 (as the
+    sweep); slope adds a current error that grows with temperature."""
     rows = []
     for name, temp, scale in ([(f"t{t}", t, 1.0) for t in FIT_TEMPS]
-                              + [("t27", 27, 1.01), ("trim", 27, 1.0)]):
+                              + [("t27", 27, 1.01), ("trim", 27, 1.0), ("t2", T2_C, t2_scale)]
+                              + [(f"t2_{t}", t, 1.0) for t in T2_CANDIDATES]):
+        scale *= 1.0 + slope * (temp - 27)
         kelvin = temp + 273.15
         vr1 = VT * kelvin * math.log(8) + 2e-3
         vr1_1 = VT * kelvin * math.log(8) - 1.5e-3
@@ -191,11 +287,22 @@ def test_error_and_split_match_closed_form(tmp_path):
     fit = tmp_path / "fit.txt"
     fit.write_text("# Test input: a fit\n" + "".join(f"a{k} = {a!r}\n" for k, a in enumerate(coeffs)))
 
-    error_c, split, table = arits_error.evaluate(params, str(fit), str(tmp_path / "work"))
+    error_c, error2_c, split, table = arits_error.evaluate(params, str(fit), str(tmp_path / "work"))
 
     full = expected_reads(rows, coeffs)
     assert error_c == pytest.approx(max(abs(full[r["case"]] - r["temp_c"]) for r in sweep), abs=1e-4)
     assert error_c > 0.5
+    # the two-point trim by its formula: the line through (27, fit(1)) and (T_2, fit(r_2))
+    two = {name: 27 + (read - full["trim"]) * (T2_C - 27) / (full["t2"] - full["trim"])
+           for name, read in full.items()}
+    assert error2_c == pytest.approx(max(abs(two[r["case"]] - r["temp_c"]) for r in sweep), abs=1e-4)
+    assert error2_c < error_c               # the 0.5 C offset of the fit is gone
+    # the sweep's row at T2_C is the second point itself, so it reads its own temperature
+    at_t2 = next(row for row in table if row["temp_c"] == T2_C)
+    assert at_t2["error2_c"] == pytest.approx(0.0, abs=1e-6)
+    assert at_t2["error_c"] == pytest.approx(full["t2"] - T2_C, abs=1e-4)
+    assert abs(at_t2["error_c"]) > 0.3
+    assert table[-1]["error2_c"] == pytest.approx(two["t125"] - 125, abs=1e-4)
     assert split["split_supply_c"] == pytest.approx(abs(full["t27"] - 27), abs=1e-4)
     assert split["split_supply_c"] > 1.0  # 1 % more current at t27
     for part in arits_error.PARTS:
@@ -273,12 +380,164 @@ def test_model_run_with_too_few_edges_raises(tmp_path):
         run_model(params, str(tmp_path / "edges.txt"), str(tmp_path))
 
 
-def test_evaluate_without_trim_row_raises(tmp_path):
-    rows = [row for row in split_rows() if row["case"] != "trim"]
+@pytest.mark.parametrize("dropped", ["trim", "t2"])
+def test_evaluate_without_trim_row_raises(tmp_path, dropped):
+    rows = [row for row in split_rows() if row["case"] != dropped]
     params = str(tmp_path / "no_trim.params")
     write_params(params, rows, MODEL_COLUMNS + arits_error.EXTRA_COLUMNS, ["Test input: no trim"])
     fit = tmp_path / "fit.txt"
     fit.write_text("# Test input: a fit\na0 = 300\na1 = -300\na2 = 0\na3 = 0\n")
     assert read_fit(str(fit)) == [300, -300, 0, 0]
-    with pytest.raises(ReadingError, match="missing cases trim"):
+    with pytest.raises(ReadingError, match=f"missing cases {dropped}"):
         arits_error.evaluate(params, str(fit), str(tmp_path))
+
+
+def test_evaluate_with_second_point_off_the_trim_supply_raises(tmp_path):
+    rows = [dict(row, vdd_v=1.62) if row["case"] == "t2" else row for row in split_rows()]
+    params = str(tmp_path / "t2_supply.params")
+    write_params(params, rows, MODEL_COLUMNS + arits_error.EXTRA_COLUMNS,
+                 ["Test input: t2 at another supply"])
+    fit = tmp_path / "fit.txt"
+    fit.write_text("# Test input: a fit\na0 = 300\na1 = -300\na2 = 0\na3 = 0\n")
+    with pytest.raises(ReadingError, match="trim's supply"):
+        arits_error.evaluate(params, str(fit), str(tmp_path))
+
+
+# The tempmodel bench's second points: timing at T_2 and the trim's supply (benches/tempmodel.py)
+
+def test_second_point_timing_is_interpolated_plus_the_supply_step():
+    sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
+    import tempmodel
+    runs = {}
+    for tc in (-40, 27, 125):
+        x = 1.0 / (tc + 273.15)
+        base = {k: 1.0 + 0.01 * tc for k in tempmodel.TIMING_KEYS}
+        base.update(td_a_s=1e-6 * x, td_b_s=2e-6 * x, t_start_s=3e-6 * x)
+        runs[tc] = base
+    # at 27 C the trim's supply adds 0.2 to c_a_f and 1 ns to td_a_s, takes 0.1 from ped_a_v
+    trim = dict(runs[27], c_a_f=runs[27]["c_a_f"] + 0.2, td_a_s=runs[27]["td_a_s"] + 1e-9,
+                ped_a_v=runs[27]["ped_a_v"] - 0.1)
+    got = tempmodel.second_timing(runs, runs[27], trim, 95)
+    assert got["c_a_f"] == pytest.approx(1.95 + 0.2, rel=1e-12)
+    assert got["ped_a_v"] == pytest.approx(1.95 - 0.1, rel=1e-12)
+    assert got["c_b_f"] == pytest.approx(1.95, rel=1e-12)
+    assert got["td_a_s"] == pytest.approx(1e-6 / (95 + 273.15) + 1e-9, rel=1e-9)
+    assert got["td_b_s"] == pytest.approx(2e-6 / (95 + 273.15), rel=1e-9)
+
+
+# Choice of the second point over run folders (reading/arits_t2.py)
+
+def write_run(folder, rows):
+    folder.mkdir(parents=True)
+    write_params(str(folder / "params.txt"), rows, MODEL_COLUMNS + arits_error.EXTRA_COLUMNS,
+                 ["Test input: a part's rows"])
+
+
+@pytest.fixture(scope="module")
+def nominal_fit(tmp_path_factory):
+    """The fit of the nominal rows (slope 0), as the committed fit is of the nominal part."""
+    by_case = {row["case"]: row for row in split_rows()}
+    ratio = [closed_form(by_case[f"t{t}"]) / closed_form(by_case["trim"]) for t in FIT_TEMPS]
+    coeffs = list(fit_cubic(ratio, FIT_TEMPS)[0])
+    path = tmp_path_factory.mktemp("fit") / "fit.txt"
+    path.write_text("# Test input: the nominal part's fit\n"
+                    + "".join(f"a{k} = {a!r}\n" for k, a in enumerate(coeffs)))
+    return coeffs, str(path)
+
+
+@pytest.fixture(scope="module")
+def t2_parts(tmp_path_factory, nominal_fit):
+    """Two parts whose currents drift with temperature by unequal slopes, at tt and at ss."""
+    runs = tmp_path_factory.mktemp("runs")
+    write_run(runs / "tt_sample_1", split_rows(slope=1e-4))
+    write_run(runs / "ss_sample_1", split_rows(slope=-3e-4))
+    coeffs, _ = nominal_fit
+    return runs, arits_t2.analyse([str(runs)], str(tmp_path_factory.mktemp("work")), coeffs)
+
+
+def test_t2_errors_match_the_bench_reading_of_each_part(t2_parts, nominal_fit, tmp_path):
+    runs, parts = t2_parts
+    assert sorted(parts) == ["ss_sample_1", "tt_sample_1"]
+    for name, part in parts.items():
+        error_c, error2_c, _, table = arits_error.evaluate(str(runs / name / "params.txt"),
+                                                           nominal_fit[1], str(tmp_path / name))
+        assert arits_t2.worst(part["one"]) == pytest.approx(error_c, abs=1e-9)
+        assert arits_t2.worst(part["two"][T2_C]) == pytest.approx(error2_c, abs=1e-9)
+        assert part["two"][T2_C][arits_t2.TRIP_C] == pytest.approx(
+            next(r["error2_c"] for r in table if r["temp_c"] == arits_t2.TRIP_C), abs=1e-9)
+        assert part["one"][arits_t2.TRIP_C] == pytest.approx(
+            next(r["error_c"] for r in table if r["temp_c"] == arits_t2.TRIP_C), abs=1e-9)
+    assert abs(arits_t2.worst(parts["tt_sample_1"]["one"])
+               - arits_t2.worst(parts["ss_sample_1"]["one"])) > 0.5
+
+
+@pytest.mark.parametrize("t2", [85, 100, 125])
+def test_t2_candidate_by_its_formula(t2_parts, nominal_fit, t2):
+    """T = 27 + (fit(r) - fit(1)) (T_2 - 27) / (fit(r_2) - fit(1)), periods in closed form."""
+    _, parts = t2_parts
+    coeffs = nominal_fit[0]
+    by_case = {row["case"]: row for row in split_rows(slope=-3e-4)}
+    r = {c: closed_form(row) / closed_form(by_case["trim"]) for c, row in by_case.items()}
+    fit1 = read_temp(1.0, coeffs)
+    line = {t: 27 + (read_temp(r[f"t{t}"], coeffs) - fit1) * (t2 - 27)
+            / (read_temp(r[f"t2_{t2}"], coeffs) - fit1) - t for t in FIT_TEMPS}
+    got = parts["ss_sample_1"]["two"][t2]
+    assert got == pytest.approx(line, abs=1e-4)
+    assert got[t2] == pytest.approx(0.0, abs=1e-6)
+    assert arits_t2.worst(got) > 0.05    # the line does not pass through every point
+
+
+def test_t2_summary_picks_the_worst_part_in_both_orders(t2_parts):
+    _, parts = t2_parts
+    swapped = {"tt_sample_1": parts["ss_sample_1"], "ss_sample_1": parts["tt_sample_1"]}
+    for given, bad, good in ((parts, "ss_sample_1", "tt_sample_1"),
+                             (swapped, "tt_sample_1", "ss_sample_1")):
+        table = arits_t2.summary(given)
+        for key in ["one"] + T2_CANDIDATES:
+            pick = (lambda p: p["one"]) if key == "one" else (lambda p, k=key: p["two"][k])
+            worst_bad, worst_good = arits_t2.worst(pick(given[bad])), arits_t2.worst(pick(given[good]))
+            f = table[key]
+            assert f["worst_c"] == pytest.approx(max(worst_bad, worst_good))
+            assert f["part"] == (bad if worst_bad > worst_good else good)
+            assert f["corners"][bad[:2]] == pytest.approx(worst_bad)
+            assert f["corners"][good[:2]] == pytest.approx(worst_good)
+            trip = [pick(given[n])[arits_t2.TRIP_C] for n in (bad, good)]
+            assert (f["trip_min_c"], f["trip_max_c"]) == (pytest.approx(min(trip)), pytest.approx(max(trip)))
+            assert f["trip_worst_c"] == pytest.approx(max(abs(x) for x in trip))
+        assert table["one"]["part"] == bad
+        chosen = arits_t2.best(table)
+        assert table[chosen]["worst_c"] == min(table[t]["worst_c"] for t in T2_CANDIDATES)
+
+
+def test_t2_best_is_the_least_worst_in_either_order():
+    table = {t: {"worst_c": 1.0 + abs(t - 105) / 100} for t in T2_CANDIDATES}
+    assert arits_t2.best(table) == 105
+    table = {t: {"worst_c": 1.0 + abs(t - 90) / 100} for t in reversed(T2_CANDIDATES)}
+    assert arits_t2.best(table) == 90
+
+
+def test_t2_second_point_off_the_trim_supply_fails(tmp_path, nominal_fit):
+    rows = [dict(row, vdd_v=1.62) if row["case"] == "t2_95" else row for row in split_rows()]
+    write_run(tmp_path / "runs" / "ff", rows)
+    with pytest.raises(ReadingError, match="t2_95"):
+        arits_t2.analyse([str(tmp_path / "runs")], str(tmp_path / "work"), nominal_fit[0])
+
+
+def test_t2_missing_candidate_row_fails(tmp_path, nominal_fit):
+    write_run(tmp_path / "runs" / "ff", [row for row in split_rows() if row["case"] != "t2_120"])
+    with pytest.raises(ReadingError, match="missing cases t2_120"):
+        arits_t2.analyse([str(tmp_path / "runs")], str(tmp_path / "work"), nominal_fit[0])
+
+
+def test_t2_part_without_a_corner_fails():
+    with pytest.raises(ReadingError, match="no corner"):
+        arits_t2.summary({"sample_1": {"one": {110.0: 0.1}, "two": {}}})
+
+
+def test_t2_choice_without_params_fails(tmp_path):
+    (tmp_path / "runs" / "tt").mkdir(parents=True)
+    with pytest.raises(ReadingError):
+        arits_t2.analyse([str(tmp_path / "runs")], str(tmp_path / "work"), HAND_FIT)
+    assert arits_t2.main(["arits_t2.py", str(tmp_path / "work"), str(tmp_path / "runs")]) == 1
+    (tmp_path / "empty").mkdir()
+    assert arits_t2.main(["arits_t2.py", str(tmp_path / "work"), str(tmp_path / "empty")]) == 1
