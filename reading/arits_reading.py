@@ -12,6 +12,9 @@ Params files and edges files in, temperatures out:
     read_two_point   T = T_1 + (fit(r) - R_1) (T_2 - T_1) / (R_2 - R_1) through those points
     trim_counts      the two-point trim from stored counts C_27, C_2 and the second point's T_2
     read_trim        the stored trim of a part: lines 'c_27 = ...', 'c_2 = ...', 't_2 = ...'
+    ratio_at         the ratio r that the fit reads as a given temperature (the fit inverted)
+    trip_count       the count at a trip temperature for N, from a part's two-point trim
+    release_count    the controller's release count, trip + trip >> 6
     worst_error      the worst |T_read - T|
 
 Every reader raises ReadingError on a missing file, a missing column, a garbled or non-finite
@@ -42,6 +45,10 @@ MIN_SPAN_C = 30.0          # the points at least this far apart: a count's error
 GAIN_RANGE = (0.9, 1.1)    # (T_2 - T_1) / (R_2 - R_1): near 1 for every part of this design
                            # (doc/design-notes.md, Two-point trim), so 10 % off is a count of
                            # another part or of another N
+
+
+RATIO_RANGE = (0.4, 1.6)   # r runs from about 1.45 at -40 C to 0.6 at 125 C (reading/fit.txt)
+MAX_COUNT = 0xFFFE         # the largest count that is a reading (16'hFFFF is the error code)
 
 
 class ReadingError(Exception):
@@ -241,6 +248,53 @@ def read_trim(path):
     if missing:
         raise ReadingError(f"{path}: missing {' '.join(missing)}")
     return tuple(found[name] for name in TRIM_NAMES)
+
+
+def ratio_at(temp, coeffs):
+    """The r in RATIO_RANGE that the fit reads as temp (the fit falls with r there), by bisection
+    to 1e-12; ReadingError where the fit does not fall through temp over the range."""
+    temp = number(temp, "temperature")
+    lo, hi = RATIO_RANGE
+    f_lo, f_hi = read_temp(lo, coeffs), read_temp(hi, coeffs)
+    if not f_hi < temp < f_lo:
+        raise ReadingError(f"the fit reads {f_lo:.1f} to {f_hi:.1f} C over r = {lo} to {hi}: "
+                           f"no ratio for {temp} C")
+    for _ in range(100):
+        mid = 0.5 * (lo + hi)
+        if read_temp(mid, coeffs) > temp:
+            lo = mid
+        else:
+            hi = mid
+        if hi - lo < 1e-12:
+            break
+    ratio = 0.5 * (lo + hi)
+    if abs(read_temp(ratio, coeffs) - temp) > 1e-6:
+        raise ReadingError(f"the fit does not fall through {temp} C over r = {RATIO_RANGE}")
+    return ratio
+
+
+def trip_count(t_trip, n, c_27, n_trim, trim2, coeffs):
+    """The count at t_trip for N = n, from the two-point trim trim2 (two_point, trim_counts) of a
+    part whose count at 27 C and 1.8 V was c_27 at N = n_trim. Hotter reads shorter, so the count
+    is rounded up: the flag rises at t_trip or up to one count below it. The fitted value that
+    reads as t_trip is R_1 + (t_trip - T_1) / gain; its ratio times c_27 n / n_trim is the count."""
+    t1, read1, gain = trim2
+    c_27, n, n_trim = number(c_27, "count c_27"), number(n, "N"), number(n_trim, "trim's N")
+    if not (c_27 > 0 and n in (4, 8, 16, 32, 64) and n_trim in (4, 8, 16, 32, 64)):
+        raise ReadingError(f"c_27 {c_27}, N {n}, trim's N {n_trim}: not a count and two N of 4 to 64")
+    count = ratio_at(read1 + (number(t_trip, "trip temperature") - t1) / gain, coeffs) \
+        * c_27 * n / n_trim
+    trip = math.ceil(count - 1e-6)
+    if not 0 < release_count(trip) <= MAX_COUNT:
+        raise ReadingError(f"trip count {trip}: its release count is not a reading")
+    return trip
+
+
+def release_count(trip):
+    """The count at or above which the controller clears hot: trip + trip >> 6 (1/64 above)."""
+    if isinstance(trip, bool) or not isinstance(trip, int) or not 0 < trip <= MAX_COUNT:
+        raise ReadingError(f"trip count {trip!r}: not a count of 1 to {MAX_COUNT}")
+    return trip + (trip >> 6)
 
 
 def worst_error(temps, reads):

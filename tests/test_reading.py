@@ -20,8 +20,8 @@ from arits_model import ModelError, build, run_model  # noqa: E402
 from arits_reading import (FIT_TEMPS, MODEL_COLUMNS, T2_C, T2_CANDIDATES, ReadingError,  # noqa: E402
                            fit_cubic,
                            periods, read_edges, read_fit, read_params, read_temp, read_trim,
-                           read_two_point, settled_period, trim, trim_counts, two_point,
-                           worst_error, write_params)
+                           read_two_point, ratio_at, release_count, settled_period, trim,
+                           trim_counts, trip_count, two_point, worst_error, write_params)
 
 
 def case(name):
@@ -234,6 +234,60 @@ def test_garbled_trim_point_raises(point):
 def test_bad_stored_trim_raises(name):
     with pytest.raises(ReadingError):
         read_trim(case(name))
+
+
+# Trip count for the controller: the two-point reading inverted
+
+def test_ratio_at_inverts_the_fit():
+    assert ratio_at(83.104, HAND_FIT) == pytest.approx(0.8, abs=1e-9)
+    assert ratio_at(27.0, HAND_FIT) == pytest.approx(1.0, abs=1e-9)
+    for bad in (500.0, -300.0, float("nan"), "hot"):
+        with pytest.raises(ReadingError):
+            ratio_at(bad, HAND_FIT)
+
+
+def test_trip_count_worked_by_hand():
+    trim2 = trim_counts(2000, 1400, 110.0, HAND_FIT)
+    # the second point itself: its own count, and twice it at twice the trim's N
+    assert trip_count(110.0, 8, 2000, 8, trim2, HAND_FIT) == 1400
+    assert trip_count(110.0, 16, 2000, 8, trim2, HAND_FIT) == 2800
+    assert trip_count(110.0, 4, 2000, 8, trim2, HAND_FIT) == 700
+    # a count of 1600 reads 27 + 56.104 * 83 / 84.231 = 82.28406 C (above); a trip a little
+    # cooler rounds up to 1601
+    assert trip_count(27 + 56.104 * 83 / 84.231, 8, 2000, 8, trim2, HAND_FIT) == 1600
+    assert trip_count(82.28, 8, 2000, 8, trim2, HAND_FIT) == 1601
+    # the count at the trip reads the trip temperature back
+    for t_trip in (60.0, 95.0, 125.0):
+        count = trip_count(t_trip, 8, 2000, 8, trim2, HAND_FIT)
+        assert read_two_point(count / 2000, HAND_FIT, trim2) <= t_trip
+        assert read_two_point((count - 1) / 2000, HAND_FIT, trim2) > t_trip
+
+
+def test_release_count_is_a_64th_above():
+    assert release_count(1400) == 1421
+    assert release_count(2800) == 2843
+    assert release_count(63) == 63
+    assert release_count(64) == 65
+
+
+@pytest.mark.parametrize("trip", [0, -1, 1.5, True, 0xFFFF, "1400", None])
+def test_release_count_of_a_bad_trip_raises(trip):
+    with pytest.raises(ReadingError):
+        release_count(trip)
+
+
+@pytest.mark.parametrize("t_trip, n, c_27, n_trim", [
+    (float("nan"), 8, 2000, 8),
+    (500.0, 8, 2000, 8),
+    (110.0, 12, 2000, 8),
+    (110.0, 8, 2000, 0),
+    (110.0, 8, -2000, 8),
+    (110.0, 64, 65000, 4),    # past 16'hFFFE
+])
+def test_trip_count_of_bad_input_raises(t_trip, n, c_27, n_trim):
+    trim2 = trim_counts(2000, 1400, 110.0, HAND_FIT)
+    with pytest.raises(ReadingError):
+        trip_count(t_trip, n, c_27, n_trim, trim2, HAND_FIT)
 
 
 # Error split: rows with periods in closed form (no fall), through the model
