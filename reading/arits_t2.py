@@ -22,7 +22,7 @@ import os
 import sys
 
 from arits_model import run_model
-from arits_reading import (FIT_TEMPS, T1_C, T2_CANDIDATES, ReadingError, read_fit, read_params,
+from arits_reading import (FIT_TEMPS, T1_C, T2_C, T2_CANDIDATES, ReadingError, read_fit, read_params,
                            read_temp, read_two_point, settled_period, trim, two_point)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -107,7 +107,8 @@ def corner_of(name):
 
 
 def summary(parts):
-    """{'one': figures, T_2: figures, ...} over all parts, each with 'corners': {corner: worst}."""
+    """{'one': figures, T_2: figures, ...} over all parts, each with 'corners': {corner: worst}
+    and 'corner_trip': {corner: (lowest, highest) error at TRIP_C}."""
     by_corner = {}
     for name in parts:
         by_corner.setdefault(corner_of(name), []).append(name)
@@ -116,6 +117,9 @@ def summary(parts):
         out = figures({n: pick(parts[n]) for n in parts})
         out["corners"] = {c: max(worst(pick(parts[n])) for n in names)
                           for c, names in by_corner.items()}
+        out["corner_trip"] = {c: (min(pick(parts[n])[TRIP_C] for n in names),
+                                  max(pick(parts[n])[TRIP_C] for n in names))
+                              for c, names in by_corner.items()}
         return out
 
     table = {"one": over(lambda p: p["one"])}
@@ -141,6 +145,13 @@ def report(parts):
         print(f"{'one-point' if key == 'one' else key} {f['worst_c']:.3f} {f['part']} "
               + " ".join(f"{f['corners'][c]:.3f}" for c in corners)
               + f" {f['trip_worst_c']:.3f} {f['trip_min_c']:+.3f} {f['trip_max_c']:+.3f}")
+    print(f"# error at {TRIP_C:g} C by corner (lowest to highest over its parts): trim "
+          + " ".join(corners))
+    for key in ["one", T2_C]:
+        f = table[key]
+        print(f"trip {'one-point' if key == 'one' else f'{key:g}'} "
+              + " ".join(f"{f['corner_trip'][c][0]:+.3f}..{f['corner_trip'][c][1]:+.3f}"
+                         for c in corners))
     gains = [g for p in parts.values() for g in p["gain"].values()]
     print(f"# two-point gain over the parts and candidates: {min(gains):.4f} to {max(gains):.4f}")
     print(f"# least worst: T_2 = {best(table)} C")

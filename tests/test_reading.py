@@ -558,6 +558,7 @@ def test_t2_summary_picks_the_worst_part_in_both_orders(t2_parts):
             trip = [pick(given[n])[arits_t2.TRIP_C] for n in (bad, good)]
             assert (f["trip_min_c"], f["trip_max_c"]) == (pytest.approx(min(trip)), pytest.approx(max(trip)))
             assert f["trip_worst_c"] == pytest.approx(max(abs(x) for x in trip))
+            assert f["corner_trip"][bad[:2]] == (pytest.approx(trip[0]), pytest.approx(trip[0]))
         assert table["one"]["part"] == bad
         chosen = arits_t2.best(table)
         assert table[chosen]["worst_c"] == min(table[t]["worst_c"] for t in T2_CANDIDATES)
@@ -595,3 +596,18 @@ def test_t2_choice_without_params_fails(tmp_path):
     assert arits_t2.main(["arits_t2.py", str(tmp_path / "work"), str(tmp_path / "runs")]) == 1
     (tmp_path / "empty").mkdir()
     assert arits_t2.main(["arits_t2.py", str(tmp_path / "work"), str(tmp_path / "empty")]) == 1
+
+
+def test_t2_report_prints_every_candidate_and_the_least_worst(t2_parts, capsys):
+    _, parts = t2_parts
+    table = arits_t2.report(parts)
+    out = capsys.readouterr().out.splitlines()
+    rows = {line.split()[0]: line.split() for line in out if not line.startswith(("#", "trip "))}
+    trip = {line.split()[1]: line.split()[2:] for line in out if line.startswith("trip ")}
+    low, high = table["one"]["corner_trip"]["ss"]
+    assert trip["one-point"][1] == f"{low:+.3f}..{high:+.3f}"      # corners tt, ss
+    assert low == high == pytest.approx(parts["ss_sample_1"]["one"][arits_t2.TRIP_C])
+    for t in T2_CANDIDATES:
+        assert float(rows[str(t)][1]) == pytest.approx(table[t]["worst_c"], abs=1e-3)
+    assert float(rows["one-point"][1]) == pytest.approx(table["one"]["worst_c"], abs=1e-3)
+    assert f"# least worst: T_2 = {arits_t2.best(table)} C" in out
