@@ -38,13 +38,13 @@ TRIM_NAMES = ["c_27", "c_2", "t_2"]
 # Two-point trim: the first point is the gain trim (27 C, 1.8 V, r = 1), the second a count at
 # T2_C and 1.8 V (the choice of T2_C: doc/design-notes.md, Two-point trim)
 T1_C = 27.0
-T2_C = 110.0
+T2_C = 100.0              # the least worst two-point error over tt, ss, ff and 20 samples each
 T2_CANDIDATES = list(range(85, 126, 5))     # the second points that the analysis compares (C)
 MIN_SPAN_C = 30.0          # the points at least this far apart: a count's error at T_2 reaches
                            # 125 C times (125 - 27) / span, so 3.3 times at 30 C
-GAIN_RANGE = (0.9, 1.1)    # (T_2 - T_1) / (R_2 - R_1): near 1 for every part of this design
-                           # (doc/design-notes.md, Two-point trim), so 10 % off is a count of
-                           # another part or of another N
+GAIN_RANGE = (0.9, 1.1)    # (T_2 - T_1) / (R_2 - R_1): 0.983 to 1.012 over the model's 63 parts
+                           # and every candidate T_2 (doc/design-notes.md, Two-point trim), so
+                           # 10 % off is a count of another part or of another N
 
 
 RATIO_RANGE = (0.4, 1.6)   # r runs from about 1.45 at -40 C to 0.6 at 125 C (reading/fit.txt)
