@@ -37,7 +37,8 @@ def plot(parts, out):
     panels = ((axes[0], lambda p: p["one"], "after the 27 C trim"),
               (axes[1], lambda p: p["two"][T2_C], f"after the two-point trim (27 C, {T2_C:g} C)"))
     for ax, pick, title in panels:
-        for name in sorted(parts, key=lambda n: ("_sample_" not in n, n)):
+        order = {c: k for k, c in enumerate(arits_t2.CORNERS)}
+        for name in sorted(parts, key=lambda n: ("_sample_" not in n, order[arits_t2.corner_of(n)], n)):
             errors = pick(parts[name])
             temps = sorted(errors)
             corner = arits_t2.corner_of(name)
@@ -56,7 +57,7 @@ def plot(parts, out):
     fig.text(0.5, 0.005, "model; thin: 20 mismatch samples at each corner; dotted: 1 C",
              ha="center", fontsize=7)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
-    fig.savefig(out)
+    fig.savefig(out, pil_kwargs={"optimize": True})
     plt.close(fig)
 
 

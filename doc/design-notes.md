@@ -1218,3 +1218,69 @@ crossings is 62.3 deg (fs, 125 C, low R and C, 1.62 V; doc/crossings.md), above 
 The start-up is 0.2 to 0.25 us longer with the larger gates on vg; the worst of
 the 40 crossings is 7.58 us (ff, 125 C, high R and C, 1.62 V), inside the 8 us stretch, and the
 worst 10-sample figure 7.80 us at ss. The first period does not move.
+
+## Two-point trim
+
+A second mode of the reading: the 27 C, 1.8 V gain trim, then the fitted temperature corrected
+along the line through a second trim point, T = 27 + (T_fit - R_1) (T_2 - 27) / (R_2 - R_1),
+R_1 and R_2 the fit read at the two points' trimmed ratios (reading/arits_reading.py, two_point,
+read_two_point, trim_counts; the trip count from it, trip_count). The tempmodel bench prints
+error_two_point_c beside error_c, and the trip point's error after each trim (trip_error_c,
+trip_error_two_point_c, at 110 C).
+
+**The second point's data.** A trim point is taken at 1.8 V, so at ss (1.62 V) and ff (1.98 V) the
+sweep's rows are not the point. The bench adds, for every candidate T_2 of 85 to 125 C in 5 C
+steps, a DC point at T_2 and 1.8 V to its DC session in each chop phase (rows t2_85 .. t2_125 of
+params.txt), with the timing interpolated at T_2 at the corner's supply plus the step of each
+timing value from the corner's supply to 1.8 V at 27 C; at tt the sweep's rows are the points. So
+every candidate is read from the same runs, with no simulation for a candidate
+(reading/arits_t2.py). The 18 DC points cost about 0.27 s each, 4.9 s of the 43 s of a sample at
+ss (file times of the nominal ss run); tt takes none.
+
+**Choice of T_2.** `signoff sim signoff/arits.toml tempmodel --corner C -j 2` at tt, ss and ff
+(the nominal part and 20 samples each, 63 runs, bench of commit 250bffe, and again on commit
+37f0eb8 with the same table), then `reading/arits_t2.py WORK RUN_tt RUN_ss RUN_ff`; model,
+parameters from the schematic core with the extracted comparator, ramps and latch. Worst
+|T_read - T| from -40 to 125 C (C), and the error at 110 C, T_read - T:
+
+| T_2 (C) | worst, 63 parts | where | tt | ss | ff | error at 110 C, worst | lowest | highest |
+|---|---|---|---|---|---|---|---|---|
+| one-point | 1.387 | ss sample 9 | 1.215 | 1.387 | 1.328 | 1.246 | -0.998 | +1.246 |
+| 85 | 0.583 | ff sample 6 | 0.411 | 0.514 | 0.583 | 0.285 | -0.285 | -0.013 |
+| 90 | 0.580 | ff sample 6 | 0.371 | 0.484 | 0.580 | 0.246 | -0.246 | -0.009 |
+| 95 | 0.574 | ff sample 6 | 0.330 | 0.519 | 0.574 | 0.203 | -0.203 | -0.001 |
+| 100 | 0.567 | ff sample 6 | 0.313 | 0.557 | 0.567 | 0.157 | -0.157 | +0.011 |
+| 105 | 0.597 | ss sample 9 | 0.298 | 0.597 | 0.557 | 0.107 | -0.107 | +0.025 |
+| 110 | 0.640 | ss sample 9 | 0.330 | 0.640 | 0.546 | 0.063 | -0.063 | +0.042 |
+| 115 | 0.684 | ss sample 9 | 0.369 | 0.684 | 0.533 | 0.075 | -0.030 | +0.075 |
+| 120 | 0.729 | ss sample 9 | 0.410 | 0.729 | 0.520 | 0.116 | +0.004 | +0.116 |
+| 125 | 0.775 | ss sample 9 | 0.451 | 0.775 | 0.506 | 0.156 | +0.039 | +0.156 |
+
+T_2 = 100 C gives the least worst, 0.567 C, and is kept (T2_C). From 85 to 100 C the worst moves
+by 0.016 C only, set by ff sample 6 at its cold end, which a hotter point helps; above 100 C ss
+sample 9's cold end (-0.56 C at -40 C) grows by about 0.045 C for each 5 C. A second point at the
+trip temperature would read the trip almost exactly in the model (within 0.063 C at 110 C: the
+parts read at their corner's supply, the trim points are at 1.8 V) but costs 0.07 C of the
+worst. The two-point gain (T_2 - 27) / (R_2 - R_1) is 0.983
+to 1.012 over the 63 parts and all candidates, so the reading rejects a trim outside 0.9 to 1.1.
+At T_2 = 100 C the nominal parts read 0.239, 0.254 and 0.435 C at tt, ss and ff against 0.143,
+0.428 and 0.351 C after the gain trim alone: the line through the fit's residuals at 27 and 100 C
+tilts the fit's curvature at the cold end, so the two-point trim is worse on the nominal tt and ff
+parts and better on every sample whose error goes as 1/T. Row of the project's own:
+tempmodel.error_two_point_c at most 1 C over the 20 samples at tt, ss and ff, met on commit 37f0eb8
+(0.200 to 0.313 C at tt, 0.199 to 0.557 at ss, 0.239 to 0.567 at ff); the goal of 0.3 C is not met
+at any corner.
+
+**Failures met.**
+- The two-point tests over rows of a made-up part failed: read through the committed fit, that
+  part's line through 27 and 110 C had a gain of 0.84, outside the reading's 0.9 to 1.1 check.
+  Cause: the made-up part's period against temperature is not the design's, so the design's fit
+  reads it with a 16 % slope error. Fix: those tests fit their own nominal part, as the committed
+  fit is the nominal tt part's; the check stays.
+- A first form of the candidate analysis took r_2 at ss and ff from the sweep at the corner's
+  supply, scaled by the supply's step at 27 C (P(T_2) P(trim) / P(t27)). Cause: the supply's
+  effect on the period is not the same at T_2 as at 27 C; against the measured 1.8 V points of the
+  same runs that estimate reads the second point up to 0.038 C off at T_2 = 100 C and moves a
+  part's worst two-point error by -0.032 to +0.051 C, as much as the differences between the
+  candidates from 85 to 100 C. Fix: the measured 1.8 V DC points above at every candidate; the
+  estimate is gone.
