@@ -301,23 +301,28 @@ Every value is made by the bench named in the last column at the corner of its c
 oscillator core simulated from its extracted layout with the rest of the analog sensor schematic;
 the loop bench holds the core alone, which is schematic; "model" means the real-number model with
 parameters measured on the extracted-core netlists at that corner. The table holds the figures of
-the whole `signoff run signoff/arits.toml` that `.ci/run` made on commit f7637ce.
+the whole `signoff run signoff/arits.toml` that `.ci/run` made on commit @CI@.
 
 | parameter | condition | limit | tt | ss | ff | unit | run |
 |---|---|---|---|---|---|---|---|
 | Temperature error after the 27 C trim and the fixed fit | -40 to 125 C, supply of the corner | max 4 (stretch 2) | 0.14 | 0.43 | 0.35 | C | model, tempmodel |
 | Temperature error over 20 mismatch samples | -40 to 125 C | max 4 (stretch 2; 2 at ss and ff, project) | 0.12 to 1.22 | 0.38 to 1.39 | 0.19 to 1.33 | C | model, tempmodel |
+| Temperature error after the two-point trim (27 and 100 C), 20 samples | -40 to 125 C | max 1 (project; goal 0.3) | 0.20 to 0.31 | 0.20 to 0.56 | 0.24 to 0.57 | C | model, tempmodel |
 | Model period against the transistors | corner's own temperature | max 0.5 | 0.012 | 0.019 | 0.018 | % | model and extracted, agreement |
 | Start-up, run to the first period within 1 % of the settled period | from run rising | max 20 (stretch 8) | 5.61 | 7.04 | 4.63 | us | extracted, osc |
 | First period against the settled period | | max 0.1 (project) | 0.0112 | 0.0093 | 0.0125 | % | extracted, osc |
 | Dead time, both edges, share of the period | | max 3 | 1.10 | 0.97 | 1.04 | % | extracted, osc |
-| Supply current while running, analog sensor and controller | tt only | max 75 | 50.1 | | | uA | extracted, current |
+| Supply current while running, analog sensor and controller | tt only | max 75 | 53.0 | | | uA | extracted, current |
+| Controller's current while counting at 32 MHz | tt only | max 12 (project) | 11.28 | | | uA | synthesised cells, current |
 | Power-down current of the analog sensor | 125 C, supply of the corner | max 500 | 11.6 | 5.6 | 36.8 | nA | extracted, sleep |
 | Period shift, vdd 1.62 to 1.98 V | 27 C | max 0.6 | 0.051 | 0.060 | 0.043 | % | extracted, supply |
 | Core current shift, vdd 1.62 to 1.98 V | 27 C | max 0.15 (project) | 0.047 | 0.051 | 0.045 | % | extracted, supply |
 | Phase margin of the core's op-amp loop, the worse chop phase | | min 55 | 72.0 | 81.2 | 64.4 | deg | schematic, loop |
 | Count error of one conversion, N = 8 | | max 1 | 0 | 0 | 0 | LSB | extracted, conversion |
-| Controller setup and hold slack after the stock flow | slow and fast Liberty, 5 % derate | min 0 | 19.77, 0.113 | | | ns | routed netlist, flow |
+| Count error of two continuous conversions in a row, N = 8, the worse | tt only | max 1 (project) | 0 | | | LSB | extracted, conversion_cont |
+| Analog supply dipped to 1.0 V for 2 us in the count | tt only | error code (project) | 16'hFFFF | | | | extracted, conversion_dip |
+| Analog supply dipped to 1.3 V for 2 us in the count: count error | tt only | max 1 (project) | 0 | | | LSB | extracted, conversion_dip |
+| Controller setup and hold slack after the stock flow | slow and fast Liberty, 5 % derate | min 0 | 16.89, 0.108 | | | ns | routed netlist, flow |
 
 Limits are the specification's, except those marked "project", which come from the design review.
 The start-up time is measured from the analog sensor's run input. Counted from `en` it is up to
@@ -518,10 +523,11 @@ The latch: sixteen gate columns over a routing channel, with the set_a and set_b
 ## Supply current by block
 
 Each block's supply current while running, averaged over settled periods 6 to 9 (current bench,
-schematic core with the comparator, ramps and latch extracted; tt from the CI run of commit
-f7637ce, ss and ff from `signoff sim signoff/arits.toml current --corner ss` and `--corner ff` on
-the same commit). The bias block sources every copy on vg, the ramp and threshold currents among
-them, so the ramps and the threshold draw nothing from vdd themselves.
+schematic core with the comparator, ramps and latch extracted, the controller's synthesised netlist
+as kit cells counting at 32 MHz; tt from the CI run of commit @CI@, ss and ff from
+`signoff sim signoff/arits.toml current --corner ss` and `--corner ff` on commit 9960a6e, the same
+circuit). The bias block sources every copy on vg, the ramp and threshold currents among them, so
+the ramps and the threshold draw nothing from vdd themselves.
 
 | block | tt (uA) | ss (uA) | ff (uA) |
 |---|---|---|---|
@@ -532,11 +538,16 @@ them, so the ramps and the threshold draw nothing from vdd themselves.
 | arits_comp, A and B | 9.75, 9.75 | 7.09, 7.09 | 10.61, 10.61 |
 | arits_latch | 0.02 | 0.01 | 0.05 |
 | analog sensor | 41.71 | 29.94 | 53.34 |
-| controller counting at 32 MHz | 8.38 | 6.75 | 13.08 |
-| analog sensor and controller | 50.09 | 36.68 | 66.42 |
+| controller counting at 32 MHz | 11.28 | 9.21 | 17.25 |
+| analog sensor and controller | 53.00 | 39.14 | 70.59 |
 
-The analog sensor's 41.7 uA at tt is within its 45 uA design budget. The controller's 13.1 uA at
-ff is over its 12 uA design budget, which is set at tt.
+The analog sensor's 41.7 uA at tt is within its 45 uA design budget, and the controller's 11.28 uA
+within its 12 uA at tt (a project row). The controller with continuous mode, the hot flag and the
+period check draws 2.9 uA more than the single-conversion controller at tt (8.38 uA, CI run of
+commit f7637ce), 2.5 uA more at ss (6.75) and 4.2 uA more at ff (13.08). At ff (1.98 V, 125 C) it
+draws 17.25 uA, over the 12 uA budget, which is set at tt; the running current is specified at tt
+only. The bench's window of eight clk32 cycles holds no osc edge, so the period stores' one clock
+edge a period is not in these figures (about 0.1 uA, estimated, not simulated).
 
 ## Power-down
 
