@@ -15,7 +15,10 @@ real-number model with the committed fit (reading/arits_error.py) and prints
     split_*_c               the error's parts (supply, op-amp, comparator, pedestal, process)
 
 and writes $SIGNOFF_DIR/errors.csv (temp_c, t_read_c, error_c, t_read_two_point_c,
-error_two_point_c) for the datasheet.
+error_two_point_c) for the datasheet. A part whose two-point trim the reading refuses (its gain
+outside 0.9 to 1.1, as firmware would refuse it) prints its one-point figures and no two-point
+figure and says why on stderr: every simulation ran, so it exits 0, a row on a two-point figure
+has no value and fails, and the one-point rows read the part's figures.
 
 The sensor is arits_analog as spice/arits_analog.spice wires it, at the top level, with two
 changes: the latch's rdy input comes from the bench through 1 kOhm (low: both ramps held in reset,
@@ -504,8 +507,9 @@ def write_errors(path, table):
     with open(path, "w") as f:
         f.write("temp_c,t_read_c,error_c,t_read_two_point_c,error_two_point_c\n")
         for r in table:
-            f.write(f"{r['temp_c']:g},{r['read_c']:.4f},{r['error_c']:.4f},"
-                    f"{r['read2_c']:.4f},{r['error2_c']:.4f}\n")
+            two = ("," if r["read2_c"] is None
+                   else f"{r['read2_c']:.4f},{r['error2_c']:.4f}")
+            f.write(f"{r['temp_c']:g},{r['read_c']:.4f},{r['error_c']:.4f},{two}\n")
 
 
 def evaluate(folder, params):
@@ -542,21 +546,25 @@ def main():
         print(f"opamp_vos0_mv = {at27['vos_op_v'] * 1e3:.4f}")
         print(f"opamp_vos1_mv = {at27['vos_op1_v'] * 1e3:.4f}")
 
-        error_c, error2_c, split, table = evaluate(folder, params)
+        error_c, error2_c, split, table, refused = evaluate(folder, params)
         write_errors(os.path.join(folder, "errors.csv"), table)
         trip = [r for r in table if r["temp_c"] == TRIP_C]
         if len(trip) != 1:
             raise MeasureError(f"the sweep has no row at the trip point {TRIP_C} C")
         print(f"error_c = {error_c:.4f}")
-        print(f"error_two_point_c = {error2_c:.4f}")
         print(f"trip_error_c = {trip[0]['error_c']:.4f}")
-        print(f"trip_error_two_point_c = {trip[0]['error2_c']:.4f}")
+        if not refused:
+            print(f"error_two_point_c = {error2_c:.4f}")
+            print(f"trip_error_two_point_c = {trip[0]['error2_c']:.4f}")
         for name, value in split.items():
             print(f"{name} = {value:.4f}")
         print(f"cpu_s = {sum(os.times()[:4]) - cpu0:.1f}")
     except MeasureError as e:
         print(f"tempmodel: {e}", file=sys.stderr)
         return 1
+    if refused:
+        print(f"tempmodel: two-point trim refused, so no two-point figure: {refused}",
+              file=sys.stderr)
     return 0
 
 

@@ -107,10 +107,19 @@ def evaluate(params_path, fit_path, workdir):
     temps = [rows[case]["temp_c"] for case in SWEEP]
     settled, ratios, full = reads("")
     error_c = worst_error(temps, [full[case] for case in SWEEP])[0]
-    trim2 = two_point(coeffs, (rows["trim"]["temp_c"], ratios["trim"]),
-                      (rows["t2"]["temp_c"], ratios["t2"]))
-    two = {case: read_two_point(ratios[case], coeffs, trim2) for case in SWEEP}
-    error2_c = worst_error(temps, [two[case] for case in SWEEP])[0]
+    # A part whose two-point trim the reading refuses (its gain out of range, as firmware would
+    # refuse it) has no two-point figures: None, with the reason; its one-point figures stand
+    try:
+        trim2 = two_point(coeffs, (rows["trim"]["temp_c"], ratios["trim"]),
+                          (rows["t2"]["temp_c"], ratios["t2"]))
+    except ReadingError as e:
+        refused = str(e)
+        two = {case: None for case in SWEEP}
+        error2_c = None
+    else:
+        refused = None
+        two = {case: read_two_point(ratios[case], coeffs, trim2) for case in SWEEP}
+        error2_c = worst_error(temps, [two[case] for case in SWEEP])[0]
 
     split = {"split_supply_c": abs(full["t27"] - 27.0)}
     for part in PARTS:
@@ -121,9 +130,10 @@ def evaluate(params_path, fit_path, workdir):
 
     table = [dict(case=case, temp_c=rows[case]["temp_c"], period_s=settled[case],
                   ratio=ratios[case], read_c=full[case], error_c=full[case] - rows[case]["temp_c"],
-                  read2_c=two[case], error2_c=two[case] - rows[case]["temp_c"])
+                  read2_c=two[case],
+                  error2_c=None if refused else two[case] - rows[case]["temp_c"])
              for case in SWEEP]
-    return error_c, error2_c, split, table
+    return error_c, error2_c, split, table, refused
 
 
 def main(argv):
@@ -133,18 +143,22 @@ def main(argv):
     params_path, fit_path = argv[1], argv[2]
     workdir = argv[3] if len(argv) == 4 else os.path.join(os.path.dirname(os.path.abspath(params_path)), "model")
     try:
-        error_c, error2_c, split, table = evaluate(params_path, fit_path, workdir)
+        error_c, error2_c, split, table, refused = evaluate(params_path, fit_path, workdir)
     except ReadingError as e:
         print(f"arits_error: {e}", file=sys.stderr)
         return 1
     print(f"error_c = {error_c:.4f}")
-    print(f"error_two_point_c = {error2_c:.4f}")
+    if refused:
+        print(f"arits_error: two-point trim refused: {refused}", file=sys.stderr)
+    else:
+        print(f"error_two_point_c = {error2_c:.4f}")
     for name, value in split.items():
         print(f"{name} = {value:.4f}")
     print("# case temp_c period_s ratio read_c error_c read2_c error2_c")
     for row in table:
         print(f"# {row['case']} {row['temp_c']:g} {row['period_s']:.6e} {row['ratio']:.6f} "
-              f"{row['read_c']:.3f} {row['error_c']:+.3f} {row['read2_c']:.3f} {row['error2_c']:+.3f}")
+              f"{row['read_c']:.3f} {row['error_c']:+.3f} "
+              + ("- -" if refused else f"{row['read2_c']:.3f} {row['error2_c']:+.3f}"))
     return 0
 
 

@@ -341,7 +341,8 @@ def test_error_and_split_match_closed_form(tmp_path):
     fit = tmp_path / "fit.txt"
     fit.write_text("# Test input: a fit\n" + "".join(f"a{k} = {a!r}\n" for k, a in enumerate(coeffs)))
 
-    error_c, error2_c, split, table = arits_error.evaluate(params, str(fit), str(tmp_path / "work"))
+    error_c, error2_c, split, table, refused = arits_error.evaluate(params, str(fit), str(tmp_path / "work"))
+    assert refused is None
 
     full = expected_reads(rows, coeffs)
     assert error_c == pytest.approx(max(abs(full[r["case"]] - r["temp_c"]) for r in sweep), abs=1e-4)
@@ -513,7 +514,7 @@ def test_t2_errors_match_the_bench_reading_of_each_part(t2_parts, nominal_fit, t
     runs, parts = t2_parts
     assert sorted(parts) == ["ss_sample_1", "tt_sample_1"]
     for name, part in parts.items():
-        error_c, error2_c, _, table = arits_error.evaluate(str(runs / name / "params.txt"),
+        error_c, error2_c, _, table, _ = arits_error.evaluate(str(runs / name / "params.txt"),
                                                            nominal_fit[1], str(tmp_path / name))
         assert arits_t2.worst(part["one"]) == pytest.approx(error_c, abs=1e-9)
         assert arits_t2.worst(part["two"][T2_C]) == pytest.approx(error2_c, abs=1e-9)
@@ -611,3 +612,38 @@ def test_t2_report_prints_every_candidate_and_the_least_worst(t2_parts, capsys):
         assert float(rows[str(t)][1]) == pytest.approx(table[t]["worst_c"], abs=1e-3)
     assert float(rows["one-point"][1]) == pytest.approx(table["one"]["worst_c"], abs=1e-3)
     assert f"# least worst: T_2 = {arits_t2.best(table)} C" in out
+
+
+def test_evaluate_with_refused_two_point_trim_keeps_the_one_point_figures(tmp_path):
+    # the part's current 8 % high at T_2 only: its second point reads about 15 C hot, so the
+    # two-point gain falls under 0.9 and the reading refuses the trim, as firmware would
+    rows = split_rows(t2_scale=1.08)
+    params = str(tmp_path / "refused.params")
+    write_params(params, rows, MODEL_COLUMNS + arits_error.EXTRA_COLUMNS,
+                 ["Test input: a second point far off"])
+    by_case = {row["case"]: row for row in rows}
+    sweep = [by_case[name] for name in arits_error.SWEEP]
+    ratio = {row["case"]: closed_form(row) / closed_form(by_case["trim"]) for row in rows}
+    coeffs = fit_cubic([ratio[row["case"]] for row in sweep], [row["temp_c"] for row in sweep])[0]
+    fit = tmp_path / "fit.txt"
+    fit.write_text("# Test input: a fit\n" + "".join(f"a{k} = {a!r}\n" for k, a in enumerate(coeffs)))
+
+    error_c, error2_c, _, table, refused = arits_error.evaluate(params, str(fit), str(tmp_path / "w"))
+
+    assert refused is not None and "gain" in refused
+    assert error2_c is None
+    assert all(r["read2_c"] is None and r["error2_c"] is None for r in table)
+    full = expected_reads(rows, coeffs)
+    assert error_c == pytest.approx(max(abs(full[r["case"]] - r["temp_c"]) for r in sweep), abs=1e-4)
+
+
+def test_errors_csv_leaves_the_two_point_columns_empty_when_refused(tmp_path):
+    sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
+    import tempmodel
+    path = tmp_path / "errors.csv"
+    tempmodel.write_errors(str(path), [
+        dict(temp_c=-40, read_c=-39.5, error_c=0.5, read2_c=-40.1, error2_c=-0.1),
+        dict(temp_c=125, read_c=124.0, error_c=-1.0, read2_c=None, error2_c=None)])
+    lines = path.read_text().splitlines()
+    assert lines[1] == "-40,-39.5000,0.5000,-40.1000,-0.1000"
+    assert lines[2] == "125,124.0000,-1.0000,,"

@@ -1466,3 +1466,13 @@ at any corner.
   part's worst two-point error by -0.032 to +0.051 C, as much as the differences between the
   candidates from 85 to 100 C. Fix: the measured 1.8 V DC points above at every candidate; the
   estimate is gone.
+- The planted fault threshold_pnp_count (Q3 drawn as eight pnp in parallel) was not caught in the
+  CI run of commit aac702b: its faults check read "no item of spec:temp_error went from pass to
+  fail", because the tempmodel bench exited 1 at tt and one other corner and so gave no value at
+  all. Cause: with the wrong threshold the part's second point reads far off, its two-point gain
+  was 0.899, outside 0.9 to 1.1, and the reading's refusal stopped the whole bench, one-point
+  figures included. Fix: reading/arits_error.py returns the refusal's reason with no two-point
+  figures, and the bench prints the one-point figures, leaves the two-point ones out (a row on
+  them then has no value and fails) and says why on stderr; the check stays. On a patched copy of
+  commit aac702b, `signoff sim signoff/arits.toml tempmodel --corner tt --samples 0` then read
+  error_c 11.35 C (temp_error missed, as the fault must), with no two-point figure.
