@@ -305,8 +305,10 @@ cdone done 0 5f
 chot hot 0 5f
 {chr(10).join(f"cc{i} c{i} 0 5f" for i in range(16))}
 {chr(10).join(ics)}
-* trtol=1: at the default, 0.5 ns steps let the flops' slave latches lose their state
-.option trtol=1
+* trtol=1: at the default, 0.5 ns steps let the flops' slave latches lose their state.
+* klu: the sparse solver for about 12,000 kit transistors; the same deck took 594 CPU-s with the
+* default solver and 241 with KLU, and read 11.333 and 11.338 uA at tt
+.option trtol=1 klu
 .control
 set num_threads=1
 set wr_singlescale
