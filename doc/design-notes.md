@@ -1355,10 +1355,12 @@ and as synthesised kit cells on transistors in the current bench. The dip and co
 were not run at ss or ff or at the crossings. The controller's current rose from 8.38 uA (the earlier controller,
 in the table of Chopped op-amp and the chop signal) to 11.28 uA, 0.72 uA under its row; the current
 bench at ss and ff, run afterwards on the merged design (commit 9960a6e), reads 9.21 and 17.25 uA
-(the earlier 6.75 and 13.08), and the running current 39.14 and 70.59 uA. The controller's deck
-then took 594 CPU-s at tt on 12,000 kit transistors with ngspice's default solver, 4.8 times the
-earlier controller's (123 CPU-s); on the KLU solver (`.option klu`) it takes 241 CPU-s and reads
-11.338 against 11.333 uA. The bench's
+(the earlier 6.75 and 13.08), and the running current 39.14 and 70.59 uA. The whole current
+bench then took 594 CPU-s at tt (`/usr/bin/time` of `signoff sim ... current --corner tt`), about
+560 of them in the controller's deck of 12,000 kit transistors, against 123 CPU-s for the bench with
+the earlier controller (on main, commit a186e57); that deck alone, run again by hand on ngspice's
+KLU solver (`.option klu`), took 241 CPU-s and read 11.338 against 11.333 uA, so the bench now
+uses KLU there. The bench's
 8-cycle window holds no osc edge, so the one clock edge a period of the period stores, the result
 and hot is left out. At the review's 0.8 uA for a flop clocked every cycle, about 30 flops clocked
 once in 268 cycles add about 0.1 uA; that is an estimate, not simulated.
