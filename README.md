@@ -29,9 +29,9 @@ raising load current, so its wake-up time and sleep current are specified beside
 
 ## Results
 
-The figures below are the whole `.ci/run` on a clean clone of commit f7637ce with an empty HOME
+The figures below are the whole `.ci/run` on a clean clone of commit @CI@ with an empty HOME
 (signoff 1.6c): `signoff run` on each configuration in `signoff/`, every one of which ends SIGNOFF
-PASS, with signoff/pending empty. The run took 10 min 58 s on 8 cores, 4,495 CPU-s in all (builds,
+PASS, with signoff/pending empty. The run took @TIME@ on 8 cores, @CPU@ CPU-s in all (builds,
 tests, simulations, layout checks and the OpenROAD flow). Later commits change documents only.
 The comparator, the ramps and the latch are simulated from their extracted layouts (Magic,
 capacitance only) wherever they are instantiated; the core (op-amp, PTAT pair, start-up, bias and
@@ -46,7 +46,8 @@ corner and sample. Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C), 
 | osc.dead_time_pct | <= 3 % | 1.10 | 0.97 | 1.04 | as above | met |
 | osc.first_period_error_pct (project row) | <= 0.1 % | 0.0112 | 0.0093 | 0.0125 | as above | met |
 | osc.startup_sn_max_mv, start-up's sense node while running (project row) | <= 200 mV | 17.1 | 9.8 | 25.0 | as above | met |
-| current.idd_run_ua, analog plus controller at 32 MHz | <= 75 uA | 50.09 | | | as above; controller as kit cells | met |
+| current.idd_run_ua, analog plus controller at 32 MHz | <= 75 uA | 53.00 | | | as above; controller as kit cells | met |
+| current.idd_ctrl_ua, the controller counting at 32 MHz (project row) | <= 12 uA | 11.28 | | | controller as kit cells on transistors | met |
 | sleep.idd_off_na at 125 C | <= 500 nA | 11.6 | 5.6 | 36.8 | as above | met |
 | supply.period_shift_pct, 1.62 to 1.98 V at 27 C | <= 0.6 % | 0.051 | 0.060 | 0.043 | as above | met |
 | supply.iptat_shift_pct (project row) | <= 0.15 % | 0.047 | 0.051 | 0.045 | as above | met |
@@ -54,9 +55,13 @@ corner and sample. Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C), 
 | loop.startup_sn_mv, sense node at the running DC point (project row) | <= 200 mV | 17.0 | 9.8 | 25.0 | as above | met |
 | loop.startup_leak_ppm, start-up's current into vg (project row) | <= 500 ppm | 0.42 | 0.40 | 3.82 | as above | met |
 | conversion.count_error_lsb (conversion_tt and conversion; count) | <= 1 LSB | 0 (2147) | 0 (3826) | 0 (1006) | as osc; controller RTL | met |
+| conversion_cont.count_error_lsb, two continuous results, the worse (project row) | <= 1 LSB | 0 (2147, 2146) | | | as above | met |
+| conversion_dip.error_code, analog vdd to 1.0 V for 2 us in the count (project row) | error code | 16'hFFFF | | | as above | met |
+| conversion_dip.count_error_lsb, analog vdd to 1.3 V for 2 us (project row) | <= 1 LSB | 0 (2147) | | | as above | met |
 | tempmodel.error_c, after the 27 C trim and the fixed fit | <= 4 C (stretch 2) | 0.14 | 0.43 | 0.35 | model, parameters from the osc netlists | met, stretch met |
 | tempmodel.error_c, 20 mismatch samples at tt | <= 4 C (stretch 2) | 0.12 to 1.22 | | | as above | met, stretch met |
 | tempmodel.error_c, 20 samples at ss and ff (project row) | <= 2 C | | 0.38 to 1.39 | 0.19 to 1.33 | as above | met |
+| tempmodel.error_two_point_c, trim at 27 and 100 C, 20 samples (project row; goal 0.3 C) | <= 1 C | 0.20 to 0.31 | 0.20 to 0.56 | 0.24 to 0.57 | as above | met; goal not met |
 | agreement.period_error_pct, model against the osc deck | <= 0.5 % | 0.012 | 0.019 | 0.018 | model and core schematic, oscillator extracted | met |
 | osc.startup_us, 10 mismatch samples at tt (project row) | <= 20 us | 5.08 to 6.12 | | | as osc | met |
 | osc.first_period_error_pct, 10 samples at tt (project row) | <= 0.1 % | 0.0014 to 0.0194 | | | as osc | met |
@@ -64,7 +69,7 @@ corner and sample. Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C), 
 | loop.phase_margin_deg, 20 samples at tt (project row) | >= 55 deg | 70.8 to 72.4 | | | schematic | met |
 | loop.startup_sn_mv and startup_leak_ppm, 20 samples at tt (project rows) | <= 200 mV, <= 500 ppm | 15.9 to 18.4, 0.40 to 0.45 | | | schematic | met |
 | logic.failures, logic.unknown_outputs | 0, 0 | 0, 0 | | | controller RTL and the model in Icarus | met |
-| flow.setup_slack_ns, flow.hold_slack_ns (slow and fast, 5 % derate) | >= 0, >= 0 | 19.77, 0.113 | | | routed controller, OpenROAD flow | met |
+| flow.setup_slack_ns, flow.hold_slack_ns (slow and fast, 5 % derate) | >= 0, >= 0 | 16.89, 0.108 | | | routed controller, OpenROAD flow | met |
 | flow.violations (routing DRC and antenna) | 0 | 0 | | | as above | met |
 
 The error split at the three corners, each part the worst change in the reading over -40 to 125 C
@@ -109,12 +114,15 @@ LVS match, capacitance extraction), all SIGNOFF PASS, from the extracted layout:
 The planted faults are caught: the op-amp's Miller capacitor on the wrong drain fails the phase
 margin row (-170.9 deg at ff); the chopper's outputs crossed leave the loop bench no crossover at
 every corner; the threshold pnp drawn eight in parallel fails the temperature error row (10.9 to
-11.8 C); counting from the fourth osc edge fails the logic bench (20 failures); and one finger of
-the comparator's threshold input wired to the ramp input fails LVS.
+11.8 C); counting from the fourth osc edge fails the logic bench (@F3@ failures); the hot flag's
+release count on the wrong side of trip fails it too (@FH@ failures); and one finger of the
+comparator's threshold input wired to the ramp input fails LVS.
 
 Other figures of the same run: settled period 8.38 us (tt), 14.95 us (ss), 3.93 us (ff), and the
 model's 8.38, 14.94 and 3.93 us; the analog sensor draws 41.7 uA at tt (budget 45 uA) and the
-synthesised controller 8.4 uA while counting. Extracted periods read longer than the schematic's,
+synthesised controller (626 cells, 86 flops, 3 clock gates) 11.3 uA while counting. After the
+two-point trim the trip error at 110 C over the 63 model parts is at most 0.16 C, against 1.25 C
+after the gain trim alone (datasheet, Trip accuracy at 110 C). Extracted periods read longer than the schematic's,
 because Magic's extraction adds metal4-to-metal3 capacitance under each MIM unit that the
 capacitor's top plate shields in silicon (doc/design-notes.md); the trim takes it out. The osc
 bench times start-up from the analog sensor's run input; the controller raises run on the third
