@@ -311,7 +311,7 @@ mode, by hand calculation. They were shown on the controller with continuous con
 flag and the period check: the logic bench (RTL in Icarus around the oscillator model), the
 conversion_dip and conversion_cont decks and the current bench at tt (schematic core with the
 comparator, ramps and latch extracted; the controller's RTL through d_cosim in the decks and its
-synthesised netlist as kit cells in the current bench), in the CI run of commit @CI@.
+synthesised netlist as kit cells in the current bench), in the CI run of commit 104d3b3.
 
 .. list-table::
    :header-rows: 1

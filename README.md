@@ -29,9 +29,9 @@ raising load current, so its wake-up time and sleep current are specified beside
 
 ## Results
 
-The figures below are the whole `.ci/run` on a clean clone of commit @CI@ with an empty HOME
+The figures below are the whole `.ci/run` on a clean clone of commit 104d3b3 with an empty HOME
 (signoff 1.6c): `signoff run` on each configuration in `signoff/`, every one of which ends SIGNOFF
-PASS, with signoff/pending empty. The run took @TIME@ on 8 cores, @CPU@ CPU-s in all (builds,
+PASS, with signoff/pending empty. The run took 20 min 21 s on 8 cores, 8,116 CPU-s in all (builds,
 tests, simulations, layout checks and the OpenROAD flow). Later commits change documents only.
 The comparator, the ramps and the latch are simulated from their extracted layouts (Magic,
 capacitance only) wherever they are instantiated; the core (op-amp, PTAT pair, start-up, bias and
@@ -114,8 +114,8 @@ LVS match, capacitance extraction), all SIGNOFF PASS, from the extracted layout:
 The planted faults are caught: the op-amp's Miller capacitor on the wrong drain fails the phase
 margin row (-170.9 deg at ff); the chopper's outputs crossed leave the loop bench no crossover at
 every corner; the threshold pnp drawn eight in parallel fails the temperature error row (10.9 to
-11.8 C); counting from the fourth osc edge fails the logic bench (@F3@ failures); the hot flag's
-release count on the wrong side of trip fails it too (@FH@ failures); and one finger of the
+11.8 C); counting from the fourth osc edge fails the logic bench (185 failures); the hot flag's
+release count on the wrong side of trip fails it too (7 failures); and one finger of the
 comparator's threshold input wired to the ramp input fails LVS.
 
 Other figures of the same run: settled period 8.38 us (tt), 14.95 us (ss), 3.93 us (ff), and the
@@ -131,7 +131,13 @@ clk32 edge after en, which adds at most 94 ns.
 Not met among the design targets, with no row: the op-amp's own sigma(Vos) in each chop phase is
 0.744 and 0.726 mV over 20 samples at tt against 0.5 mV (opamp bench, `signoff sim ... opamp
 --corner tt --samples 20` on commit f7637ce); chopped, the mean of the two phases has a sigma of
-0.026 mV. The pending list, `signoff/pending`, which CI prints, is empty. The review findings and
+0.026 mV. The controller draws 17.25 uA at ff (1.98 V, 125 C; `signoff sim ... current --corner ff`
+on commit 9960a6e) against its 12 uA budget, which is set at tt. The two-point trim's goal of 0.3 C
+is met at no corner (its row, 1 C, is met). CI took 20 min 21 s here, over the 15 minutes that the
+design review set: the landed main of commit a186e57 took 18 min 38 s and 7,566 CPU-s on this
+machine (against 10 min 58 s and 4,495 CPU-s on the machine of its own CI run), so this run's
+share over it is 1 min 43 s and 550 CPU-s: the dip and continuous decks and the larger controller,
+less what the KLU solver saves in the current bench. The pending list, `signoff/pending`, which CI prints, is empty. The review findings and
 their status are in doc/design_review.rst and doc/review.md.
 
 ## Quick start

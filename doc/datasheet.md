@@ -186,7 +186,7 @@ N = 8: the logic bench's case cont_results_navg_changed reads 2,146, 1,073, 4,29
 8,585 back to back as navg changes, each equal to the clk32 edges between its own osc edges. On the
 whole sensor (analog on transistors with the oscillator core extracted, the controller's RTL through
 d_cosim), the conversion_cont deck at tt reads two results in a row, 2,147 and 2,146, each equal to
-the clk32 edges between its own osc edges (5 to 13 and 13 to 21): 0 LSB (CI run of commit @CI@).
+the clk32 edges between its own osc edges (5 to 13 and 13 to 21): 0 LSB (CI run of commit 104d3b3).
 
 ![A continuous run with the hot flag](ctrl_cont_waveform.png)
 
@@ -242,7 +242,7 @@ down for 2 us from 60 us with 20 ns edges, in the third counted period; the cont
 1.8 V), a dip to 1.0 V stretches that period by 20.8 % (324.1 against 268.3 clk32 cycles) and the
 conversion ends with done and 16'hFFFF at that period's closing edge; a dip to 1.3 V moves it by
 -0.10 % and the count reads 2,147, equal to the clk32 edges between its osc edges (0 LSB; CI run of
-commit @CI@; the periods from the same decks run again with the osc waveform written out).
+commit 104d3b3; the periods from the same decks run again with the osc waveform written out).
 
 ## Thermal-shutdown flag
 
@@ -301,7 +301,7 @@ Every value is made by the bench named in the last column at the corner of its c
 oscillator core simulated from its extracted layout with the rest of the analog sensor schematic;
 the loop bench holds the core alone, which is schematic; "model" means the real-number model with
 parameters measured on the extracted-core netlists at that corner. The table holds the figures of
-the whole `signoff run signoff/arits.toml` that `.ci/run` made on commit @CI@.
+the whole `signoff run signoff/arits.toml` that `.ci/run` made on commit 104d3b3.
 
 | parameter | condition | limit | tt | ss | ff | unit | run |
 |---|---|---|---|---|---|---|---|
@@ -524,7 +524,7 @@ The latch: sixteen gate columns over a routing channel, with the set_a and set_b
 
 Each block's supply current while running, averaged over settled periods 6 to 9 (current bench,
 schematic core with the comparator, ramps and latch extracted, the controller's synthesised netlist
-as kit cells counting at 32 MHz; tt from the CI run of commit @CI@, ss and ff from
+as kit cells counting at 32 MHz; tt from the CI run of commit 104d3b3, ss and ff from
 `signoff sim signoff/arits.toml current --corner ss` and `--corner ff` on commit 9960a6e, the same
 circuit). The bias block sources every copy on vg, the ramp and threshold currents among them, so
 the ramps and the threshold draw nothing from vdd themselves.
