@@ -199,7 +199,7 @@ devices and wires them. `make layout` builds them into build/layout/.
 | arits_latch | vdd vss run pd set_a set_b rdy rst_a rst_b osc | SR latch, ready gating, reset drivers, osc buffer, and the pd buffer; drawn with mirrored halves |
 | arits_core (SPICE) | vdd vss pd chop veb ith ia ib icmpa icmpb rdy | ptat, opamp, startup and bias |
 | arits_analog (SPICE) | vdd vss run chop osc | the whole analog sensor |
-| arits_ctrl (SV) | clk en navg[2:0] osc run chop count[15:0] done | the conversion controller |
+| arits_ctrl (SV) | clk en navg[2:0] cont trip[15:0] hot_rst_n osc run chop count[15:0] done hot | the conversion controller: single and continuous conversions, the period check, the hot flag |
 | arits_osc_model (SV) | run osc | real-number model of the oscillator: each ramp charges C with I_R(T) from its pedestal to V_EB(T) plus its comparator's offset, then the comparator and latch delay; parameters only from a params file that the benches write |
 
 Ports added to the plan's table: `vc` on arits_ptat and arits_bias (the cascode gate of every PMOS
@@ -231,12 +231,16 @@ Among the benches that signoff runs is the controller's logic bench (`benches/lo
 `benches/logic_tb.sv`, the controller and the oscillator model with the typical parameters): every
 navg code against the count that the model's edges imply, the discarded periods, done and
 power-down, en aborts, a 100 ns en pulse, navg changed mid-conversion, clk32 at 40 and 60 % duty and
-at +-2 %, the wrong-speed and stuck oscillator, and the reset cases (en low from time zero, en from
-unknown, random flop states). `make ctrl-tb` runs it alone.
+at +-2 %, the wrong-speed and stuck oscillator, the hot flag (the trip crossed both ways through
+the hysteresis, counts at each threshold, error readings, hot through en low and at power-up),
+continuous conversions (navg changed between results, cont lowered and raised mid-conversion, en
+dropped, the wake after an error), the period window (just inside and outside, longer and shorter,
+both chop phases, N = 4 and 64, and a slow walk), and the reset cases (en low from time zero, en from
+unknown, random flop states, with cont, trip and hot_rst_n unknown). `make ctrl-tb` runs it alone.
 
 | configuration | kind | what it holds |
 |---|---|---|
-| signoff/arits.toml | models | every locked row at tt, ss and ff (the temperature error over 20 mismatch samples at tt, and at ss and ff as a project row), the project's rows, the mismatch rows at tt, the logic bench and the flow; the drawn cells simulated extracted |
+| signoff/arits.toml | models | every locked row at tt, ss and ff (the temperature error over 20 mismatch samples at tt, and at ss and ff as a project row), the project's rows (among them the two-point error, the supply dips, continuous conversions and the controller's current), the mismatch rows at tt, the logic bench and the flow; the drawn cells simulated extracted |
 | signoff/arits_crossings.toml | models | the osc, loop, veb and tempmodel rows at five crossings of process, supply, temperature and passives |
 | signoff/arits_comp.toml | analog | DRC, LVS and extraction of the comparator, its delay row, and the planted layout fault |
 | signoff/arits_ramp.toml | analog | DRC, LVS and extraction of the ramps, the match of their two ramp times |
@@ -256,7 +260,7 @@ again from the tempmodel and agreement benches at tt; both files are committed.
 | layout/ | Magic scripts of the drawn cells |
 | spice/ | hand-written levels above the leaf cells: arits_core, arits_analog |
 | rtl/ | the controller, the real-number oscillator model, and an Icarus model of the kit's clock-gate cell |
-| reading/ | the Python reading: period extraction, gain trim, the fixed fit and the temperature error through the model |
+| reading/ | the Python reading: period extraction, gain trim, the two-point trim and trip count, the fixed fit, the temperature error through the model and the choice of the second trim point (arits_t2.py) |
 | benches/ | ngspice decks, the command benches (current, tempmodel, agreement, logic, flow) with their measurements, and the shared measurements in benches/measure/ |
 | flow/ | the controller's OpenROAD flow configuration, constraints and timing report |
 | scripts/ | the crossing sweep, the fit generator, the layout picture script, the plot scripts, the Yosys script and the netlist converter |
