@@ -577,3 +577,11 @@ The following have not been run. No figure in this datasheet stands for them.
   node at a rail after 2 us with run low).
 - Gate-level simulation of the routed controller; the flow bench times it with OpenSTA only.
 - Noise and period jitter.
+- The supply dip and continuous conversions at ss, ff and the crossings: both decks run at tt only
+  (at ss the dip at 60 us falls in the discarded periods, at ff after the conversion has ended, and
+  the continuous deck's 230 us run holds two results at tt only). The period window's margin over
+  the jitter is therefore known only from its size (3 cycles at the shortest period), not measured.
+- The two-point trim on transistors: its figures come from the model; the osc deck was not read at
+  a second trim point, nor at the 40 crossings.
+- The trip count against the controller on transistors: the logic bench checks hot against counts
+  at each threshold through the model; no deck runs a conversion near a trip count.
