@@ -2,10 +2,13 @@
 
 ARITS is a duty-cycled on-die temperature sensor for SKY130 at 1.8 V. When you raise `en`, it wakes
 a two-ramp relaxation oscillator, discards four periods, counts 32 MHz clock cycles over N periods,
-raises `done` and powers its analog part down again. Each ramp charges a MIM capacitor with a PTAT
-current from a delta-V_EB core until it reaches the V_EB of a substrate pnp, so the period goes as
-C_R R1 V_EB(T) / T and falls by 0.54 to 0.60 % per kelvin. You turn the count into a temperature with
-a gain trim at 27 C and a fixed third-order fit.
+raises `done` and powers its analog part down again; with `cont` high it keeps converting back to
+back. Each ramp charges a MIM capacitor with a PTAT current from a delta-V_EB core until it reaches
+the V_EB of a substrate pnp, so the period goes as C_R R1 V_EB(T) / T and falls by 0.54 to 0.60 %
+per kelvin. You turn the count into a temperature with a gain trim at 27 C (and optionally a second
+trim point at 100 C) and a fixed third-order fit. Every counted period is checked against a
+reference of its own chop phase, so a disturbed conversion reads as an error, and a
+thermal-shutdown flag `hot` with hysteresis follows each result against a trip count.
 
 Every electrical figure in this datasheet comes from ngspice with the kit's continuous models. The
 oscillator core (the two comparators, the ramp capacitors with their switches, and the latch) is
