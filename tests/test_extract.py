@@ -303,17 +303,48 @@ def test_interpolation_bad_input_fails():
         extract.interpolate3([(-40.0, float("nan")), (27.0, 2.0), (125.0, 5.0)], 0.0)
 
 
-def test_interpolated_timing_uses_1_over_t_for_delays_only():
+def timing_runs():
+    """Timing at -40, 27 and 125 C: every value 1 + 0.01 T, the delays and t_start as 1/T."""
     runs = {}
     for tc in (-40, 27, 125):
         x = 1.0 / (tc + 273.15)
         base = {k: 1.0 + 0.01 * tc for k in tempmodel.TIMING_KEYS}
         base.update(td_a_s=1e-6 * x, td_b_s=2e-6 * x, t_start_s=3e-6 * x)
         runs[tc] = base
+    return runs
+
+
+def test_interpolated_timing_uses_1_over_t_for_delays_only():
+    runs = timing_runs()
     got = tempmodel.interpolated_timing(runs, 75)
     assert got["c_a_f"] == pytest.approx(1.75, rel=1e-12)
     assert got["td_a_s"] == pytest.approx(1e-6 / (75 + 273.15), rel=1e-12)
     assert got["td_b_s"] == pytest.approx(2e-6 / (75 + 273.15), rel=1e-12)
+
+
+def test_second_point_timing_is_interpolated_plus_the_supply_step():
+    # the second trim point's timing (T_2 at 1.8 V): interpolated at T_2, plus the step of each
+    # value from the corner's supply to 1.8 V at 27 C
+    runs = timing_runs()
+    # at 27 C the trim's supply adds 0.2 to c_a_f and 1 ns to td_a_s, takes 0.1 from ped_a_v
+    trim = dict(runs[27], c_a_f=runs[27]["c_a_f"] + 0.2, td_a_s=runs[27]["td_a_s"] + 1e-9,
+                ped_a_v=runs[27]["ped_a_v"] - 0.1)
+    got = tempmodel.second_timing(runs, runs[27], trim, 95)
+    assert got["c_a_f"] == pytest.approx(1.95 + 0.2, rel=1e-12)
+    assert got["ped_a_v"] == pytest.approx(1.95 - 0.1, rel=1e-12)
+    assert got["c_b_f"] == pytest.approx(1.95, rel=1e-12)
+    assert got["td_a_s"] == pytest.approx(1e-6 / (95 + 273.15) + 1e-9, rel=1e-9)
+    assert got["td_b_s"] == pytest.approx(2e-6 / (95 + 273.15), rel=1e-9)
+
+
+def test_errors_csv_leaves_the_two_point_columns_empty_when_refused(tmp_path):
+    path = tmp_path / "errors.csv"
+    tempmodel.write_errors(str(path), [
+        dict(temp_c=-40, read_c=-39.5, error_c=0.5, read2_c=-40.1, error2_c=-0.1),
+        dict(temp_c=125, read_c=124.0, error_c=-1.0, read2_c=None, error2_c=None)])
+    lines = path.read_text().splitlines()
+    assert lines[1] == "-40,-39.5000,0.5000,-40.1000,-0.1000"
+    assert lines[2] == "125,124.0000,-1.0000,,"
 
 
 # ---------------------------------------------------------------- params file

@@ -458,28 +458,6 @@ def test_evaluate_with_second_point_off_the_trim_supply_raises(tmp_path):
         arits_error.evaluate(params, str(fit), str(tmp_path))
 
 
-# The tempmodel bench's second points: timing at T_2 and the trim's supply (benches/tempmodel.py)
-
-def test_second_point_timing_is_interpolated_plus_the_supply_step():
-    sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
-    import tempmodel
-    runs = {}
-    for tc in (-40, 27, 125):
-        x = 1.0 / (tc + 273.15)
-        base = {k: 1.0 + 0.01 * tc for k in tempmodel.TIMING_KEYS}
-        base.update(td_a_s=1e-6 * x, td_b_s=2e-6 * x, t_start_s=3e-6 * x)
-        runs[tc] = base
-    # at 27 C the trim's supply adds 0.2 to c_a_f and 1 ns to td_a_s, takes 0.1 from ped_a_v
-    trim = dict(runs[27], c_a_f=runs[27]["c_a_f"] + 0.2, td_a_s=runs[27]["td_a_s"] + 1e-9,
-                ped_a_v=runs[27]["ped_a_v"] - 0.1)
-    got = tempmodel.second_timing(runs, runs[27], trim, 95)
-    assert got["c_a_f"] == pytest.approx(1.95 + 0.2, rel=1e-12)
-    assert got["ped_a_v"] == pytest.approx(1.95 - 0.1, rel=1e-12)
-    assert got["c_b_f"] == pytest.approx(1.95, rel=1e-12)
-    assert got["td_a_s"] == pytest.approx(1e-6 / (95 + 273.15) + 1e-9, rel=1e-9)
-    assert got["td_b_s"] == pytest.approx(2e-6 / (95 + 273.15), rel=1e-9)
-
-
 # Choice of the second point over run folders (reading/arits_t2.py)
 
 def write_run(folder, rows):
@@ -635,15 +613,3 @@ def test_evaluate_with_refused_two_point_trim_keeps_the_one_point_figures(tmp_pa
     assert all(r["read2_c"] is None and r["error2_c"] is None for r in table)
     full = expected_reads(rows, coeffs)
     assert error_c == pytest.approx(max(abs(full[r["case"]] - r["temp_c"]) for r in sweep), abs=1e-4)
-
-
-def test_errors_csv_leaves_the_two_point_columns_empty_when_refused(tmp_path):
-    sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
-    import tempmodel
-    path = tmp_path / "errors.csv"
-    tempmodel.write_errors(str(path), [
-        dict(temp_c=-40, read_c=-39.5, error_c=0.5, read2_c=-40.1, error2_c=-0.1),
-        dict(temp_c=125, read_c=124.0, error_c=-1.0, read2_c=None, error2_c=None)])
-    lines = path.read_text().splitlines()
-    assert lines[1] == "-40,-39.5000,0.5000,-40.1000,-0.1000"
-    assert lines[2] == "125,124.0000,-1.0000,,"
