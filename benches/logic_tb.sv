@@ -352,6 +352,13 @@ module logic_tb #(
     sleep();
   endtask
 
+  // a conversion with osc stuck from power-up: no first edge, so FFFF after the 4,096-cycle limit
+  task automatic stuck_conversion(input logic [2:0] code);
+    u_osc.stuck = 1'b1;
+    error_conversion(code, 4096 + 40);
+    u_osc.stuck = 1'b0;
+  endtask
+
   // ---------------------------------------------------------------- continuous conversions
   // Polls every clk cycle, 1 ns after the edge, until `results` new results or `bound` cycles. A
   // new result after the first: done low for exactly one cycle, count and hot changing only on
@@ -444,6 +451,25 @@ module logic_tb #(
   task automatic check_stopped(input int last_edge);
     check(u_ref.edges() == last_edge, $sformatf("osc stops at the stop edge: %0d edges, %0d expected",
                                                 u_ref.edges(), last_edge));
+  endtask
+
+  // three results at N = 8 after cont fell in the third conversion: each against its own osc
+  // edges, chop over the run, and after settle clk cycles no osc edge past the last stop edge
+  task automatic check_three_n8_stopped(input int settle);
+    for (int j = 0; j < 3; j++) check_result(j, 5 + 8 * j, 8);
+    check_chop_run(1, 5 + 24);
+    hold(settle);
+    check_stopped(5 + 24);
+  endtask
+
+  // continuous conversions at N = 4 with trip 0, from en rising to two osc edges into the third
+  // conversion (two results recorded)
+  task automatic cont_n4_into_third();
+    cont = 1'b1;
+    trip = 16'd0;
+    start(3'd0);
+    watch(2, 2 * 2000);
+    wait_edges(5 + 8 + 2);
   endtask
 
   // ---------------------------------------------------------------- set periods
@@ -839,9 +865,7 @@ module logic_tb #(
       condition("t27");
 
       begin_case("osc_stuck");
-      u_osc.stuck = 1'b1;
-      error_conversion(3'd1, 4096 + 40);
-      u_osc.stuck = 1'b0;
+      stuck_conversion(3'd1);
       end_case();
 
       begin_case("osc_stuck_in_count");
@@ -906,9 +930,7 @@ module logic_tb #(
       trip = 16'd0;
       conversion(3'd1);
       check(hot === 1'b0, "a valid count over the release clears hot");
-      u_osc.stuck = 1'b1;
-      error_conversion(3'd1, 4096 + 40);
-      u_osc.stuck = 1'b0;
+      stuck_conversion(3'd1);
       check(hot === 1'b1, "an error reading sets hot");
       end_case();
 
@@ -917,9 +939,7 @@ module logic_tb #(
       conversion(3'd1);
       check(hot === 1'b1, "a valid count at or under trip sets hot");
       trip = 16'd0;
-      u_osc.stuck = 1'b1;
-      error_conversion(3'd1, 4096 + 40);
-      u_osc.stuck = 1'b0;
+      stuck_conversion(3'd1);
       check(hot === 1'b1, "an error reading leaves hot set, with trip 0");
       conversion(3'd1);
       check(hot === 1'b0, "the next valid count over the release clears it");
@@ -995,10 +1015,7 @@ module logic_tb #(
       wait_edges(5 + 16 + 3);
       cont = 1'b0;
       watch(1, 4000);
-      for (int j = 0; j < 3; j++) check_result(j, 5 + 8 * j, 8);
-      check_chop_run(1, 5 + 24);
-      hold(200);
-      check_stopped(5 + 24);
+      check_three_n8_stopped(200);
       cont = 1'b1;
       hold(3000);
       check_stopped(5 + 24);
@@ -1017,22 +1034,15 @@ module logic_tb #(
       watch(2, 2 * 4000);
       cont = 1'b0;
       watch(1, 4000);
-      for (int j = 0; j < 3; j++) check_result(j, 5 + 8 * j, 8);
-      check_chop_run(1, 5 + 24);
-      hold(50);
-      check_stopped(5 + 24);
+      check_three_n8_stopped(50);
       sleep();
       end_case();
 
       // en dropped in the middle of the third conversion in continuous mode: everything clears
       // but hot; the next conversion starts from power-down with its four discarded periods
       begin_case("cont_en_dropped");
-      cont = 1'b1;
-      trip = 16'd0;
-      start(3'd0);
-      watch(2, 2 * 2000);
+      cont_n4_into_third();
       for (int j = 0; j < 2; j++) check_result(j, 5 + 4 * j, 4);
-      wait_edges(5 + 8 + 2);
       repeat (10) @(posedge clk);
       h = hot;
       sleep();
@@ -1045,11 +1055,7 @@ module logic_tb #(
       // current): FFFF and hot, run low for 4 clk cycles, then the start-up and four discarded
       // periods again, and a valid result that clears hot
       begin_case("cont_error_wake");
-      cont = 1'b1;
-      trip = 16'd0;
-      start(3'd0);
-      watch(2, 2 * 2000);
-      wait_edges(5 + 8 + 2);
+      cont_n4_into_third();
       u_osc.stuck = 1'b1;
       e0 = u_ref.edges();
       fork
