@@ -311,7 +311,7 @@ mode, by hand calculation. They were shown on the controller with continuous con
 flag and the period check: the logic bench (RTL in Icarus around the oscillator model), the
 conversion_dip and conversion_cont decks and the current bench at tt (schematic core with the
 comparator, ramps and latch extracted; the controller's RTL through d_cosim in the decks and its
-synthesised netlist as kit cells in the current bench), in the CI run of commit 104d3b3.
+synthesised netlist as kit cells in the current bench), in the CI run of commit 7e24638.
 
 .. list-table::
    :header-rows: 1
@@ -360,7 +360,7 @@ synthesised netlist as kit cells in the current bench), in the CI run of commit 
      - Medium
      - Each period is the difference of the main count taken at the synchronised osc edge, into
        11-bit registers behind a kit clock gate that opens once a period.
-     - current bench at tt: the controller counting 11.28 uA (budget 12), the running current
+     - current bench at tt: the controller counting 11.285 uA (budget 12), the running current
        53.00 uA (row 75); 8 of the 86 flops see every clk32 edge
    * - R30
      - In duty-cycled use a reading of 60 C clears hot, firmware drops en and stops, and the power

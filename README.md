@@ -29,9 +29,10 @@ raising load current, so its wake-up time and sleep current are specified beside
 
 ## Results
 
-The figures below are the whole `.ci/run` on a clean clone of commit 104d3b3 with an empty HOME
+The figures below are the whole `.ci/run` on a fresh clone of commit 7e24638, with the shared
+folder beside it, CI=true and an empty HOME
 (signoff 1.6c): `signoff run` on each configuration in `signoff/`, every one of which ends SIGNOFF
-PASS, with signoff/pending empty. The run took 20 min 21 s on 8 cores, 8,116 CPU-s in all (builds,
+PASS, with signoff/pending empty. The run took 19 min 24 s on 8 cores, 7,859 CPU-s in all (builds,
 tests, simulations, layout checks and the OpenROAD flow). Later commits change documents only.
 The comparator, the ramps and the latch are simulated from their extracted layouts (Magic,
 capacitance only) wherever they are instantiated; the core (op-amp, PTAT pair, start-up, bias and
@@ -47,7 +48,7 @@ corner and sample. Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C), 
 | osc.first_period_error_pct (project row) | <= 0.1 % | 0.0112 | 0.0093 | 0.0125 | as above | met |
 | osc.startup_sn_max_mv, start-up's sense node while running (project row) | <= 200 mV | 17.1 | 9.8 | 25.0 | as above | met |
 | current.idd_run_ua, analog plus controller at 32 MHz | <= 75 uA | 53.00 | | | as above; controller as kit cells | met |
-| current.idd_ctrl_ua, the controller counting at 32 MHz (project row) | <= 12 uA | 11.28 | | | controller as kit cells on transistors | met |
+| current.idd_ctrl_ua, the controller counting at 32 MHz (project row) | <= 12 uA | 11.285 | | | controller as kit cells on transistors | met |
 | sleep.idd_off_na at 125 C | <= 500 nA | 11.6 | 5.6 | 36.8 | as above | met |
 | supply.period_shift_pct, 1.62 to 1.98 V at 27 C | <= 0.6 % | 0.051 | 0.060 | 0.043 | as above | met |
 | supply.iptat_shift_pct (project row) | <= 0.15 % | 0.047 | 0.051 | 0.045 | as above | met |
@@ -114,7 +115,7 @@ LVS match, capacitance extraction), all SIGNOFF PASS, from the extracted layout:
 The planted faults are caught: the op-amp's Miller capacitor on the wrong drain fails the phase
 margin row (-170.9 deg at ff); the chopper's outputs crossed leave the loop bench no crossover at
 every corner; the threshold pnp drawn eight in parallel fails the temperature error row (10.9 to
-11.8 C); counting from the fourth osc edge fails the logic bench (185 failures); the hot flag's
+11.8 C); counting from the fourth osc edge fails the logic bench (186 failures); the hot flag's
 release count on the wrong side of trip fails it too (7 failures); and one finger of the
 comparator's threshold input wired to the ramp input fails LVS.
 
@@ -133,10 +134,10 @@ Not met among the design targets, with no row: the op-amp's own sigma(Vos) in ea
 --corner tt --samples 20` on commit f7637ce); chopped, the mean of the two phases has a sigma of
 0.026 mV. The controller draws 17.25 uA at ff (1.98 V, 125 C; `signoff sim ... current --corner ff`
 on commit 9960a6e) against its 12 uA budget, which is set at tt. The two-point trim's goal of 0.3 C
-is met at no corner (its row, 1 C, is met). CI took 20 min 21 s here, over the 15 minutes that the
+is met at no corner (its row, 1 C, is met). CI took 19 min 24 s here, over the 15 minutes that the
 design review set: the landed main of commit a186e57 took 18 min 38 s and 7,566 CPU-s on this
 machine (against 10 min 58 s and 4,495 CPU-s on the machine of its own CI run), so this run's
-share over it is 1 min 43 s and 550 CPU-s: the dip and continuous decks and the larger controller,
+share over it is 46 s and 293 CPU-s: the dip and continuous decks and the larger controller,
 less what the KLU solver saves in the current bench. The pending list, `signoff/pending`, which CI prints, is empty. The review findings and
 their status are in doc/design_review.rst and doc/review.md.
 

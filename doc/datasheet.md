@@ -189,7 +189,7 @@ N = 8: the logic bench's case cont_results_navg_changed reads 2,146, 1,073, 4,29
 8,585 back to back as navg changes, each equal to the clk32 edges between its own osc edges. On the
 whole sensor (analog on transistors with the oscillator core extracted, the controller's RTL through
 d_cosim), the conversion_cont deck at tt reads two results in a row, 2,147 and 2,146, each equal to
-the clk32 edges between its own osc edges (5 to 13 and 13 to 21): 0 LSB (CI run of commit 104d3b3).
+the clk32 edges between its own osc edges (5 to 13 and 13 to 21): 0 LSB (CI run of commit 7e24638).
 
 ![A continuous run with the hot flag](ctrl_cont_waveform.png)
 
@@ -245,7 +245,7 @@ down for 2 us from 60 us with 20 ns edges, in the third counted period; the cont
 1.8 V), a dip to 1.0 V stretches that period by 20.8 % (324.1 against 268.3 clk32 cycles) and the
 conversion ends with done and 16'hFFFF at that period's closing edge; a dip to 1.3 V moves it by
 -0.10 % and the count reads 2,147, equal to the clk32 edges between its osc edges (0 LSB; CI run of
-commit 104d3b3; the periods from the same decks run again with the osc waveform written out).
+commit 7e24638; the periods from the same decks run again with the osc waveform written out).
 
 ## Thermal-shutdown flag
 
@@ -304,7 +304,7 @@ Every value is made by the bench named in the last column at the corner of its c
 oscillator core simulated from its extracted layout with the rest of the analog sensor schematic;
 the loop bench holds the core alone, which is schematic; "model" means the real-number model with
 parameters measured on the extracted-core netlists at that corner. The table holds the figures of
-the whole `signoff run signoff/arits.toml` that `.ci/run` made on commit 104d3b3.
+the whole `signoff run signoff/arits.toml` that `.ci/run` made on commit 7e24638.
 
 | parameter | condition | limit | tt | ss | ff | unit | run |
 |---|---|---|---|---|---|---|---|
@@ -316,7 +316,7 @@ the whole `signoff run signoff/arits.toml` that `.ci/run` made on commit 104d3b3
 | First period against the settled period | | max 0.1 (project) | 0.0112 | 0.0093 | 0.0125 | % | extracted, osc |
 | Dead time, both edges, share of the period | | max 3 | 1.10 | 0.97 | 1.04 | % | extracted, osc |
 | Supply current while running, analog sensor and controller | tt only | max 75 | 53.0 | | | uA | extracted, current |
-| Controller's current while counting at 32 MHz | tt only | max 12 (project) | 11.28 | | | uA | synthesised cells, current |
+| Controller's current while counting at 32 MHz | tt only | max 12 (project) | 11.285 | | | uA | synthesised cells, current |
 | Power-down current of the analog sensor | 125 C, supply of the corner | max 500 | 11.6 | 5.6 | 36.8 | nA | extracted, sleep |
 | Period shift, vdd 1.62 to 1.98 V | 27 C | max 0.6 | 0.051 | 0.060 | 0.043 | % | extracted, supply |
 | Core current shift, vdd 1.62 to 1.98 V | 27 C | max 0.15 (project) | 0.047 | 0.051 | 0.045 | % | extracted, supply |
@@ -527,7 +527,7 @@ The latch: sixteen gate columns over a routing channel, with the set_a and set_b
 
 Each block's supply current while running, averaged over settled periods 6 to 9 (current bench,
 schematic core with the comparator, ramps and latch extracted, the controller's synthesised netlist
-as kit cells counting at 32 MHz; tt from the CI run of commit 104d3b3, ss and ff from
+as kit cells counting at 32 MHz; tt from the CI run of commit 7e24638, ss and ff from
 `signoff sim signoff/arits.toml current --corner ss` and `--corner ff` on commit 9960a6e, the same
 circuit). The bias block sources every copy on vg, the ramp and threshold currents among them, so
 the ramps and the threshold draw nothing from vdd themselves.
@@ -541,10 +541,10 @@ the ramps and the threshold draw nothing from vdd themselves.
 | arits_comp, A and B | 9.75, 9.75 | 7.09, 7.09 | 10.61, 10.61 |
 | arits_latch | 0.02 | 0.01 | 0.05 |
 | analog sensor | 41.71 | 29.94 | 53.34 |
-| controller counting at 32 MHz | 11.28 | 9.21 | 17.25 |
+| controller counting at 32 MHz | 11.285 | 9.21 | 17.25 |
 | analog sensor and controller | 53.00 | 39.14 | 70.59 |
 
-The analog sensor's 41.7 uA at tt is within its 45 uA design budget, and the controller's 11.28 uA
+The analog sensor's 41.7 uA at tt is within its 45 uA design budget, and the controller's 11.285 uA
 within its 12 uA at tt (a project row). The controller with continuous mode, the hot flag and the
 period check draws 2.9 uA more than the single-conversion controller at tt (8.38 uA, CI run of
 commit f7637ce), 2.5 uA more at ss (6.75) and 4.2 uA more at ff (13.08). At ff (1.98 V, 125 C) it
